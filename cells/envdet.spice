@@ -1,0 +1,54 @@
+* Wake receiver envelope detector
+.subckt envdet VDD VSS O2P O2N ITH ENV ENVREF C2P C2N NBC NBP PBC PBP
+
+* signal squarer
+* Squarer and follower devices sit in isolated p-wells with the body tied to the source. Without it the body effect puts ENV below 0.65 V at ss_cold.
+XMsp VDD O2P sqs sqs sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion at 10 uA, 12 um2 for matching
+XMsn VDD O2N sqs sqs sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches XMsp
+XMst sqs NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA PTAT tail
+
+* replica squarer
+XMrp VDD refp rqs rqs sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of XMsp
+XMrn VDD refn rqs rqs sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of XMsn
+XMrt rqs NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XMst
+
+* envelope filters
+XRfs sqs ENV VSS sky130_fd_pr__res_high_po w=1 l=96 $ with 1.48 pF gives 52 ns, so ff_hot stays above 40 ns
+XCfs ENV VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.48 pF
+XRfr rqs ENVREF VSS sky130_fd_pr__res_high_po w=1 l=96 $ matches XRfs
+XCfr ENVREF VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ matches XCfs
+
+* output common mode sense
+XRmp O2P cmid VSS sky130_fd_pr__res_high_po w=1 l=165 $ ten times RL, so the gain stage loses about 10 percent
+XRmn O2N cmid VSS sky130_fd_pr__res_high_po w=1 l=165 $ matches XRmp
+XCm cmid VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF filters the 50 MHz common-mode ripple
+
+* threshold reference
+* ITH runs from a PMOS copy through R_T to an NMOS copy. The midpoint of R_T is the sensed common mode, so only the mismatch of the two copies flows into the divider.
+XMid ITH ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for output resistance and matching
+XMsink refn ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMid
+XMhalf pref ITH VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of ITH to save current
+XMpd pref pref VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, low saturation voltage
+XMps refp pref VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice XMpd, runs with only 0.15 V across it
+XRtp refp cmid VSS sky130_fd_pr__res_high_po w=1 l=36 $ R_T/2, sets the threshold with ITH
+XRtn cmid refn VSS sky130_fd_pr__res_high_po w=1 l=36 $ R_T/2
+
+* calibration followers
+XMfp VDD O2P C2P C2P sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of XMsp
+XMfn VDD O2N C2N C2N sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of XMsn
+XMfpt C2P NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, the squarer device current at rest
+XMfnt C2N NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
+
+* wire estimates
+Cw_sqs sqs VSS 5f $ wire estimate
+Cw_rqs rqs VSS 5f $ wire estimate
+Cw_env ENV VSS 5f $ wire estimate
+Cw_envref ENVREF VSS 5f $ wire estimate
+Cw_c2p C2P VSS 5f $ wire estimate
+Cw_c2n C2N VSS 5f $ wire estimate
+Cw_refp refp VSS 3f $ wire estimate
+Cw_refn refn VSS 3f $ wire estimate
+Cw_cmid cmid VSS 3f $ wire estimate
+Cw_ith ITH VSS 5f $ wire estimate
+Cw_pref pref VSS 3f $ wire estimate
+.ends

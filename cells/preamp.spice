@@ -1,0 +1,121 @@
+* Wake receiver preamplifier
+.subckt preamp VDD VSS INP INN SHORT O1P O1N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF NBC NBP PBC PBP
+
+* SHORT input inverters
+XMi1n shb SHORT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the logic
+XMi1p shb SHORT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light load on the logic
+XMi2n shi shb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the series PMOS gates
+XMi2p shi shb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the series PMOS gates
+
+* series switches
+* Both devices are nearly off at 1.0 V at ss_cold, so the widths are set by the 2 % loss at 25 MHz there.
+XMtsgpn gp shb INP VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6 $ on while SHORT is 0, wide for the mid-rail ss_cold corner
+XMtsgpp gp shi INP VDD sky130_fd_pr__pfet_01v8 w=400 l=0.15 ad=116 as=116 pd=800.6 ps=800.6 $ on while SHORT is 0, wide for the mid-rail ss_cold corner
+XMtsgnn gn shb INN VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6 $ on while SHORT is 0, wide for the mid-rail ss_cold corner
+XMtsgnp gn shi INN VDD sky130_fd_pr__pfet_01v8 w=400 l=0.15 ad=116 as=116 pd=800.6 ps=800.6 $ on while SHORT is 0, wide for the mid-rail ss_cold corner
+
+* calibration divider and shorting switches
+XRd1 INP mid VSS sky130_fd_pr__res_high_po w=1 l=30 $ about 10 kohm, light load on the line
+XRd2 mid INN VSS sky130_fd_pr__res_high_po w=1 l=30 $ matches XRd1
+XMtcgpn gp shi mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DC path only
+XMtcgpp gp shb mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DC path only
+XMtcgnn gn shi mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DC path only
+XMtcgnp gn shb mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DC path only
+
+* NMOS input pair and its FDP
+XMn1 un gp sn VSS sky130_fd_pr__nfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.6 ps=300.6 $ 150 um2 for offset, weak inversion at 25 uA
+XMn2 up gn sn VSS sky130_fd_pr__nfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.6 ps=300.6 $ matches Mn1
+XMtn sn tn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ main tail, 10 times the replica tail
+XMrn1 tnd gp srn VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica half at the main pair's density
+XMrn2 tnd gn srn VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica half at the main pair's density
+XMrtn srn tn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica tail, same Vds as the main tail
+* The gate line resistors carry no DC; they are the break points of the stability testbench.
+XRbn tnd tn VSS sky130_fd_pr__res_high_po w=2 l=1 $ gate line resistor
+XMs1 tnd PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ flat share of the shared current
+XMs2 tnd PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PTAT share of the shared current
+
+* hand-over stack
+* It conducts only once tnd rises two VGS, when the NMOS replica can no longer sink the shared current.
+XMk1 tnd tnd kk VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ upper diode of the stack
+XMk2 kk kk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower diode, reference of the kk mirrors
+XMk3 tpd kk VSS VSS sky130_fd_pr__nfet_01v8 w=5.16 l=1 ad=1.496 as=1.496 pd=10.9 ps=10.9 $ copies the diverted current to the PMOS FDP
+
+* PMOS input pair and its FDP
+XMp1 fn gp sp sp sky130_fd_pr__pfet_01v8 w=800 l=0.5 ad=232 as=232 pd=1601 ps=1601 $ 400 um2 for offset, short for headroom at ss_cold
+XMp2 fp gn sp sp sky130_fd_pr__pfet_01v8 w=800 l=0.5 ad=232 as=232 pd=1601 ps=1601 $ matches Mp1
+XMtp sp tp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ main tail, ten times the replica tail
+XMrp1 tpd gp srp srp sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ replica half at the main pair's density
+XMrp2 tpd gn srp srp sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ replica half at the main pair's density
+XMrtp srp tp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica tail
+XRbp tpd tp VSS sky130_fd_pr__res_high_po w=2 l=1 $ gate line resistor
+
+* hand-over balance sinks
+* They copy the PMOS share into the folding nodes, so the folding currents stay the same in both halves.
+XMbt1 up kk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the NMOS tail ratio
+XMbt2 un kk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the NMOS tail ratio
+XMbb1 fp kk VSS VSS sky130_fd_pr__nfet_01v8 w=5.16 l=1 m=5 ad=1.496 as=1.496 pd=10.9 ps=10.9 $ half the PMOS tail ratio
+XMbb2 fn kk VSS VSS sky130_fd_pr__nfet_01v8 w=5.16 l=1 m=5 ad=1.496 as=1.496 pd=10.9 ps=10.9 $ half the PMOS tail ratio
+
+* folded summing stage
+XMf1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed top current, PBC units
+XMf2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed top current, PBC units
+XMg1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, flat share
+XMg2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, flat share
+XMh1 up PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
+XMh2 un PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
+XMcf1 up cmg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CMFB share of the top current
+XMcf2 un cmg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CMFB share of the top current
+XMcp1 O1P vcp up VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS cascode, about 20 uA
+XMcp2 O1N vcp un VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS cascode, about 20 uA
+XMcn1 O1P vcn fp VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NMOS cascode, about 20 uA
+XMcn2 O1N vcn fn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NMOS cascode, about 20 uA
+XMb1 fp NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom current, NBC units
+XMb2 fn NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom current, NBC units
+XR1p O1P cmt VSS sky130_fd_pr__res_high_po w=2 l=44 $ R1 sets A1 = gm1 R1 near 4
+XR1n O1N cmt VSS sky130_fd_pr__res_high_po w=2 l=44 $ matches XR1p, centre tap senses the common mode
+
+* cascode gate bias
+XMvpb vcp NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one NBC unit
+XMvp vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, sets the top folding nodes near VDD - 0.35 V
+XMvnb vcn PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one PBC unit
+XMvn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, sets the bottom folding nodes near 0.3 V
+
+* common-mode feedback
+XRr1 VDD vref VSS sky130_fd_pr__res_high_po w=0.5 l=150 $ about 100 kohm
+XRr2 vref VSS VSS sky130_fd_pr__res_high_po w=0.5 l=150 $ matches XRr1, vref is VDD/2
+XMc1 VDD cmt ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side
+XMc2 cmg vref ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference side
+XMct ct NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA CMFB tail
+XMc3 cmg cmg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, short so its pole stays far above the loop crossover
+
+* trim DAC at the bottom folding nodes
+Xdac VDD VSS fp fn TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF NBC NBP PBC PBP trimdac
+
+* wire estimates
+Cw_gp gp VSS 10f $ wire estimate
+Cw_gn gn VSS 10f $ wire estimate
+Cw_mid mid VSS 3f $ wire estimate
+Cw_shb shb VSS 5f $ wire estimate
+Cw_shi shi VSS 5f $ wire estimate
+Cw_sn sn VSS 5f $ wire estimate
+Cw_srn srn VSS 3f $ wire estimate
+Cw_tn tn VSS 5f $ wire estimate
+Cw_tnd tnd VSS 3f $ wire estimate
+Cw_kk kk VSS 5f $ wire estimate
+Cw_tpd tpd VSS 3f $ wire estimate
+Cw_tp tp VSS 5f $ wire estimate
+Cw_srp srp VSS 3f $ wire estimate
+Cw_sp sp VSS 5f $ wire estimate
+Cw_up up VSS 5f $ wire estimate
+Cw_un un VSS 5f $ wire estimate
+Cw_fp fp VSS 5f $ wire estimate
+Cw_fn fn VSS 5f $ wire estimate
+Cw_o1p O1P VSS 10f $ wire estimate
+Cw_o1n O1N VSS 10f $ wire estimate
+Cw_cmt cmt VSS 3f $ wire estimate
+Cw_ct ct VSS 2f $ wire estimate
+Cw_cmg cmg VSS 3f $ wire estimate
+Cw_vref vref VSS 3f $ wire estimate
+Cw_vcp vcp VSS 3f $ wire estimate
+Cw_vcn vcn VSS 3f $ wire estimate
+.ends

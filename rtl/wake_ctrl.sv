@@ -1,0 +1,152 @@
+// Wake receiver controller
+`timescale 1ns / 1ps
+
+module wake_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       d,
+    output logic [4:0] trim,
+    output logic       half,
+    output logic       short,
+    output logic       calsel,
+    output logic       cal_done,
+    output logic       cal_fail,
+    output logic       wake
+);
+
+    // Phases
+    localparam logic [1:0] START    = 2'd0;
+    localparam logic [1:0] SEARCH   = 2'd1;
+    localparam logic [1:0] HANDOVER = 2'd2;
+    localparam logic [1:0] LISTEN   = 2'd3;
+
+    // Cycle counts within a bit, from the edge that applies its trial code.
+    // The comparator decides at edge SAMPLE_FIRST and the controller reads
+    // that decision one edge later, so five whole cycles of settling precede
+    // every decision.
+    localparam logic [3:0] SAMPLE_FIRST = 4'd6;
+    localparam logic [3:0] UPPER_APPLY  = 4'd7;
+    localparam logic [3:0] LOWER_APPLY  = 4'd9;
+
+    logic [1:0] sync;
+    logic       rst_sync_n;
+    logic [1:0] phase;
+    logic [2:0] bit_index;
+    logic [3:0] count;
+    logic [1:0] votes;
+    logic       seen_one;
+    logic       seen_zero;
+    logic [1:0] high_run;
+    logic [3:0] low_run;
+
+    logic       upper_bit;
+    logic [3:0] apply_count;
+    logic       clear_bit;
+    logic       sample_now;
+    logic [4:0] trial_mask;
+    logic [4:0] next_mask;
+    logic [4:0] resolved;
+
+    // Synchronize reset release
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            sync <= 2'b00;
+        else
+            sync <= {sync[0], 1'b1};
+    end
+
+    assign rst_sync_n = sync[1];
+
+    // Decode the bit under test
+    assign upper_bit   = (bit_index >= 3'd2);
+    assign apply_count = upper_bit ? UPPER_APPLY : LOWER_APPLY;
+    assign sample_now  = (count >= SAMPLE_FIRST) && (count < apply_count);
+    assign clear_bit   = upper_bit ? (votes != 2'd0) : (votes >= 2'd2);
+    assign trial_mask  = 5'b00001 << bit_index;
+    assign next_mask   = (bit_index == 3'd0) ? 5'b00000 : (5'b00001 << (bit_index - 3'd1));
+    assign resolved    = (clear_bit ? (trim & ~trial_mask) : trim) | next_mask;
+
+    // Calibration search and wake filter
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            phase     <= START;
+            bit_index <= 3'd4;
+            count     <= 4'd0;
+            votes     <= 2'd0;
+            seen_one  <= 1'b0;
+            seen_zero <= 1'b0;
+            high_run  <= 2'd0;
+            low_run   <= 4'd0;
+            trim      <= 5'b10000;
+            half      <= 1'b0;
+            short     <= 1'b0;
+            calsel    <= 1'b0;
+            cal_done  <= 1'b0;
+            cal_fail  <= 1'b0;
+            wake      <= 1'b0;
+        end else begin
+            case (phase)
+                START: begin
+                    short  <= 1'b1;
+                    calsel <= 1'b1;
+                    half   <= 1'b1;
+                    count  <= 4'd0;
+                    phase  <= SEARCH;
+                end
+
+                SEARCH: begin
+                    if (sample_now) begin
+                        votes     <= votes + {1'b0, d};
+                        seen_one  <= seen_one | d;
+                        seen_zero <= seen_zero | ~d;
+                    end
+
+                    if (count == apply_count) begin
+                        trim  <= resolved;
+                        votes <= 2'd0;
+                        count <= 4'd0;
+                        if (bit_index == 3'd0) begin
+                            short  <= 1'b0;
+                            calsel <= 1'b0;
+                            half   <= 1'b0;
+                            phase  <= HANDOVER;
+                        end else begin
+                            bit_index <= bit_index - 3'd1;
+                        end
+                    end else begin
+                        count <= count + 4'd1;
+                    end
+                end
+
+                HANDOVER: begin
+                    // Give the path two cycles to leave calibration before listening
+                    if (count == 4'd1) begin
+                        cal_done <= 1'b1;
+                        cal_fail <= !(seen_one && seen_zero) && (trim == 5'b00000 || trim == 5'b11111);
+                        phase    <= LISTEN;
+                    end
+                    count <= count + 4'd1;
+                end
+
+                LISTEN: begin
+                    if (d) begin
+                        low_run <= 4'd0;
+                        if (high_run == 2'd3)
+                            wake <= !cal_fail;
+                        else
+                            high_run <= high_run + 2'd1;
+                    end else begin
+                        high_run <= 2'd0;
+                        if (low_run == 4'd15)
+                            wake <= 1'b0;
+                        else
+                            low_run <= low_run + 4'd1;
+                    end
+                end
+
+                default: phase <= START;
+            endcase
+        end
+    end
+
+endmodule
