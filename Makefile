@@ -17,7 +17,7 @@ test: rtl
 
 # Receiver at one corner
 wake-tt: rtl
-	signoff sim signoff/wakerx.toml wake --corner $(CORNER) --at cmsel=0.5,vppd=0.1
+	signoff sim signoff/wakerx.toml wake --corner $(CORNER) --at cmsel=0.5 --at vppd=0.1
 
 # Whole sign-off
 signoff: rtl

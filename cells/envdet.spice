@@ -24,14 +24,22 @@ XRmn O2N cmid VSS sky130_fd_pr__res_high_po w=1 l=165 $ matches XRmp
 XCm cmid VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF filters the 50 MHz common-mode ripple
 
 * threshold reference
-* ITH runs from a PMOS copy through R_T to an NMOS copy. The midpoint of R_T is the sensed common mode, so only the mismatch of the two copies flows into the divider.
+* ITH runs from a PMOS source through R_T to an NMOS copy of the pin current. A balance loop moves
+* the PMOS gate until the midpoint of R_T sits at the sensed common mode, so the two currents are
+* equal and nothing flows into the divider, even where the PMOS has under 0.15 V across it.
 XMid ITH ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for output resistance and matching
-XMsink refn ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMid
-XMhalf pref ITH VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of ITH to save current
-XMpd pref pref VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, low saturation voltage
-XMps refp pref VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice XMpd, runs with only 0.15 V across it
-XRtp refp cmid VSS sky130_fd_pr__res_high_po w=1 l=36 $ R_T/2, sets the threshold with ITH
-XRtn cmid refn VSS sky130_fd_pr__res_high_po w=1 l=36 $ R_T/2
+XMsink refn ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMid, sets the R_T current
+XMps refp pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six times XMpd, wide enough to carry ITH in triode
+XRtp refp rmid VSS sky130_fd_pr__res_high_po w=1 l=36 $ R_T/2, sets the threshold with ITH
+XRtn rmid refn VSS sky130_fd_pr__res_high_po w=1 l=36 $ R_T/2
+XCrm rmid VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, dominant pole of the balance loop
+
+* balance loop
+* The pair steers its tail between the supply and the PMOS diode; near 10 MHz crossover, pg pole above 50 MHz.
+XMba VDD rmid bt VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ senses the R_T midpoint
+XMbb pg cmid bt VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ senses the output common mode, feeds the diode
+XMbt bt NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA tail, 2 uA into the diode at balance
+XMpd pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, small so the pg pole stays high
 
 * calibration followers
 XMfp VDD O2P C2P C2P sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of XMsp
@@ -50,5 +58,7 @@ Cw_refp refp VSS 3f $ wire estimate
 Cw_refn refn VSS 3f $ wire estimate
 Cw_cmid cmid VSS 3f $ wire estimate
 Cw_ith ITH VSS 5f $ wire estimate
-Cw_pref pref VSS 3f $ wire estimate
+Cw_pg pg VSS 3f $ wire estimate
+Cw_rmid rmid VSS 3f $ wire estimate
+Cw_bt bt VSS 2f $ wire estimate
 .ends

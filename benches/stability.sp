@@ -1,0 +1,96 @@
+Preamplifier CMFB and FDP loop gains, common-mode step through the hand-over
+* Each loop is driven twice from outside the cell: a current across its break resistor (a series
+* voltage injection) and a current into the gate side. measure/phase_margin.py solves the loop gain.
+
+* supplies and bias
+Vdd vdd 0 {vdd}
+Vdda vdda 0 {vdd}
+Ibias vdd ibias 10u
+Xbias vdd 0 ibias nbc nbp pbc pbp bias
+
+* line through 50 ohm per side, common-mode step for the transient
+Vcm line 0 dc {0.1 + cmsel*(vdd - 0.2)} pwl(0 0.25 100n 0.25 105n 0.85 300n 0.85 305n 0.25)
+Rsp line inp 50
+Rsn line inn 50
+
+* logic levels: SHORT = 0, code 16, HALF = 0
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Xdut vdda 0 inp inn low o1p o1n low low low low high low nbc nbp pbc pbp preamp
+Xload vdd 0 o1p o1n o2p o2n nbc nbp pbc pbp gainstage
+
+* loop injections
+Ivcp o1p xdut.cmt dc 0 ac 0
+Ivcn o1n xdut.cmt dc 0 ac 0
+Iicm 0 xdut.cmt dc 0 ac 0
+Ivn xdut.tnd xdut.tn dc 0 ac 0
+Iin 0 xdut.tn dc 0 ac 0
+Ivp xdut.tpd xdut.tp dc 0 ac 0
+Iip 0 xdut.tp dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+op
+print v(line) v(xdut.tnd) v(xdut.tpd)
+
+* CMFB, centre tap of R1
+alter @ivcp[acmag] = 0.5e-6
+alter @ivcn[acmag] = 0.5e-6
+ac dec 20 1 1e10
+let vd = (v(o1p) + v(o1n))/2
+let vt = v(xdut.cmt)
+wrdata loop_cmfb_v.txt vd vt
+alter @ivcp[acmag] = 0
+alter @ivcn[acmag] = 0
+alter @iicm[acmag] = 1e-6
+ac dec 20 1 1e10
+let vd = (v(o1p) + v(o1n))/2
+let vt = v(xdut.cmt)
+wrdata loop_cmfb_i.txt vd vt
+alter @iicm[acmag] = 0
+
+* NMOS FDP, gate line of the tails
+alter @ivn[acmag] = 1e-6
+ac dec 20 1 1e10
+let vd = v(xdut.tnd)
+let vt = v(xdut.tn)
+wrdata loop_fdpn_v.txt vd vt
+alter @ivn[acmag] = 0
+alter @iin[acmag] = 1e-6
+ac dec 20 1 1e10
+let vd = v(xdut.tnd)
+let vt = v(xdut.tn)
+wrdata loop_fdpn_i.txt vd vt
+alter @iin[acmag] = 0
+
+* PMOS FDP, gate line of the tails
+alter @ivp[acmag] = 1e-6
+ac dec 20 1 1e10
+let vd = v(xdut.tpd)
+let vt = v(xdut.tp)
+wrdata loop_fdpp_v.txt vd vt
+alter @ivp[acmag] = 0
+alter @iip[acmag] = 1e-6
+ac dec 20 1 1e10
+let vd = v(xdut.tpd)
+let vt = v(xdut.tp)
+wrdata loop_fdpp_i.txt vd vt
+alter @iip[acmag] = 0
+
+* common-mode step 0.25 V to 0.85 V and back, through the hand-over band
+tran 0.2n 500n
+let vod = (v(o1p) - v(o1n))*1000
+let ocm = (v(o1p) + v(o1n))/2*1000
+meas tran vod_final avg vod from=280n to=300n
+meas tran vod_base avg vod from=80n to=100n
+let dev = abs(vod - vod_final)
+meas tran cmstep_peak_mv max dev from=100n to=300n
+let band = 2
+meas tran t_out when dev=band fall=last from=100n to=300n
+let cmstep_settle_ns = (t_out - 100n)*1e9
+print cmstep_settle_ns
+meas tran ocm_min min ocm from=100n to=500n
+meas tran ocm_max max ocm from=100n to=500n
+.endc
+.end

@@ -1,0 +1,116 @@
+Wake receiver power-up, bias settling and calibration after reset release
+
+.param cmsel=0.5
+.param ith=10u
+.param ramp_start=10n
+.param ramp_time=1u
+.csparam ramp_end={ramp_start + ramp_time}
+.csparam release={ramp_start + ramp_time + 2u}
+.csparam run_end={ramp_start + ramp_time + 2u + 700n}
+
+* Ramp the supply through its source impedance
+Vsup vsup 0 PWL(0 0 {ramp_start} 0 {ramp_start + ramp_time} {vdd})
+Rsup vsup VDD 1
+
+* Ramp the line and the reference currents with the supply
+* The host's line driver and current references sit on the same rail, so they come up with it.
+Vcm cm 0 PWL(0 0 {ramp_start} 0 {ramp_start + ramp_time} {0.1 + cmsel*(vdd - 0.2)})
+Rline_p cm INP 50
+Rline_n cm INN 50
+Iibias 0 ibias_feed PWL(0 0 {ramp_start} 0 {ramp_start + ramp_time} 10u)
+Vibias ibias_feed IBIAS 0
+Iith 0 ith_feed PWL(0 0 {ramp_start} 0 {ramp_start + ramp_time} {ith})
+Vith ith_feed ITH 0
+
+* Clock driver on the receiver's rail
+* Two kit inverters buffer the ideal clock, so the clock swing follows VDD during the ramp.
+Vclk clk_src 0 PULSE(0 {vdd} 0 100p 100p 4.9n 10n)
+XMd1n clk_b clk_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the second stage only
+XMd1p clk_b clk_src VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the second stage only
+XMd2n clk_drv clk_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 ps edges into the pin and bridge
+XMd2p clk_drv clk_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 ps edges into the pin and bridge
+Cw_clk_b clk_b 0 2f $ wire estimate
+Rclk clk_drv CLK 50
+
+* Release reset 2 us after the ramp
+Vrstn rstn_src 0 PULSE(0 {vdd} {ramp_start + ramp_time + 2u} 1n 1n 1 2)
+Rrstn rstn_src RSTN 50
+Crstn RSTN 0 10f
+
+* Receiver
+Xdut VDD 0 INP INN IBIAS ITH CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF SHORT CALSEL D wakerx
+Cd D 0 2f
+
+* Bias line probes
+* Each probe is one unit mirror of its line, so it carries 1 uA once the cell has settled.
+XPnbc prb_nbc xdut.nbc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NBC unit sink
+XPnbp prb_nbp xdut.nbp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NBP unit sink
+XPpbc prb_pbc xdut.pbc VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PBC unit source
+XPpbp prb_pbp xdut.pbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PBP unit source
+Vpr_nbc VDD prb_nbc 0
+Vpr_nbp VDD prb_nbp 0
+Vpr_pbc prb_pbc 0 0
+Vpr_pbp prb_pbp 0 0
+
+* Controller in Icarus
+.model wake_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_ctrl.vvp"] delay=200p
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+Ain [CLK RSTN D] [clk_d rstn_d d_d] logic_in
+Actl [clk_d rstn_d d_d] [trim4_d trim3_d trim2_d trim1_d trim0_d half_d short_d calsel_d done_d fail_d wake_d] wake_ctrl
+Aout [trim4_d trim3_d trim2_d trim1_d trim0_d half_d short_d calsel_d done_d fail_d wake_d]
++ [trim4_o trim3_o trim2_o trim1_o trim0_o half_o short_o calsel_o done_o fail_o wake_o] logic_out
+
+* Driver output resistance into the receiver's logic pins
+Rtrim4 trim4_o TRIM4 1k
+Rtrim3 trim3_o TRIM3 1k
+Rtrim2 trim2_o TRIM2 1k
+Rtrim1 trim1_o TRIM1 1k
+Rtrim0 trim0_o TRIM0 1k
+Rhalf half_o HALF 1k
+Rshort short_o SHORT 1k
+Rcalsel calsel_o CALSEL 1k
+
+* Status outputs into pad loads
+Rdone done_o CAL_DONE 1k
+Rfail fail_o CAL_FAIL 1k
+Rwake wake_o WAKE 1k
+Cdone CAL_DONE 0 10f
+Cfail CAL_FAIL 0 10f
+Cwake WAKE 0 10f
+
+.control
+set num_threads=1
+save v(vsup) v(rstn) v(cal_done) v(cal_fail) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
++ i(vpr_nbc) i(vpr_nbp) i(vpr_pbc) i(vpr_pbp)
+tran 100p $&run_end
+
+* Find reset release and the end of calibration
+let half_supply = v(vsup)[length(v(vsup)) - 1] / 2
+meas tran reset_release when v(rstn)=half_supply rise=1
+meas tran done_peak max v(cal_done) from=$&release to=$&run_end
+let cal_done_rose = done_peak > half_supply
+print cal_done_rose
+if cal_done_rose
+  meas tran done_time when v(cal_done)=half_supply rise=1
+  let cal_cycles = (done_time - reset_release) / 10n
+  print cal_cycles
+  let last = length(v(vsup)) - 1
+  let trim_code = floor(v(trim4)[last]/half_supply) * 16 + floor(v(trim3)[last]/half_supply) * 8
+  + + floor(v(trim2)[last]/half_supply) * 4 + floor(v(trim1)[last]/half_supply) * 2
+  + + floor(v(trim0)[last]/half_supply)
+  let cal_fail_level = floor(v(cal_fail)[last]/half_supply)
+  echo "trim code $&trim_code, cal_fail $&cal_fail_level"
+end
+
+* Write the probe currents, then the events in a plot of their own
+wrdata startup_bias.txt i(vpr_nbc) i(vpr_nbp) i(vpr_pbc) i(vpr_pbp)
+set release_time = "$&reset_release"
+setplot new
+let index = vector(2)
+let events = vector(2)
+let events[0] = $&ramp_end
+let events[1] = $release_time
+wrdata startup_events.txt events
+.endc
+.end

@@ -1,0 +1,69 @@
+# magpie-wake
+
+magpie-wake is a signal-detect wake-up receiver, hard IP in SKY130 for a network link chip. It watches a
+differential line while the link sleeps and asserts WAKE when a 25 MHz burst of 100 mVppd arrives, at any line
+common mode from 0.1 V to VDD - 0.1 V. A burst of 40 mVppd never wakes it. At start-up it trims its own offset
+with the inputs shorted, and it must not false-wake from supply ripple. It runs from one 1.62 to 1.98 V supply
+from 0 to 100 C, and is built from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1.
+
+The input stage is a complementary rail-to-rail pair in weak inversion whose two halves are fed through feedback
+differential pairs, so one shared bias current is steered to whichever half the line's common mode allows. Because
+gm = I/(n·kT/q) in weak inversion, the sum stays flat over common mode, and a PTAT share of the bias keeps it flat
+over temperature. The detect threshold follows 1/gm, so this is what holds the threshold in place.
+
+```
+            preamp             gainstage        envdet                comparator         wake_ctrl
+ INP ─[S]─▶ FDP rail-to-rail ─▶ R-loaded  ─O2─▶ squarer + replica ─▶ TG mux,          ─D─▶ SAR and    ─▶ WAKE
+ INN ─[S]─▶ folded sum, CMFB    NMOS pair        RC filters, cal      StrongARM,           wake filter ─▶ CAL_DONE
+            trim DAC ◀──────────────── TRIM[4:0], HALF, SHORT ◀─────  SR latch ◀─ CALSEL ─┘             ─▶ CAL_FAIL
+ bias: IBIAS mirror and PTAT cell to every tail                 ITH ─▶ replica threshold
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the tools of the `chip` machine: ngspice 45 with XSPICE code models, Icarus Verilog 13, Python 3 with
+NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`.
+`signoff` is required: it judges every row of the specification, and only a last line of `SIGNOFF PASS` means
+the receiver is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+Run the receiver at the typical corner and print its WAKE delay:
+
+    make wake-tt
+
+Run the project's tests:
+
+    make test
+
+`bash .ci/run` builds everything from source, runs the tests and runs `signoff run` on each configuration in
+`signoff/`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | input | line, common mode 0.1 V to VDD - 0.1 V |
+| IBIAS | input | 10 µA into the pin |
+| ITH | input | threshold reference current into the pin, ITH_VALUE nominal |
+| CLK | input | 100 MHz |
+| RSTN | input | active low; hold it low for at least 2 µs after VDD reaches 1.62 V |
+| WAKE | output | asserted after 4 decisions above the threshold, released after 16 below it |
+| CAL_DONE | output | offset calibration finished |
+| CAL_FAIL | output | calibration ended at a code limit with every decision equal; WAKE is held low |
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit a block |
+| `rtl/` | the controller `wake_ctrl` in SystemVerilog |
+| `benches/` | ngspice testbenches of the rows |
+| `measure/` | measurement scripts that turn bench output into figures |
+| `flow/` | the controller's OpenROAD flow set-up and timing script |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | design review, design notes |
+| `tests/` | tests of the measurements |
