@@ -1,6 +1,5 @@
 Receiver offset before and after the start-up trim search
-.param vcm={0.1 + cmsel*(vdd - 0.2)}
-.param ith=10u
+.param ith=7u
 
 * supply and references
 Vsup vsup 0 {vdd}
@@ -9,7 +8,7 @@ Ibias vdd ibias 10u
 Ith vdd ith {ith}
 
 * line through 50 ohm per side
-Vcm cm 0 {vcm}
+Vcm cm 0 {0.1 + cmsel*(vdd - 0.2)}
 Vdp pcm cm 0
 Edn ncm cm pcm cm -1
 Rinp pcm inp 50
@@ -59,6 +58,7 @@ set code = 0
 set pos = 4
 repeat 5
   let trial = $code + 2^$pos
+  set trialv = "$&trial"
   let bit0 = floor(trial/1) - 2*floor(trial/2)
   let bit1 = floor(trial/2) - 2*floor(trial/4)
   let bit2 = floor(trial/4) - 2*floor(trial/8)
@@ -77,7 +77,7 @@ repeat 5
   op
   let decision = v(xdut.c2p) - v(xdut.c2n)
   if decision < 0
-    set code = "$&trial"
+    set code = "$trialv"
   end
   let nextpos = $pos - 1
   set pos = "$&nextpos"
@@ -104,16 +104,20 @@ alter vhalf dc = 0
 alter vshort dc = 0
 
 * residual at the three line common modes
+* kept as strings: vectors made by let vanish when a sweep starts a new plot
 let cm0 = 0.1
 let cm1 = 0.1 + 0.5*($vddv - 0.2)
 let cm2 = $vddv - 0.1
-alter vcm dc = $&cm0
+set cm0s = "$&cm0"
+set cm1s = "$&cm1"
+set cm2s = "$&cm2"
+alter vcm dc = $cm0s
 dc vdp -25m 25m 0.5m
 wrdata offset_trim_0.txt v(xdut.c2p)-v(xdut.c2n) v(inp)-v(inn)
-alter vcm dc = $&cm1
+alter vcm dc = $cm1s
 dc vdp -25m 25m 0.5m
 wrdata offset_trim_1.txt v(xdut.c2p)-v(xdut.c2n) v(inp)-v(inn)
-alter vcm dc = $&cm2
+alter vcm dc = $cm2s
 dc vdp -25m 25m 0.5m
 wrdata offset_trim_2.txt v(xdut.c2p)-v(xdut.c2n) v(inp)-v(inn)
 echo "calibrated at $calcm V"

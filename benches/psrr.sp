@@ -1,6 +1,5 @@
 Preamplifier differential supply rejection at 10 MHz, at the trimmed code
-.param vcm={0.1 + cmsel*(vdd - 0.2)}
-.param ith=10u
+.param ith=7u
 
 * supply and references
 Vsup vsup 0 dc {vdd} ac 0
@@ -9,7 +8,7 @@ Ibias vdd ibias 10u
 Ith vdd ith {ith}
 
 * line through 50 ohm per side
-Vcm cm 0 {vcm}
+Vcm cm 0 {0.1 + cmsel*(vdd - 0.2)}
 Vdp pcm cm dc 0 ac 0
 Edn ncm cm pcm cm -1
 Rinp pcm inp 50
@@ -51,6 +50,7 @@ set code = 0
 set pos = 4
 repeat 5
   let trial = $code + 2^$pos
+  set trialv = "$&trial"
   let bit0 = floor(trial/1) - 2*floor(trial/2)
   let bit1 = floor(trial/2) - 2*floor(trial/4)
   let bit2 = floor(trial/4) - 2*floor(trial/8)
@@ -69,7 +69,7 @@ repeat 5
   op
   let decision = v(xdut.c2p) - v(xdut.c2n)
   if decision < 0
-    set code = "$&trial"
+    set code = "$trialv"
   end
   let nextpos = $pos - 1
   set pos = "$&nextpos"

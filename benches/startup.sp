@@ -1,7 +1,7 @@
 Wake receiver power-up, bias settling and calibration after reset release
 
 .param cmsel=0.5
-.param ith=10u
+.param ith=7u
 .param ramp_start=10n
 .param ramp_time=1u
 .csparam ramp_end={ramp_start + ramp_time}

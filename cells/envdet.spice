@@ -21,25 +21,28 @@ XCfr ENVREF VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ matches XCfs
 * output common mode sense
 XRmp O2P cmid VSS sky130_fd_pr__res_high_po w=1 l=165 $ ten times RL, so the gain stage loses about 10 percent
 XRmn O2N cmid VSS sky130_fd_pr__res_high_po w=1 l=165 $ matches XRmp
-XCm cmid VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF filters the 50 MHz common-mode ripple
+XCm cmid VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF to VDD: filters the 50 MHz ripple and follows supply steps as O2 does
 
 * threshold reference
 * ITH runs from a PMOS source through R_T to an NMOS copy of the pin current. A balance loop moves
-* the PMOS gate until the midpoint of R_T sits at the sensed common mode, so the two currents are
-* equal and nothing flows into the divider, even where the PMOS has under 0.15 V across it.
-XMid ITH ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for output resistance and matching
-XMsink refn ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMid, sets the R_T current
-XMps refp pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six times XMpd, wide enough to carry ITH in triode
+* the PMOS gate until the midpoint of R_T sits at the sensed common mode, so the replica squarer
+* sees +-ITH*R_T/2 about the same common mode as the signal squarer.
+XMid ITH ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units of ITH/3, long for output resistance and matching
+XMsink refn ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMid, sets the R_T current to ITH
+XMps refp pg VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 m=6 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, so its gate stays high enough for XMbb at ss_cold
 XRtp refp rmid VSS sky130_fd_pr__res_high_po w=1 l=36 $ R_T/2, sets the threshold with ITH
 XRtn rmid refn VSS sky130_fd_pr__res_high_po w=1 l=36 $ R_T/2
-XCrm rmid VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, dominant pole of the balance loop
+XCrm rmid VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF to VDD: loop load, and holds the replica on the supply above the loop bandwidth
 
 * balance loop
-* The pair steers its tail between the supply and the PMOS diode; near 10 MHz crossover, pg pole above 50 MHz.
-XMba VDD rmid bt VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ senses the R_T midpoint
-XMbb pg cmid bt VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ senses the output common mode, feeds the diode
-XMbt bt NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA tail, 2 uA into the diode at balance
-XMpd pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, small so the pg pole stays high
+* Pair with a mirror load drives the PMOS gate; its gain removes the pair's need for an input step.
+* The pair's output must sit above its tail node, so pg >= cmid - Vt(n) - the tightest point is ss_cold.
+XMba la rmid bt VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long and narrow: large VGS keeps bt low for the outputs' headroom
+XMbb pg cmid bt VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMba
+XMbt bt ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one XMid unit, ITH/3 tail
+XMla la la VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ load diode at the current density of XMps, so both load drains sit at one voltage
+XMlb pg la VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMla
+XCc pg refp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF Miller capacitor, splits the pg and rmid poles
 
 * calibration followers
 XMfp VDD O2P C2P C2P sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of XMsp
@@ -61,4 +64,5 @@ Cw_ith ITH VSS 5f $ wire estimate
 Cw_pg pg VSS 3f $ wire estimate
 Cw_rmid rmid VSS 3f $ wire estimate
 Cw_bt bt VSS 2f $ wire estimate
+Cw_la la VSS 3f $ wire estimate
 .ends

@@ -1,5 +1,62 @@
 Design notes
 ============
 
-Each entry records a design failure met while building the receiver, its cause and the fix.
+Each entry records a design failure met while building the receiver, its cause and the fix. Figures come from
+``signoff sim`` runs of the schematic at the corner named, or from operating-point runs of the bench decks that
+``signoff sim`` wrote, as each entry says.
 
+Threshold reference: PMOS copy out of headroom
+----------------------------------------------
+
+*Failure.* The first reference fed R_T from a PMOS copy of ITH at the top and an NMOS copy at the bottom, with
+the midpoint of R_T tied to the sensed output common mode, so that only the mismatch of the two copies would flow
+into the divider.
+
+*Cause.* The top of R_T sits at the O2 common mode plus ITH·R_T/2, which is about 0.15 V under VDD. The PMOS copy
+ran in triode there, so it gave less than ITH and the difference flowed into the common-mode divider, moving the
+replica's common mode away from the signal squarer's.
+
+*Fix.* A balance loop sets the PMOS gate so that the midpoint of R_T equals the sensed common mode; nothing flows
+into the divider at balance.
+
+Threshold reference: balance loop without gain
+----------------------------------------------
+
+*Failure.* With the first balance loop, ENVREF did not follow ITH: 0.9963 V at 10 µA and 0.9973 V at 7 µA at
+tt (wake bench, ``signoff sim`` with ``--at ith=7e-6,8.5e-6``), and the trapezoid threshold sat between 60 and
+70 mVppd at any ITH. An operating point of the same deck showed the midpoint of R_T 38 mV above the sensed common
+mode at 5 µA and 74 mV below it at 14 µA, with the top of R_T held near 1.63 V.
+
+*Cause.* Two faults. The pair's output device (XMbb) had its drain on a PMOS diode at VDD minus about 0.97 V and
+its source at the common mode minus 0.75 V, so it ran in triode with 50 mV across it at tt and 10 mV at ss_cold.
+And the pair drove a diode that was mirrored six times into R_T, so the split of its fixed 4 µA tail was set by
+ITH/6: away from ITH = 12 µA the pair needed an input step of tens of millivolts to make that split.
+
+*Fix.* The pair now has a mirror load, its output drives the PMOS gate directly and a 0.5 pF Miller capacitor
+splits the two poles, so the split is balanced at every ITH. The pair is long and narrow (w=1 l=8) so that its
+tail node sits low, and the PMOS source is wide (weak inversion) so that its gate sits high. Operating points at
+5 to 14 µA put the midpoint within 1.5 mV of the common mode at tt and ff_hot and within 4 to 7 mV at ss_cold,
+where the pair's output device is still just in triode. A version with a source follower between the pair and
+the PMOS gate was tried and dropped: its load diode at VDD minus 1.1 V put the other side of the pair in triode
+and the loop latched with the PMOS gate at 0 V. The common-mode sense capacitor and the loop capacitor now return
+to VDD, so above the loop bandwidth the replica follows the supply as the O2 common mode does.
+
+Bench trim searches lost their state
+------------------------------------
+
+*Failure.* The offset and PSRR benches failed with "no assignment found": the trim search never set a code.
+
+*Cause.* In the ngspice control language a vector made by ``let`` belongs to the current plot, and each ``op`` or
+``dc`` starts a new one, so the trial code and the common-mode values were gone when they were read.
+
+*Fix.* The values are kept as ``set`` strings across the analyses.
+
+Bench parameter read only by another parameter
+----------------------------------------------
+
+*Failure.* ``signoff sim`` refused the PSRR bench: the deck never used ``{cmsel}``.
+
+*Cause.* The line common mode was a ``.param`` built from ``cmsel``, and the source read that parameter, so the
+row's ``cmsel`` never reached an element line.
+
+*Fix.* The common-mode source computes its value from ``cmsel`` itself, in the PSRR and offset benches.
