@@ -1,5 +1,5 @@
 Receiver offset before and after the start-up trim search
-.param ith=7u
+.param ith=6.8u
 
 * supply and references
 Vsup vsup 0 {vdd}
@@ -49,7 +49,7 @@ set calcm = "$&linecm"
 
 * untrimmed: code 10000 with the half step on gives zero DAC current
 alter vshort dc = 0
-dc vdp -25m 25m 0.5m
+dc vdp -25m 25m 1m
 wrdata offset_raw.txt v(xdut.c2p)-v(xdut.c2n) v(inp)-v(inn)
 alter vshort dc = $vddv
 
@@ -104,6 +104,7 @@ alter vhalf dc = 0
 alter vshort dc = 0
 
 * residual at the three line common modes
+* The sweeps span +-10 mV, well past the 4 mV limit, so a residual out of range fails the measurement.
 * kept as strings: vectors made by let vanish when a sweep starts a new plot
 let cm0 = 0.1
 let cm1 = 0.1 + 0.5*($vddv - 0.2)
@@ -112,13 +113,13 @@ set cm0s = "$&cm0"
 set cm1s = "$&cm1"
 set cm2s = "$&cm2"
 alter vcm dc = $cm0s
-dc vdp -25m 25m 0.5m
+dc vdp -10m 10m 0.25m
 wrdata offset_trim_0.txt v(xdut.c2p)-v(xdut.c2n) v(inp)-v(inn)
 alter vcm dc = $cm1s
-dc vdp -25m 25m 0.5m
+dc vdp -10m 10m 0.25m
 wrdata offset_trim_1.txt v(xdut.c2p)-v(xdut.c2n) v(inp)-v(inn)
 alter vcm dc = $cm2s
-dc vdp -25m 25m 0.5m
+dc vdp -10m 10m 0.25m
 wrdata offset_trim_2.txt v(xdut.c2p)-v(xdut.c2n) v(inp)-v(inn)
 echo "calibrated at $calcm V"
 .endc

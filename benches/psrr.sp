@@ -1,5 +1,5 @@
 Preamplifier differential supply rejection at 10 MHz, at the trimmed code
-.param ith=7u
+.param ith=6.8u
 
 * supply and references
 Vsup vsup 0 dc {vdd} ac 0

@@ -1,7 +1,7 @@
 Wake receiver power-up, bias settling and calibration after reset release
 
 .param cmsel=0.5
-.param ith=7u
+.param ith=6.8u
 .param ramp_start=10n
 .param ramp_time=1u
 .csparam ramp_end={ramp_start + ramp_time}

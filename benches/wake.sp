@@ -4,7 +4,7 @@ Wake receiver and controller, 25 MHz burst on the line
 .param ripple=0
 .param shape=0
 * Threshold current into ITH, to be matched to the envelope detector's R_T
-.param ith=7u
+.param ith=6.8u
 .param tburst=800n
 .param trapezoid={vppd/4*(1-shape)}
 .param sine={vppd/4*shape}

@@ -116,7 +116,9 @@ Findings
        threshold planned at 63 mVppd nominal and 82 mVppd worst, a 100 mVppd sine never wakes the receiver at
        the worst corner, and no bench applied a sine.
      - Serious
-     - The trapezoid threshold is set near 52 mVppd, so the highest trapezoid threshold times the sine's k
-       stays under 100 mVppd and the lowest stays above 40 mVppd.
+     - ITH is set so that the highest sine threshold stays under 100 mVppd and the lowest trapezoid threshold
+       stays above 40 mVppd. At 6.8 µA and mid-rail the schematic's trapezoid threshold lies between 50 and
+       60 mVppd and its sine threshold between 70 and 85 mVppd at the three corners (wake bench brackets in
+       the README).
      - The project's own row ``wake_sine_100mvppd`` runs the wake bench with a sine burst (shape = 1) at every
        corner and common mode of ``wake_100mvppd``.

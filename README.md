@@ -23,6 +23,17 @@ over temperature. The detect threshold follows 1/gm, so this is what holds the t
 
 RESULTS_TABLE
 
+## Threshold
+
+The threshold follows ITH·R_T/(A1·A2), where R_T is the replica resistor (two res_high_po halves, 24.7 kΩ at tt)
+and A1·A2 is the gain from the pins to O2 (7.6 at tt, from the O2 swing at 40 mVppd). ITH is 6.8 µA. A sine burst
+needs more amplitude than the trapezoid (2 ns edges) of the wake bench, because its envelope after squaring is
+lower, so both shapes are run. The brackets below are the amplitudes between which WAKE first rises within
+400 ns of the burst start, at a line common mode of VDD/2, from `signoff sim signoff/wakerx.toml wake --corner C
+--at cmsel=0.5 --at vppd=...` (and `--at shape=1` for the sine), schematic.
+
+THRESHOLD_TABLE
+
 ## Using it
 
 You need the tools of the `chip` machine: ngspice 45 with XSPICE code models, Icarus Verilog 13, Python 3 with
@@ -48,7 +59,7 @@ Run the project's tests:
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | input | line, common mode 0.1 V to VDD - 0.1 V |
 | IBIAS | input | 10 µA into the pin |
-| ITH | input | threshold reference current into the pin, ITH_VALUE nominal |
+| ITH | input | threshold reference current into the pin, 6.8 µA nominal |
 | CLK | input | 100 MHz |
 | RSTN | input | active low; hold it low for at least 2 µs after VDD reaches 1.62 V |
 | WAKE | output | asserted after 4 decisions above the threshold, released after 16 below it |
