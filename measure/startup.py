@@ -8,6 +8,39 @@ from measure.tables import MeasureError, read_columns
 
 BAND = 0.05
 WINDOW = 100e-9
+CLOCK_PERIOD = 10e-9
+
+
+def clock_average(time, current, period=CLOCK_PERIOD):
+    """Mean of `current` over the `period` before each sample, from the sample one period in onwards.
+
+    The probes also carry the displacement currents of their own capacitances at every clock edge, which
+    are not bias current, so the band is applied to the mean over one clock period.
+    """
+    if period <= 0:
+        raise MeasureError("averaging period must be positive")
+    charge = [0.0]
+    for index in range(1, len(time)):
+        step = time[index] - time[index - 1]
+        if step < 0:
+            raise MeasureError("time runs backwards")
+        charge.append(charge[-1] + 0.5 * (current[index] + current[index - 1]) * step)
+    averaged_time, averaged = [], []
+    low = 0
+    for index, moment in enumerate(time):
+        if moment < time[0] + period:
+            continue
+        edge = moment - period
+        while time[low + 1] < edge:
+            low += 1
+        fraction = (edge - time[low]) / (time[low + 1] - time[low]) if time[low + 1] > time[low] else 0.0
+        slope = current[low] + fraction * (current[low + 1] - current[low])
+        charge_at_edge = charge[low] + 0.5 * (current[low] + slope) * (edge - time[low])
+        averaged_time.append(moment)
+        averaged.append((charge[index] - charge_at_edge) / period)
+    if len(averaged) < 2:
+        raise MeasureError("record shorter than two clock periods")
+    return averaged_time, averaged
 
 
 def settle_time(time, current, start, reference_time):
@@ -44,7 +77,8 @@ def main():
     worst = 0.0
     try:
         for index, name in enumerate(names):
-            settle = settle_time(time, columns[2 * index + 1], ramp_end, release)
+            averaged_time, averaged = clock_average(time, columns[2 * index + 1])
+            settle = settle_time(averaged_time, averaged, ramp_end, release)
             print(f"bias line {name} settles {settle*1e9:.1f} ns after the ramp")
             worst = max(worst, settle)
     except MeasureError as error:

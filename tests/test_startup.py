@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from measure.startup import settle_time
+from measure.startup import clock_average, settle_time
 from measure.tables import MeasureError
 
 
@@ -61,7 +61,8 @@ def test_slowest_line_in_any_order(tmp_path, taus):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     value = float(result.stdout.split("settle_ns = ")[1])
-    assert value == pytest.approx(200 * math.log(20), abs=2)
+    # the clock-period average lags the record by about half a period
+    assert value == pytest.approx(200 * math.log(20) + 5, abs=2)
 
 
 def test_missing_or_garbled_fails(tmp_path):
@@ -73,3 +74,42 @@ def test_missing_or_garbled_fails(tmp_path):
     (tmp_path / "startup_bias.txt").write_text("0 1 2\nx y z\n")
     result = run_post(tmp_path)
     assert result.returncode != 0 and "settle_ns" not in result.stdout
+
+
+def test_clock_ripple_is_averaged():
+    print("startup: settled line with +-10% ripple at the 100 MHz clock")
+    time = grid(step=0.1e-9)
+    current = [1e-6 * (1 + 0.1 * math.sin(2 * math.pi * 100e6 * moment)) for moment in time]
+    averaged_time, averaged = clock_average(time, current)
+    assert max(abs(value / 1e-6 - 1) for value in averaged) < 1e-3
+    assert settle_time(averaged_time, averaged, 1e-6, 2.9e-6) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_average_keeps_level_and_timing():
+    print("startup: a 2x step is read as 2x, and enters the 5% band 0.9 clock periods late")
+    time = grid(step=0.1e-9)
+    current = [1e-6 if moment < 1.5e-6 else 2e-6 for moment in time]
+    averaged_time, averaged = clock_average(time, current)
+    assert averaged[-1] == pytest.approx(2e-6, rel=1e-6)
+    assert averaged[0] == pytest.approx(1e-6, rel=1e-6)
+    settle = settle_time(averaged_time, averaged, 1e-6, 2.9e-6)
+    assert settle == pytest.approx(0.5e-6 + 0.9 * 10e-9, abs=0.3e-9)
+
+
+def test_slow_ripple_still_fails():
+    print("startup: 2 MHz ripple of 10% is not averaged away")
+    time = grid(step=0.5e-9)
+    current = [1e-6 * (1 + 0.1 * math.sin(2 * math.pi * 2e6 * moment)) for moment in time]
+    averaged_time, averaged = clock_average(time, current)
+    try:
+        settle = settle_time(averaged_time, averaged, 1e-6, 2.9e-6)
+    except MeasureError:
+        return
+    assert settle > 1.5e-6
+
+
+def test_average_rejects_short_or_backward_records():
+    with pytest.raises(MeasureError):
+        clock_average([0.0, 5e-9], [1.0, 1.0])
+    with pytest.raises(MeasureError):
+        clock_average([0.0, 20e-9, 10e-9, 30e-9], [1.0, 1.0, 1.0, 1.0])
