@@ -37,7 +37,16 @@ Rhalf halfd half 1k
 Rshort shortd short 1k
 Rcalsel calseld calsel 1k
 
-Xdut vdd 0 inp inn ibias ith clk trim0 trim1 trim2 trim3 trim4 half short calsel d wakerx
+* receiver blocks, connected as in wakerx so the preamplifier sees its own loads
+Xbias vdd 0 ibias nbc nbp pbc pbp bias
+Xdut vdd 0 inp inn short o1p o1n trim0 trim1 trim2 trim3 trim4 half nbc nbp pbc pbp preamp
+Xgain vdd 0 o1p o1n o2p o2n nbc nbp pbc pbp gainstage
+Xenv vdd 0 o2p o2n ith env envref c2p c2n nbc nbp pbc pbp envdet
+Xcomp vdd 0 env envref c2p c2n calsel clk d nbc nbp pbc pbp comparator
+Cw_nbc nbc 0 20f $ wire estimate
+Cw_nbp nbp 0 20f $ wire estimate
+Cw_pbc pbc 0 20f $ wire estimate
+Cw_pbp pbp 0 20f $ wire estimate
 
 .control
 set num_threads=1
@@ -67,7 +76,7 @@ repeat 5
   alter vt3 dc = $&level3
   alter vt4 dc = $&level4
   op
-  let decision = v(xdut.c2p) - v(xdut.c2n)
+  let decision = v(c2p) - v(c2n)
   if decision < 0
     set code = "$trialv"
   end
@@ -98,14 +107,14 @@ alter vshort dc = 0
 * supply to differential output, 1 V on the supply source
 alter @vsup[acmag] = 1
 ac lin 1 10e6 10e6
-let supply_gain = mag(v(xdut.o1p) - v(xdut.o1n)) / mag(v(vdd))
+let supply_gain = mag(v(o1p) - v(o1n)) / mag(v(vdd))
 set sgstr = "$&supply_gain"
 alter @vsup[acmag] = 0
 
 * differential gain from the pins, through the input switches
 alter @vdp[acmag] = 0.5
 ac lin 1 10e6 10e6
-let diff_gain = mag(v(xdut.o1p) - v(xdut.o1n)) / mag(v(inp) - v(inn))
+let diff_gain = mag(v(o1p) - v(o1n)) / mag(v(inp) - v(inn))
 let psrr_db = 20*log10(diff_gain / $sgstr)
 print diff_gain psrr_db
 .endc

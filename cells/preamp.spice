@@ -57,14 +57,14 @@ XMbb1 fp kk VSS VSS sky130_fd_pr__nfet_01v8 w=5.16 l=1 m=5 ad=1.496 as=1.496 pd=
 XMbb2 fn kk VSS VSS sky130_fd_pr__nfet_01v8 w=5.16 l=1 m=5 ad=1.496 as=1.496 pd=10.9 ps=10.9 $ half the PMOS tail ratio
 
 * folded summing stage
-XMf1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed top current, PBC units
-XMf2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed top current, PBC units
+XMf1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed top current, PBC units, two above balance so the CMFB works near mid-range at ss_cold
+XMf2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMf1
 XMg1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, flat share
 XMg2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, flat share
 XMh1 up PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
 XMh2 un PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
-XMcf1 up cmg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CMFB share of the top current
-XMcf2 un cmg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CMFB share of the top current
+XMcf1 up cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CMFB share of the top current
+XMcf2 un cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CMFB share of the top current
 XMcp1 O1P vcp up VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS cascode, about 20 uA
 XMcp2 O1N vcp un VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS cascode, about 20 uA
 XMcn1 O1P vcn fp VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NMOS cascode, about 20 uA
@@ -86,7 +86,7 @@ XRr2 vref VSS VSS sky130_fd_pr__res_high_po w=0.5 l=150 $ matches XRr1, vref is 
 XMc1 VDD cmt ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side
 XMc2 cmg vref ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference side
 XMct ct NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA CMFB tail
-XMc3 cmg cmg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, short so its pole stays far above the loop crossover
+XMc3 cmg cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, narrow so the pole at cmg stays well above the loop crossover
 
 * trim DAC at the bottom folding nodes
 Xdac VDD VSS fp fn TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF NBC NBP PBC PBP trimdac

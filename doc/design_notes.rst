@@ -60,3 +60,34 @@ Bench parameter read only by another parameter
 row's ``cmsel`` never reached an element line.
 
 *Fix.* The common-mode source computes its value from ``cmsel`` itself, in the PSRR and offset benches.
+
+Start-up probes read clock-edge currents
+----------------------------------------
+
+*Failure.* The start-up bench gave no figure at ff_hot: a bias line was "still outside its band before the
+reference time", although its mean had been steady for more than a microsecond (``signoff sim`` of the startup
+bench, all three corners).
+
+*Cause.* Every probe current carried a spike at each 100 MHz clock edge, ±3 to 4% of the bias current at tt and up
+to ±6% at ff_hot. It is the displacement current of the probe device's own capacitances as the supply bounces
+through its source impedance, not a change of bias. Decoupling capacitors of 1 pF on each bias line, to the rail
+of its devices' sources, were tried and left the spikes as they were. They also slowed the PTAT loop so that NBP
+settled only after about 1.7 µs at ss_cold, so they were not kept.
+
+*Fix.* The measurement applies the 5% band to the mean of each probe current over one clock period. With it the
+lines settle within 0.72 µs (ff_hot) to 1.07 µs (ss_cold) of the end of the ramp, from the same runs.
+
+Preamplifier CMFB out of range at ss_cold
+-----------------------------------------
+
+*Failure.* At ss_cold two of ten mismatch samples of the PSRR bench ended the trim search at code 31 with a
+trimmed PSRR figure of 42 dB (``signoff sim`` of the psrr bench, three corners, ten samples). The operating point
+of one of them had the O1 common mode at 0.23 V instead of 0.81 V, the gain stage cut off and O2 at VDD.
+
+*Cause.* The common-mode loop can only add current at the top folding nodes, up to its tail current. At nominal
+ss_cold it already added 78% of its tail, because the tail sits at 0.1 V and loses current there, and a sample's
+mismatch asked for more than the rest. The output fell until the NMOS cascodes left saturation.
+
+*Fix.* Two more PBC units of fixed top current per side (17 instead of 15), so that the loop's share at nominal is
+39% at tt, 49% at ss_cold and 33% at ff_hot (operating points of the psrr deck without mismatch), and the failing
+sample settles with O1 at 0.74 V.
