@@ -91,3 +91,29 @@ mismatch asked for more than the rest. The output fell until the NMOS cascodes l
 *Fix.* Two more PBC units of fixed top current per side (17 instead of 15), so that the loop's share at nominal is
 39% at tt, 49% at ss_cold and 33% at ff_hot (operating points of the psrr deck without mismatch), and the failing
 sample settles with O1 at 0.74 V.
+
+PSRR at the low common mode (open)
+----------------------------------
+
+*Failure.* ``psrr_10mhz`` is 32.7 dB at ff_hot, cmsel 0, sample 7, and 5 of 90 samples are under 40 dB; every
+sample is above 42 dB at tt and ss_cold (``signoff sim`` of the psrr bench, three corners, ten samples).
+
+*Cause.* In one failing sample, the supply connection of groups of devices was moved in turn to a quiet copy of
+VDD. Moving the PMOS tail together with its FDP replica tail and replica pair raised the figure to 51 dB. Moving
+either alone lowered it to 21 to 22 dB, and moving the bias cell, the trim DAC, the folding sources, the cascode
+bias, the CMFB reference or the input switches did not raise it. The tail and its replica track each other only
+in part at 10 MHz, and the pair's mismatch turns the tail current's supply ripple into a differential signal.
+
+*Attempt 1.* Tail and replica tail at l=1 (twice as wide): worst sample 34.4 dB at ff_hot cmsel 0, but the
+stability bench's common-mode step no longer settled at ff_hot. Not kept.
+
+Trimmed offset away from the calibration common mode (open)
+-----------------------------------------------------------
+
+*Failure.* ``offset_trimmed`` is 4.19 mV at ss_cold for sample 4, calibrated at 0.1 V and measured at mid-rail;
+at 0.1 V the same sample is trimmed to 0.2 mV (``signoff sim`` of the offset bench at ss_cold, ten samples, and a
+rerun of that sample's deck with the final preamplifier).
+
+*Cause.* The trim is found while the PMOS half carries the signal. At mid-rail the NMOS half takes over, and the
+difference between the two halves' offsets returns, up to 4.2 mV where the budget allowed 0.6 mV. Not yet
+attempted.

@@ -32,7 +32,14 @@ lower, so both shapes are run. The brackets below are the amplitudes between whi
 400 ns of the burst start, at a line common mode of VDD/2, from `signoff sim signoff/wakerx.toml wake --corner C
 --at cmsel=0.5 --at vppd=...` (and `--at shape=1` for the sine), schematic.
 
-THRESHOLD_TABLE
+| Corner | Trapezoid | Trapezoid with 50 mVpp ripple | Sine |
+|---|---|---|---|
+| tt | 55 to 60 mVppd | 55 to 60 mVppd | 75 to 80 mVppd |
+| ss_cold | 60 to 65 mVppd | 60 to 65 mVppd | 85 to 90 mVppd |
+| ff_hot | 50 to 55 mVppd | 50 to 55 mVppd | at most 70 mVppd (70 wakes; lower amplitudes not run) |
+
+Each bracket means that the lower amplitude did not wake the receiver within 400 ns and the higher one did. At
+tt, 55 mVppd with ripple woke it after 540 ns, outside the window.
 
 ## Using it
 
