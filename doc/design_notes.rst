@@ -95,8 +95,9 @@ sample settles with O1 at 0.74 V.
 PSRR at the low common mode (open)
 ----------------------------------
 
-*Failure.* ``psrr_10mhz`` is 32.7 dB at ff_hot, cmsel 0, sample 7, and 5 of 90 samples are under 40 dB; every
-sample is above 42 dB at tt and ss_cold (``signoff sim`` of the psrr bench, three corners, ten samples).
+*Failure.* ``psrr_10mhz`` is 32.7 dB at ff_hot, cmsel 0, and 7 of 90 samples are under 40 dB: six at ff_hot and
+one at ss_cold (39.4 dB), all at cmsel 0. The mid-rail and high common modes are above 52 dB in every sample (CI
+``signoff run``; ``signoff sim`` of the psrr bench gave the same worst figure on another sample).
 
 *Cause.* In one failing sample, the supply connection of groups of devices was moved in turn to a quiet copy of
 VDD. Moving the PMOS tail together with its FDP replica tail and replica pair raised the figure to 51 dB. Moving
@@ -110,10 +111,11 @@ stability bench's common-mode step no longer settled at ff_hot. Not kept.
 Trimmed offset away from the calibration common mode (open)
 -----------------------------------------------------------
 
-*Failure.* ``offset_trimmed`` is 4.19 mV at ss_cold for sample 4, calibrated at 0.1 V and measured at mid-rail;
-at 0.1 V the same sample is trimmed to 0.2 mV (``signoff sim`` of the offset bench at ss_cold, ten samples, and a
-rerun of that sample's deck with the final preamplifier).
+*Failure.* ``offset_trimmed`` is 4.42 mV at tt for sample 4, calibrated at 0.1 V and measured at mid-rail; at
+0.1 V the same sample is trimmed to 0.3 mV. Six of 90 figures are over 4 mV, at tt and ss_cold, and each comes
+from calibrating on one half and measuring on the other, in either direction (CI ``signoff run``).
 
 *Cause.* The trim is found while the PMOS half carries the signal. At mid-rail the NMOS half takes over, and the
-difference between the two halves' offsets returns, up to 4.2 mV where the budget allowed 0.6 mV. Not yet
-attempted.
+difference between the two halves' offsets returns, up to 4.4 mV where the budget allowed 0.6 mV. The input
+pairs' areas were chosen for 3σ(VosN - VosP) of at most 1.75 mV, so another mismatch that differs between the
+halves adds to it, and it is not yet found. Not yet attempted.

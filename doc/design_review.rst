@@ -23,7 +23,8 @@ Findings
        126 mVppd at tt, and a model built on it would be off by a factor of 2.
      - Serious
      - Threshold in volts peak to peak differential is 2k·ITH·R_T/(A1·A2), with k set by the burst shape. The
-       model uses the blocks' large-signal transfer curves.
+       model uses the blocks' large-signal transfer curves. With R_T = 24.7 kΩ and A1·A2 = 7.6 at tt, ITH is
+       6.8 µA.
      - ``wake_100mvppd`` and ``nowake_40mvppd`` bracket it at every corner. A model test with a burst of known
        amplitude and ``threshold_agreement`` are planned with the model.
    * - R2

@@ -21,7 +21,29 @@ over temperature. The detect threshold follows 1/gm, so this is what holds the t
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), from `signoff run signoff/wakerx.toml` in the CI run
+(`bash .ci/run` on a clean clone, 2026-12-24) of commit fa403fb, whose circuits and benches are the ones
+described here. Offset and PSRR rows run ten mismatch samples at each corner and common mode.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| WAKE delay, 100 mVppd, mid-rail, tt | ≤ 400 ns | 90.4 ns | tt | met |
+| WAKE delay, 100 mVppd trapezoid, 0.1 V to VDD - 0.1 V | ≤ 400 ns | 120.4 ns | ss_cold, cmsel 0.25 | met |
+| WAKE delay, 100 mVppd sine (project row) | ≤ 400 ns | 220.4 ns | ss_cold, cmsel 0 | met |
+| WAKE assertions, 40 mVppd | 0 | 0 | every corner and common mode | met |
+| WAKE assertions, 50 mVpp 10 MHz supply ripple | 0 | 0 | every corner and common mode | met |
+| gm deviation from mid-rail, 0.15 V to VDD - 0.15 V | ≤ 20% (10% stretch) | 9.8% | ss_cold | met |
+| Trimmed offset | ≤ 4 mV | 4.42 mV | tt, cmsel 0, sample 4 | **unmet**, listed in `signoff/pending` |
+| Untrimmed offset (reported) | | 7.36 mV | | |
+| Calibration cycles | ≤ 64 | 49.0 | every corner | met |
+| PSRR at 10 MHz | ≥ 40 dB (50 dB stretch) | 32.7 dB | ff_hot, cmsel 0, sample 3 | **unmet**, listed in `signoff/pending` |
+| Listening current of the transistors, tt | ≤ 900 µA | 346 µA | tt | met |
+| CMFB phase margin | ≥ 45° | 48.4° | tt, cmsel 0 | met |
+| FDP phase margin | ≥ 45° | 61.4° | ss_cold, cmsel 0 | met |
+| Start-up, bias within 5% after the ramp | ≤ 2000 ns | 1053 ns | ss_cold | met |
+
+The model's agreement row, the controller's logic bench, reset test, flow slack, violations and power rows are
+not built yet and are listed in `signoff/pending`, as are the layout and the planted faults.
 
 ## Threshold
 
@@ -40,6 +62,12 @@ lower, so both shapes are run. The brackets below are the amplitudes between whi
 
 Each bracket means that the lower amplitude did not wake the receiver within 400 ns and the higher one did. At
 tt, 55 mVppd with ripple woke it after 540 ns, outside the window.
+
+## Run times
+
+One short wake run (100 mVppd, ending 450 ns after the burst starts) takes 22.9 s of CPU time at ss_cold, and one
+long run (40 mVppd, a 2 µs window) takes 48.4 s, each measured with `/usr/bin/time` on `ngspice -b` of the deck
+that `signoff sim` wrote, with the sign-off tool's start-up file, alone on the machine. The whole of `bash .ci/run` took 29 min 21 s of wall time on 8 cores in the same CI run.
 
 ## Using it
 
