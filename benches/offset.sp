@@ -105,10 +105,10 @@ alter vshort dc = 0
 
 * residual at the three line common modes
 * The sweeps span +-10 mV, well past the 4 mV limit, so a residual out of range fails the measurement.
-* kept as strings: vectors made by let vanish when a sweep starts a new plot
 let cm0 = 0.1
 let cm1 = 0.1 + 0.5*($vddv - 0.2)
 let cm2 = $vddv - 0.1
+* kept as strings: vectors made by let vanish when a sweep starts a new plot
 set cm0s = "$&cm0"
 set cm1s = "$&cm1"
 set cm2s = "$&cm2"

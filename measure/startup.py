@@ -34,8 +34,8 @@ def clock_average(time, current, period=CLOCK_PERIOD):
         while time[low + 1] < edge:
             low += 1
         fraction = (edge - time[low]) / (time[low + 1] - time[low]) if time[low + 1] > time[low] else 0.0
-        slope = current[low] + fraction * (current[low + 1] - current[low])
-        charge_at_edge = charge[low] + 0.5 * (current[low] + slope) * (edge - time[low])
+        current_at_edge = current[low] + fraction * (current[low + 1] - current[low])
+        charge_at_edge = charge[low] + 0.5 * (current[low] + current_at_edge) * (edge - time[low])
         averaged_time.append(moment)
         averaged.append((charge[index] - charge_at_edge) / period)
     if len(averaged) < 2:

@@ -23,7 +23,8 @@ over temperature. The detect threshold follows 1/gm, so this is what holds the t
 
 All figures are from the schematic (no layout is drawn yet), from `signoff run signoff/wakerx.toml` in the CI run
 (`bash .ci/run` on a clean clone, 2026-12-24) of commit fa403fb, whose circuits and benches are the ones
-described here. Offset and PSRR rows run ten mismatch samples at each corner and common mode.
+described here. Its last line was `SIGNOFF OPEN`: every row that failed is listed in `signoff/pending`. Offset and
+PSRR rows run ten mismatch samples at each corner and common mode.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
