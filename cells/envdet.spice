@@ -5,12 +5,12 @@
 * Squarer and follower devices sit in isolated p-wells with the body tied to the source. Without it the body effect puts ENV below 0.65 V at ss_cold.
 XMsp VDD O2P sqs sqs sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion at 10 uA, 12 um2 for matching
 XMsn VDD O2N sqs sqs sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches XMsp
-XMst sqs NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA PTAT tail
+XMst sqs NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA PTAT tail
 
 * replica squarer
 XMrp VDD refp rqs rqs sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of XMsp
 XMrn VDD refn rqs rqs sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of XMsn
-XMrt rqs NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XMst
+XMrt rqs NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XMst
 
 * envelope filters
 XRfs sqs ENV VSS sky130_fd_pr__res_high_po w=1 l=96 $ with 1.48 pF gives 52 ns, so ff_hot stays above 40 ns
@@ -27,9 +27,9 @@ XCm cmid VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF to VDD: filters the 5
 * ITH runs from a PMOS source through R_T to an NMOS copy of the pin current. A balance loop moves
 * the PMOS gate until the midpoint of R_T sits at the sensed common mode, so the replica squarer
 * sees +-ITH*R_T/2 about the same common mode as the signal squarer.
-XMid ITH ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units of ITH/3, long for output resistance and matching
-XMsink refn ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMid, sets the R_T current to ITH
-XMps refp pg VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 m=6 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, so its gate stays high enough for XMbb at ss_cold
+XMid ITH ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 mult=3 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units of ITH/3, long for output resistance and matching
+XMsink refn ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 mult=3 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMid, sets the R_T current to ITH
+XMps refp pg VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 mult=6 m=6 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, so its gate stays high enough for XMbb at ss_cold
 XRtp refp rmid VSS sky130_fd_pr__res_high_po w=1 l=36 $ R_T/2, sets the threshold with ITH
 XRtn rmid refn VSS sky130_fd_pr__res_high_po w=1 l=36 $ R_T/2
 XCrm rmid VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF to VDD: loop load, and holds the replica on the supply above the loop bandwidth
@@ -47,8 +47,8 @@ XCc pg refp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF Miller capacitor, spli
 * calibration followers
 XMfp VDD O2P C2P C2P sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of XMsp
 XMfn VDD O2N C2N C2N sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of XMsn
-XMfpt C2P NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, the squarer device current at rest
-XMfnt C2N NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
+XMfpt C2P NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, the squarer device current at rest
+XMfnt C2N NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
 
 * wire estimates
 Cw_sqs sqs VSS 5f $ wire estimate

@@ -11,8 +11,8 @@ XM2 O2P O1N srcn VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.5
 XRdeg srcp srcn VSS sky130_fd_pr__res_high_po w=1 l=8
 
 * PTAT tails, 50 uA per side
-XMtp srcp NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 unit mirrors
-XMtn srcn NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 unit mirrors
+XMtp srcp NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=50 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 unit mirrors
+XMtn srcn NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=50 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 unit mirrors
 
 * loads
 * Same width as R_T and the preamp R1 so the threshold tracks. About 0.3 V drop keeps ENV above 0.65 V at ss_cold.

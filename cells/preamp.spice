@@ -25,14 +25,14 @@ XMtcgnp gn shb mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * NMOS input pair and its FDP
 XMn1 un gp sn VSS sky130_fd_pr__nfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.6 ps=300.6 $ 150 um2 for offset, weak inversion at 25 uA
 XMn2 up gn sn VSS sky130_fd_pr__nfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.6 ps=300.6 $ matches Mn1
-XMtn sn tn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ main tail, 10 times the replica tail
+XMtn sn tn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 mult=10 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ main tail, 10 times the replica tail
 XMrn1 tnd gp srn VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica half at the main pair's density
 XMrn2 tnd gn srn VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica half at the main pair's density
 XMrtn srn tn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica tail, same Vds as the main tail
 * The gate line resistors carry no DC; they are the break points of the stability testbench.
 XRbn tnd tn VSS sky130_fd_pr__res_high_po w=2 l=1 $ gate line resistor
-XMs1 tnd PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ flat share of the shared current
-XMs2 tnd PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PTAT share of the shared current
+XMs1 tnd PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ flat share of the shared current
+XMs2 tnd PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=3 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PTAT share of the shared current
 
 * hand-over stack
 * It conducts only once tnd rises two VGS, when the NMOS replica can no longer sink the shared current.
@@ -43,7 +43,7 @@ XMk3 tpd kk VSS VSS sky130_fd_pr__nfet_01v8 w=5.16 l=1 ad=1.496 as=1.496 pd=10.9
 * PMOS input pair and its FDP
 XMp1 fn gp sp sp sky130_fd_pr__pfet_01v8 w=800 l=0.5 ad=232 as=232 pd=1601 ps=1601 $ 400 um2 for offset, short for headroom at ss_cold
 XMp2 fp gn sp sp sky130_fd_pr__pfet_01v8 w=800 l=0.5 ad=232 as=232 pd=1601 ps=1601 $ matches Mp1
-XMtp sp tp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ main tail, ten times the replica tail
+XMtp sp tp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 mult=10 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ main tail, ten times the replica tail
 XMrp1 tpd gp srp srp sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ replica half at the main pair's density
 XMrp2 tpd gn srp srp sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ replica half at the main pair's density
 XMrtp srp tp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica tail
@@ -51,26 +51,26 @@ XRbp tpd tp VSS sky130_fd_pr__res_high_po w=2 l=1 $ gate line resistor
 
 * hand-over balance sinks
 * They copy the PMOS share into the folding nodes, so the folding currents stay the same in both halves.
-XMbt1 up kk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the NMOS tail ratio
-XMbt2 un kk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the NMOS tail ratio
-XMbb1 fp kk VSS VSS sky130_fd_pr__nfet_01v8 w=5.16 l=1 m=5 ad=1.496 as=1.496 pd=10.9 ps=10.9 $ half the PMOS tail ratio
-XMbb2 fn kk VSS VSS sky130_fd_pr__nfet_01v8 w=5.16 l=1 m=5 ad=1.496 as=1.496 pd=10.9 ps=10.9 $ half the PMOS tail ratio
+XMbt1 up kk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the NMOS tail ratio
+XMbt2 un kk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the NMOS tail ratio
+XMbb1 fp kk VSS VSS sky130_fd_pr__nfet_01v8 w=5.16 l=1 mult=5 m=5 ad=1.496 as=1.496 pd=10.9 ps=10.9 $ half the PMOS tail ratio
+XMbb2 fn kk VSS VSS sky130_fd_pr__nfet_01v8 w=5.16 l=1 mult=5 m=5 ad=1.496 as=1.496 pd=10.9 ps=10.9 $ half the PMOS tail ratio
 
 * folded summing stage
-XMf1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed top current, PBC units, two above balance so the CMFB works near mid-range at ss_cold
-XMf2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMf1
-XMg1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, flat share
-XMg2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, flat share
-XMh1 up PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
-XMh2 un PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
+XMf1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=17 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed top current, PBC units, two above balance so the CMFB works near mid-range at ss_cold
+XMf2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=17 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMf1
+XMg1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, flat share
+XMg2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, flat share
+XMh1 up PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=15 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
+XMh2 un PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=15 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
 XMcf1 up cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CMFB share of the top current
 XMcf2 un cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CMFB share of the top current
 XMcp1 O1P vcp up VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS cascode, about 20 uA
 XMcp2 O1N vcp un VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS cascode, about 20 uA
 XMcn1 O1P vcn fp VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NMOS cascode, about 20 uA
 XMcn2 O1N vcn fn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NMOS cascode, about 20 uA
-XMb1 fp NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom current, NBC units
-XMb2 fn NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom current, NBC units
+XMb1 fp NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=28 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom current, NBC units
+XMb2 fn NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=28 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom current, NBC units
 XR1p O1P cmt VSS sky130_fd_pr__res_high_po w=2 l=44 $ R1 sets A1 = gm1 R1 near 4
 XR1n O1N cmt VSS sky130_fd_pr__res_high_po w=2 l=44 $ matches XR1p, centre tap senses the common mode
 
@@ -85,7 +85,7 @@ XRr1 VDD vref VSS sky130_fd_pr__res_high_po w=0.5 l=150 $ about 100 kohm
 XRr2 vref VSS VSS sky130_fd_pr__res_high_po w=0.5 l=150 $ matches XRr1, vref is VDD/2
 XMc1 VDD cmt ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side
 XMc2 cmg vref ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference side
-XMct ct NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA CMFB tail
+XMct ct NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA CMFB tail
 XMc3 cmg cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, narrow so the pole at cmg stays well above the loop crossover
 
 * trim DAC at the bottom folding nodes

@@ -32,24 +32,24 @@ XMb1 vcas NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 XMb2 vcas vcas VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, sits about 0.3 V below the unit sources' gate drive
 
 * binary weighted cells, unit 0.5 uA
-XMu0 s0 PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 units, twice the unit length halves the PBC unit current
-XMc0 c0 vcas s0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode keeps supply ripple off the cell current
+XMu0 s0 PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 units, twice the unit length halves the PBC unit current
+XMc0 c0 vcas s0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode keeps supply ripple off the cell current
 XMsp0 FP tb0 c0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to FP when the bit is 1
 XMsn0 FN b0 c0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to FN when the bit is 0
-XMu1 s1 PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units, twice the unit length halves the PBC unit current
-XMc1 c1 vcas s1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode keeps supply ripple off the cell current
+XMu1 s1 PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units, twice the unit length halves the PBC unit current
+XMc1 c1 vcas s1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode keeps supply ripple off the cell current
 XMsp1 FP tb1 c1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to FP when the bit is 1
 XMsn1 FN b1 c1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to FN when the bit is 0
-XMu2 s2 PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 units, twice the unit length halves the PBC unit current
-XMc2 c2 vcas s2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode keeps supply ripple off the cell current
+XMu2 s2 PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 units, twice the unit length halves the PBC unit current
+XMc2 c2 vcas s2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode keeps supply ripple off the cell current
 XMsp2 FP tb2 c2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to FP when the bit is 1
 XMsn2 FN b2 c2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to FN when the bit is 0
-XMu3 s3 PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 units, twice the unit length halves the PBC unit current
-XMc3 c3 vcas s3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode keeps supply ripple off the cell current
+XMu3 s3 PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 units, twice the unit length halves the PBC unit current
+XMc3 c3 vcas s3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode keeps supply ripple off the cell current
 XMsp3 FP tb3 c3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to FP when the bit is 1
 XMsn3 FN b3 c3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to FN when the bit is 0
-XMu4 s4 PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 units, twice the unit length halves the PBC unit current
-XMc4 c4 vcas s4 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode keeps supply ripple off the cell current
+XMu4 s4 PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 units, twice the unit length halves the PBC unit current
+XMc4 c4 vcas s4 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode keeps supply ripple off the cell current
 XMsp4 FP tb4 c4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to FP when the bit is 1
 XMsn4 FN b4 c4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to FN when the bit is 0
 
