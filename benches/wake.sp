@@ -3,20 +3,27 @@ Wake receiver and controller, 25 MHz burst on the line
 * Bench settings (the sign-off tool adds vdd, vppd, cmsel and a row's ripple later, and later lines win)
 .param ripple=0
 .param shape=0
+* Burst and ripple start after the clock edge, and the idle line's common-mode step
+.param shift=0
+.param cmstep=0
 * Threshold current into ITH, to be matched to the envelope detector's R_T
 .param ith=6.8u
-.param tburst=800n
+.param tburst={800n + shift}
 .param trapezoid={vppd/4*(1-shape)}
 .param sine={vppd/4*shape}
-.csparam run_end={tburst+(vppd>=0.07?450n:2u)}
+.csparam run_end={tburst + (vppd >= 0.07 ? 450n : 2u)}
 
 * Supply with its source impedance and a 10 MHz square ripple
 Vsup vsup 0 {vdd}
-Vripple vrip vsup PULSE({-ripple/2} {ripple/2} 0 1n 1n 49n 100n)
+Vripple vrip vsup PULSE({-ripple/2} {ripple/2} {shift} 1n 1n 49n 100n)
 Rsup vrip VDD 1
 
-* Line common mode
-Vcm cm 0 {0.1 + cmsel*(vdd - 0.2)}
+* Line common mode, with a step towards mid-rail at the burst start and back 1 us later
+* The step has 20 ns edges, as a transmitter entering or leaving electrical idle.
+.param cmidle={0.1 + cmsel*(vdd - 0.2)}
+.param cmsign={cmsel > 0.5 ? -1 : 1}
+Vcm cm 0 PWL(0 {cmidle} {tburst} {cmidle} {tburst + 20n} {cmidle + cmsign*cmstep}
++ {tburst + 1u} {cmidle + cmsign*cmstep} {tburst + 1.02u} {cmidle})
 
 * Positive side: trapezoid from a step and a pulse, then the sine
 Vstep_p tp1 cm PULSE(0 {-trapezoid} {tburst} 2n 2n 1 2)
