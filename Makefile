@@ -3,13 +3,20 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl test wake-tt signoff clean
+.PHONY: all rtl layout test wake-tt signoff clean
 
-all: rtl
+all: rtl layout
 
 # Controller for co-simulation
 rtl:
 	$(MAKE) -C rtl all
+
+# Preamplifier and trim DAC layout, GDS in build/layout
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	grep '^layout:' build/layout.log
 
 # Measurement and model tests
 test: rtl
