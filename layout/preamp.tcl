@@ -1,13 +1,34 @@
 # Preamplifier and trim DAC layout
 
-# Sizes: finger width, length and finger count of every transistor
+# Sizes: finger width, length and finger count of every transistor, and
+# width, segment length, segment count and kit generator of every resistor
 array set size {
-    dac.Min    {0.42 0.15 1}   dac.Mip    {0.84 0.15 1}
-    dac.Mb1    {2 2 1}         dac.Mb2    {1 8 1}
-    dac.Mu     {4 4 1}         dac.Mc     {4 0.5 1}
-    dac.Ms     {1 0.15 1}
-    Mn         {9.375 1 16}    Mp         {10 0.5 80}
-    Mrn        {7.5 1 2}       Mrp        {10 0.5 8}
+    dac.Min  {0.42 0.15 1}   dac.Mip  {0.84 0.15 1}
+    dac.Mb1  {2 2 1}         dac.Mb2  {1 8 1}
+    dac.Mu   {4 4 1}         dac.Mc   {4 0.5 1}
+    dac.Ms   {1 0.15 1}
+
+    Mi1n     {0.42 0.15 1}   Mi1p     {0.84 0.15 1}
+    Mi2n     {2 0.15 1}      Mi2p     {4 0.15 1}
+    Mtsgn    {10 0.15 20}    Mtsgp    {10 0.15 40}
+    Mtcgn    {1 0.15 1}      Mtcgp    {2 0.15 1}
+    Mn       {9.375 1 4}     Mp       {10 0.5 10}
+    Mtn      {10 1 10}       Mrn      {7.5 1 2}     Mrtn     {10 1 1}
+    Mrp      {10 0.5 4}      Mtp      {20 0.5 10}   Mrtp     {20 0.5 1}
+    Ms1      {4 2 2}         Ms2      {4 2 3}
+    Mk12     {4 1 1}         Mk3      {5.16 1 1}
+    Mbt      {4 1 5}         Mbb      {5.16 1 5}
+    Mfg      {4 2 27}        Mh       {4 2 15}      Mcf      {1 0.5 1}
+    Mcp      {10 0.5 2}      Mcn      {10 0.5 1}
+    Mb       {2 2 14}
+    Mvpb     {2 2 1}         Mvp      {0.42 6 1}
+    Mvnb     {4 2 1}         Mvn      {0.42 10 1}
+    Mc12     {4 0.5 1}       Mct      {2 2 10}      Mc3      {1 0.5 1}
+
+    Rd       {1 14.66 2 0p69}
+    Rb       {2 1 1 1p41}
+    R1       {2 22.16 2 1p41}
+    Rr       {0.5 15.434 10 0p35}
 }
 
 set grid 0.005
@@ -85,8 +106,77 @@ proc piece {kind w l nf gate stripes x y} {
     return [list [expr {$x0 + $nf * $p}] [expr {$yt + 0.115}] [expr {$yb - 0.16}]]
 }
 
+# Draw one poly resistor in a cell of its own, and find its two contact heads
+# The kit's generator draws at the origin, so the heads are read back from the saved cell.
+proc rescell {w l nx gen} {
+    set cell [string map {. p} res_w${w}_l${l}_x$nx]
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        set top [cellname list self]
+        cellname create $cell
+        load $cell
+        box 0 0 0 0
+        sky130::sky130_fd_pr__res_high_po_${gen}_draw [dict merge [sky130::sky130_fd_pr__res_high_po_${gen}_defaults] \
+            [list w $w l $l nx $nx snake [expr {$nx > 1}] guard 0]]
+        save $cell
+        load $top
+    }
+    set f [open $cell.mag]
+    set unit 0.01
+    set layer ""
+    set heads {}
+    set metal 0
+    set bb {1e9 1e9 -1e9 -1e9}
+    foreach line [split [read $f] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set unit [expr {0.01 * $a / $b}] }
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lassign [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] [expr {$x2 * $unit}] [expr {$y2 * $unit}]] x1 y1 x2 y2
+            if {$layer eq "metal1"} { set metal 1 }
+            if {$layer eq "xpolycontact"} { lappend heads [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]] }
+            if {$layer ne "checkpaint"} {
+                set bb [list [expr {min([lindex $bb 0], $x1)}] [expr {min([lindex $bb 1], $y1)}] \
+                    [expr {max([lindex $bb 2], $x2)}] [expr {max([lindex $bb 3], $y2)}]]
+            }
+        }
+    }
+    close $f
+    if {[llength $heads] != 2} { error "$cell: found [llength $heads] resistor heads" }
+    return [list $cell $bb $heads $metal]
+}
+
+# Place one resistor with its left edge at x, centred on y, and drop both heads to metal2
+proc respiece {w l nx gen nets x y} {
+    global drops
+    lassign [rescell $w $l $nx $gen] cell bb heads metal
+    lassign $bb x1 y1 x2 y2
+    set ox [q [expr {$x - $x1}]]
+    set oy [q [expr {$y - ($y1 + $y2) / 2.0}]]
+    box ${ox}um ${oy}um ${ox}um ${oy}um
+    getcell $cell child 0 0
+
+    # heads one above the other are taken off at opposite sides
+    lassign [lindex $heads 0] hx0 hy0
+    lassign [lindex $heads 1] hx1 hy1
+    set shift [expr {abs($hx0 - $hx1) < 0.5 ? $w / 4.0 : 0}]
+    set i 0
+    foreach h $heads {
+        lassign $h hx hy
+        set dx [expr {$ox + $hx + ($hy > max($hy0, $hy1) - 0.01 && $shift > 0 ? -$shift : $shift)}]
+        set dy [expr {$oy + $hy}]
+        if {!$metal} {
+            rect locali [expr {$dx - 0.2}] [expr {$dy - 0.2}] [expr {$dx + 0.2}] [expr {$dy + 0.2}]
+            rect mcon [expr {$dx - 0.085}] [expr {$dy - 0.085}] [expr {$dx + 0.085}] [expr {$dy + 0.085}]
+        }
+        via1 $dx $dy
+        lappend drops [list [lindex $nets $i] $dx [expr {$dy + 0.16}]]
+        incr i
+    }
+    return [list [expr {$ox + $x2}] [expr {($y2 - $y1) / 2.0}]]
+}
+
 # Draw one row of pieces in its guard ring, with its channel of metal3 tracks below
-# A row entry is {size kind gate stripes nf} and each row returns the y where the next one may start.
+# A row entry is {size gate stripes nf}, or {size nets} for a resistor, and each row
+# returns the y where the next one may start and its right end.
 proc row {kind body entries ytop} {
     global size drops tracks
     set drops {}
@@ -94,9 +184,14 @@ proc row {kind body entries ytop} {
     # find the row's height
     set half 0
     foreach e $entries {
-        lassign $size([lindex $e 0]) w l
-        set off [expr {$kind eq "n" ? 0.275 : 0.32}]
-        set half [expr {max($half, $w / 2.0 + $off + 0.16)}]
+        set sz $size([lindex $e 0])
+        if {[llength $sz] == 4} {
+            lassign [rescell {*}$sz] cell bb
+            set half [expr {max($half, ([lindex $bb 3] - [lindex $bb 1]) / 2.0 + 0.2)}]
+        } else {
+            set off [expr {$kind eq "n" ? 0.275 : 0.32}]
+            set half [expr {max($half, [lindex $sz 0] / 2.0 + $off + 0.16)}]
+        }
     }
     set ring [expr {$half + 0.6}]
     set y [expr {$ytop - $ring - 0.5}]
@@ -104,9 +199,14 @@ proc row {kind body entries ytop} {
     # place the pieces from left to right
     set x 0.9
     foreach e $entries {
+        set sz $size([lindex $e 0])
+        if {[llength $sz] == 4} {
+            set x [expr {[lindex [respiece {*}$sz [lindex $e 1] [expr {$x + 0.3}] $y] 0] + 1.2}]
+            continue
+        }
         lassign $e name gate stripes nf
-        lassign $size($name) w l
-        if {$nf eq ""} { set nf [lindex $size($name) 2] }
+        lassign $sz w l
+        if {$nf eq ""} { set nf [lindex $sz 2] }
         set x [expr {[lindex [piece $kind $w $l $nf $gate $stripes $x $y] 0] + 1.2}]
     }
     set xr [expr {$x - 0.3}]
@@ -116,11 +216,11 @@ proc row {kind body entries ytop} {
     set gw [expr {$xr - $xl}]
     set gh [expr {2 * $ring}]
     box [q [expr {($xl + $xr) / 2.0}]]um [q $y]um [q [expr {($xl + $xr) / 2.0}]]um [q $y]um
-    if {$kind eq "n"} {
-        sky130::guard_ring $gw $gh [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1}]
-    } else {
+    if {$kind eq "p"} {
         sky130::guard_ring $gw $gh [dict merge $sky130::ruleset {plus_diff_type nsd plus_contact_type nsc sub_type nwell full_metal 1}]
         rect nwell [expr {$xl - 0.5}] [expr {$y - $ring - 0.5}] [expr {$xr + 0.5}] [expr {$y + $ring + 0.5}]
+    } else {
+        sky130::guard_ring $gw $gh [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1}]
     }
     set yr [expr {$y - $ring}]
     rect mcon [expr {$xl - 0.085}] [expr {$yr - 0.085}] [expr {$xl + 0.085}] [expr {$yr + 0.085}]
@@ -192,6 +292,22 @@ proc spines {ports xright} {
     }
 }
 
+# Stripe nets for two devices of n fingers each sharing one source, interdigitated
+# An odd n puts one drain stripe of each at the row's ends.
+proc inter {a b n src} {
+    set s {}
+    if {$n % 2} {
+        for {set i 0} {$i <= $n} {incr i} {
+            if {$i > 0} { lappend s $src }
+            lappend s [expr {$i % 2 ? $b : $a}]
+        }
+    } else {
+        for {set i 0} {$i < $n} {incr i} { lappend s $src [expr {$i % 2 ? $b : $a}] }
+        lappend s $src
+    }
+    return $s
+}
+
 # Trim DAC rows, nets named with a prefix so the preamplifier can hold them
 proc dacrows {p fp fn vdd vss ytop} {
     set bits {0 1 2 3 4}
@@ -245,17 +361,117 @@ proc finish {cell ports xr} {
     puts "layout: wrote build/layout/$cell.gds"
 }
 
-file mkdir build/layout
-cd build/layout
-drc off
-scalegrid 1 2
-snap internal
+# Preamplifier rows
+proc preamprows {ytop} {
+    set xr 0
 
-# trim DAC alone
-cellname create trimdac
-load trimdac
-set tracks {}
-lassign [dacrows "" FP FN VDD VSS 0] ybottom xr
-finish trimdac {VDD VSS FP FN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF NBC NBP PBC PBP} $xr
+    # SHORT logic and input switches
+    set e {
+        {Mi1n SHORT {shb VSS}} {Mi2n shb {shi VSS}}
+        {Mtcgn shi {gp mid}} {Mtcgn shi {gn mid}}
+        {Mtsgn shb {gp INP}} {Mtsgn shb {gn INN}}
+    }
+    lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    set e {
+        {Mi1p SHORT {shb VDD}} {Mi2p shb {shi VDD}}
+        {Mtcgp shb {gp mid}} {Mtcgp shb {gn mid}}
+        {Mtsgp shi {gp INP}} {Mtsgp shi {gn INN}}
+    }
+    lassign [row p VDD $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
+    # NMOS input pair, common centroid over two rows with dummies at the ends
+    set a {Mn gp {un sn}}
+    set b {Mn gn {up sn}}
+    set d {Mn sn {sn sn} 2}
+    lassign [row n VSS [list $d $a $b $b $a $d] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    lassign [row n VSS [list $d $b $a $a $b $d] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # PMOS input pair in its own well, the same way
+    set a {Mp gp {fn sp}}
+    set b {Mp gn {fp sp}}
+    set d {Mp sp {sp sp} 2}
+    lassign [row p sp [list $d $a $b $b $a $a $b $b $a $d] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    lassign [row p sp [list $d $b $a $a $b $b $a $a $b $d] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # PMOS replica pair in its own well
+    set a {Mrp gp {tpd srp}}
+    set b {Mrp gn {tpd srp}}
+    set d {Mrp srp {srp srp} 2}
+    lassign [row p srp [list $d $a $b $b $a $d] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # NMOS tails, replica, hand-over stack, cascode bias and CMFB
+    set e {
+        {Mtn tn {sn VSS}} {Mrtn tn {srn VSS}} {Mrn gp {tnd srn}} {Mrn gn {tnd srn}}
+        {Mk12 tnd {tnd kk}} {Mk12 kk {kk VSS}} {Mk3 kk {tpd VSS}}
+        {Mvpb NBC {vcp VSS}} {Mvn vcn {vcn VSS}}
+        {Mc12 cmt {VDD ct}} {Mc12 vref {cmg ct}} {Mct NBC {ct VSS}}
+        {Mcn vcn {O1P fp}} {Mcn vcn {O1N fn}}
+    }
+    lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # hand-over balance sinks, interdigitated
+    set e [list [list Mbt kk [inter up un 5 VSS] 10] [list Mbb kk [inter fp fn 5 VSS] 10]]
+    lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # bottom folding sources, interdigitated over two rows
+    lassign [row n VSS [list [list Mb NBC [inter fp fn 14 VSS] 28]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    lassign [row n VSS [list [list Mb NBC [inter fn fp 14 VSS] 28]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # top folding sources, interdigitated
+    lassign [row p VDD [list [list Mfg PBC [inter up un 27 VDD] 54]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    lassign [row p VDD [list [list Mh PBP [inter up un 15 VDD] 30]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # PMOS tails, shared-current sources, cascodes and bias diodes
+    set e {
+        {Mtp tp {sp VDD}} {Mrtp tp {srp VDD}} {Ms1 PBC {tnd VDD}} {Ms2 PBP {tnd VDD}}
+        {Mcp vcp {O1P up}} {Mcp vcp {O1N un}} {Mcf cmg {up VDD}} {Mcf cmg {un VDD}}
+        {Mvp vcp {vcp VDD}} {Mvnb PBC {vcn VDD}} {Mc3 cmg {cmg VDD}}
+    }
+    lassign [row p VDD $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # resistors
+    set e {
+        {Rd {INP mid}} {Rd {mid INN}} {Rb {tnd tn}} {Rb {tpd tp}}
+        {R1 {O1P cmt}} {R1 {O1N cmt}} {Rr {VDD vref}} {Rr {vref VSS}}
+    }
+    lassign [row r VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    return [list $ytop $xr]
+}
+
+# Write one top cell
+proc finish {cell ports xr} {
+    spines $ports $xr
+    select top cell
+    save $cell
+    gds write $cell.gds
+    puts "layout: wrote build/layout/$cell.gds"
+}
+
+if {[catch {
+    file mkdir build/layout
+    cd build/layout
+    drc off
+    scalegrid 1 2
+    snap internal
+    set ports {VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF NBC NBP PBC PBP}
+
+    # trim DAC alone
+    cellname create trimdac
+    load trimdac
+    set tracks {}
+    lassign [dacrows "" FP FN VDD VSS 0] ybottom xr
+    finish trimdac [concat $ports FP FN] $xr
+
+    # preamplifier with its trim DAC
+    cellname create preamp
+    load preamp
+    set tracks {}
+    lassign [preamprows 0] ybottom xr1
+    lassign [dacrows dac_ fp fn VDD VSS $ybottom] ybottom xr2
+    finish preamp [concat $ports INP INN SHORT O1P O1N] [expr {max($xr1, $xr2)}]
+} msg]} {
+    puts "layout: error: $msg"
+    puts $::errorInfo
+    exit 1
+}
 quit -noprompt
