@@ -6,7 +6,8 @@ Wake receiver power-up, bias settling and calibration after reset release
 .param ramp_time=1u
 .csparam ramp_end={ramp_start + ramp_time}
 .csparam release={ramp_start + ramp_time + 2u}
-.csparam run_end={ramp_start + ramp_time + 2u + 700n}
+.csparam recal={ramp_start + ramp_time + 2u + 1.5u}
+.csparam run_end={ramp_start + ramp_time + 2u + 1.5u + 700n}
 
 * Ramp the supply through its source impedance
 Vsup vsup 0 PWL(0 0 {ramp_start} 0 {ramp_start + ramp_time} {vdd})
@@ -32,8 +33,10 @@ XMd2p clk_drv clk_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 Cw_clk_b clk_b 0 2f $ wire estimate
 Rclk clk_drv CLK 50
 
-* Release reset 2 us after the ramp
-Vrstn rstn_src 0 PULSE(0 {vdd} {ramp_start + ramp_time + 2u} 1n 1n 1 2)
+* Release reset 2 us after the ramp, then reset again for a settled calibration of the same part
+Vrstn rstn_src 0 PWL(0 0 {ramp_start + ramp_time + 2u} 0 {ramp_start + ramp_time + 2u + 1n} {vdd}
++ {ramp_start + ramp_time + 3.45u} {vdd} {ramp_start + ramp_time + 3.451u} 0
++ {ramp_start + ramp_time + 3.5u} 0 {ramp_start + ramp_time + 3.501u} {vdd})
 Rrstn rstn_src RSTN 50
 Crstn RSTN 0 10f
 
@@ -85,22 +88,40 @@ save v(vsup) v(rstn) v(cal_done) v(cal_fail) v(trim4) v(trim3) v(trim2) v(trim1)
 + i(vpr_nbc) i(vpr_nbp) i(vpr_pbc) i(vpr_pbp)
 tran 100p $&run_end
 
-* Find reset release and the end of calibration
+* Find both reset releases and the ends of both calibrations
 let half_supply = v(vsup)[length(v(vsup)) - 1] / 2
 meas tran reset_release when v(rstn)=half_supply rise=1
-meas tran done_peak max v(cal_done) from=$&release to=$&run_end
-let cal_done_rose = done_peak > half_supply
+meas tran done_peak max v(cal_done) from=$&release to=$&recal
+let cal_done_rose = done_peak gt half_supply
 print cal_done_rose
+meas tran settled_peak max v(cal_done) from=$&recal to=$&run_end
+let settled_done_rose = settled_peak gt half_supply
+print settled_done_rose
 if cal_done_rose
   meas tran done_time when v(cal_done)=half_supply rise=1
   let cal_cycles = (done_time - reset_release) / 10n
   print cal_cycles
+end
+
+* Read the code and CAL_FAIL just before the second reset and at the end
+if cal_done_rose and settled_done_rose
+  let before = $&recal - 60n
+  meas tran p4 find v(trim4) at=$&before
+  meas tran p3 find v(trim3) at=$&before
+  meas tran p2 find v(trim2) at=$&before
+  meas tran p1 find v(trim1) at=$&before
+  meas tran p0 find v(trim0) at=$&before
+  meas tran pfail find v(cal_fail) at=$&before
+  let powerup_code = (p4 gt half_supply)*16 + (p3 gt half_supply)*8 + (p2 gt half_supply)*4
+  + + (p1 gt half_supply)*2 + (p0 gt half_supply)
   let last = length(v(vsup)) - 1
-  let trim_code = floor(v(trim4)[last]/half_supply) * 16 + floor(v(trim3)[last]/half_supply) * 8
-  + + floor(v(trim2)[last]/half_supply) * 4 + floor(v(trim1)[last]/half_supply) * 2
-  + + floor(v(trim0)[last]/half_supply)
-  let cal_fail_level = floor(v(cal_fail)[last]/half_supply)
-  echo "trim code $&trim_code, cal_fail $&cal_fail_level"
+  let settled_code = (v(trim4)[last] gt half_supply)*16 + (v(trim3)[last] gt half_supply)*8
+  + + (v(trim2)[last] gt half_supply)*4 + (v(trim1)[last] gt half_supply)*2
+  + + (v(trim0)[last] gt half_supply)
+  let code_change = abs(powerup_code - settled_code)
+  let cal_fail = (pfail gt half_supply) + (v(cal_fail)[last] gt half_supply)
+  echo "power-up code $&powerup_code, settled code $&settled_code"
+  print code_change cal_fail
 end
 
 * Write the probe currents, then the events in a plot of their own
