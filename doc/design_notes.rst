@@ -119,3 +119,17 @@ from calibrating on one half and measuring on the other, in either direction (CI
 difference between the two halves' offsets returns, up to 4.4 mV where the budget allowed 0.6 mV. The input
 pairs' areas were chosen for 3σ(VosN - VosP) of at most 1.75 mV, so another mismatch that differs between the
 halves adds to it, and it is not yet found. Not yet attempted.
+
+Start-up bench: comparisons read as redirections
+------------------------------------------------
+
+*Failure.* The start-up bench printed ``cal_done_rose = 1.8`` at tt, the peak of CAL_DONE rather than a truth
+value, and left a file named ``half_supply`` in its run folder.
+
+*Cause.* In an ngspice ``let`` line, ``>`` redirects the output of the command, so ``let x = a > b`` set ``x`` to
+``a`` and wrote to a file named ``b``. The test on CAL_DONE could therefore never be false, and a code read as
+``floor(v/half_supply)`` returned 2 for a line at the full supply.
+
+*Fix.* Comparisons in the control block use ``gt``, and the codes are read with it. The bench now also resets the
+part 1.5 µs after the power-up calibration and compares the two codes (``startup_code``) and CAL_FAIL
+(``startup_cal_fail``).
