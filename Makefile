@@ -15,7 +15,8 @@ rtl:
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	grep '^layout:' build/layout.log
 
 # Measurement and model tests

@@ -91,31 +91,4 @@ XMc3 cmg cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 * trim DAC at the bottom folding nodes
 Xdac VDD VSS fp fn TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF NBC NBP PBC PBP trimdac
 
-* wire estimates
-Cw_gp gp VSS 10f $ wire estimate
-Cw_gn gn VSS 10f $ wire estimate
-Cw_mid mid VSS 3f $ wire estimate
-Cw_shb shb VSS 5f $ wire estimate
-Cw_shi shi VSS 5f $ wire estimate
-Cw_sn sn VSS 5f $ wire estimate
-Cw_srn srn VSS 3f $ wire estimate
-Cw_tn tn VSS 5f $ wire estimate
-Cw_tnd tnd VSS 3f $ wire estimate
-Cw_kk kk VSS 5f $ wire estimate
-Cw_tpd tpd VSS 3f $ wire estimate
-Cw_tp tp VSS 5f $ wire estimate
-Cw_srp srp VSS 3f $ wire estimate
-Cw_sp sp VSS 5f $ wire estimate
-Cw_up up VSS 5f $ wire estimate
-Cw_un un VSS 5f $ wire estimate
-Cw_fp fp VSS 5f $ wire estimate
-Cw_fn fn VSS 5f $ wire estimate
-Cw_o1p O1P VSS 10f $ wire estimate
-Cw_o1n O1N VSS 10f $ wire estimate
-Cw_cmt cmt VSS 3f $ wire estimate
-Cw_ct ct VSS 2f $ wire estimate
-Cw_cmg cmg VSS 3f $ wire estimate
-Cw_vref vref VSS 3f $ wire estimate
-Cw_vcp vcp VSS 3f $ wire estimate
-Cw_vcn vcn VSS 3f $ wire estimate
 .ends

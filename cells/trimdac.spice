@@ -60,32 +60,4 @@ XMch ch vcas sh VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 XMsh FN hb ch VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to FN when HALF is 1
 XMsd VSS hbuf ch VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump when HALF is 0
 
-* wire estimates
-Cw_tb0 tb0 VSS 2f $ wire estimate
-Cw_tb1 tb1 VSS 2f $ wire estimate
-Cw_tb2 tb2 VSS 2f $ wire estimate
-Cw_tb3 tb3 VSS 2f $ wire estimate
-Cw_tb4 tb4 VSS 2f $ wire estimate
-Cw_b0 b0 VSS 2f $ wire estimate
-Cw_b1 b1 VSS 2f $ wire estimate
-Cw_b2 b2 VSS 2f $ wire estimate
-Cw_b3 b3 VSS 2f $ wire estimate
-Cw_b4 b4 VSS 2f $ wire estimate
-Cw_hb hb VSS 2f $ wire estimate
-Cw_hbuf hbuf VSS 2f $ wire estimate
-Cw_vcas vcas VSS 2f $ wire estimate
-Cw_s0 s0 VSS 2f $ wire estimate
-Cw_s1 s1 VSS 2f $ wire estimate
-Cw_s2 s2 VSS 2f $ wire estimate
-Cw_s3 s3 VSS 2f $ wire estimate
-Cw_s4 s4 VSS 2f $ wire estimate
-Cw_c0 c0 VSS 2f $ wire estimate
-Cw_c1 c1 VSS 2f $ wire estimate
-Cw_c2 c2 VSS 2f $ wire estimate
-Cw_c3 c3 VSS 2f $ wire estimate
-Cw_c4 c4 VSS 2f $ wire estimate
-Cw_sh sh VSS 2f $ wire estimate
-Cw_ch ch VSS 2f $ wire estimate
-Cw_fp FP VSS 5f $ wire estimate
-Cw_fn FN VSS 5f $ wire estimate
 .ends

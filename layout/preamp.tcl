@@ -223,7 +223,18 @@ proc row {kind body entries ytop} {
         sky130::guard_ring $gw $gh [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1}]
     }
     set yr [expr {$y - $ring}]
-    rect mcon [expr {$xl - 0.085}] [expr {$yr - 0.085}] [expr {$xl + 0.085}] [expr {$yr + 0.085}]
+
+    # strap the ring's local interconnect with metal1 all round, so the tie is not one contact
+    foreach side [list [list $xl $yr $xr $yr] [list $xl [expr {$y + $ring}] $xr [expr {$y + $ring}]] \
+                       [list $xl $yr $xl [expr {$y + $ring}]] [list $xr $yr $xr [expr {$y + $ring}]]] {
+        lassign $side x1 y1 x2 y2
+        rect metal1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
+        if {$y1 == $y2} {
+            rect mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
+        } else {
+            rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
+        }
+    }
     via1 $xl $yr
     lappend drops [list $body $xl [expr {$yr + 0.16}]]
 
