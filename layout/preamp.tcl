@@ -1,7 +1,8 @@
 # Preamplifier and trim DAC layout
 
-# Sizes: finger width, length and finger count of every transistor, and
+# Sizes: finger width, length and finger count of every transistor piece, and
 # width, segment length, segment count and kit generator of every resistor
+# For the interdigitated mirrors (Mf, Mg, Mh, Mbt, Mbb, Mb) the count is the units of each side.
 array set size {
     dac.Min  {0.42 0.15 1}   dac.Mip  {0.84 0.15 1}
     dac.Mb1  {2 2 1}         dac.Mb2  {1 8 1}
@@ -18,9 +19,9 @@ array set size {
     Ms1      {4 2 2}         Ms2      {4 2 3}
     Mk12     {4 1 1}         Mk3      {5.16 1 1}
     Mbt      {4 1 5}         Mbb      {5.16 1 5}
-    Mfg      {4 2 27}        Mh       {4 2 15}      Mcf      {1 0.5 1}
-    Mcp      {10 0.5 2}      Mcn      {10 0.5 1}
-    Mb       {2 2 14}
+    Mf       {4 2 17}        Mg       {4 2 10}      Mh       {4 2 15}
+    Mcf      {1 0.5 1}       Mcp      {10 0.5 2}    Mcn      {10 0.5 1}
+    Mb       {2 2 28}
     Mvpb     {2 2 1}         Mvp      {0.42 6 1}
     Mvnb     {4 2 1}         Mvn      {0.42 10 1}
     Mc12     {4 0.5 1}       Mct      {2 2 10}      Mc3      {1 0.5 1}
@@ -363,17 +364,9 @@ proc dacrows {p fp fn vdd vss ytop} {
     return [list $ytop [expr {max($xr1, $xr2, $xr3, $xr4)}]]
 }
 
-# Write one top cell
-proc finish {cell ports xr} {
-    spines $ports $xr
-    select top cell
-    save $cell
-    gds write $cell.gds
-    puts "layout: wrote build/layout/$cell.gds"
-}
-
 # Preamplifier rows
 proc preamprows {ytop} {
+    global size
     set xr 0
 
     # SHORT logic and input switches
@@ -421,16 +414,24 @@ proc preamprows {ytop} {
     lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
     # hand-over balance sinks, interdigitated
-    set e [list [list Mbt kk [inter up un 5 VSS] 10] [list Mbb kk [inter fp fn 5 VSS] 10]]
+    set nt [lindex $size(Mbt) 2]
+    set nb [lindex $size(Mbb) 2]
+    set e [list [list Mbt kk [inter up un $nt VSS] [expr {2 * $nt}]] [list Mbb kk [inter fp fn $nb VSS] [expr {2 * $nb}]]]
     lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
     # bottom folding sources, interdigitated over two rows
-    lassign [row n VSS [list [list Mb NBC [inter fp fn 14 VSS] 28]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
-    lassign [row n VSS [list [list Mb NBC [inter fn fp 14 VSS] 28]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    set n [lindex $size(Mb) 2]
+    if {$n % 2} { error "Mb needs an even unit count for its two rows" }
+    set n [expr {$n / 2}]
+    lassign [row n VSS [list [list Mb NBC [inter fp fn $n VSS] [expr {2 * $n}]]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    lassign [row n VSS [list [list Mb NBC [inter fn fp $n VSS] [expr {2 * $n}]]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
-    # top folding sources, interdigitated
-    lassign [row p VDD [list [list Mfg PBC [inter up un 27 VDD] 54]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
-    lassign [row p VDD [list [list Mh PBP [inter up un 15 VDD] 30]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    # top folding sources, interdigitated, with the fixed and flat shares in one row
+    if {[lrange $size(Mf) 0 1] ne [lrange $size(Mg) 0 1]} { error "Mf and Mg share a row and need one size" }
+    set n [expr {[lindex $size(Mf) 2] + [lindex $size(Mg) 2]}]
+    lassign [row p VDD [list [list Mf PBC [inter up un $n VDD] [expr {2 * $n}]]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    set n [lindex $size(Mh) 2]
+    lassign [row p VDD [list [list Mh PBP [inter up un $n VDD] [expr {2 * $n}]]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
     # PMOS tails, shared-current sources, cascodes and bias diodes
     set e {
