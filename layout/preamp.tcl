@@ -32,6 +32,13 @@ array set size {
     Rr       {0.5 15.434 10 0p35}
 }
 
+# Wiring: channel track pitch, spine pitch, and the differential pairs whose halves
+# each run between two shields, so that both see the same neighbours
+set track_pitch 1.2
+set spine_pitch 1.4
+set pairs {{up un} {fp fn} {O1P O1N} {gp gn} {INP INN}}
+set shield VSS
+
 set grid 0.005
 proc q {v} { global grid; return [expr {round($v / $grid) * $grid}] }
 proc rect {layer x1 y1 x2 y2} {
@@ -179,7 +186,7 @@ proc respiece {w l nx gen nets x y} {
 # A row entry is {size gate stripes nf}, or {size nets} for a resistor, and each row
 # returns the y where the next one may start and its right end.
 proc row {kind body entries ytop} {
-    global size drops tracks
+    global size drops tracks pairs track_pitch
     set drops {}
 
     # find the row's height
@@ -239,58 +246,152 @@ proc row {kind body entries ytop} {
     via1 $xl $yr
     lappend drops [list $body $xl [expr {$yr + 0.16}]]
 
-    # one metal3 track per net, in order of first use
+    # one metal3 track per net, in order of first use, with each half of a pair between body tracks
     set nets {}
     foreach d $drops {
         if {[lsearch -exact $nets [lindex $d 0]] < 0} { lappend nets [lindex $d 0] }
     }
-    set yt [expr {$yr - 1.0}]
+    set order {}
+    set shielded {}
+    foreach pair $pairs {
+        if {[lsearch -exact $nets [lindex $pair 0]] >= 0 && [lsearch -exact $nets [lindex $pair 1]] >= 0} {
+            lappend shielded {*}$pair
+        }
+    }
+    foreach net $nets {
+        if {[lsearch -exact $shielded $net] < 0 && ($net ne $body || $shielded eq "")} { lappend order $net }
+    }
+    foreach {a b} $shielded { lappend order $body $a $body $b }
+    if {$shielded ne ""} { lappend order $body }
+
+    # span of every net's drops, and of the pair each shield guards
     foreach net $nets {
         set xs {}
         foreach d $drops {
-            lassign $d dnet dx dy
-            if {$dnet ne $net} continue
-            rect metal2 [expr {$dx - 0.15}] [expr {$yt - 0.185}] [expr {$dx + 0.15}] $dy
-            via2 $dx $yt
-            lappend xs $dx
+            if {[lindex $d 0] eq $net} { lappend xs [lindex $d 1] }
         }
         set xs [lsort -real $xs]
-        rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$yt - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$yt + 0.2}]
-        lappend tracks [list $net [lindex $xs 0] [lindex $xs end] $yt]
-        set yt [expr {$yt - 0.8}]
+        set span($net) [list [lindex $xs 0] [lindex $xs end]]
     }
-    return [list [expr {$yt - 0.2}] $xr]
+
+    set yt [expr {$yr - 1.0}]
+    set joined 0
+    set i 0
+    foreach net $order {
+        if {$net eq $body && $i > 0 && $joined} {
+            # shield: spans its neighbouring pair, joined at the spine only
+            set next [lindex $order [expr {$i + 1}]]
+            set prev [lindex $order [expr {$i - 1}]]
+            set guard [expr {$next ne "" && $next ne $body ? $next : $prev}]
+            foreach pair $pairs {
+                if {[lsearch -exact $pair $guard] >= 0} break
+            }
+            set x1 [expr {min([lindex $span([lindex $pair 0]) 0], [lindex $span([lindex $pair 1]) 0])}]
+            set x2 [expr {max([lindex $span([lindex $pair 0]) 1], [lindex $span([lindex $pair 1]) 1])}]
+        } else {
+            foreach d $drops {
+                lassign $d dnet dx dy
+                if {$dnet ne $net} continue
+                rect metal2 [expr {$dx - 0.15}] [expr {$yt - 0.185}] [expr {$dx + 0.15}] $dy
+                via2 $dx $yt
+            }
+            lassign $span($net) x1 x2
+            if {$net eq $body} { set joined 1 }
+        }
+        rect metal3 [expr {$x1 - 0.2}] [expr {$yt - 0.2}] [expr {$x2 + 0.2}] [expr {$yt + 0.2}]
+        lappend tracks [list $net $x1 $x2 $yt]
+        set yt [expr {$yt - $track_pitch}]
+        incr i
+    }
+    return [list [expr {$yt + $track_pitch - 1.0}] $xr]
 }
 
 # Join the rows' tracks of each net on a metal2 spine to the right, and label the ports
+# Each spine of a pair sits between two shield spines, tied to the shield's tracks in their span.
 proc spines {ports xright} {
-    global tracks
+    global tracks pairs shield spine_pitch
+
+    # nets that need a spine, in order of first use
     set nets {}
     foreach t $tracks {
-        if {[lsearch -exact $nets [lindex $t 0]] < 0} { lappend nets [lindex $t 0] }
+        set net [lindex $t 0]
+        if {[lsearch -exact $nets $net] >= 0} continue
+        set n 0
+        foreach u $tracks { if {[lindex $u 0] eq $net} { incr n } }
+        if {$n > 1 || [lsearch -exact $ports $net] >= 0} { lappend nets $net }
     }
-    set xs [expr {$xright + 2.0}]
+
+    # columns: {net ylow yhigh}, the pairs nearest the rows to keep their tracks short
     foreach net $nets {
         set ys {}
-        foreach t $tracks {
-            if {[lindex $t 0] eq $net} { lappend ys [lindex $t 3] }
-        }
-        set isport [expr {[lsearch -exact $ports $net] >= 0}]
-        if {[llength $ys] < 2 && !$isport} continue
+        foreach t $tracks { if {[lindex $t 0] eq $net} { lappend ys [lindex $t 3] } }
         set ys [lsort -real $ys]
+        set range($net) [list [lindex $ys 0] [lindex $ys end]]
+    }
+    set paired {}
+    foreach pair $pairs {
+        if {[lsearch -exact $nets [lindex $pair 0]] >= 0 && [lsearch -exact $nets [lindex $pair 1]] >= 0} {
+            lappend paired {*}$pair
+        }
+    }
+    set columns {}
+    foreach {a b} $paired {
+        lappend columns [list $shield] [concat $a $range($a)] [list $shield] [concat $b $range($b)]
+    }
+    if {$paired ne ""} { lappend columns [list $shield] }
+    foreach net $nets {
+        if {[lsearch -exact $paired $net] < 0} { lappend columns [concat $net $range($net)] }
+    }
+
+    # a shield spans the spines on both sides of it
+    for {set i 0} {$i < [llength $columns]} {incr i} {
+        if {[llength [lindex $columns $i]] > 1} continue
+        set low 1e9
+        set high -1e9
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            set c [lindex $columns $j]
+            if {[llength $c] < 3 || [lindex $c 0] eq $shield} continue
+            set low [expr {min($low, [lindex $c 1])}]
+            set high [expr {max($high, [lindex $c 2])}]
+        }
+        lset columns $i [list $shield $low $high]
+    }
+
+    # place the columns and find how far right each net's tracks reach
+    set xs [expr {$xright + 2.0}]
+    set placed {}
+    foreach c $columns {
+        lappend placed [concat $c $xs]
+        set reach([lindex $c 0]) $xs
+        set xs [expr {$xs + $spine_pitch}]
+    }
+
+    # extend the tracks, then draw each column with a via at every track of its net in its span
+    foreach t $tracks {
+        lassign $t net x1 x2 yt
+        if {![info exists reach($net)]} continue
+        rect metal3 [expr {$x2 - 0.2}] [expr {$yt - 0.2}] [expr {$reach($net) + 0.2}] [expr {$yt + 0.2}]
+    }
+    set labelled {}
+    foreach c $placed {
+        lassign $c net low high x
+        set n 0
         foreach t $tracks {
             lassign $t tnet x1 x2 yt
-            if {$tnet ne $net} continue
-            rect metal3 [expr {$x2 - 0.2}] [expr {$yt - 0.2}] [expr {$xs + 0.2}] [expr {$yt + 0.2}]
-            via2 $xs $yt
+            if {$tnet ne $net || $yt < $low - 0.01 || $yt > $high + 0.01} continue
+            via2 $x $yt
+            set low [expr {min($low, $yt)}]
+            set high [expr {max($high, $yt)}]
+            incr n
         }
-        rect metal2 [expr {$xs - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$xs + 0.2}] [expr {[lindex $ys end] + 0.2}]
-        if {$isport} {
-            box [q [expr {$xs - 0.2}]]um [q [expr {[lindex $ys 0] - 0.2}]]um [q [expr {$xs + 0.2}]]um [q [expr {[lindex $ys 0] + 0.2}]]um
+        if {$n == 0} { error "no $net track to tie the shield spine at x $x" }
+        rect metal2 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+        if {[lsearch -exact $ports $net] >= 0 && [lsearch -exact $labelled $net] < 0} {
+            box [q [expr {$x - 0.2}]]um [q [expr {$low - 0.2}]]um [q [expr {$x + 0.2}]]um [q [expr {$low + 0.2}]]um
             label $net c metal2
             port make
+            lappend labelled $net
         }
-        set xs [expr {$xs + 1.0}]
     }
 
     # give ports that nothing inside uses a pad of their own
@@ -300,7 +401,7 @@ proc spines {ports xright} {
         box [q [expr {$xs - 0.2}]]um -1.0um [q [expr {$xs + 0.2}]]um 0um
         label $net c metal2
         port make
-        set xs [expr {$xs + 1.0}]
+        set xs [expr {$xs + $spine_pitch}]
     }
 }
 
@@ -346,13 +447,17 @@ proc dacrows {p fp fn vdd vss ytop} {
     lappend e [list dac.Ms ${p}hb [list $fn ${p}ch]] [list dac.Ms ${p}hbuf [list $vss ${p}ch]]
     lassign [row p $vdd $e $ytop] ytop xr2
 
-    # unit sources in one common-centroid row: single units at the ends, pairs in between
-    set order {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
-    set s [list ${p}s0]
-    foreach b $order { lappend s $vdd ${p}s$b }
-    lappend s $vdd ${p}sh
-    set e [list [list dac.Mu $vdd [list $vdd $vdd] 2] [list dac.Mu PBC $s 32] [list dac.Mu $vdd [list $vdd $vdd] 2]]
-    lassign [row p $vdd $e $ytop] ytop xr3
+    # unit sources, common centroid over two rows: the 1 unit splits across the rows' ends
+    set order {4 3 4 2 4 3 4}
+    set dummy [list dac.Mu $vdd [list $vdd $vdd] 2]
+    set xr3 0
+    foreach first [list ${p}s0 ${p}s1] last [list ${p}s1 ${p}sh] {
+        set s [list $first]
+        foreach b $order { lappend s $vdd ${p}s$b }
+        lappend s $vdd $last
+        lassign [row p $vdd [list $dummy [list dac.Mu PBC $s 16] $dummy] $ytop] ytop x
+        set xr3 [expr {max($xr3, $x)}]
+    }
 
     # cascodes, one piece per cell
     set e {}
