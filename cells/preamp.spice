@@ -36,9 +36,9 @@ XMs2 tnd PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=3 m=3 ad=1.16 as=1.16 
 
 * hand-over stack
 * It conducts only once tnd rises two VGS, when the NMOS replica can no longer sink the shared current.
-XMk1 tnd tnd kk VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ upper diode of the stack
-XMk2 kk kk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower diode, reference of the kk mirrors
-XMk3 tpd kk VSS VSS sky130_fd_pr__nfet_01v8 w=5.16 l=1 ad=1.496 as=1.496 pd=10.9 ps=10.9 $ copies the diverted current to the PMOS FDP
+XMk1 tnd tnd kk VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ upper diode, wide to hold the stack height at ss_cold
+XMk2 kk kk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower diode, two sink units at 2.5 uA each
+XMk3 tpd kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=2 m=2 ad=0.748 as=0.748 pd=6.74 ps=6.74 $ copies the diverted current to the PMOS FDP, P-ratio units
 
 * PMOS input pair and its FDP
 XMp1 fn gp sp sp sky130_fd_pr__pfet_01v8 w=800 l=0.5 ad=232 as=232 pd=1601 ps=1601 $ 400 um2 for offset, short for headroom at ss_cold
@@ -51,10 +51,10 @@ XRbp tpd tp VSS sky130_fd_pr__res_high_po w=2 l=1 $ gate line resistor
 
 * hand-over balance sinks
 * They copy the PMOS share into the folding nodes, so the folding currents stay the same in both halves.
-XMbt1 up kk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the NMOS tail ratio
-XMbt2 un kk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the NMOS tail ratio
-XMbb1 fp kk VSS VSS sky130_fd_pr__nfet_01v8 w=5.16 l=1 mult=5 m=5 ad=1.496 as=1.496 pd=10.9 ps=10.9 $ half the PMOS tail ratio
-XMbb2 fn kk VSS VSS sky130_fd_pr__nfet_01v8 w=5.16 l=1 mult=5 m=5 ad=1.496 as=1.496 pd=10.9 ps=10.9 $ half the PMOS tail ratio
+XMbt1 up kk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the NMOS tail ratio, long units for low gm/I
+XMbt2 un kk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMbt1
+XMbb1 fp kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=10 m=10 ad=0.748 as=0.748 pd=6.74 ps=6.74 $ half the PMOS tail ratio, 1.29 times the NMOS unit width
+XMbb2 fn kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=10 m=10 ad=0.748 as=0.748 pd=6.74 ps=6.74 $ matches XMbb1
 
 * folded summing stage
 XMf1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=17 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed top current, PBC units, two above balance so the CMFB works near mid-range at ss_cold
