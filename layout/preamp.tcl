@@ -17,8 +17,8 @@ array set size {
     Mtn      {10 1 10}       Mrn      {7.5 1 2}     Mrtn     {10 1 1}
     Mrp      {10 0.5 4}      Mtp      {20 0.5 10}   Mrtp     {20 0.5 1}
     Ms1      {4 2 2}         Ms2      {4 2 3}
-    Mk12     {4 1 1}         Mk3      {5.16 1 1}
-    Mbt      {4 1 5}         Mbb      {5.16 1 5}
+    Mk1      {10 1 4}        Mk2      {2 4 2}       Mk3      {2.58 4 2}
+    Mbt      {2 4 10}        Mbb      {2.58 4 10}
     Mf       {4 2 17}        Mg       {4 2 10}      Mh       {4 2 15}
     Mcf      {1 0.5 1}       Mcp      {10 0.5 2}    Mcn      {10 0.5 1}
     Mb       {2 2 28}
@@ -508,20 +508,22 @@ proc preamprows {ytop} {
     set d {Mrp srp {srp srp} 2}
     lassign [row p srp [list $d $a $b $b $a $d] $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
-    # NMOS tails, replica, hand-over stack, cascode bias and CMFB
+    # NMOS tails, replica, upper hand-over diode, cascode bias and CMFB
     set e {
         {Mtn tn {sn VSS}} {Mrtn tn {srn VSS}} {Mrn gp {tnd srn}} {Mrn gn {tnd srn}}
-        {Mk12 tnd {tnd kk}} {Mk12 kk {kk VSS}} {Mk3 kk {tpd VSS}}
+        {Mk1 tnd {tnd kk}}
         {Mvpb NBC {vcp VSS}} {Mvn vcn {vcn VSS}}
         {Mc12 cmt {VDD ct}} {Mc12 vref {cmg ct}} {Mct NBC {ct VSS}}
         {Mcn vcn {O1P fp}} {Mcn vcn {O1N fn}}
     }
     lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
-    # hand-over balance sinks, interdigitated
-    set nt [lindex $size(Mbt) 2]
-    set nb [lindex $size(Mbb) 2]
-    set e [list [list Mbt kk [inter up un $nt VSS] [expr {2 * $nt}]] [list Mbb kk [inter fp fn $nb VSS] [expr {2 * $nb}]]]
+    # hand-over balance sinks interdigitated, each row with one device of the kk mirror
+    set n [lindex $size(Mbt) 2]
+    set e [list [list Mbt kk [inter up un $n VSS] [expr {2 * $n}]] {Mk2 kk {VSS kk}}]
+    lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    set n [lindex $size(Mbb) 2]
+    set e [list [list Mbb kk [inter fp fn $n VSS] [expr {2 * $n}]] {Mk3 kk {VSS tpd}}]
     lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
     # bottom folding sources, interdigitated over two rows
