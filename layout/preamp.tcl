@@ -182,12 +182,35 @@ proc respiece {w l nx gen nets x y} {
     return [list [expr {$ox + $x2}] [expr {($y2 - $y1) / 2.0}]]
 }
 
+# Width of a row of pieces, as row places them
+proc rowwidth {entries} {
+    global size
+    set x 0.9
+    foreach e $entries {
+        set sz $size([lindex $e 0])
+        if {[llength $sz] == 4} {
+            lassign [rescell {*}$sz] cell bb
+            set x [expr {$x + 0.3 + [lindex $bb 2] - [lindex $bb 0] + 1.2}]
+            continue
+        }
+        lassign $e name gate stripes nf
+        if {$nf eq ""} { set nf [lindex $sz 2] }
+        set x [expr {$x + 0.5 + $nf * [pitch [lindex $sz 1] $nf] + 1.2}]
+    }
+    return [expr {$x - 0.3}]
+}
+
 # Draw one row of pieces in its guard ring, with its channel of metal3 tracks below
 # A row entry is {size gate stripes nf}, or {size nets} for a resistor, and each row
 # returns the y where the next one may start and its right end.
 proc row {kind body entries ytop} {
-    global size drops tracks pairs track_pitch
+    global size drops tracks pairs track_pitch align
     set drops {}
+
+    # right-align the row on the spines, so that its tracks are short
+    set width [rowwidth $entries]
+    if {$align eq "measure"} { return [list $ytop $width] }
+    set shift [expr {round(($align - $width) / 0.01) * 0.01}]
 
     # find the row's height
     set half 0
@@ -205,7 +228,7 @@ proc row {kind body entries ytop} {
     set y [expr {$ytop - $ring - 0.5}]
 
     # place the pieces from left to right
-    set x 0.9
+    set x [expr {0.9 + $shift}]
     foreach e $entries {
         set sz $size([lindex $e 0])
         if {[llength $sz] == 4} {
@@ -220,7 +243,7 @@ proc row {kind body entries ytop} {
     set xr [expr {$x - 0.3}]
 
     # guard ring and well
-    set xl 0.0
+    set xl $shift
     set gw [expr {$xr - $xl}]
     set gh [expr {2 * $ring}]
     box [q [expr {($xl + $xr) / 2.0}]]um [q $y]um [q [expr {($xl + $xr) / 2.0}]]um [q $y]um
@@ -508,13 +531,12 @@ proc preamprows {ytop} {
     set d {Mrp srp {srp srp} 2}
     lassign [row p srp [list $d $a $b $b $a $d] $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
-    # NMOS tails, replica, upper hand-over diode, cascode bias and CMFB
+    # NMOS tails, replica, upper hand-over diode, cascode bias and CMFB pair
     set e {
         {Mtn tn {sn VSS}} {Mrtn tn {srn VSS}} {Mrn gp {tnd srn}} {Mrn gn {tnd srn}}
         {Mk1 tnd {tnd kk}}
         {Mvpb NBC {vcp VSS}} {Mvn vcn {vcn VSS}}
         {Mc12 cmt {VDD ct}} {Mc12 vref {cmg ct}} {Mct NBC {ct VSS}}
-        {Mcn vcn {O1P fp}} {Mcn vcn {O1N fn}}
     }
     lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
@@ -540,18 +562,21 @@ proc preamprows {ytop} {
     set n [lindex $size(Mh) 2]
     lassign [row p VDD [list [list Mh PBP [inter up un $n VDD] [expr {2 * $n}]]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
+    # NMOS cascodes next to the PMOS ones and the load resistors, to keep O1 short
+    lassign [row n VSS {{Mcn vcn {O1P fp}} {Mcn vcn {O1N fn}}} $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
     # PMOS tails, shared-current sources, cascodes and bias diodes
     set e {
         {Mtp tp {sp VDD}} {Mrtp tp {srp VDD}} {Ms1 PBC {tnd VDD}} {Ms2 PBP {tnd VDD}}
-        {Mcp vcp {O1P up}} {Mcp vcp {O1N un}} {Mcf cmg {up VDD}} {Mcf cmg {un VDD}}
         {Mvp vcp {vcp VDD}} {Mvnb PBC {vcn VDD}} {Mc3 cmg {cmg VDD}}
+        {Mcf cmg {up VDD}} {Mcf cmg {un VDD}} {Mcp vcp {O1P up}} {Mcp vcp {O1N un}}
     }
     lassign [row p VDD $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
     # resistors
     set e {
-        {Rd {INP mid}} {Rd {mid INN}} {Rb {tnd tn}} {Rb {tpd tp}}
-        {R1 {O1P cmt}} {R1 {O1N cmt}} {Rr {VDD vref}} {Rr {vref VSS}}
+        {Rb {tnd tn}} {Rb {tpd tp}} {Rr {VDD vref}} {Rr {vref VSS}}
+        {Rd {INP mid}} {Rd {mid INN}} {R1 {O1P cmt}} {R1 {O1N cmt}}
     }
     lassign [row r VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
     return [list $ytop $xr]
@@ -574,14 +599,20 @@ if {[catch {
     snap internal
     set ports {VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF NBC NBP PBC PBP}
 
-    # trim DAC alone
+    # trim DAC alone, measured first so that its rows end together
+    set align measure
+    lassign [dacrows "" FP FN VDD VSS 0] ybottom align
     cellname create trimdac
     load trimdac
     set tracks {}
     lassign [dacrows "" FP FN VDD VSS 0] ybottom xr
     finish trimdac [concat $ports FP FN] $xr
 
-    # preamplifier with its trim DAC
+    # preamplifier with its trim DAC, the same way
+    set align measure
+    lassign [preamprows 0] ybottom xr1
+    lassign [dacrows dac_ fp fn VDD VSS 0] ybottom xr2
+    set align [expr {max($xr1, $xr2)}]
     cellname create preamp
     load preamp
     set tracks {}
