@@ -65,8 +65,8 @@ XMh1 up PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=15 m=15 ad=1.16 as=1.16
 XMh2 un PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=15 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
 XMcf1 up cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CMFB share of the top current
 XMcf2 un cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CMFB share of the top current
-XMcp1 O1P vcp up VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS cascode, about 20 uA
-XMcp2 O1N vcp un VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS cascode, about 20 uA
+XMcp1 O1P vcp up VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ PMOS cascode, about 20 uA, wide for a low VSG at ss_cold
+XMcp2 O1N vcp un VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ matches XMcp1
 XMcn1 O1P vcn fp VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NMOS cascode, about 20 uA
 XMcn2 O1N vcn fn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NMOS cascode, about 20 uA
 XMb1 fp NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=28 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom current, NBC units
@@ -76,7 +76,7 @@ XR1n O1N cmt VSS sky130_fd_pr__res_high_po w=2 l=44 $ matches XR1p, centre tap s
 
 * cascode gate bias
 XMvpb vcp NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one NBC unit
-XMvp vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, sets the top folding nodes near VDD - 0.35 V
+XMvp vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode, vcp 0.16 V at ss_cold and 0.63 V at ff_hot, so the folding nodes sit 0.32 to 0.41 V under VDD
 XMvnb vcn PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one PBC unit
 XMvn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, sets the bottom folding nodes near 0.3 V
 
