@@ -139,15 +139,17 @@ Preamplifier layout
 
 The preamplifier and its trim DAC are drawn by ``layout/preamp.tcl`` (``make layout``, GDS in ``build/layout``)
 from the kit's Magic device generators. Every row of devices sits in its own guard ring with a channel of metal3
-tracks below it, and each net's tracks are joined on a metal2 spine to the right of the rows. The sizes and unit
-counts are in the table at the top of the script. The input pairs are common centroid over two rows with dummies
-at the ends, and the folding sources, hand-over sinks and DAC unit sources are interdigitated. The plot in
-``doc/preamp_layout.png`` is written by ``layout/plot.py build/layout/preamp.gds doc/preamp_layout.png``.
+tracks below it. The rows are right-aligned, and each net's tracks are joined on a metal2 spine to the right of
+them. The sizes and unit counts are in the table at the top of the script. The input pairs are common centroid
+over two rows with dummies at the ends, and the folding sources, hand-over sinks and DAC unit sources are
+interdigitated. The plot in ``doc/preamp_layout.png`` is written by ``layout/plot.py build/layout/preamp.gds
+doc/preamp_layout.png``.
 
-DRC and LVS figures come from ``signoff run signoff/preamp.toml``. The gm and PSRR figures below come from
-``signoff sim signoff/wakerx.toml gm --corner tt`` and ``signoff sim signoff/wakerx.toml psrr --corner tt
---samples 2 -j 2``, on the extracted preamplifier, against the same commands on the schematic with its wire
-estimates.
+DRC, LVS and wiring figures come from ``signoff run signoff/preamp.toml --only drc,lvs,pex``. The gm and PSRR
+figures come from ``signoff sim signoff/wakerx.toml gm --corner tt`` and ``signoff sim signoff/wakerx.toml psrr
+--corner tt --samples 2 -j 2`` on the extracted preamplifier, against the same commands on the schematic with its
+wire estimates and the same sizes. The extracted devices are renumbered, so their mismatch samples are not the
+schematic's.
 
 Preamplifier layout: wiring load and asymmetry at the first extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -159,27 +161,34 @@ against the 10 fF estimate. The bandwidth at O1 fell from 109.6 MHz on the schem
 45.8 dB to 41.8 dB (two samples).
 
 *Cause.* Each channel held its tracks in the order the nets were first met, so the two halves of a pair had
-different neighbours. Every track ran to the spines, placed past the widest row (the 36-unit DAC row), with the
-pairs' spines last and farthest out.
+different neighbours. The rows were left-aligned and every track ran to the spines past the widest row (the
+36-unit DAC row), with the pairs' spines last and farthest out.
 
-*Fix.* Each half of a pair (up/un, fp/fn, O1P/O1N, gp/gn, INP/INN) now runs between two tracks of the row's body
-net, and between two VSS spines. The pairs' spines are placed nearest the rows, and the DAC unit sources are
-split over two rows (the 1-unit cell takes one end of each). A first try placed the two halves side by side
-between shields: it gave 45 fF from O1P to O1N, which loads the differential signal twice, and was dropped.
-With the fix and the resized sinks below, O1P carries 90 fF. The two halves of each pair differ by less than
-2 fF in their couplings to VDD, PBC and PBP, and by up to 11.5 fF to VSS (fp and fn). A1 is 3.76 and the
-bandwidth 66 MHz, against 3.90 and 109.8 MHz on the schematic with the same sizes, and the gm deviation is 6.18 %
-against 6.14 % (tt). The worst PSRR of two samples at tt is 53.9 dB, against 45.2 dB on the schematic. The
-extracted devices are renumbered, so their mismatch samples are not the schematic's.
+*Fix.* These were tried in turn, each checked with DRC, LVS and extraction:
+
+1. Each half of a pair (up/un, fp/fn, O1P/O1N, gp/gn, INP/INN) runs between two tracks of the row's body net,
+   and its spine between two VSS spines. A first try placed the two halves side by side between shields, which
+   gave 45 fF from O1P to O1N and loads the differential signal twice, and was dropped.
+2. The pairs' spines are placed nearest the rows, and the DAC unit sources are split over two rows (the 1-unit
+   cell takes one end of each). O1P fell to 89 fF, the bandwidth rose to 66 MHz and A1 to 3.76.
+3. Every row is right-aligned on the spines, the O1 devices sit at the right ends of their rows, and the NMOS
+   cascodes have a row of their own next to the PMOS cascodes and the load resistors. O1P fell to 45 fF and the
+   block's wiring to 6.1 pF, and the bandwidth rose to 79 MHz.
+
+With the widened top cascodes (XMcp, w=60) the block now carries 6.2 pF of wiring and O1P 62 fF, on
+125,200 µm². The halves of each pair differ by less than 2 fF in their couplings to VDD, PBC and PBP, and by up
+to 11 fF to VSS (fp and fn). At tt, A1 at 25 MHz is 3.82 and the O1 bandwidth 77.0 MHz, against 3.89 and
+101.4 MHz on the schematic, and the gm deviation is 6.23 % against 6.18 %. The worst PSRR of two samples at tt
+is 42.9 dB (cmsel 0), against 45.6 dB on the schematic.
 
 Preamplifier layout: wide sink row after the resize
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 *Failure.* With the hand-over sinks resized to 2 µm by 4 µm units (ten a side) and the kk mirror placed in their
 row, the row grew to about 190 µm. Every track reached further to the spines, the block grew from 120,000 to
-156,000 µm² and O1P went back up to 118 fF (``signoff run signoff/preamp.toml --only drc,lvs,pex``).
+156,000 µm² and O1P went back up from 89 to 118 fF.
 
 *Cause.* The spines sit past the widest row, so one wide row lengthens every track in the block.
 
 *Fix.* The up/un sinks with XMk2 and the fp/fn sinks with XMk3 are now two rows, each narrower than the top
-folding source row. The block is back to 121,500 µm² and O1P to 90 fF.
+folding source row. The block went back to 121,500 µm² and O1P to 90 fF.
