@@ -44,10 +44,11 @@ XMk3 tpd kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=2 m=2 ad=0.748 as=0.
 XMp1 fn gp sp sp sky130_fd_pr__pfet_01v8 w=800 l=0.5 ad=232 as=232 pd=1601 ps=1601 $ 400 um2 for offset, short for headroom at ss_cold
 XMp2 fp gn sp sp sky130_fd_pr__pfet_01v8 w=800 l=0.5 ad=232 as=232 pd=1601 ps=1601 $ matches Mp1
 XMtp sp tp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 mult=10 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ main tail, ten times the replica tail
-XMrp1 tpd gp srp srp sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ replica half at the main pair's density
-XMrp2 tpd gn srp srp sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ replica half at the main pair's density
+XMrp1 tpd gp srp srp sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ replica half at the main pair's W/L over ten, short so its gate charge barely moves tp on line common-mode edges
+XMrp2 tpd gn srp srp sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XMrp1
 XMrtp srp tp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica tail
 XRbp tpd tp VSS sky130_fd_pr__res_high_po w=2 l=1 $ gate line resistor
+XCtp tp VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.46 pF, holds the P tail VSG against supply ripple and line common-mode edges
 
 * hand-over balance sinks
 * They copy the PMOS share into the folding nodes, so the folding currents stay the same in both halves.
@@ -57,8 +58,8 @@ XMbb1 fp kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=10 m=10 ad=0.748 as=
 XMbb2 fn kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=10 m=10 ad=0.748 as=0.748 pd=6.74 ps=6.74 $ matches XMbb1
 
 * folded summing stage
-XMf1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=17 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed top current, PBC units, two above balance so the CMFB works near mid-range at ss_cold
-XMf2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=17 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMf1
+XMf1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=13 m=13 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed top current, PBC units, leaves the CMFB near mid-range from ss_cold to ff_hot
+XMf2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=13 m=13 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMf1
 XMg1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, flat share
 XMg2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, flat share
 XMh1 up PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=15 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
@@ -85,7 +86,7 @@ XRr1 VDD vref VSS sky130_fd_pr__res_high_po w=0.5 l=150 $ about 100 kohm
 XRr2 vref VSS VSS sky130_fd_pr__res_high_po w=0.5 l=150 $ matches XRr1, vref is VDD/2
 XMc1 VDD cmt ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side
 XMc2 cmg vref ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference side
-XMct ct NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA CMFB tail
+XMct ct NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA CMFB tail, range for the common-mode step
 XMc3 cmg cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, narrow so the pole at cmg stays well above the loop crossover
 
 * trim DAC at the bottom folding nodes
