@@ -1,6 +1,8 @@
 Preamplifier CMFB and FDP loop gains, common-mode step through the hand-over
 * Each loop is driven twice from outside the cell: a current across its break resistor (a series
 * voltage injection) and a current into the gate side. measure/phase_margin.py solves the loop gain.
+* The loops are measured at the row's common mode (point 0) and at 0.40 V to 0.70 V in 50 mV steps
+* (points 40 to 70), which covers the hand-over band at every corner.
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -33,50 +35,62 @@ set num_threads=1
 set wr_singlescale
 op
 print v(line) v(xdut.tnd) v(xdut.tpd)
+let cmrow = v(line)
+set cmrowstr = "$&cmrow"
+
+foreach point 0 40 45 50 55 60 65 70
+  let cmset = $point/100
+  if cmset eq 0
+    let cmset = $cmrowstr
+  end
+  set cmstr = "$&cmset"
+  alter @vcm[dc] = $&cmset
+  echo "loop point $point at $cmstr V"
 
 * CMFB, centre tap of R1
-alter @ivcp[acmag] = 0.5e-6
-alter @ivcn[acmag] = 0.5e-6
-ac dec 20 1 1e10
-let vd = (v(o1p) + v(o1n))/2
-let vt = v(xdut.cmt)
-wrdata loop_cmfb_v.txt vd vt
-alter @ivcp[acmag] = 0
-alter @ivcn[acmag] = 0
-alter @iicm[acmag] = 1e-6
-ac dec 20 1 1e10
-let vd = (v(o1p) + v(o1n))/2
-let vt = v(xdut.cmt)
-wrdata loop_cmfb_i.txt vd vt
-alter @iicm[acmag] = 0
+  alter @ivcp[acmag] = 0.5e-6
+  alter @ivcn[acmag] = 0.5e-6
+  ac dec 20 1 1e10
+  let vd = (v(o1p) + v(o1n))/2
+  let vt = v(xdut.cmt)
+  wrdata loop_cmfb_v_$point vd vt
+  alter @ivcp[acmag] = 0
+  alter @ivcn[acmag] = 0
+  alter @iicm[acmag] = 1e-6
+  ac dec 20 1 1e10
+  let vd = (v(o1p) + v(o1n))/2
+  let vt = v(xdut.cmt)
+  wrdata loop_cmfb_i_$point vd vt
+  alter @iicm[acmag] = 0
 
 * NMOS FDP, gate line of the tails
-alter @ivn[acmag] = 1e-6
-ac dec 20 1 1e10
-let vd = v(xdut.tnd)
-let vt = v(xdut.tn)
-wrdata loop_fdpn_v.txt vd vt
-alter @ivn[acmag] = 0
-alter @iin[acmag] = 1e-6
-ac dec 20 1 1e10
-let vd = v(xdut.tnd)
-let vt = v(xdut.tn)
-wrdata loop_fdpn_i.txt vd vt
-alter @iin[acmag] = 0
+  alter @ivn[acmag] = 1e-6
+  ac dec 20 1 1e10
+  let vd = v(xdut.tnd)
+  let vt = v(xdut.tn)
+  wrdata loop_fdpn_v_$point vd vt
+  alter @ivn[acmag] = 0
+  alter @iin[acmag] = 1e-6
+  ac dec 20 1 1e10
+  let vd = v(xdut.tnd)
+  let vt = v(xdut.tn)
+  wrdata loop_fdpn_i_$point vd vt
+  alter @iin[acmag] = 0
 
 * PMOS FDP, gate line of the tails
-alter @ivp[acmag] = 1e-6
-ac dec 20 1 1e10
-let vd = v(xdut.tpd)
-let vt = v(xdut.tp)
-wrdata loop_fdpp_v.txt vd vt
-alter @ivp[acmag] = 0
-alter @iip[acmag] = 1e-6
-ac dec 20 1 1e10
-let vd = v(xdut.tpd)
-let vt = v(xdut.tp)
-wrdata loop_fdpp_i.txt vd vt
-alter @iip[acmag] = 0
+  alter @ivp[acmag] = 1e-6
+  ac dec 20 1 1e10
+  let vd = v(xdut.tpd)
+  let vt = v(xdut.tp)
+  wrdata loop_fdpp_v_$point vd vt
+  alter @ivp[acmag] = 0
+  alter @iip[acmag] = 1e-6
+  ac dec 20 1 1e10
+  let vd = v(xdut.tpd)
+  let vt = v(xdut.tp)
+  wrdata loop_fdpp_i_$point vd vt
+  alter @iip[acmag] = 0
+end
 
 * common-mode step 0.25 V to 0.85 V and back, through the hand-over band
 tran 0.2n 500n

@@ -7,7 +7,10 @@ import sys
 
 LOOPS = ("cmfb", "fdpn", "fdpp")
 FDP_LOOPS = ("fdpn", "fdpp")
-NO_CROSSING = 180.0
+# Point 0 is the row's own common mode, points 40 to 70 the hand-over band in units of 10 mV
+POINTS = ("0", "40", "45", "50", "55", "60", "65", "70")
+# A loop that must work and never reaches 0 dB has no margin
+FAILED_MARGIN = 0.0
 
 
 class LoopError(Exception):
@@ -111,39 +114,63 @@ def phase_margin(gains):
     return min(margins)
 
 
-def measure(folder, name):
-    voltage_run = read_run(os.path.join(folder, f"loop_{name}_v.txt"))
-    current_run = read_run(os.path.join(folder, f"loop_{name}_i.txt"))
+def measure(folder, name, point=None):
+    # The deck names each file after its point and gives it no extension
+    tail = ".txt" if point is None else f"_{point}"
+    voltage_run = read_run(os.path.join(folder, f"loop_{name}_v{tail}"))
+    current_run = read_run(os.path.join(folder, f"loop_{name}_i{tail}"))
     gains = loop_gain(voltage_run, current_run)
     return phase_margin(gains), abs(gains[0][1])
+
+
+def point_label(point):
+    return "row common mode" if point == "0" else f"{int(point) / 100:.2f} V"
+
+
+def summarize(results):
+    """Worst CMFB margin and worst FDP margin over every point, with messages for the failures."""
+    messages = []
+    cmfb_margins = []
+    fdp_margins = []
+    for point in POINTS:
+        margin = results[(point, "cmfb")][0]
+        if margin is None:
+            messages.append(f"CMFB loop never reaches 0 dB at {point_label(point)}")
+            margin = FAILED_MARGIN
+        cmfb_margins.append(margin)
+        for name in FDP_LOOPS:
+            margin = results[(point, name)][0]
+            if margin is not None:
+                fdp_margins.append(margin)
+    if fdp_margins:
+        fdp_margin = min(fdp_margins)
+    else:
+        messages.append("no FDP loop reaches 0 dB at any point")
+        fdp_margin = FAILED_MARGIN
+    return min(cmfb_margins), fdp_margin, messages
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     results = {}
     try:
-        for name in LOOPS:
-            results[name] = measure(folder, name)
+        for point in POINTS:
+            for name in LOOPS:
+                results[(point, name)] = measure(folder, name, point)
     except LoopError as error:
         print(f"phase_margin: {error}", file=sys.stderr)
         sys.exit(1)
 
-    # Report each loop
-    for name in LOOPS:
-        margin, dc_gain = results[name]
-        state = "open, no crossing" if margin is None else f"margin {margin:.1f} deg"
-        print(f"loop {name}: low-frequency gain {20 * math.log10(dc_gain):.1f} dB, {state}")
+    # Report each loop at each point
+    for point in POINTS:
+        for name in LOOPS:
+            margin, dc_gain = results[(point, name)]
+            state = "open, no crossing" if margin is None else f"margin {margin:.1f} deg"
+            print(f"{point_label(point)}, loop {name}: low-frequency gain {20 * math.log10(max(dc_gain, 1e-300)):.1f} dB, {state}")
 
-    cmfb_margin = results["cmfb"][0]
-    if cmfb_margin is None:
-        print("CMFB loop never reaches 0 dB, reported as no crossing")
-        cmfb_margin = NO_CROSSING
-    fdp_margins = [results[name][0] for name in FDP_LOOPS if results[name][0] is not None]
-    if fdp_margins:
-        fdp_margin = min(fdp_margins)
-    else:
-        print("every FDP loop is open at this common mode, reported as no crossing")
-        fdp_margin = NO_CROSSING
+    cmfb_margin, fdp_margin, messages = summarize(results)
+    for message in messages:
+        print(f"{message}, margin reported as {FAILED_MARGIN:.0f} deg")
     print(f"cmfb_pm_deg = {cmfb_margin:.2f}")
     print(f"fdp_pm_deg = {fdp_margin:.2f}")
 

@@ -43,14 +43,15 @@ def node_voltages(loop, freq, injection):
     return vd, vt
 
 
-def write_runs(folder, name, loop, points=20):
+def write_runs(folder, name, loop, points=20, point=None):
+    tail = ".txt" if point is None else f"_{point}"
     for injection in ("v", "i"):
         lines = []
         for index in range(10 * points + 1):
             freq = 10 ** (index / points)
             vd, vt = node_voltages(loop(freq), freq, injection)
             lines.append(f"{freq:.9e} {vd.real:.12e} {vd.imag:.12e} {vt.real:.12e} {vt.imag:.12e}")
-        (folder / f"loop_{name}_{injection}.txt").write_text("\n".join(lines) + "\n")
+        (folder / f"loop_{name}_{injection}{tail}").write_text("\n".join(lines) + "\n")
 
 
 def run_post(folder):
@@ -91,31 +92,85 @@ def test_open_loop_has_no_crossing(tmp_path):
     assert phase_margin.measure(tmp_path, "cmfb")[0] is None
 
 
+def write_all(folder, loops, special=None):
+    # Every point gets the loops given; special maps (point, name) to another loop
+    for point in phase_margin.POINTS:
+        for name, loop in loops.items():
+            write_runs(folder, name, (special or {}).get((point, name), loop), point=point)
+
+
+STABLE = {"cmfb": two_pole(1000.0, 1e3, 1e8), "fdpn": two_pole(1000.0, 1e3, 1e7), "fdpp": two_pole(1000.0, 1e3, 1e7)}
+
+
 @pytest.mark.parametrize("first, second", [(3e7, 3e5), (3e5, 3e7)])
 def test_worst_fdp_loop_in_both_orders(tmp_path, first, second):
-    write_runs(tmp_path, "cmfb", two_pole(1000.0, 1e3, 1e8))
-    write_runs(tmp_path, "fdpn", two_pole(1000.0, 1e3, first))
-    write_runs(tmp_path, "fdpp", two_pole(1000.0, 1e3, second))
+    loops = dict(STABLE, fdpn=two_pole(1000.0, 1e3, first), fdpp=two_pole(1000.0, 1e3, second))
+    write_all(tmp_path, loops)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     worst = analytic_margin(two_pole(1000.0, 1e3, 3e5))
     assert values["fdp_pm_deg"] == pytest.approx(worst, abs=1.0)
-    assert values["cmfb_pm_deg"] == pytest.approx(analytic_margin(two_pole(1000.0, 1e3, 1e8)), abs=1.0)
+    assert values["cmfb_pm_deg"] == pytest.approx(analytic_margin(STABLE["cmfb"]), abs=1.0)
+
+
+@pytest.mark.parametrize("point", ["0", "55", "70"])
+def test_worst_point_of_the_band(tmp_path, point):
+    # The CMFB and the N loop are worst at one point only, at either end or inside the band
+    special = {(point, "cmfb"): two_pole(1000.0, 1e3, 3e5), (point, "fdpn"): two_pole(1000.0, 1e3, 1e6)}
+    write_all(tmp_path, STABLE, special)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    print(f"phase margin: worst point {point}, figures {values}")
+    assert values["cmfb_pm_deg"] == pytest.approx(analytic_margin(two_pole(1000.0, 1e3, 3e5)), abs=1.0)
+    assert values["fdp_pm_deg"] == pytest.approx(analytic_margin(two_pole(1000.0, 1e3, 1e6)), abs=1.0)
+
+
+def test_open_cmfb_at_one_point_fails_the_row(tmp_path):
+    write_all(tmp_path, STABLE, {("60", "cmfb"): two_pole(0.5, 1e3, 1e7)})
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "CMFB loop never reaches 0 dB at 0.60 V" in result.stdout
+    assert figures(result.stdout)["cmfb_pm_deg"] == 0.0
+
+
+def test_open_fdp_loop_is_left_out(tmp_path):
+    # The N loop is open at the low end of the band, as it is below the hand-over
+    write_all(tmp_path, STABLE, {("40", "fdpn"): two_pole(1e-9, 1e3, 1e7)})
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["fdp_pm_deg"] == pytest.approx(analytic_margin(STABLE["fdpn"]), abs=1.0)
+
+
+def test_no_fdp_crossing_anywhere_fails_the_row(tmp_path):
+    write_all(tmp_path, dict(STABLE, fdpn=two_pole(0.5, 1e3, 1e7), fdpp=two_pole(0.5, 1e3, 1e7)))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "no FDP loop reaches 0 dB" in result.stdout
+    assert figures(result.stdout)["fdp_pm_deg"] == 0.0
+
+
+def test_missing_point_fails(tmp_path):
+    write_all(tmp_path, STABLE)
+    (tmp_path / "loop_fdpp_i_65").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "_pm_deg" not in result.stdout
 
 
 def test_missing_run_fails(tmp_path):
-    write_runs(tmp_path, "cmfb", two_pole(1000.0, 1e3, 1e7))
-    write_runs(tmp_path, "fdpn", two_pole(1000.0, 1e3, 1e7))
+    for point in phase_margin.POINTS:
+        write_runs(tmp_path, "cmfb", STABLE["cmfb"], point=point)
+        write_runs(tmp_path, "fdpn", STABLE["fdpn"], point=point)
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "_pm_deg" not in result.stdout
 
 
 def test_garbled_row_fails(tmp_path):
-    for name in ("cmfb", "fdpn", "fdpp"):
-        write_runs(tmp_path, name, two_pole(1000.0, 1e3, 1e7))
-    path = tmp_path / "loop_fdpp_i.txt"
+    write_all(tmp_path, STABLE)
+    path = tmp_path / "loop_fdpp_i_50"
     path.write_text(path.read_text() + "1e10 0.1 0.2 0.3\n")
     result = run_post(tmp_path)
     assert result.returncode != 0
