@@ -1,7 +1,8 @@
 # Preamplifier and trim DAC layout
 
-# Sizes: finger width, length and finger count of every transistor piece, and
-# width, segment length, segment count and kit generator of every resistor
+# Sizes: finger width, length and finger count of every transistor piece, width and
+# length of the MIM capacitor, and width, segment length, segment count and kit generator
+# of every resistor
 # For the interdigitated mirrors (Mf, Mg, Mh, Mbt, Mbb, Mb) the count is the units of each side.
 array set size {
     dac.Min  {0.42 0.15 1}   dac.Mip  {0.84 0.15 1}
@@ -15,16 +16,18 @@ array set size {
     Mtcgn    {1 0.15 1}      Mtcgp    {2 0.15 1}
     Mn       {9.375 1 4}     Mp       {10 0.5 10}
     Mtn      {10 1 10}       Mrn      {7.5 1 2}     Mrtn     {10 1 1}
-    Mrp      {10 0.5 4}      Mtp      {20 0.5 10}   Mrtp     {20 0.5 1}
+    Mrp      {10 0.25 2}     Mtp      {20 0.5 10}   Mrtp     {20 0.5 1}
     Ms1      {4 2 2}         Ms2      {4 2 3}
     Mk1      {10 1 4}        Mk2      {2 4 2}       Mk3      {2.58 4 2}
     Mbt      {2 4 10}        Mbb      {2.58 4 10}
-    Mf       {4 2 17}        Mg       {4 2 10}      Mh       {4 2 15}
+    Mf       {4 2 13}        Mg       {4 2 10}      Mh       {4 2 15}
     Mcf      {1 0.5 1}       Mcp      {10 0.5 6}    Mcn      {10 0.5 1}
     Mb       {2 2 28}
     Mvpb     {2 2 1}         Mvp      {0.42 4 1}
     Mvnb     {4 2 1}         Mvn      {0.42 10 1}
-    Mc12     {4 0.5 1}       Mct      {2 2 10}      Mc3      {1 0.5 1}
+    Mc12     {4 0.5 1}       Mct      {2 2 20}      Mc3      {1 0.5 1}
+
+    Ctp      {27 27}
 
     Rd       {1 14.66 2 0p69}
     Rb       {2 1 1 1p41}
@@ -204,7 +207,7 @@ proc rowwidth {entries} {
 # A row entry is {size gate stripes nf}, or {size nets} for a resistor, and each row
 # returns the y where the next one may start and its right end.
 proc row {kind body entries ytop} {
-    global size drops tracks pairs track_pitch align
+    global size drops align
     set drops {}
 
     # right-align the row on the spines, so that its tracks are short
@@ -269,6 +272,13 @@ proc row {kind body entries ytop} {
     via1 $xl $yr
     lappend drops [list $body $xl [expr {$yr + 0.16}]]
 
+    return [list [channel $body $yr] $xr]
+}
+
+# Draw the channel of metal3 tracks below yr for the drops of one row, and return where the next row may start
+proc channel {body yr} {
+    global drops tracks pairs track_pitch
+
     # one metal3 track per net, in order of first use, with each half of a pair between body tracks
     set nets {}
     foreach d $drops {
@@ -326,7 +336,54 @@ proc row {kind body entries ytop} {
         set yt [expr {$yt - $track_pitch}]
         incr i
     }
-    return [list [expr {$yt + $track_pitch - 1.0}] $xr]
+    return [expr {$yt + $track_pitch - 1.0}]
+}
+
+# Draw one MIM capacitor from the kit's generator at the right of its own row, with its channel below
+# The top plate is taken out on a metal4 tab, so that its via3 lands 1.75 um clear of the bottom plate (capm.11).
+proc mimrow {w l top bot ytop} {
+    global align drops
+    set cell [string map {. p} mim_w${w}_l$l]
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        set here [cellname list self]
+        cellname create $cell
+        load $cell
+        box 0 0 0 0
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l nx 1 ny 1]]
+        save $cell
+        load $here
+    }
+
+    # bottom plate and top plate extents, about the cell's origin
+    set bx [expr {$w / 2.0 + 0.94}]
+    set by [expr {$l / 2.0 + 0.2}]
+    set tx1 [expr {-$w / 2.0 - 0.53}]
+    set ty [expr {$l / 2.0 - 0.2}]
+    if {$align eq "measure"} { return [list $ytop [expr {0.9 + 2 * $bx}]] }
+    set drops {}
+
+    # place it under the row above
+    set xc [q [expr {$align - 0.3 - $bx}]]
+    set yc [q [expr {$ytop - 1.0 - $by}]]
+    box ${xc}um ${yc}um ${xc}um ${yc}um
+    getcell $cell child 0 0
+
+    # bottom plate: a metal3 tab below it, down to metal2
+    set x [expr {$xc + $bx - 2.0}]
+    set y [expr {$yc - $by - 0.6}]
+    rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$yc - $by + 0.1}]
+    via2 $x $y
+    lappend drops [list $bot $x [expr {$y - 0.185}]]
+
+    # top plate: a metal4 tab past the bottom plate, then via3 and via2
+    set x [expr {$xc + $tx1 + 2.0}]
+    set y [expr {$yc - $by - 2.0}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$yc - $ty + 0.1}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 1.1}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    via2 $x [expr {$y - 0.8}]
+    lappend drops [list $top $x [expr {$y - 0.985}]]
+    return [list [channel $bot [expr {$y - 1.2}]] $align]
 }
 
 # Join the rows' tracks of each net on a metal2 spine to the right, and label the ports
@@ -579,6 +636,9 @@ proc preamprows {ytop} {
         {Rd {INP mid}} {Rd {mid INN}} {R1 {O1P cmt}} {R1 {O1N cmt}}
     }
     lassign [row r VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # P tail gate capacitor
+    lassign [mimrow {*}$size(Ctp) tp VDD $ytop] ytop x; set xr [expr {max($xr, $x)}]
     return [list $ytop $xr]
 }
 
