@@ -175,11 +175,11 @@ different neighbours. The rows were left-aligned and every track ran to the spin
    cascodes have a row of their own next to the PMOS cascodes and the load resistors. O1P fell to 45 fF and the
    block's wiring to 6.1 pF, and the bandwidth rose to 79 MHz.
 
-With the widened top cascodes (XMcp, w=60) the block now carries 6.2 pF of wiring and O1P 62 fF, on
-125,200 µm². The halves of each pair differ by less than 2 fF in their couplings to VDD, PBC and PBP, and by up
-to 11 fF to VSS (fp and fn). At tt, A1 at 25 MHz is 3.82 and the O1 bandwidth 77.0 MHz, against 3.89 and
-101.4 MHz on the schematic, and the gm deviation is 6.23 % against 6.18 %. The worst PSRR of two samples at tt
-is 42.9 dB (cmsel 0), against 45.6 dB on the schematic.
+With the widened top cascodes (XMcp, w=60) and the P tail capacitor XCtp, the block carries 6.3 pF of wiring
+and O1P 62 fF, on 122,800 µm². The halves of each pair differ by less than 2 fF in their couplings to VDD, PBC
+and PBP, and by up to 11 fF to VSS (fp and fn). At tt, A1 at 25 MHz is 3.80 and the O1 bandwidth 78.1 MHz,
+against 3.86 and 102.8 MHz on the schematic, and the gm deviation is 6.01 % against 5.94 %. The worst PSRR of two
+samples at tt is 50.2 dB (cmsel 0), against 56.3 dB on the schematic.
 
 Preamplifier layout: wide sink row after the resize
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -192,3 +192,15 @@ row, the row grew to about 190 µm. Every track reached further to the spines, t
 
 *Fix.* The up/un sinks with XMk2 and the fp/fn sinks with XMk3 are now two rows, each narrower than the top
 folding source row. The block went back to 121,500 µm² and O1P to 90 fF.
+
+Preamplifier layout: MIM top plate via too close to the bottom plate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+*Failure.* The first drawing of XCtp (27 µm by 27 µm, ``sky130_fd_pr__cap_mim_m3_1``) passed LVS but failed DRC:
+KLayout's capm.2b_a (1.2 µm from the bottom plate to other metal3) and Magic's capm.11 (1.34 µm from the MIM to
+unrelated metal3), both at the top plate's via3.
+
+*Cause.* The top plate was taken out on a metal4 tab to a via3 whose metal3 pad sat 0.75 µm below the bottom
+plate.
+
+*Fix.* The tab is 1 µm longer, so the pad sits 1.75 µm from the bottom plate. DRC is clean.
