@@ -133,3 +133,124 @@ value, and left a file named ``half_supply`` in its run folder.
 *Fix.* Comparisons in the control block use ``gt``, and the codes are read with it. The bench now also resets the
 part 1.5 µs after the power-up calibration and compares the two codes (``startup_code``) and CAL_FAIL
 (``startup_cal_fail``).
+
+Preamplifier
+============
+
+The entries below cover the preamplifier's hand-over sinks, cascode bias, common-mode feedback and supply
+rejection. Runs named ``signoff sim`` are of the schematic. Runs described as decks in ``build/`` were made
+outside the project's configuration, from the headers that ``signoff sim`` writes, and are not kept.
+
+Offset budget
+-------------
+
+The trimmed offset must stay under 4 mV after the receiver's own calibration at one common mode and a move to
+any other. The terms are added linearly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Budget (mV)
+     - Estimate (mV)
+   * - Half an LSB of the trim DAC
+     - 1.0
+     - 1.0
+   * - Comparator and kickback, referred to the input
+     - 0.5
+     -
+   * - The other half's offset after a move of common mode
+     - 0.6
+     -
+   * - Hand-over balance sinks, 1σ
+     - 0.5
+     - 0.38
+   * - Settling at the last decision
+     - 0.5
+     -
+   * - Total
+     - 3.1
+     -
+
+The sink estimate comes from a deck of 60 copies of each mirror at tt with the kit's mismatch on (one op, drains
+at 0.3 V): the difference between the two sinks of a pair has σ of 0.135 µA for XMbt1/2 and 0.151 µA for
+XMbb1/2. Both reach the output as a differential current, so the input sees 0.20 µA over gm1. gm1 is A1/R1, with
+A1 = 3.9 from ``signoff sim signoff/wakerx.toml gm --corner tt`` and R1 = 7.34 kΩ from an op of XR1p at tt, which
+gives 0.53 mS and 0.38 mV σ. The same deck gave 1.16 mV σ for the first cut's sinks.
+
+Hand-over sinks: mismatch that calibration cannot remove
+--------------------------------------------------------
+
+*Failure.* The balance sinks XMbt1/2 and XMbb1/2 carry current only while the P half works, so their mismatch is
+an offset that appears and disappears with common mode. The first cut's units (w=4 l=1 and w=5.16 l=1, five per
+side) gave 1.16 mV σ at the input, more than twice the budget line.
+
+*Cause.* Short units at a high gm/I, 20 to 26 µm² per side.
+
+*Fix.* Every device on kk is now a long unit (w=2 l=4, or w=2.58 l=4 for the P ratio) at 2.5 µA: ten per side for
+each sink, two for the diode XMk2 and two for XMk3, so the ratios are unchanged and the units can be placed with the
+folding sources. The estimate is 0.38 mV σ. The longer diode raised kk from 0.69 V to 0.81 V at ss_cold and the
+stack no longer fitted under VDD: at 0.15 V common mode A1 fell to 0.95 and O1 sat at 1.52 V. The upper stack
+diode XMk1 is now w=40 l=1, which brings tnd back to 1.49 V (1.51 V in the first cut). XMbb1 keeps 0.30 V across
+it at ss_cold and 0.15 V common mode against a VDSAT of 0.16 V (op of the gm deck). ``gm_dev_pct`` is 5.4 % at
+ss_cold, 6.1 % at tt and 7.7 % at ff_hot with these sinks (``signoff sim signoff/wakerx.toml gm``).
+
+Cascode bias out of control at ss_cold
+--------------------------------------
+
+*Failure.* vcp sat at 0.077 V at ss_cold, so XMvpb was in triode and the cascode gate was simply grounded; the top
+folding nodes were wherever the cascode's VSG put them (1.29 V at ss_cold, 1.54 V at ff_hot).
+
+*Cause.* XMvp (w=0.42 l=6 at 1 µA) is deep in strong inversion, and XMcp1/2 at w=20 need 1.21 V of VSG at ss_cold
+with their body at VDD.
+
+*Fix.* The cascodes are w=60 and XMvp is l=4. vcp is now 0.16 V at ss_cold and 0.63 V at ff_hot, the folding
+nodes sit 0.32 to 0.41 V under VDD, and on a 100 mVppd burst the gm bench prints an O1 swing of 205 mV, 0.37 V
+least VSD on the PMOS cascodes and 0.41 V least VDS on the NMOS cascodes (ss_cold, 0.15 V). Tying the cascodes'
+bodies to their sources was tried first: it gave the same bias, but the n-well capacitance at the folding nodes
+cut the CMFB margin to 26 to 39° at ss_cold (``signoff sim signoff/wakerx.toml stability --corner ss_cold``), so it
+was not kept.
+
+O1 common mode lost on a line common-mode step
+----------------------------------------------
+
+*Failure.* ``signoff sim signoff/wakerx.toml wake --corner ff_hot --samples 0 --at cmsel=0 --at vppd=0 --at
+cmstep=0.2`` woke the receiver at 70 ns (``cmstep_nowake``). A deck in ``build/`` with the preamplifier, its gain
+stage load and the same step (0.1 V to 0.3 V, 20 ns edges, ff_hot) showed O1's common mode falling from 1.11 V to
+0.21 V on the way up and rising to 1.88 V on the way back.
+
+*Cause.* No hand-over takes place at 0.3 V. The P tail current fell from 83 µA to 42 µA during the rising edge and
+rose to 129 µA during the falling one, because the tail gate tp moved by 47 mV. The replica pair XMrp1/2 (80 µm²
+of gate each, partly in triode) couples the input gates into tpd and tp, and the P tail gate had only its own
+gate capacitance to VDD to hold it. The CMFB could not absorb the difference: at ff_hot and low common mode it was
+already at the bottom of its range (O1 at 1.11 V against 0.99 V) and could add at most 10 µA per side.
+
+*Fix.* The replica pair is w=40 l=0.25 (a quarter of the gate area at the same W/L), a 1.46 pF MIM capacitor
+holds tp to VDD, the CMFB tail is 20 µA and the fixed top current XMf1/2 is 13 units instead of 17. The step deck
+now gives 0.91 V to 1.25 V around 1.05 V, and the wake run above gives no wake (``env_peak_v`` 1.10 V against
+1.33 V). The CMFB margin is 46 to 66° over the three corners and the eight band points
+(``signoff sim signoff/wakerx.toml stability``). Two stronger CMFB versions were tried. A 2:1 output mirror with
+5 fixed units held O1 within 0.12 V but left 9 to 30° of margin. A pair in strong inversion (w=2 l=1) to lower
+the loop gain left the tail at about 0.1 V at ss_cold, and the loop lost all gain there (the stability bench then
+reported no crossing). Note that the stability bench's own step (0.6 V in 5 ns through the hand-over) still
+takes O1's common mode from 0.06 V to 1.93 V at ff_hot, because the kk node and the FDP loops are slower than
+that edge.
+
+Supply rejection at the low common mode: P tail gate
+----------------------------------------------------
+
+*Failure.* ``psrr_10mhz`` was 32.7 dB at ff_hot and cmsel 0 (see "PSRR at the low common mode" above).
+
+*Cause.* The earlier entry found that the ripple enters through the P tail and its FDP replica together. The tail
+gate tp is held by the P tail's own gate capacitance to VDD and by the replica pair's channel capacitance to the
+quiet input gates, so at 10 MHz tp follows VDD only in part, the tail VSG carries ripple, and the pair's mismatch
+turns the tail current's ripple into a differential signal. The same coupling moved tp by 47 mV on a line
+common-mode edge (previous entry).
+
+*Fix.* The fixes of the common-mode step entry act on this path: the replica pair has a quarter of its gate area,
+and a 1.46 pF MIM capacitor ties tp to VDD, so tp follows the supply. With ``signoff sim signoff/wakerx.toml psrr
+--corner ff_hot --samples 10 -j 2 --at cmsel=0`` the worst sample is 44.7 dB (10 samples from 44.7 to 64.1 dB). The
+same run with the capacitor removed and everything else kept gave 41.3 dB (41.3 to 73.4 dB), so the capacitor
+is worth about 3 dB on the worst sample. The rest came with the other changes of this block since the first cut
+(smaller replica, sinks, cascode bias, CMFB), which were not separated by a run. At ss_cold and cmsel 0 the worst sample
+is 56.1 dB (``--corner ss_cold``, same options). The mid-rail and high common modes and tt were not rerun.
