@@ -18,6 +18,10 @@ layout:
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	grep '^layout:' build/layout.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/extract.log 2>&1 || (tail -20 build/extract.log; exit 1)
+	grep '^extract:' build/extract.log
+	$(PYTHON) layout/merge.py build/layout/trimdac.flat.spice cells/trimdac.spice build/layout/trimdac.spice
+	$(PYTHON) layout/merge.py build/layout/preamp.flat.spice cells/preamp.spice build/layout/preamp.spice
 
 # Measurement and model tests
 test: rtl

@@ -41,6 +41,8 @@ Rrstn rstn_src RSTN 50
 Crstn RSTN 0 10f
 
 * Receiver
+* receiver top level, included so the drawn blocks keep their layouts
+.include $ROOT/cells/wakerx.spice
 Xdut VDD 0 INP INN IBIAS ITH CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF SHORT CALSEL D wakerx
 Cd D 0 2f
 

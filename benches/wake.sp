@@ -54,6 +54,8 @@ Vrstn rstn_src 0 PULSE(0 {vdd} 200n 1n 1n 1 2)
 Rrstn rstn_src RSTN 50
 
 * Receiver
+* receiver top level, included so the drawn blocks keep their layouts
+.include $ROOT/cells/wakerx.spice
 Xdut VDD 0 INP INN IBIAS ITH CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF SHORT CALSEL D wakerx
 Cd D 0 2f
 

@@ -471,6 +471,11 @@ proc spines {ports xright} {
             label $net c metal2
             port make
             lappend labelled $net
+        } elseif {$net ne $shield && [lsearch -exact $ports $net] < 0 && [lsearch -exact $labelled $net] < 0} {
+            # name inner nets too, so the extracted netlist keeps the names that benches probe
+            box [q [expr {$x - 0.2}]]um [q [expr {$low - 0.2}]]um [q [expr {$x + 0.2}]]um [q [expr {$low + 0.2}]]um
+            label $net c metal2
+            lappend labelled $net
         }
     }
 
