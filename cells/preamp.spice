@@ -38,7 +38,7 @@ XMs2 tnd PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=3 m=3 ad=1.16 as=1.16 
 * It conducts only once tnd rises two VGS, when the NMOS replica can no longer sink the shared current.
 XMk1 tnd tnd kk VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ upper diode, wide to hold the stack height at ss_cold
 XMk2 kk kk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower diode, two sink units at 2.5 uA each
-XMk3 tpd kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=2 m=2 ad=0.748 as=0.748 pd=6.74 ps=6.74 $ copies the diverted current to the PMOS FDP, P-ratio units
+XMk3 tpd kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=2 m=2 ad=0.748 as=0.748 pd=5.74 ps=5.74 $ copies the diverted current to the PMOS FDP, P-ratio units
 
 * PMOS input pair and its FDP
 XMp1 fn gp sp sp sky130_fd_pr__pfet_01v8 w=800 l=0.5 ad=232 as=232 pd=1601 ps=1601 $ 400 um2 for offset, short for headroom at ss_cold
@@ -54,8 +54,8 @@ XCtp tp VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.46 pF, holds the P tail VSG
 * They copy the PMOS share into the folding nodes, so the folding currents stay the same in both halves.
 XMbt1 up kk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the NMOS tail ratio, long units for low gm/I
 XMbt2 un kk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMbt1
-XMbb1 fp kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=10 m=10 ad=0.748 as=0.748 pd=6.74 ps=6.74 $ half the PMOS tail ratio, 1.29 times the NMOS unit width
-XMbb2 fn kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=10 m=10 ad=0.748 as=0.748 pd=6.74 ps=6.74 $ matches XMbb1
+XMbb1 fp kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=10 m=10 ad=0.748 as=0.748 pd=5.74 ps=5.74 $ half the PMOS tail ratio, 1.29 times the NMOS unit width
+XMbb2 fn kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=10 m=10 ad=0.748 as=0.748 pd=5.74 ps=5.74 $ matches XMbb1
 
 * folded summing stage
 XMf1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=13 m=13 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed top current, PBC units, leaves the CMFB near mid-range from ss_cold to ff_hot
@@ -66,8 +66,8 @@ XMh1 up PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=15 m=15 ad=1.16 as=1.16
 XMh2 un PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=15 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
 XMcf1 up cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CMFB share of the top current
 XMcf2 un cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CMFB share of the top current
-XMcp1 O1P vcp up VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ PMOS cascode, about 20 uA, wide for a low VSG at ss_cold
-XMcp2 O1N vcp un VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ matches XMcp1
+XMcp1 O1P vcp up VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ PMOS cascode, about 20 uA, wide for a low VSG at ss_cold
+XMcp2 O1N vcp un VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches XMcp1
 XMcn1 O1P vcn fp VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NMOS cascode, about 20 uA
 XMcn2 O1N vcn fn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NMOS cascode, about 20 uA
 XMb1 fp NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=28 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom current, NBC units

@@ -254,3 +254,18 @@ same run with the capacitor removed and everything else kept gave 41.3 dB (41.3 
 is worth about 3 dB on the worst sample. The rest came with the other changes of this block since the first cut
 (smaller replica, sinks, cascode bias, CMFB), which were not separated by a run. At ss_cold and cmsel 0 the worst sample
 is 56.1 dB (``--corner ss_cold``, same options). The mid-rail and high common modes and tt were not rerun.
+
+O1 common mode on a step at the high common mode
+------------------------------------------------
+
+*Failure.* The step deck of the previous entry at ff_hot from 1.88 V down by 0.2 V and back takes O1's common
+mode from 0.98 V to 1.26 V and then down to 0.61 V (the first cut: 1.58 V and 0.34 V). The N half has the same
+structure as the P half, with the N tail gate tn held by the tail's gate capacitance and coupled to the input
+gates by the replica pair XMrn1/2.
+
+*Attempt.* The N replica pair at w=7.5 l=0.5 with a 1.46 pF MIM capacitor from tn to VSS held O1 within 0.93 V
+to 1.03 V on that step, but the stability bench found the CMFB loop without gain at 0.55 V and 0.60 V at every
+corner (``cmfb_pm_deg`` 0): the shorter replica no longer matches the main pair's threshold, the N half turns on
+at another common mode and O1 leaves the CMFB's range inside the hand-over band. The capacitor alone gave 0.78 V
+to 1.13 V with the CMFB margin unchanged (46.5° at tt), but the settling of the stability bench's step grew from
+87 ns to 129 ns at tt. Neither was kept; the N side stays as it was until a wake run shows that it needs a change.
