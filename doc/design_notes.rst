@@ -205,8 +205,9 @@ folding nodes were wherever the cascode's VSG put them (1.29 V at ss_cold, 1.54 
 with their body at VDD.
 
 *Fix.* The cascodes are w=60 and XMvp is l=4. vcp is now 0.16 V at ss_cold and 0.63 V at ff_hot, the folding
-nodes sit 0.32 to 0.41 V under VDD, and on a 100 mVppd burst the gm bench prints an O1 swing of 205 mV, 0.37 V
-least VSD on the PMOS cascodes and 0.41 V least VDS on the NMOS cascodes (ss_cold, 0.15 V). Tying the cascodes'
+nodes sit 0.32 to 0.41 V under VDD. On a 100 mVppd burst at ss_cold the gm bench prints an O1 swing of 204 mV
+at 0.15 V and 196 mV at mid-rail, with at least 0.41 V across the PMOS cascodes and 0.39 V across the NMOS
+cascodes, against VDSAT of about 0.12 V (``signoff sim signoff/wakerx.toml gm --corner ss_cold``, final circuit). Tying the cascodes'
 bodies to their sources was tried first: it gave the same bias, but the n-well capacitance at the folding nodes
 cut the CMFB margin to 26 to 39° at ss_cold (``signoff sim signoff/wakerx.toml stability --corner ss_cold``), so it
 was not kept.
@@ -268,4 +269,6 @@ to 1.03 V on that step, but the stability bench found the CMFB loop without gain
 corner (``cmfb_pm_deg`` 0): the shorter replica no longer matches the main pair's threshold, the N half turns on
 at another common mode and O1 leaves the CMFB's range inside the hand-over band. The capacitor alone gave 0.78 V
 to 1.13 V with the CMFB margin unchanged (46.5° at tt), but the settling of the stability bench's step grew from
-87 ns to 129 ns at tt. Neither was kept; the N side stays as it was until a wake run shows that it needs a change.
+87 ns to 129 ns at tt. Neither was kept, because the receiver does not wake on that step without them: ``signoff sim
+signoff/wakerx.toml wake --corner ff_hot --samples 0 -j 2 --at cmsel=1 --at vppd=0 --at cmstep=0.2`` gives no wake
+(``env_peak_v`` 1.17 V against ``envref_v`` 1.12 V).
