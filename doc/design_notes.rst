@@ -253,8 +253,9 @@ and a 1.46 pF MIM capacitor ties tp to VDD, so tp follows the supply. With ``sig
 --corner ff_hot --samples 10 -j 2 --at cmsel=0`` the worst sample is 44.7 dB (10 samples from 44.7 to 64.1 dB). The
 same run with the capacitor removed and everything else kept gave 41.3 dB (41.3 to 73.4 dB), so the capacitor
 is worth about 3 dB on the worst sample. The rest came with the other changes of this block since the first cut
-(smaller replica, sinks, cascode bias, CMFB), which were not separated by a run. At ss_cold and cmsel 0 the worst sample
-is 56.1 dB (``--corner ss_cold``, same options). The mid-rail and high common modes and tt were not rerun.
+(smaller replica, sinks, cascode bias, CMFB), which were not separated by a run. With the same options the worst sample
+is 56.1 dB at ss_cold and cmsel 0, 56.3 dB at tt and cmsel 0, and 57.6 dB at ff_hot and cmsel 1. The other
+corner and common-mode pairs of the row were not rerun.
 
 O1 common mode on a step at the high common mode
 ------------------------------------------------
