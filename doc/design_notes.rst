@@ -193,7 +193,10 @@ folding sources. The estimate is 0.38 mV σ. The longer diode raised kk from 0.6
 stack no longer fitted under VDD: at 0.15 V common mode A1 fell to 0.95 and O1 sat at 1.52 V. The upper stack
 diode XMk1 is now w=40 l=1, which brings tnd back to 1.49 V (1.51 V in the first cut). XMbb1 keeps 0.30 V across
 it at ss_cold and 0.15 V common mode against a VDSAT of 0.16 V (op of the gm deck). ``gm_dev_pct`` is 5.4 % at
-ss_cold, 6.1 % at tt and 7.7 % at ff_hot with these sinks (``signoff sim signoff/wakerx.toml gm``).
+ss_cold, 6.1 % at tt and 7.7 % at ff_hot with these sinks (``signoff sim signoff/wakerx.toml gm``). With every change of this
+block in place, ``signoff sim signoff/wakerx.toml offset --corner tt --samples 10 -j 2 --at cmsel=0`` gives a
+worst trimmed offset of 1.91 mV (sample 5) where the first cut's CI run had 4.42 mV at tt and cmsel 0. The other
+corners and common modes of ``offset_trimmed`` were not rerun.
 
 Cascode bias out of control at ss_cold
 --------------------------------------
