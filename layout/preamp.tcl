@@ -1,0 +1,687 @@
+# Preamplifier and trim DAC layout
+
+# Sizes: finger width, length and finger count of every transistor piece, width and
+# length of the MIM capacitor, and width, segment length, segment count and kit generator
+# of every resistor
+# For the interdigitated mirrors (Mf, Mg, Mh, Mbt, Mbb, Mb) the count is the units of each side.
+array set size {
+    dac.Min  {0.42 0.15 1}   dac.Mip  {0.84 0.15 1}
+    dac.Mb1  {2 2 1}         dac.Mb2  {1 8 1}
+    dac.Mu   {4 4 1}         dac.Mc   {4 0.5 1}
+    dac.Ms   {1 0.15 1}
+
+    Mi1n     {0.42 0.15 1}   Mi1p     {0.84 0.15 1}
+    Mi2n     {2 0.15 1}      Mi2p     {4 0.15 1}
+    Mtsgn    {10 0.15 20}    Mtsgp    {10 0.15 40}
+    Mtcgn    {1 0.15 1}      Mtcgp    {2 0.15 1}
+    Mn       {9.375 1 4}     Mp       {10 0.5 10}
+    Mtn      {10 1 10}       Mrn      {7.5 1 2}     Mrtn     {10 1 1}
+    Mrp      {10 0.25 2}     Mtp      {20 0.5 10}   Mrtp     {20 0.5 1}
+    Ms1      {4 2 2}         Ms2      {4 2 3}
+    Mk1      {10 1 4}        Mk2      {2 4 2}       Mk3      {2.58 4 2}
+    Mbt      {2 4 10}        Mbb      {2.58 4 10}
+    Mf       {4 2 13}        Mg       {4 2 10}      Mh       {4 2 15}
+    Mcf      {1 0.5 1}       Mcp      {10 0.5 6}    Mcn      {10 0.5 1}
+    Mb       {2 2 28}
+    Mvpb     {2 2 1}         Mvp      {0.42 4 1}
+    Mvnb     {4 2 1}         Mvn      {0.42 10 1}
+    Mc12     {4 0.5 1}       Mct      {2 2 20}      Mc3      {1 0.5 1}
+
+    Ctp      {27 27}
+
+    Rd       {1 14.66 2 0p69}
+    Rb       {2 1 1 1p41}
+    R1       {2 22.16 2 1p41}
+    Rr       {0.5 15.434 10 0p35}
+}
+
+# Wiring: channel track pitch, spine pitch, and the differential pairs whose halves
+# each run between two shields, so that both see the same neighbours
+set track_pitch 1.2
+set spine_pitch 1.4
+set pairs {{up un} {fp fn} {O1P O1N} {gp gn} {INP INN}}
+set shield VSS
+
+set grid 0.005
+proc q {v} { global grid; return [expr {round($v / $grid) * $grid}] }
+proc rect {layer x1 y1 x2 y2} {
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+# Draw one via stack cut, sized for the metal around it
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.185}] [expr {$x + 0.15}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.2}] [expr {$x + 0.165}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Finger pitch of the kit's generator
+proc pitch {l nf} {
+    if {$nf > 1 && $l < 0.185} { return 0.48 }
+    return [expr {$l + 0.29}]
+}
+
+# Place one transistor piece with its gate bar at x, and record its terminals
+# Every stripe and the gate bar get a metal2 drop to the channel below the row.
+proc piece {kind w l nf gate stripes x y} {
+    global drops
+    set p [pitch $l $nf]
+    set x0 [expr {$x + 0.5}]
+    set cell [string map {. p} ${kind}fet_w${w}_l${l}_f$nf]
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        set top [cellname list self]
+        cellname create $cell
+        load $cell
+        box 0 0 0 0
+        sky130::sky130_fd_pr__${kind}fet_01v8_draw [list w $w l $l nf $nf m 1 guard 0 \
+            full_metal 1 topc 1 botc 1 viasrc 100 viadrn 100 viagate 100 \
+            diffcov 100 polycov 100 doverlap 1 poverlap 0]
+        load $top
+    }
+    set xc [q [expr {$x0 + $nf * $p / 2.0}]]
+    box ${xc}um [q $y]um ${xc}um [q $y]um
+    getcell $cell child 0 0
+
+    # strap the gate contacts above and below and join them at the bar
+    set off [expr {$kind eq "n" ? 0.275 : 0.32}]
+    set yt [expr {$y + $w / 2.0 + $off}]
+    set yb [expr {$y - $w / 2.0 - $off}]
+    set pad [expr {$l >= 0.26 ? $l / 2.0 - 0.02 : 0.145}]
+    set xe [expr {$x0 + ($nf - 0.5) * $p + $pad}]
+    rect metal1 [expr {$x - 0.13}] [expr {$yt - 0.115}] $xe [expr {$yt + 0.115}]
+    rect metal1 [expr {$x - 0.13}] [expr {$yb - 0.115}] $xe [expr {$yb + 0.115}]
+    rect metal1 [expr {$x - 0.13}] [expr {$yb - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.115}]
+    via1 $x $yb
+    lappend drops [list $gate $x [expr {$yb + 0.16}]]
+
+    # connect every source and drain stripe up to metal2
+    if {[llength $stripes] == 2} {
+        set nets {}
+        for {set i 0} {$i <= $nf} {incr i} { lappend nets [lindex $stripes [expr {$i % 2}]] }
+    } else {
+        set nets $stripes
+    }
+    if {[llength $nets] != $nf + 1} { error "piece with $nf fingers needs [expr {$nf + 1}] stripe nets" }
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$x0 + $i * $p}]
+        rect metal1 [expr {$xs - 0.13}] [expr {$y - $w / 2.0}] [expr {$xs + 0.13}] [expr {$y + $w / 2.0}]
+        rect via1 [expr {$xs - 0.13}] [expr {$y - $w / 2.0 + 0.03}] [expr {$xs + 0.13}] [expr {$y + $w / 2.0 - 0.03}]
+        lappend drops [list [lindex $nets $i] $xs [expr {$y + $w / 2.0}]]
+    }
+    return [list [expr {$x0 + $nf * $p}] [expr {$yt + 0.115}] [expr {$yb - 0.16}]]
+}
+
+# Draw one poly resistor in a cell of its own, and find its two contact heads
+# The kit's generator draws at the origin, so the heads are read back from the saved cell.
+proc rescell {w l nx gen} {
+    set cell [string map {. p} res_w${w}_l${l}_x$nx]
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        set top [cellname list self]
+        cellname create $cell
+        load $cell
+        box 0 0 0 0
+        sky130::sky130_fd_pr__res_high_po_${gen}_draw [dict merge [sky130::sky130_fd_pr__res_high_po_${gen}_defaults] \
+            [list w $w l $l nx $nx snake [expr {$nx > 1}] guard 0]]
+        save $cell
+        load $top
+    }
+    set f [open $cell.mag]
+    set unit 0.01
+    set layer ""
+    set heads {}
+    set metal 0
+    set bb {1e9 1e9 -1e9 -1e9}
+    foreach line [split [read $f] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set unit [expr {0.01 * $a / $b}] }
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lassign [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] [expr {$x2 * $unit}] [expr {$y2 * $unit}]] x1 y1 x2 y2
+            if {$layer eq "metal1"} { set metal 1 }
+            if {$layer eq "xpolycontact"} { lappend heads [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]] }
+            if {$layer ne "checkpaint"} {
+                set bb [list [expr {min([lindex $bb 0], $x1)}] [expr {min([lindex $bb 1], $y1)}] \
+                    [expr {max([lindex $bb 2], $x2)}] [expr {max([lindex $bb 3], $y2)}]]
+            }
+        }
+    }
+    close $f
+    if {[llength $heads] != 2} { error "$cell: found [llength $heads] resistor heads" }
+    return [list $cell $bb $heads $metal]
+}
+
+# Place one resistor with its left edge at x, centred on y, and drop both heads to metal2
+proc respiece {w l nx gen nets x y} {
+    global drops
+    lassign [rescell $w $l $nx $gen] cell bb heads metal
+    lassign $bb x1 y1 x2 y2
+    set ox [q [expr {$x - $x1}]]
+    set oy [q [expr {$y - ($y1 + $y2) / 2.0}]]
+    box ${ox}um ${oy}um ${ox}um ${oy}um
+    getcell $cell child 0 0
+
+    # heads one above the other are taken off at opposite sides
+    lassign [lindex $heads 0] hx0 hy0
+    lassign [lindex $heads 1] hx1 hy1
+    set shift [expr {abs($hx0 - $hx1) < 0.5 ? $w / 4.0 : 0}]
+    set i 0
+    foreach h $heads {
+        lassign $h hx hy
+        set dx [expr {$ox + $hx + ($hy > max($hy0, $hy1) - 0.01 && $shift > 0 ? -$shift : $shift)}]
+        set dy [expr {$oy + $hy}]
+        if {!$metal} {
+            rect locali [expr {$dx - 0.2}] [expr {$dy - 0.2}] [expr {$dx + 0.2}] [expr {$dy + 0.2}]
+            rect mcon [expr {$dx - 0.085}] [expr {$dy - 0.085}] [expr {$dx + 0.085}] [expr {$dy + 0.085}]
+        }
+        via1 $dx $dy
+        lappend drops [list [lindex $nets $i] $dx [expr {$dy + 0.16}]]
+        incr i
+    }
+    return [list [expr {$ox + $x2}] [expr {($y2 - $y1) / 2.0}]]
+}
+
+# Width of a row of pieces, as row places them
+proc rowwidth {entries} {
+    global size
+    set x 0.9
+    foreach e $entries {
+        set sz $size([lindex $e 0])
+        if {[llength $sz] == 4} {
+            lassign [rescell {*}$sz] cell bb
+            set x [expr {$x + 0.3 + [lindex $bb 2] - [lindex $bb 0] + 1.2}]
+            continue
+        }
+        lassign $e name gate stripes nf
+        if {$nf eq ""} { set nf [lindex $sz 2] }
+        set x [expr {$x + 0.5 + $nf * [pitch [lindex $sz 1] $nf] + 1.2}]
+    }
+    return [expr {$x - 0.3}]
+}
+
+# Draw one row of pieces in its guard ring, with its channel of metal3 tracks below
+# A row entry is {size gate stripes nf}, or {size nets} for a resistor, and each row
+# returns the y where the next one may start and its right end.
+proc row {kind body entries ytop} {
+    global size drops align
+    set drops {}
+
+    # right-align the row on the spines, so that its tracks are short
+    set width [rowwidth $entries]
+    if {$align eq "measure"} { return [list $ytop $width] }
+    set shift [expr {round(($align - $width) / 0.01) * 0.01}]
+
+    # find the row's height
+    set half 0
+    foreach e $entries {
+        set sz $size([lindex $e 0])
+        if {[llength $sz] == 4} {
+            lassign [rescell {*}$sz] cell bb
+            set half [expr {max($half, ([lindex $bb 3] - [lindex $bb 1]) / 2.0 + 0.2)}]
+        } else {
+            set off [expr {$kind eq "n" ? 0.275 : 0.32}]
+            set half [expr {max($half, [lindex $sz 0] / 2.0 + $off + 0.16)}]
+        }
+    }
+    set ring [expr {$half + 0.6}]
+    set y [expr {$ytop - $ring - 0.5}]
+
+    # place the pieces from left to right
+    set x [expr {0.9 + $shift}]
+    foreach e $entries {
+        set sz $size([lindex $e 0])
+        if {[llength $sz] == 4} {
+            set x [expr {[lindex [respiece {*}$sz [lindex $e 1] [expr {$x + 0.3}] $y] 0] + 1.2}]
+            continue
+        }
+        lassign $e name gate stripes nf
+        lassign $sz w l
+        if {$nf eq ""} { set nf [lindex $sz 2] }
+        set x [expr {[lindex [piece $kind $w $l $nf $gate $stripes $x $y] 0] + 1.2}]
+    }
+    set xr [expr {$x - 0.3}]
+
+    # guard ring and well
+    set xl $shift
+    set gw [expr {$xr - $xl}]
+    set gh [expr {2 * $ring}]
+    box [q [expr {($xl + $xr) / 2.0}]]um [q $y]um [q [expr {($xl + $xr) / 2.0}]]um [q $y]um
+    if {$kind eq "p"} {
+        sky130::guard_ring $gw $gh [dict merge $sky130::ruleset {plus_diff_type nsd plus_contact_type nsc sub_type nwell full_metal 1}]
+        rect nwell [expr {$xl - 0.5}] [expr {$y - $ring - 0.5}] [expr {$xr + 0.5}] [expr {$y + $ring + 0.5}]
+    } else {
+        sky130::guard_ring $gw $gh [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1}]
+    }
+    set yr [expr {$y - $ring}]
+
+    # strap the ring's local interconnect with metal1 all round, so the tie is not one contact
+    foreach side [list [list $xl $yr $xr $yr] [list $xl [expr {$y + $ring}] $xr [expr {$y + $ring}]] \
+                       [list $xl $yr $xl [expr {$y + $ring}]] [list $xr $yr $xr [expr {$y + $ring}]]] {
+        lassign $side x1 y1 x2 y2
+        rect metal1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
+        if {$y1 == $y2} {
+            rect mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
+        } else {
+            rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
+        }
+    }
+    via1 $xl $yr
+    lappend drops [list $body $xl [expr {$yr + 0.16}]]
+
+    return [list [channel $body $yr] $xr]
+}
+
+# Draw the channel of metal3 tracks below yr for the drops of one row, and return where the next row may start
+proc channel {body yr} {
+    global drops tracks pairs track_pitch
+
+    # one metal3 track per net, in order of first use, with each half of a pair between body tracks
+    set nets {}
+    foreach d $drops {
+        if {[lsearch -exact $nets [lindex $d 0]] < 0} { lappend nets [lindex $d 0] }
+    }
+    set order {}
+    set shielded {}
+    foreach pair $pairs {
+        if {[lsearch -exact $nets [lindex $pair 0]] >= 0 && [lsearch -exact $nets [lindex $pair 1]] >= 0} {
+            lappend shielded {*}$pair
+        }
+    }
+    foreach net $nets {
+        if {[lsearch -exact $shielded $net] < 0 && ($net ne $body || $shielded eq "")} { lappend order $net }
+    }
+    foreach {a b} $shielded { lappend order $body $a $body $b }
+    if {$shielded ne ""} { lappend order $body }
+
+    # span of every net's drops, and of the pair each shield guards
+    foreach net $nets {
+        set xs {}
+        foreach d $drops {
+            if {[lindex $d 0] eq $net} { lappend xs [lindex $d 1] }
+        }
+        set xs [lsort -real $xs]
+        set span($net) [list [lindex $xs 0] [lindex $xs end]]
+    }
+
+    set yt [expr {$yr - 1.0}]
+    set joined 0
+    set i 0
+    foreach net $order {
+        if {$net eq $body && $i > 0 && $joined} {
+            # shield: spans its neighbouring pair, joined at the spine only
+            set next [lindex $order [expr {$i + 1}]]
+            set prev [lindex $order [expr {$i - 1}]]
+            set guard [expr {$next ne "" && $next ne $body ? $next : $prev}]
+            foreach pair $pairs {
+                if {[lsearch -exact $pair $guard] >= 0} break
+            }
+            set x1 [expr {min([lindex $span([lindex $pair 0]) 0], [lindex $span([lindex $pair 1]) 0])}]
+            set x2 [expr {max([lindex $span([lindex $pair 0]) 1], [lindex $span([lindex $pair 1]) 1])}]
+        } else {
+            foreach d $drops {
+                lassign $d dnet dx dy
+                if {$dnet ne $net} continue
+                rect metal2 [expr {$dx - 0.15}] [expr {$yt - 0.185}] [expr {$dx + 0.15}] $dy
+                via2 $dx $yt
+            }
+            lassign $span($net) x1 x2
+            if {$net eq $body} { set joined 1 }
+        }
+        rect metal3 [expr {$x1 - 0.2}] [expr {$yt - 0.2}] [expr {$x2 + 0.2}] [expr {$yt + 0.2}]
+        lappend tracks [list $net $x1 $x2 $yt]
+        set yt [expr {$yt - $track_pitch}]
+        incr i
+    }
+    return [expr {$yt + $track_pitch - 1.0}]
+}
+
+# Draw one MIM capacitor from the kit's generator at the right of its own row, with its channel below
+# The top plate is taken out on a metal4 tab, so that its via3 lands 1.75 um clear of the bottom plate (capm.11).
+proc mimrow {w l top bot ytop} {
+    global align drops
+    set cell [string map {. p} mim_w${w}_l$l]
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        set here [cellname list self]
+        cellname create $cell
+        load $cell
+        box 0 0 0 0
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l nx 1 ny 1]]
+        save $cell
+        load $here
+    }
+
+    # bottom plate and top plate extents, about the cell's origin
+    set bx [expr {$w / 2.0 + 0.94}]
+    set by [expr {$l / 2.0 + 0.2}]
+    set tx1 [expr {-$w / 2.0 - 0.53}]
+    set ty [expr {$l / 2.0 - 0.2}]
+    if {$align eq "measure"} { return [list $ytop [expr {0.9 + 2 * $bx}]] }
+    set drops {}
+
+    # place it under the row above
+    set xc [q [expr {$align - 0.3 - $bx}]]
+    set yc [q [expr {$ytop - 1.0 - $by}]]
+    box ${xc}um ${yc}um ${xc}um ${yc}um
+    getcell $cell child 0 0
+
+    # bottom plate: a metal3 tab below it, down to metal2
+    set x [expr {$xc + $bx - 2.0}]
+    set y [expr {$yc - $by - 0.6}]
+    rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$yc - $by + 0.1}]
+    via2 $x $y
+    lappend drops [list $bot $x [expr {$y - 0.185}]]
+
+    # top plate: a metal4 tab past the bottom plate, then via3 and via2
+    set x [expr {$xc + $tx1 + 2.0}]
+    set y [expr {$yc - $by - 2.0}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$yc - $ty + 0.1}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 1.1}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    via2 $x [expr {$y - 0.8}]
+    lappend drops [list $top $x [expr {$y - 0.985}]]
+    return [list [channel $bot [expr {$y - 1.2}]] $align]
+}
+
+# Join the rows' tracks of each net on a metal2 spine to the right, and label the ports
+# Each spine of a pair sits between two shield spines, tied to the shield's tracks in their span.
+proc spines {ports xright} {
+    global tracks pairs shield spine_pitch
+
+    # nets that need a spine, in order of first use
+    set nets {}
+    foreach t $tracks {
+        set net [lindex $t 0]
+        if {[lsearch -exact $nets $net] >= 0} continue
+        set n 0
+        foreach u $tracks { if {[lindex $u 0] eq $net} { incr n } }
+        if {$n > 1 || [lsearch -exact $ports $net] >= 0} { lappend nets $net }
+    }
+
+    # columns: {net ylow yhigh}, the pairs nearest the rows to keep their tracks short
+    foreach net $nets {
+        set ys {}
+        foreach t $tracks { if {[lindex $t 0] eq $net} { lappend ys [lindex $t 3] } }
+        set ys [lsort -real $ys]
+        set range($net) [list [lindex $ys 0] [lindex $ys end]]
+    }
+    set paired {}
+    foreach pair $pairs {
+        if {[lsearch -exact $nets [lindex $pair 0]] >= 0 && [lsearch -exact $nets [lindex $pair 1]] >= 0} {
+            lappend paired {*}$pair
+        }
+    }
+    set columns {}
+    foreach {a b} $paired {
+        lappend columns [list $shield] [concat $a $range($a)] [list $shield] [concat $b $range($b)]
+    }
+    if {$paired ne ""} { lappend columns [list $shield] }
+    foreach net $nets {
+        if {[lsearch -exact $paired $net] < 0} { lappend columns [concat $net $range($net)] }
+    }
+
+    # a shield spans the spines on both sides of it
+    for {set i 0} {$i < [llength $columns]} {incr i} {
+        if {[llength [lindex $columns $i]] > 1} continue
+        set low 1e9
+        set high -1e9
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            set c [lindex $columns $j]
+            if {[llength $c] < 3 || [lindex $c 0] eq $shield} continue
+            set low [expr {min($low, [lindex $c 1])}]
+            set high [expr {max($high, [lindex $c 2])}]
+        }
+        lset columns $i [list $shield $low $high]
+    }
+
+    # place the columns and find how far right each net's tracks reach
+    set xs [expr {$xright + 2.0}]
+    set placed {}
+    foreach c $columns {
+        lappend placed [concat $c $xs]
+        set reach([lindex $c 0]) $xs
+        set xs [expr {$xs + $spine_pitch}]
+    }
+
+    # extend the tracks, then draw each column with a via at every track of its net in its span
+    foreach t $tracks {
+        lassign $t net x1 x2 yt
+        if {![info exists reach($net)]} continue
+        rect metal3 [expr {$x2 - 0.2}] [expr {$yt - 0.2}] [expr {$reach($net) + 0.2}] [expr {$yt + 0.2}]
+    }
+    set labelled {}
+    foreach c $placed {
+        lassign $c net low high x
+        set n 0
+        foreach t $tracks {
+            lassign $t tnet x1 x2 yt
+            if {$tnet ne $net || $yt < $low - 0.01 || $yt > $high + 0.01} continue
+            via2 $x $yt
+            set low [expr {min($low, $yt)}]
+            set high [expr {max($high, $yt)}]
+            incr n
+        }
+        if {$n == 0} { error "no $net track to tie the shield spine at x $x" }
+        rect metal2 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+        if {[lsearch -exact $ports $net] >= 0 && [lsearch -exact $labelled $net] < 0} {
+            box [q [expr {$x - 0.2}]]um [q [expr {$low - 0.2}]]um [q [expr {$x + 0.2}]]um [q [expr {$low + 0.2}]]um
+            label $net c metal2
+            port make
+            lappend labelled $net
+        }
+    }
+
+    # give ports that nothing inside uses a pad of their own
+    foreach net $ports {
+        if {[lsearch -exact $nets $net] >= 0} continue
+        rect metal2 [expr {$xs - 0.2}] -1.0 [expr {$xs + 0.2}] 0
+        box [q [expr {$xs - 0.2}]]um -1.0um [q [expr {$xs + 0.2}]]um 0um
+        label $net c metal2
+        port make
+        set xs [expr {$xs + $spine_pitch}]
+    }
+}
+
+# Stripe nets for two devices of n fingers each sharing one source, interdigitated
+# An odd n puts one drain stripe of each at the row's ends.
+proc inter {a b n src} {
+    set s {}
+    if {$n % 2} {
+        for {set i 0} {$i <= $n} {incr i} {
+            if {$i > 0} { lappend s $src }
+            lappend s [expr {$i % 2 ? $b : $a}]
+        }
+    } else {
+        for {set i 0} {$i < $n} {incr i} { lappend s $src [expr {$i % 2 ? $b : $a}] }
+        lappend s $src
+    }
+    return $s
+}
+
+# Trim DAC rows, nets named with a prefix so the preamplifier can hold them
+proc dacrows {p fp fn vdd vss ytop} {
+    set bits {0 1 2 3 4}
+    set e {}
+    foreach b $bits {
+        lappend e [list dac.Min TRIM$b [list ${p}tb$b $vss]]
+        lappend e [list dac.Min ${p}tb$b [list ${p}b$b $vss]]
+    }
+    lappend e [list dac.Min HALF [list ${p}hb $vss]] [list dac.Min ${p}hb [list ${p}hbuf $vss]]
+    lappend e [list dac.Mb1 NBC [list ${p}vcas $vss]]
+    lassign [row n $vss $e $ytop] ytop xr1
+
+    set e {}
+    foreach b $bits {
+        lappend e [list dac.Mip TRIM$b [list ${p}tb$b $vdd]]
+        lappend e [list dac.Mip ${p}tb$b [list ${p}b$b $vdd]]
+    }
+    lappend e [list dac.Mip HALF [list ${p}hb $vdd]] [list dac.Mip ${p}hb [list ${p}hbuf $vdd]]
+    lappend e [list dac.Mb2 ${p}vcas [list ${p}vcas $vdd]]
+    foreach b $bits {
+        lappend e [list dac.Ms ${p}tb$b [list $fp ${p}c$b]]
+        lappend e [list dac.Ms ${p}b$b [list $fn ${p}c$b]]
+    }
+    lappend e [list dac.Ms ${p}hb [list $fn ${p}ch]] [list dac.Ms ${p}hbuf [list $vss ${p}ch]]
+    lassign [row p $vdd $e $ytop] ytop xr2
+
+    # unit sources, common centroid over two rows: the 1 unit splits across the rows' ends
+    set order {4 3 4 2 4 3 4}
+    set dummy [list dac.Mu $vdd [list $vdd $vdd] 2]
+    set xr3 0
+    foreach first [list ${p}s0 ${p}s1] last [list ${p}s1 ${p}sh] {
+        set s [list $first]
+        foreach b $order { lappend s $vdd ${p}s$b }
+        lappend s $vdd $last
+        lassign [row p $vdd [list $dummy [list dac.Mu PBC $s 16] $dummy] $ytop] ytop x
+        set xr3 [expr {max($xr3, $x)}]
+    }
+
+    # cascodes, one piece per cell
+    set e {}
+    foreach b $bits {
+        lappend e [list dac.Mc ${p}vcas [list ${p}c$b ${p}s$b] [expr {1 << $b}]]
+    }
+    lappend e [list dac.Mc ${p}vcas [list ${p}ch ${p}sh] 1]
+    lassign [row p $vdd $e $ytop] ytop xr4
+    return [list $ytop [expr {max($xr1, $xr2, $xr3, $xr4)}]]
+}
+
+# Preamplifier rows
+proc preamprows {ytop} {
+    global size
+    set xr 0
+
+    # SHORT logic and input switches
+    set e {
+        {Mi1n SHORT {shb VSS}} {Mi2n shb {shi VSS}}
+        {Mtcgn shi {gp mid}} {Mtcgn shi {gn mid}}
+        {Mtsgn shb {gp INP}} {Mtsgn shb {gn INN}}
+    }
+    lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    set e {
+        {Mi1p SHORT {shb VDD}} {Mi2p shb {shi VDD}}
+        {Mtcgp shb {gp mid}} {Mtcgp shb {gn mid}}
+        {Mtsgp shi {gp INP}} {Mtsgp shi {gn INN}}
+    }
+    lassign [row p VDD $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # NMOS input pair, common centroid over two rows with dummies at the ends
+    set a {Mn gp {un sn}}
+    set b {Mn gn {up sn}}
+    set d {Mn sn {sn sn} 2}
+    lassign [row n VSS [list $d $a $b $b $a $d] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    lassign [row n VSS [list $d $b $a $a $b $d] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # PMOS input pair in its own well, the same way
+    set a {Mp gp {fn sp}}
+    set b {Mp gn {fp sp}}
+    set d {Mp sp {sp sp} 2}
+    lassign [row p sp [list $d $a $b $b $a $a $b $b $a $d] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    lassign [row p sp [list $d $b $a $a $b $b $a $a $b $d] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # PMOS replica pair in its own well
+    set a {Mrp gp {tpd srp}}
+    set b {Mrp gn {tpd srp}}
+    set d {Mrp srp {srp srp} 2}
+    lassign [row p srp [list $d $a $b $b $a $d] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # NMOS tails, replica, upper hand-over diode, cascode bias and CMFB pair
+    set e {
+        {Mtn tn {sn VSS}} {Mrtn tn {srn VSS}} {Mrn gp {tnd srn}} {Mrn gn {tnd srn}}
+        {Mk1 tnd {tnd kk}}
+        {Mvpb NBC {vcp VSS}} {Mvn vcn {vcn VSS}}
+        {Mc12 cmt {VDD ct}} {Mc12 vref {cmg ct}} {Mct NBC {ct VSS}}
+    }
+    lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # hand-over balance sinks interdigitated, each row with one device of the kk mirror
+    set n [lindex $size(Mbt) 2]
+    set e [list [list Mbt kk [inter up un $n VSS] [expr {2 * $n}]] {Mk2 kk {VSS kk}}]
+    lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    set n [lindex $size(Mbb) 2]
+    set e [list [list Mbb kk [inter fp fn $n VSS] [expr {2 * $n}]] {Mk3 kk {VSS tpd}}]
+    lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # bottom folding sources, interdigitated over two rows
+    set n [lindex $size(Mb) 2]
+    if {$n % 2} { error "Mb needs an even unit count for its two rows" }
+    set n [expr {$n / 2}]
+    lassign [row n VSS [list [list Mb NBC [inter fp fn $n VSS] [expr {2 * $n}]]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    lassign [row n VSS [list [list Mb NBC [inter fn fp $n VSS] [expr {2 * $n}]]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # top folding sources, interdigitated, with the fixed and flat shares in one row
+    if {[lrange $size(Mf) 0 1] ne [lrange $size(Mg) 0 1]} { error "Mf and Mg share a row and need one size" }
+    set n [expr {[lindex $size(Mf) 2] + [lindex $size(Mg) 2]}]
+    lassign [row p VDD [list [list Mf PBC [inter up un $n VDD] [expr {2 * $n}]]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    set n [lindex $size(Mh) 2]
+    lassign [row p VDD [list [list Mh PBP [inter up un $n VDD] [expr {2 * $n}]]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # NMOS cascodes next to the PMOS ones and the load resistors, to keep O1 short
+    lassign [row n VSS {{Mcn vcn {O1P fp}} {Mcn vcn {O1N fn}}} $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # PMOS tails, shared-current sources, cascodes and bias diodes
+    set e {
+        {Mtp tp {sp VDD}} {Mrtp tp {srp VDD}} {Ms1 PBC {tnd VDD}} {Ms2 PBP {tnd VDD}}
+        {Mvp vcp {vcp VDD}} {Mvnb PBC {vcn VDD}} {Mc3 cmg {cmg VDD}}
+        {Mcf cmg {up VDD}} {Mcf cmg {un VDD}} {Mcp vcp {O1P up}} {Mcp vcp {O1N un}}
+    }
+    lassign [row p VDD $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # resistors
+    set e {
+        {Rb {tnd tn}} {Rb {tpd tp}} {Rr {VDD vref}} {Rr {vref VSS}}
+        {Rd {INP mid}} {Rd {mid INN}} {R1 {O1P cmt}} {R1 {O1N cmt}}
+    }
+    lassign [row r VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # P tail gate capacitor
+    lassign [mimrow {*}$size(Ctp) tp VDD $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    return [list $ytop $xr]
+}
+
+# Write one top cell
+proc finish {cell ports xr} {
+    spines $ports $xr
+    select top cell
+    save $cell
+    gds write $cell.gds
+    puts "layout: wrote build/layout/$cell.gds"
+}
+
+if {[catch {
+    file mkdir build/layout
+    cd build/layout
+    drc off
+    scalegrid 1 2
+    snap internal
+    set ports {VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF NBC NBP PBC PBP}
+
+    # trim DAC alone, measured first so that its rows end together
+    set align measure
+    lassign [dacrows "" FP FN VDD VSS 0] ybottom align
+    cellname create trimdac
+    load trimdac
+    set tracks {}
+    lassign [dacrows "" FP FN VDD VSS 0] ybottom xr
+    finish trimdac [concat $ports FP FN] $xr
+
+    # preamplifier with its trim DAC, the same way
+    set align measure
+    lassign [preamprows 0] ybottom xr1
+    lassign [dacrows dac_ fp fn VDD VSS 0] ybottom xr2
+    set align [expr {max($xr1, $xr2)}]
+    cellname create preamp
+    load preamp
+    set tracks {}
+    lassign [preamprows 0] ybottom xr1
+    lassign [dacrows dac_ fp fn VDD VSS $ybottom] ybottom xr2
+    finish preamp [concat $ports INP INN SHORT O1P O1N] [expr {max($xr1, $xr2)}]
+} msg]} {
+    puts "layout: error: $msg"
+    puts $::errorInfo
+    exit 1
+}
+quit -noprompt
