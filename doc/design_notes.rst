@@ -193,7 +193,10 @@ folding sources. The estimate is 0.38 mV σ. The longer diode raised kk from 0.6
 stack no longer fitted under VDD: at 0.15 V common mode A1 fell to 0.95 and O1 sat at 1.52 V. The upper stack
 diode XMk1 is now w=40 l=1, which brings tnd back to 1.49 V (1.51 V in the first cut). XMbb1 keeps 0.30 V across
 it at ss_cold and 0.15 V common mode against a VDSAT of 0.16 V (op of the gm deck). ``gm_dev_pct`` is 5.4 % at
-ss_cold, 6.1 % at tt and 7.7 % at ff_hot with these sinks (``signoff sim signoff/wakerx.toml gm``).
+ss_cold, 6.1 % at tt and 7.7 % at ff_hot with these sinks (``signoff sim signoff/wakerx.toml gm``). With every change of this
+block in place, ``signoff sim signoff/wakerx.toml offset --corner tt --samples 10 -j 2 --at cmsel=0`` gives a
+worst trimmed offset of 1.91 mV (sample 5) where the first cut's CI run had 4.42 mV at tt and cmsel 0. The other
+corners and common modes of ``offset_trimmed`` were not rerun.
 
 Cascode bias out of control at ss_cold
 --------------------------------------
@@ -205,8 +208,9 @@ folding nodes were wherever the cascode's VSG put them (1.29 V at ss_cold, 1.54 
 with their body at VDD.
 
 *Fix.* The cascodes are w=60 and XMvp is l=4. vcp is now 0.16 V at ss_cold and 0.63 V at ff_hot, the folding
-nodes sit 0.32 to 0.41 V under VDD, and on a 100 mVppd burst the gm bench prints an O1 swing of 205 mV, 0.37 V
-least VSD on the PMOS cascodes and 0.41 V least VDS on the NMOS cascodes (ss_cold, 0.15 V). Tying the cascodes'
+nodes sit 0.32 to 0.41 V under VDD. On a 100 mVppd burst at ss_cold the gm bench prints an O1 swing of 204 mV
+at 0.15 V and 196 mV at mid-rail, with at least 0.41 V across the PMOS cascodes and 0.39 V across the NMOS
+cascodes, against VDSAT of about 0.12 V (``signoff sim signoff/wakerx.toml gm --corner ss_cold``, final circuit). Tying the cascodes'
 bodies to their sources was tried first: it gave the same bias, but the n-well capacitance at the folding nodes
 cut the CMFB margin to 26 to 39° at ss_cold (``signoff sim signoff/wakerx.toml stability --corner ss_cold``), so it
 was not kept.
@@ -252,8 +256,26 @@ and a 1.46 pF MIM capacitor ties tp to VDD, so tp follows the supply. With ``sig
 --corner ff_hot --samples 10 -j 2 --at cmsel=0`` the worst sample is 44.7 dB (10 samples from 44.7 to 64.1 dB). The
 same run with the capacitor removed and everything else kept gave 41.3 dB (41.3 to 73.4 dB), so the capacitor
 is worth about 3 dB on the worst sample. The rest came with the other changes of this block since the first cut
-(smaller replica, sinks, cascode bias, CMFB), which were not separated by a run. At ss_cold and cmsel 0 the worst sample
-is 56.1 dB (``--corner ss_cold``, same options). The mid-rail and high common modes and tt were not rerun.
+(smaller replica, sinks, cascode bias, CMFB), which were not separated by a run. With the same options the worst sample
+is 56.1 dB at ss_cold and cmsel 0, 56.3 dB at tt and cmsel 0, and 57.6 dB at ff_hot and cmsel 1. The other
+corner and common-mode pairs of the row were not rerun.
+
+O1 common mode on a step at the high common mode
+------------------------------------------------
+
+*Failure.* The step deck of the previous entry at ff_hot from 1.88 V down by 0.2 V and back takes O1's common
+mode from 0.98 V to 1.26 V and then down to 0.61 V (the first cut: 1.58 V and 0.34 V). The N half has the same
+structure as the P half, with the N tail gate tn held by the tail's gate capacitance and coupled to the input
+gates by the replica pair XMrn1/2.
+
+*Attempt.* The N replica pair at w=7.5 l=0.5 with a 1.46 pF MIM capacitor from tn to VSS held O1 within 0.93 V
+to 1.03 V on that step, but the stability bench found the CMFB loop without gain at 0.55 V and 0.60 V at every
+corner (``cmfb_pm_deg`` 0): the shorter replica no longer matches the main pair's threshold, the N half turns on
+at another common mode and O1 leaves the CMFB's range inside the hand-over band. The capacitor alone gave 0.78 V
+to 1.13 V with the CMFB margin unchanged (46.5° at tt), but the settling of the stability bench's step grew from
+87 ns to 129 ns at tt. Neither was kept, because the receiver does not wake on that step without them: ``signoff sim
+signoff/wakerx.toml wake --corner ff_hot --samples 0 -j 2 --at cmsel=1 --at vppd=0 --at cmstep=0.2`` gives no wake
+(``env_peak_v`` 1.17 V against ``envref_v`` 1.12 V).
 
 Preamplifier layout
 -------------------
