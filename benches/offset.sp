@@ -1,126 +1,133 @@
-Receiver offset before and after the start-up trim search
+Receiver offset at the code of its own calibration
 .param ith=6.8u
+.param code=16
+.csparam code_value={code}
 
-* supply and references
+* supply with its source impedance
 Vsup vsup 0 {vdd}
-Rsup vsup vdd 0.5
-Ibias vdd ibias 10u
-Ith vdd ith {ith}
+Rsup vsup VDD 1
 
-* line through 50 ohm per side
+* line through 50 ohm per side, differential source for the gain
 Vcm cm 0 {0.1 + cmsel*(vdd - 0.2)}
-Vdp pcm cm 0
+Vdp pcm cm dc 0 ac 0
 Edn ncm cm pcm cm -1
-Rinp pcm inp 50
-Rinn ncm inn 50
+Rinp pcm INP 50
+Rinn ncm INN 50
 
-* clock parked low, comparator load
-Vclk clkd 0 0
-Rclk clkd clk 50
-Cd d 0 10f
+* bias and threshold currents pushed into the pins
+Iibias 0 IBIAS 10u
+Iith 0 ITH {ith}
 
-* controller lines through a logic driver's resistance
-Vt0 t0d 0 0
-Vt1 t1d 0 0
-Vt2 t2d 0 0
-Vt3 t3d 0 0
-Vt4 t4d 0 {vdd}
-Vhalf halfd 0 {vdd}
-Vshort shortd 0 {vdd}
-Vcalsel calseld 0 {vdd}
-Rt0 t0d trim0 1k
-Rt1 t1d trim1 1k
-Rt2 t2d trim2 1k
-Rt3 t3d trim3 1k
-Rt4 t4d trim4 1k
-Rhalf halfd half 1k
-Rshort shortd short 1k
-Rcalsel calseld calsel 1k
+* clock parked low
+Vclk clk_src 0 0
+Rclk clk_src CLK 50
 
-Xdut vdd 0 inp inn ibias ith clk trim0 trim1 trim2 trim3 trim4 half short calsel d wakerx
+* receiver
+Xdut VDD 0 INP INN IBIAS ITH CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF SHORT CALSEL D wakerx
+Cd D 0 2f
+
+* logic lines through a driver's resistance, all low as at reset
+Vh4 h4 0 0
+Vh3 h3 0 0
+Vh2 h2 0 0
+Vh1 h1 0 0
+Vh0 h0 0 0
+Vhhalf hhalf 0 0
+Vhshort hshort 0 0
+Vhcalsel hcalsel 0 0
+Rh4 h4 TRIM4 1k
+Rh3 h3 TRIM3 1k
+Rh2 h2 TRIM2 1k
+Rh1 h1 TRIM1 1k
+Rh0 h0 TRIM0 1k
+Rhhalf hhalf HALF 1k
+Rhshort hshort SHORT 1k
+Rhcalsel hcalsel CALSEL 1k
 
 .control
 set num_threads=1
 op
 let supply = v(vsup)
 set vddv = "$&supply"
-let linecm = v(cm)
-set calcm = "$&linecm"
+let reset_output = v(xdut.c2p) - v(xdut.c2n)
+print reset_output
 
-* untrimmed: code 10000 with the half step on gives zero DAC current
-alter vshort dc = 0
-dc vdp -25m 25m 1m
-wrdata offset_raw.txt v(xdut.c2p)-v(xdut.c2n) v(inp)-v(inn)
-alter vshort dc = $vddv
-
-* search in the controller's order, inputs shorted at the line's common mode
-set code = 0
+* search in the controller's order with an ideal sign, inputs shorted
+alter vhshort dc = $vddv
+alter vhcalsel dc = $vddv
+alter vhhalf dc = $vddv
+set search = 0
 set pos = 4
 repeat 5
-  let trial = $code + 2^$pos
+  let trial = $search + 2^$pos
   set trialv = "$&trial"
-  let bit0 = floor(trial/1) - 2*floor(trial/2)
-  let bit1 = floor(trial/2) - 2*floor(trial/4)
-  let bit2 = floor(trial/4) - 2*floor(trial/8)
-  let bit3 = floor(trial/8) - 2*floor(trial/16)
-  let bit4 = floor(trial/16) - 2*floor(trial/32)
-  let level0 = bit0*$vddv
-  let level1 = bit1*$vddv
-  let level2 = bit2*$vddv
-  let level3 = bit3*$vddv
-  let level4 = bit4*$vddv
-  alter vt0 dc = $&level0
-  alter vt1 dc = $&level1
-  alter vt2 dc = $&level2
-  alter vt3 dc = $&level3
-  alter vt4 dc = $&level4
+  let level0 = (floor(trial/1) - 2*floor(trial/2))*$vddv
+  let level1 = (floor(trial/2) - 2*floor(trial/4))*$vddv
+  let level2 = (floor(trial/4) - 2*floor(trial/8))*$vddv
+  let level3 = (floor(trial/8) - 2*floor(trial/16))*$vddv
+  let level4 = (floor(trial/16) - 2*floor(trial/32))*$vddv
+  alter vh0 dc = $&level0
+  alter vh1 dc = $&level1
+  alter vh2 dc = $&level2
+  alter vh3 dc = $&level3
+  alter vh4 dc = $&level4
   op
   let decision = v(xdut.c2p) - v(xdut.c2n)
-  if decision < 0
-    set code = "$trialv"
+  if decision lt 0
+    set search = "$trialv"
   end
   let nextpos = $pos - 1
   set pos = "$&nextpos"
 end
-echo "trim_code = $code"
+echo "search_code = $search"
 
-* apply the final code with the half step off
-let bit0 = floor($code/1) - 2*floor($code/2)
-let bit1 = floor($code/2) - 2*floor($code/4)
-let bit2 = floor($code/4) - 2*floor($code/8)
-let bit3 = floor($code/8) - 2*floor($code/16)
-let bit4 = floor($code/16) - 2*floor($code/32)
-let level0 = bit0*$vddv
-let level1 = bit1*$vddv
-let level2 = bit2*$vddv
-let level3 = bit3*$vddv
-let level4 = bit4*$vddv
-alter vt0 dc = $&level0
-alter vt1 dc = $&level1
-alter vt2 dc = $&level2
-alter vt3 dc = $&level3
-alter vt4 dc = $&level4
-alter vhalf dc = 0
-alter vshort dc = 0
+* untrimmed: code 10000 with the half step on gives zero DAC current
+alter vh4 dc = $vddv
+alter vh3 dc = 0
+alter vh2 dc = 0
+alter vh1 dc = 0
+alter vh0 dc = 0
+alter vhshort dc = 0
+alter vhcalsel dc = 0
+op
+let out = v(xdut.c2p) - v(xdut.c2n)
+let linecm = v(cm)
+set outs = "$&out"
+set cms = "$&linecm"
+alter @vdp[acmag] = 1
+ac lin 1 1k 1k
+let small = real((v(xdut.c2p) - v(xdut.c2n)) / (v(inp) - v(inn)))
+set smalls = "$&small"
+alter @vdp[acmag] = 0
+echo "point untrimmed $cms $outs $smalls"
 
-* residual at the three line common modes
-* The sweeps span +-10 mV, well past the 4 mV limit, so a residual out of range fails the measurement.
-let cm0 = 0.1
-let cm1 = 0.1 + 0.5*($vddv - 0.2)
-let cm2 = $vddv - 0.1
-* kept as strings: vectors made by let vanish when a sweep starts a new plot
-set cm0s = "$&cm0"
-set cm1s = "$&cm1"
-set cm2s = "$&cm2"
-alter vcm dc = $cm0s
-dc vdp -10m 10m 0.25m
-wrdata offset_trim_0.txt v(xdut.c2p)-v(xdut.c2n) v(inp)-v(inn)
-alter vcm dc = $cm1s
-dc vdp -10m 10m 0.25m
-wrdata offset_trim_1.txt v(xdut.c2p)-v(xdut.c2n) v(inp)-v(inn)
-alter vcm dc = $cm2s
-dc vdp -10m 10m 0.25m
-wrdata offset_trim_2.txt v(xdut.c2p)-v(xdut.c2n) v(inp)-v(inn)
-echo "calibrated at $calcm V"
+* apply the calibrated code with the half step off
+let level0 = (floor(code_value/1) - 2*floor(code_value/2))*$vddv
+let level1 = (floor(code_value/2) - 2*floor(code_value/4))*$vddv
+let level2 = (floor(code_value/4) - 2*floor(code_value/8))*$vddv
+let level3 = (floor(code_value/8) - 2*floor(code_value/16))*$vddv
+let level4 = (floor(code_value/16) - 2*floor(code_value/32))*$vddv
+alter vh0 dc = $&level0
+alter vh1 dc = $&level1
+alter vh2 dc = $&level2
+alter vh3 dc = $&level3
+alter vh4 dc = $&level4
+alter vhhalf dc = 0
+
+* output and gain at the three line common modes
+foreach share 0 0.5 1
+  let level = 0.1 + $share*($vddv - 0.2)
+  set cms = "$&level"
+  alter vcm dc = $cms
+  op
+  let out = v(xdut.c2p) - v(xdut.c2n)
+  set outs = "$&out"
+  alter @vdp[acmag] = 1
+  ac lin 1 1k 1k
+  let small = real((v(xdut.c2p) - v(xdut.c2n)) / (v(inp) - v(inn)))
+  set smalls = "$&small"
+  alter @vdp[acmag] = 0
+  echo "point trimmed $cms $outs $smalls"
+end
 .endc
 .end

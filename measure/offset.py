@@ -1,35 +1,59 @@
-"""Input-referred offset of the receiver before and after trim."""
+"""Input-referred offset of the receiver before and after its own calibration."""
 
-import os
+import math
+import re
 import sys
-from pathlib import Path
 
-from measure.tables import MeasureError, read_columns, zero_crossing
+from measure.calibrated import ROOT, NUMBER, Setting, calibrate, compose, run_spice, same_sample, values
+from measure.tables import MeasureError
+
+# Least differential gain to the comparator input that makes an offset readable
+MIN_GAIN = 0.5
 
 
-def input_offset(path):
-    """Differential input in volts that nulls the comparator input, from an offset sweep."""
-    # wrdata pairs: sweep, C2P-C2N, sweep, INP-INN
-    _, output, _, differential = read_columns(path, 4)
-    offset = zero_crossing(differential, output)
-    if offset is None:
-        raise MeasureError(f"{path}: output never crosses zero over "
-                           f"{min(differential)*1e3:.1f} to {max(differential)*1e3:.1f} mV")
-    return offset
+def input_offset(output, gain):
+    """Differential input in volts that nulls the output."""
+    if not (math.isfinite(output) and math.isfinite(gain)) or abs(gain) < MIN_GAIN:
+        raise MeasureError(f"no offset from output {output} V and gain {gain}")
+    return -output / gain
+
+
+def points(text):
+    """The untrimmed point and the three trimmed ones as (common mode, output, gain)."""
+    found = {"untrimmed": [], "trimmed": []}
+    for kind, *numbers in re.findall(rf"(?m)^point (untrimmed|trimmed) ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$", text):
+        found[kind].append(tuple(float(number) for number in numbers))
+    if len(found["untrimmed"]) != 1 or len(found["trimmed"]) != 3:
+        raise MeasureError(f"{len(found['untrimmed'])} untrimmed and {len(found['trimmed'])} trimmed points, 1 and 3 expected")
+    return found["untrimmed"][0], found["trimmed"]
+
+
+def worst(offsets):
+    return max(abs(value) for value in offsets)
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        raw = input_offset(folder / "offset_raw.txt")
-        trimmed = [input_offset(folder / f"offset_trim_{index}.txt") for index in range(3)]
+        setting = Setting()
+        code, calibration = calibrate(setting)
+        print(f"offset: calibrated code {code}", flush=True)
+        text = run_spice(compose(ROOT / "benches" / "offset.sp", setting, {"code": code}), "offset", setting.folder)
+        held = values(text, ["reset_output", "search_code"])
+        shift = same_sample(calibration["reset_output"], held["reset_output"])
+        untrimmed, trimmed = points(text)
+        raw = input_offset(*untrimmed[1:])
+        offsets = [input_offset(*point[1:]) for point in trimmed]
     except MeasureError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
-    for index, value in enumerate(trimmed):
-        print(f"offset at common mode {index}: {value*1e3:.3f} mV")
+    for (linecm, _, gain), value in zip(trimmed, offsets):
+        print(f"offset: {value*1e3:+.3f} mV at {linecm:.3f} V, gain {gain:.2f}")
+    print(f"sample_shift_uv = {shift*1e6:.3f}")
+    print(f"trim_code = {code}")
+    print(f"search_code = {round(held['search_code'])}")
+    print(f"code_diff = {code - round(held['search_code'])}")
     print(f"vos_raw_mv = {abs(raw)*1e3:.3f}")
-    print(f"vos_trim_mv = {max(abs(value) for value in trimmed)*1e3:.3f}")
+    print(f"vos_trim_mv = {worst(offsets)*1e3:.3f}")
     return 0
 
 

@@ -1,76 +1,132 @@
-"""Tests of the offset measurement."""
+"""Tests of the offset measurement and its calibration runs."""
 
+import os
+import stat
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
-from measure.offset import input_offset
+from measure.offset import input_offset, points, worst
 from measure.tables import MeasureError
 
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
 
-def write_sweep(path, offset, gain=10.0):
-    rows = []
-    for step in range(-50, 51):
-        differential = step * 1e-3
-        output = gain * (differential - offset)
-        rows.append(f"{differential/2:.6e} {output:.6e} {differential/2:.6e} {differential:.6e}")
-    path.write_text("\n".join(rows) + "\n")
+CALIBRATION_LOG = """trim_code = 1.6000000000e+01
+cal_done = 1.0000000000e+00
+cal_fail = 0.0000000000e+00
+reset_output = -1.815172051e-01
+"""
+
+# Stand-in for ngspice: copies a canned log by deck name
+FAKE_SPICE = """#!/usr/bin/env python3
+import sys
+from pathlib import Path
+deck = Path(sys.argv[-1])
+print(Path(__file__).with_name(deck.stem + ".log").read_text(), end="")
+"""
 
 
-def run_post(folder):
-    return subprocess.run([sys.executable, "-m", "measure.offset"], capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": ""})
+def test_known_offset_and_sign():
+    print("offset: 14.8 mV out at gain 7.4 is -2 mV in, and +2 mV for -14.8 mV")
+    assert input_offset(14.8e-3, 7.4) == pytest.approx(-2e-3, rel=1e-6)
+    assert input_offset(-14.8e-3, 7.4) == pytest.approx(2e-3, rel=1e-6)
+    assert input_offset(14.8e-3, -7.4) == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_points_from_case():
+    print("offset: points of the stored hold log")
+    untrimmed, trimmed = points((CASES / "offset_hold.log").read_text())
+    assert untrimmed == (0.1, 1.443e-02, 7.40)
+    offsets = [input_offset(output, gain) for _, output, gain in trimmed]
+    assert offsets == pytest.approx([1e-3, -3e-3, 2e-3], rel=1e-6)
+    assert worst(offsets) == pytest.approx(3e-3)
+
+
+@pytest.mark.parametrize("order", [(1.0, 3.5, -2.0), (3.5, -2.0, 1.0), (-2.0, 1.0, -3.5)])
+def test_worst_in_any_order(order):
+    print(f"offset: worst of {order} mV")
+    assert worst([value * 1e-3 for value in order]) == pytest.approx(3.5e-3)
+
+
+@pytest.mark.parametrize("output, gain", [(1e-3, 0.0), (float("nan"), 7.0), (1e-3, float("inf")), (1e-3, 0.1)])
+def test_no_gain_fails(output, gain):
+    with pytest.raises(MeasureError):
+        input_offset(output, gain)
+
+
+@pytest.mark.parametrize("drop", ["point untrimmed", "point trimmed 0.9"])
+def test_missing_point_fails(drop):
+    text = "\n".join(line for line in (CASES / "offset_hold.log").read_text().splitlines() if not line.startswith(drop))
+    with pytest.raises(MeasureError):
+        points(text)
+
+
+def test_garbled_point_fails():
+    text = (CASES / "offset_hold.log").read_text().replace("2.160e-02", "2.160e-02x")
+    with pytest.raises(MeasureError):
+        points(text)
+
+
+def run_offset(tmp_path, calibration=CALIBRATION_LOG, hold=None, environment=None):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    spice = tools / "ngspice"
+    spice.write_text(FAKE_SPICE)
+    spice.chmod(spice.stat().st_mode | stat.S_IEXEC)
+    (tools / "calibrate.log").write_text(calibration)
+    (tools / "offset.log").write_text((CASES / "offset_hold.log").read_text() if hold is None else hold)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name in ("header.spice", "cells.spice"):
+        (folder / name).write_text("* empty\n")
+    given = {"PATH": f"{tools}:{os.environ['PATH']}", "SIGNOFF_DIR": str(folder),
+             "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+             "SIGNOFF_CMSEL": "0"}
+    given.update(environment or {})
+    given = {name: value for name, value in given.items() if value is not None}
+    return subprocess.run([sys.executable, "-m", "measure.offset"], capture_output=True, text=True, cwd=ROOT, env=given)
 
 
 def figures(stdout):
-    return dict(line.split(" = ") for line in stdout.splitlines() if " = " in line)
+    return {name: float(value) for name, value in (line.split(" = ") for line in stdout.splitlines() if " = " in line)}
 
 
-def test_known_offset_and_sign(tmp_path):
-    print("offset: known +3.2 mV and -3.2 mV sweeps")
-    write_sweep(tmp_path / "plus.txt", 3.2e-3)
-    write_sweep(tmp_path / "minus.txt", -3.2e-3)
-    assert input_offset(tmp_path / "plus.txt") == pytest.approx(3.2e-3, abs=1e-5)
-    assert input_offset(tmp_path / "minus.txt") == pytest.approx(-3.2e-3, abs=1e-5)
+@pytest.fixture
+def controller():
+    if not (ROOT / "build" / "rtl" / "wake_ctrl.vvp").is_file():
+        pytest.fail("build/rtl/wake_ctrl.vvp missing: run make")
 
 
-def test_inverted_gain_keeps_offset(tmp_path):
-    write_sweep(tmp_path / "inverted.txt", 2e-3, gain=-8.0)
-    assert input_offset(tmp_path / "inverted.txt") == pytest.approx(2e-3, abs=1e-5)
-
-
-@pytest.mark.parametrize("order", [(1.0, 3.5, 2.0), (3.5, 1.0, 2.0), (2.0, 1.0, -3.5)])
-def test_worst_of_three_in_any_order(tmp_path, order):
-    print(f"offset: worst of {order} mV")
-    write_sweep(tmp_path / "offset_raw.txt", 12e-3)
-    for index, value in enumerate(order):
-        write_sweep(tmp_path / f"offset_trim_{index}.txt", value * 1e-3)
-    result = run_post(tmp_path)
+def test_whole_run(tmp_path, controller):
+    print("offset: whole run on canned logs")
+    result = run_offset(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert float(values["vos_trim_mv"]) == pytest.approx(3.5, abs=0.01)
-    assert float(values["vos_raw_mv"]) == pytest.approx(12.0, abs=0.01)
+    assert values["vos_trim_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert values["vos_raw_mv"] == pytest.approx(1.95, abs=1e-3)
+    assert values["code_diff"] == -1
+    assert values["trim_code"] == 16
 
 
-def test_missing_file_fails(tmp_path):
-    write_sweep(tmp_path / "offset_raw.txt", 1e-3)
-    result = run_post(tmp_path)
+@pytest.mark.parametrize("case", ["other sample", "not finished", "error line", "no code", "no cmsel", "no spice"])
+def test_failures(tmp_path, controller, case):
+    print(f"offset: {case} must fail")
+    calibration, hold, environment = CALIBRATION_LOG, None, {}
+    if case == "other sample":
+        hold = (CASES / "offset_hold.log").read_text().replace("-1.815172051e-01", "-1.825172051e-01")
+    elif case == "not finished":
+        calibration = CALIBRATION_LOG.replace("cal_done = 1.0", "cal_done = 0.0")
+    elif case == "error line":
+        hold = "Error: no such vector xdut.c2p\n" + (CASES / "offset_hold.log").read_text()
+    elif case == "no code":
+        calibration = CALIBRATION_LOG.replace("trim_code", "trim_cod")
+    elif case == "no cmsel":
+        environment = {"SIGNOFF_CMSEL": None}
+    elif case == "no spice":
+        environment = {"PATH": "/nonexistent"}
+    result = run_offset(tmp_path, calibration, hold, environment)
     assert result.returncode != 0
     assert "vos_" not in result.stdout
-
-
-def test_garbled_file_fails(tmp_path):
-    write_sweep(tmp_path / "offset_raw.txt", 1e-3)
-    for index in range(3):
-        write_sweep(tmp_path / f"offset_trim_{index}.txt", 1e-3)
-    (tmp_path / "offset_trim_1.txt").write_text("0.0 nan 0.0 0.0\n1 2 3 4\n")
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "vos_" not in result.stdout
-
-
-def test_no_crossing_fails(tmp_path):
-    write_sweep(tmp_path / "far.txt", 80e-3)
-    with pytest.raises(MeasureError):
-        input_offset(tmp_path / "far.txt")
