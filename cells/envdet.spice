@@ -21,7 +21,7 @@ XCfr ENVREF VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ matches XCfs
 * output common mode sense
 XRmp O2P cmid VSS sky130_fd_pr__res_high_po w=1 l=165 $ ten times RL, so the gain stage loses about 10 percent
 XRmn O2N cmid VSS sky130_fd_pr__res_high_po w=1 l=165 $ matches XRmp
-XCm cmid VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF to VDD: filters the 50 MHz ripple and follows supply steps as O2 does
+XCm cmid VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF to VDD, so the sensed common mode follows O2 within 10 ns
 
 * threshold reference
 * ITH runs from a PMOS source through R_T to an NMOS copy of the pin current. A balance loop moves
@@ -32,7 +32,9 @@ XMsink refn ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 mult=3 m=3 ad=2.32 as=2.
 XMps refp pg VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 mult=6 m=6 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, so its gate stays high enough for XMbb at ss_cold
 XRtp refp rmid VSS sky130_fd_pr__res_high_po w=1 l=36 $ R_T/2, sets the threshold with ITH
 XRtn rmid refn VSS sky130_fd_pr__res_high_po w=1 l=36 $ R_T/2
-XCrm rmid VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF to VDD: loop load, and holds the replica on the supply above the loop bandwidth
+* The loop capacitor returns to the sensed common mode, so above the loop bandwidth the replica
+* moves with O2's common mode and the loop need not slew it. ENVREF then follows ENV through a common-mode step.
+XCrm rmid cmid sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF: loop load
 
 * balance loop
 * Pair with a mirror load drives the PMOS gate; its gain removes the pair's need for an input step.

@@ -133,3 +133,83 @@ value, and left a file named ``half_supply`` in its run folder.
 *Fix.* Comparisons in the control block use ``gt``, and the codes are read with it. The bench now also resets the
 part 1.5 µs after the power-up calibration and compares the two codes (``startup_code``) and CAL_FAIL
 (``startup_cal_fail``).
+
+Calibration path and detector
+=============================
+
+Offset bench could not follow the calibration with operating points
+--------------------------------------------------------------------
+
+*Failure.* The offset bench ran the calibration in a transient with the controller in Icarus and then took
+operating points of the same circuit. Five of 30 runs at tt hung, and every analysis after the transient printed
+"This VVP simulation has already run and can not be reused" and "mismatched XSPICE/co-simulator input counts"
+(``signoff sim signoff/wakerx.toml offset --corner tt``).
+
+*Cause.* Icarus's ``libvvp`` runs once in a process, and each new analysis starts the d_cosim device again.
+
+*Fix.* The offset and PSRR benches are command benches (``measure/offset.py``, ``measure/psrr.py``). Each runs
+``benches/calibrate.sp`` (transient with the controller and the transistor comparator) and then its own deck
+(``benches/offset.sp`` or ``benches/psrr.sp``) at the code that the calibration chose, in a second ngspice
+process with the same header and seed. Both decks print the comparator input at the reset state (all logic
+lines low), and the script fails unless the two agree within 1 µV, so a run that drew another sample cannot pass.
+The residual is the shorted-input output over the 1 kHz small-signal gain at each common mode, and
+``offset.sp`` also runs the search with an ideal sign, so the code error is printed as ``code_diff``. A run
+takes about 26 s.
+
+Calibration lands away from the ideal code
+------------------------------------------
+
+*Failure.* With the receiver's own calibration, ``offset_trimmed`` was 7.69 mV at tt, cmsel 0 (sample 3), and
+3 of 10 samples were over 4 mV; ``code_diff`` spread from -2 to +5 (``signoff sim signoff/wakerx.toml offset
+--corner tt --samples 10 -j 2 --at cmsel=0``).
+
+*Cause.* The comparator, not the kickback on C2P/C2N, sets the error. Sample 3 was run again outside the
+configuration with the comparator's mismatch removed (``mismatch_factor=0`` on the comparator subcircuit,
+through ``measure.offset`` on copies of the run's header and cells): the calibration then chose code 15, the
+ideal code, instead of 20. The traces of the same sample show the comparator deciding at +50 mV between C2P and
+C2N (it said "low" at +46.6 mV and "high" at +57.7 mV), while the kick on C2P/C2N left only 4 to 7 mV of
+differential error at the decision edge. Removing the mismatch of groups of comparator devices in turn gave
+code 20 with the input pair and tail ideal, code 20 with the precharge devices ideal, and code 15 with the
+input-mux switches ideal. Regeneration devices XM3 to XM6 at 3 µm² each (instead of 0.3 µm²) left sample 3 at
+code 20. A 200 fF capacitor on each comparator input also left it at code 20. The pair's gates are kicked at each
+decision and recover through the mux switches, so a mismatch of the switches' resistance is a differential error
+at the decision, and a capacitor there lowers the kick but slows its recovery by as much.
+
+*Fix.* The mux switches are eight times wider (nfet w=8, pfet w=16, l=0.15). The regeneration devices stay at
+3 µm². Sample 3 then chose code 16 with 4-times-wider switches, and with the final switches the ten tt samples
+give ``code_diff`` of -1 to +1 and a worst ``offset_trimmed`` of 2.89 mV at cmsel 0 and 2.55 mV at cmsel 0.5 and
+1 (``signoff sim ... offset --corner tt --samples 10 -j 2 --at cmsel=0``, then ``--at cmsel=0.5,1``).
+
+*Still open.* At ss_cold and cmsel 0.5, ``code_diff`` spreads from -3 to +2 and ``offset_trimmed`` is 6.64 mV
+(sample 5, at 0.1 V) with 2 of 30 figures over 4 mV; cmsel 0 and 1 meet it at 2.98 and 2.77 mV
+(``signoff sim ... offset --corner ss_cold --samples 10 -j 1 --at cmsel=0,0.5,1``). ff_hot was not run after
+the change.
+
+Balance loop phase margin
+-------------------------
+
+The balance loop is measured by ``benches/balance.sp``: ITH steps by 10% with 5 ns edges while the receiver
+listens, and ``measure/step_margin.py`` reads the overshoot of the PMOS gate (pg) and converts it to the phase
+margin of a second-order loop with that overshoot. With the first cut it gave 47.5° at tt and 47.8° at ff_hot
+(20.7% overshoot), 51.5° at ss_cold (``signoff sim signoff/wakerx.toml balance -j 1 --corner
+tt,ss_cold,ff_hot``). After the change below it gives 52.1° at ff_hot, 52.6° at tt and 56.0° at ss_cold.
+
+Idle common-mode step reaches ENV before ENVREF
+-----------------------------------------------
+
+*Failure.* A 200 mV step of the idle line's common mode wakes the receiver at ff_hot, cmsel 0, 70 ns after the
+step (``signoff sim signoff/wakerx.toml wake -j 1 --corner ff_hot --samples 0 --at cmsel=0 --at vppd=0 --at
+cmstep=0.2 --at ripple=0 --at shape=0 --at shift=0``, row ``cmstep_nowake``).
+
+*Cause.* O1's common mode falls to 0.22 V, the gain stage's pair turns off and O2 rises from 1.63 V to 1.97 V
+together. ENV follows it within 20 ns. The sensed common mode (cmid) followed with a 41 ns time constant, and the
+loop had to slew the replica's midpoint (rmid) against its 0.8 pF capacitor to VDD, so rmid rose only 25 mV in
+the first 50 ns and ENV - ENVREF reached +154 mV. A second limit is headroom: the replica's top (refp) sits
+ITH·R_T/2, about 0.25 V, above cmid, and O2's idle common mode is already about 0.35 V under VDD at ff_hot, so the
+replica cannot follow O2 more than about 0.1 V upwards whatever the loop does.
+
+*Attempt 1.* The loop capacitor XCrm returns to cmid instead of VDD, so the replica moves with the sensed common
+mode above the loop bandwidth, and the sense capacitor XCm is 0.1 pF instead of 0.5 pF. rmid now follows cmid by
+120 mV in 20 ns, until refp reaches the supply, and the peak of ENV - ENVREF falls from 154 to 127 mV; the part
+still wakes (same command). The loop margin rose (above). The step is still beyond the detector's headroom
+while O1's common mode collapses, which is the preamplifier's part of this row.
