@@ -180,10 +180,17 @@ at the decision, and a capacitor there lowers the kick but slows its recovery by
 give ``code_diff`` of -1 to +1 and a worst ``offset_trimmed`` of 2.89 mV at cmsel 0 and 2.55 mV at cmsel 0.5 and
 1 (``signoff sim ... offset --corner tt --samples 10 -j 2 --at cmsel=0``, then ``--at cmsel=0.5,1``).
 
+With the same cells, ff_hot meets the row at 2.94 mV worst over the three calibration common modes, with
+``code_diff`` from -1 to +1 (``signoff sim ... offset --corner ff_hot --samples 10 -j 1 --at cmsel=0,0.5,1``).
+
 *Still open.* At ss_cold and cmsel 0.5, ``code_diff`` spreads from -3 to +2 and ``offset_trimmed`` is 6.64 mV
 (sample 5, at 0.1 V) with 2 of 30 figures over 4 mV; cmsel 0 and 1 meet it at 2.98 and 2.77 mV
-(``signoff sim ... offset --corner ss_cold --samples 10 -j 1 --at cmsel=0,0.5,1``). ff_hot was not run after
-the change.
+(``signoff sim ... offset --corner ss_cold --samples 10 -j 1 --at cmsel=0,0.5,1``). This error is not the
+comparator's: sample 10 with the comparator's mismatch removed still chose code 14 against 17 from the search.
+Its calibration traces show O1's differential output still moving by 2 to 12 mV through each 90 ns trial, so
+the comparator decides on a preamplifier output that has not settled after the trim step. The comparator's own
+threshold in that run was about -4 mV at C2P - C2N, half a code. The fix belongs to the preamplifier's settling in
+the hand-over band at ss_cold, or to the controller's settling time per trial.
 
 Balance loop phase margin
 -------------------------
@@ -213,3 +220,23 @@ mode above the loop bandwidth, and the sense capacitor XCm is 0.1 pF instead of 
 120 mV in 20 ns, until refp reaches the supply, and the peak of ENV - ENVREF falls from 154 to 127 mV; the part
 still wakes (same command). The loop margin rose (above). The step is still beyond the detector's headroom
 while O1's common mode collapses, which is the preamplifier's part of this row.
+
+Balance amplifier offset (open)
+-------------------------------
+
+*Failure.* The balance amplifier's offset (rmid - cmid at the end of the balance bench) spreads from -13.7 to
++6.3 mV over ten tt samples, about 6 mV σ, against a target of 1 mV σ. The runs used ``benches/balance.sp``
+on the header and cells of the offset runs' mismatch samples, outside the configuration.
+
+*Cause.* The mirror load XMla/XMlb runs in weak inversion (gm/I about 27), at the current density of XMps so that
+its diode sits at the voltage of pg. The pair XMba/XMbb runs in strong inversion (gm/I about 7) to keep its tail
+low for XMbb's headroom at ss_cold. The load's threshold mismatch is therefore referred to the input multiplied by
+about 3.7.
+
+*Attempt 1.* Pair at w=2 l=16 and load at w=2 l=8 (strong inversion): the loop left its range, with rmid 160 to
+200 mV above cmid at tt. Not kept.
+
+*Attempt 2.* Pair at w=2 l=16 and load at w=64 l=2 (weak inversion, four times the area): the spread at tt fell to
++0.5 to +5.4 mV over five samples, but with a systematic +3.6 mV at tt and +19 to +21 mV at ss_cold, because
+the load diode no longer sits at pg. Not kept. A load whose diode tracks pg at a low gm/I, or a pair with more
+headroom, is still needed.

@@ -32,16 +32,3 @@ def read_columns(path, count):
         raise MeasureError(f"{path}: fewer than two rows")
     return columns
 
-
-def zero_crossing(x, y):
-    """Interpolated x where y first changes sign, or None."""
-    for index in range(1, len(y)):
-        before, after = y[index - 1], y[index]
-        if before == 0:
-            return x[index - 1]
-        if (before < 0) != (after < 0):
-            share = before / (before - after)
-            return x[index - 1] + share * (x[index] - x[index - 1])
-    if y[-1] == 0:
-        return x[-1]
-    return None
