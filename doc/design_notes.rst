@@ -233,6 +233,12 @@ its diode sits at the voltage of pg. The pair XMba/XMbb runs in strong inversion
 low for XMbb's headroom at ss_cold. The load's threshold mismatch is therefore referred to the input multiplied by
 about 3.7.
 
+With that offset and the present comparator, the locked rows under mismatch still hold: the trapezoid wakes
+after 90 to 140 ns at ss_cold, cmsel 0 (``wake_100mvppd_mismatch``, ``signoff sim signoff/wakerx.toml wake -j 2
+--corner ss_cold --samples 10 --at cmsel=0 --at vppd=0.1 --at shape=0 --at shift=0 --at ripple=0 --at
+cmstep=0``), and no sample of ten wakes on 40 mVppd at ff_hot, cmsel 0.5 (``nowake_40mvppd_mismatch``, same
+command with ``--corner ff_hot --at cmsel=0.5 --at vppd=0.04``).
+
 *Attempt 1.* Pair at w=2 l=16 and load at w=2 l=8 (strong inversion): the loop left its range, with rmid 160 to
 200 mV above cmid at tt. Not kept.
 
