@@ -239,6 +239,12 @@ after 90 to 140 ns at ss_cold, cmsel 0 (``wake_100mvppd_mismatch``, ``signoff si
 cmstep=0``), and no sample of ten wakes on 40 mVppd at ff_hot, cmsel 0.5 (``nowake_40mvppd_mismatch``, same
 command with ``--corner ff_hot --at cmsel=0.5 --at vppd=0.04``).
 
+The project row for the sine does not hold: samples 6, 8 and 9 of ten do not wake within 450 ns at ss_cold,
+cmsel 0, while the others wake after 120 to 180 ns (``wake_sine_mismatch``, the command above with ``--corner
+ss_cold --at cmsel=0 --at vppd=0.1 --at shape=1``). Samples 6 and 8 run again outside the configuration with the
+first cut's comparator (narrow input switches and regeneration devices) do not wake either, so the miss is the
+threshold's mismatch and not the comparator change.
+
 *Attempt 1.* Pair at w=2 l=16 and load at w=2 l=8 (strong inversion): the loop left its range, with rmid 160 to
 200 mV above cmid at tt. Not kept.
 
