@@ -218,7 +218,9 @@ replica cannot follow O2 more than about 0.1 V upwards whatever the loop does.
 *Attempt 1.* The loop capacitor XCrm returns to cmid instead of VDD, so the replica moves with the sensed common
 mode above the loop bandwidth, and the sense capacitor XCm is 0.1 pF instead of 0.5 pF. rmid now follows cmid by
 120 mV in 20 ns, until refp reaches the supply, and the peak of ENV - ENVREF falls from 154 to 127 mV; the part
-still wakes (same command). The loop margin rose (above). The step is still beyond the detector's headroom
+still wakes (same command). The loop margin rose (above). At ff_hot, cmsel 1, the part wakes 70 ns after the
+step back (``wake_ns`` 1070, same command with ``--at cmsel=1``), and it did so with the first cut's envelope
+detector too, run outside the configuration on the same deck. The step is still beyond the detector's headroom
 while O1's common mode collapses, which is the preamplifier's part of this row.
 
 Balance amplifier offset (open)
