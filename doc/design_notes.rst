@@ -347,3 +347,123 @@ unrelated metal3), both at the top plate's via3.
 plate.
 
 *Fix.* The tab is 1 µm longer, so the pad sits 1.75 µm from the bottom plate. DRC is clean.
+Calibration path and detector
+=============================
+
+Offset bench could not follow the calibration with operating points
+--------------------------------------------------------------------
+
+*Failure.* The offset bench ran the calibration in a transient with the controller in Icarus and then took
+operating points of the same circuit. Five of 30 runs at tt hung, and every analysis after the transient printed
+"This VVP simulation has already run and can not be reused" and "mismatched XSPICE/co-simulator input counts"
+(``signoff sim signoff/wakerx.toml offset --corner tt``).
+
+*Cause.* Icarus's ``libvvp`` runs once in a process, and each new analysis starts the d_cosim device again.
+
+*Fix.* The offset and PSRR benches are command benches (``measure/offset.py``, ``measure/psrr.py``). Each runs
+``benches/calibrate.sp`` (transient with the controller and the transistor comparator) and then its own deck
+(``benches/offset.sp`` or ``benches/psrr.sp``) at the code that the calibration chose, in a second ngspice
+process with the same header and seed. Both decks print the comparator input at the reset state (all logic
+lines low), and the script fails unless the two agree within 1 µV, so a run that drew another sample cannot pass.
+The residual is the shorted-input output over the 1 kHz small-signal gain at each common mode, and
+``offset.sp`` also runs the search with an ideal sign, so the code error is printed as ``code_diff``. A run
+takes about 26 s.
+
+Calibration lands away from the ideal code
+------------------------------------------
+
+*Failure.* With the receiver's own calibration, ``offset_trimmed`` was 7.69 mV at tt, cmsel 0 (sample 3), and
+3 of 10 samples were over 4 mV; ``code_diff`` spread from -2 to +5 (``signoff sim signoff/wakerx.toml offset
+--corner tt --samples 10 -j 2 --at cmsel=0``).
+
+*Cause.* The comparator, not the kickback on C2P/C2N, sets the error. Sample 3 was run again outside the
+configuration with the comparator's mismatch removed (``mismatch_factor=0`` on the comparator subcircuit,
+through ``measure.offset`` on copies of the run's header and cells): the calibration then chose code 15, the
+ideal code, instead of 20. The traces of the same sample show the comparator deciding at +50 mV between C2P and
+C2N (it said "low" at +46.6 mV and "high" at +57.7 mV), while the kick on C2P/C2N left only 4 to 7 mV of
+differential error at the decision edge. Removing the mismatch of groups of comparator devices in turn gave
+code 20 with the input pair and tail ideal, code 20 with the precharge devices ideal, and code 15 with the
+input-mux switches ideal. Regeneration devices XM3 to XM6 at 3 µm² each (instead of 0.3 µm²) left sample 3 at
+code 20. A 200 fF capacitor on each comparator input also left it at code 20. The pair's gates are kicked at each
+decision and recover through the mux switches, so a mismatch of the switches' resistance is a differential error
+at the decision, and a capacitor there lowers the kick but slows its recovery by as much.
+
+*Fix.* The mux switches are eight times wider (nfet w=8, pfet w=16, l=0.15). The regeneration devices stay at
+3 µm². Sample 3 then chose code 16 with 4-times-wider switches, and with the final switches the ten tt samples
+give ``code_diff`` of -1 to +1 and a worst ``offset_trimmed`` of 2.89 mV at cmsel 0 and 2.55 mV at cmsel 0.5 and
+1 (``signoff sim ... offset --corner tt --samples 10 -j 2 --at cmsel=0``, then ``--at cmsel=0.5,1``).
+
+With the same cells, ff_hot meets the row at 2.94 mV worst over the three calibration common modes, with
+``code_diff`` from -1 to +1 (``signoff sim ... offset --corner ff_hot --samples 10 -j 1 --at cmsel=0,0.5,1``).
+
+*Still open.* At ss_cold and cmsel 0.5, ``code_diff`` spreads from -3 to +2 and ``offset_trimmed`` is 6.64 mV
+(sample 5, at 0.1 V) with 2 of 30 figures over 4 mV; cmsel 0 and 1 meet it at 2.98 and 2.77 mV
+(``signoff sim ... offset --corner ss_cold --samples 10 -j 1 --at cmsel=0,0.5,1``). This error is not the
+comparator's: sample 10 with the comparator's mismatch removed still chose code 14 against 17 from the search.
+Its calibration traces show O1's differential output still moving by 2 to 12 mV through each 90 ns trial, so
+the comparator decides on a preamplifier output that has not settled after the trim step. The comparator's own
+threshold in that run was about -4 mV at C2P - C2N, half a code. The fix belongs to the preamplifier's settling in
+the hand-over band at ss_cold, or to the controller's settling time per trial.
+
+Balance loop phase margin
+-------------------------
+
+The balance loop is measured by ``benches/balance.sp``: ITH steps by 10% with 5 ns edges while the receiver
+listens, and ``measure/step_margin.py`` reads the overshoot of the PMOS gate (pg) and converts it to the phase
+margin of a second-order loop with that overshoot. With the first cut it gave 47.5° at tt and 47.8° at ff_hot
+(20.7% overshoot), 51.5° at ss_cold (``signoff sim signoff/wakerx.toml balance -j 1 --corner
+tt,ss_cold,ff_hot``). After the change below it gives 52.1° at ff_hot, 52.6° at tt and 56.0° at ss_cold.
+
+Idle common-mode step reaches ENV before ENVREF
+-----------------------------------------------
+
+*Failure.* A 200 mV step of the idle line's common mode wakes the receiver at ff_hot, cmsel 0, 70 ns after the
+step (``signoff sim signoff/wakerx.toml wake -j 1 --corner ff_hot --samples 0 --at cmsel=0 --at vppd=0 --at
+cmstep=0.2 --at ripple=0 --at shape=0 --at shift=0``, row ``cmstep_nowake``).
+
+*Cause.* O1's common mode falls to 0.22 V, the gain stage's pair turns off and O2 rises from 1.63 V to 1.97 V
+together. ENV follows it within 20 ns. The sensed common mode (cmid) followed with a 41 ns time constant, and the
+loop had to slew the replica's midpoint (rmid) against its 0.8 pF capacitor to VDD, so rmid rose only 25 mV in
+the first 50 ns and ENV - ENVREF reached +154 mV. A second limit is headroom: the replica's top (refp) sits
+ITH·R_T/2, about 0.25 V, above cmid, and O2's idle common mode is already about 0.35 V under VDD at ff_hot, so the
+replica cannot follow O2 more than about 0.1 V upwards whatever the loop does.
+
+*Attempt 1.* The loop capacitor XCrm returns to cmid instead of VDD, so the replica moves with the sensed common
+mode above the loop bandwidth, and the sense capacitor XCm is 0.1 pF instead of 0.5 pF. rmid now follows cmid by
+120 mV in 20 ns, until refp reaches the supply, and the peak of ENV - ENVREF falls from 154 to 127 mV; the part
+still wakes (same command). The loop margin rose (above). At ff_hot, cmsel 1, the part wakes 70 ns after the
+step back (``wake_ns`` 1070, same command with ``--at cmsel=1``), and it did so with the first cut's envelope
+detector too, run outside the configuration on the same deck. The step is still beyond the detector's headroom
+while O1's common mode collapses, which is the preamplifier's part of this row.
+
+Balance amplifier offset (open)
+-------------------------------
+
+*Failure.* The balance amplifier's offset (rmid - cmid at the end of the balance bench) spreads from -13.7 to
++6.3 mV over ten tt samples, about 6 mV σ, against a target of 1 mV σ. The runs used ``benches/balance.sp``
+on the header and cells of the offset runs' mismatch samples, outside the configuration.
+
+*Cause.* The mirror load XMla/XMlb runs in weak inversion (gm/I about 27), at the current density of XMps so that
+its diode sits at the voltage of pg. The pair XMba/XMbb runs in strong inversion (gm/I about 7) to keep its tail
+low for XMbb's headroom at ss_cold. The load's threshold mismatch is therefore referred to the input multiplied by
+about 3.7.
+
+With that offset and the present comparator, the locked rows under mismatch still hold: the trapezoid wakes
+after 90 to 140 ns at ss_cold, cmsel 0 (``wake_100mvppd_mismatch``, ``signoff sim signoff/wakerx.toml wake -j 2
+--corner ss_cold --samples 10 --at cmsel=0 --at vppd=0.1 --at shape=0 --at shift=0 --at ripple=0 --at
+cmstep=0``), and no sample of ten wakes on 40 mVppd at ff_hot, cmsel 0.5 (``nowake_40mvppd_mismatch``, same
+command with ``--corner ff_hot --at cmsel=0.5 --at vppd=0.04``).
+
+The project row for the sine does not hold: samples 6, 8 and 9 of ten do not wake within 450 ns at ss_cold,
+cmsel 0, while the others wake after 120 to 180 ns (``wake_sine_mismatch``, the command above with ``--corner
+ss_cold --at cmsel=0 --at vppd=0.1 --at shape=1``). Samples 6 and 8 run again outside the configuration with the
+first cut's comparator (narrow input switches and regeneration devices) do not wake either, so the miss is the
+threshold's mismatch and not the comparator change.
+
+*Attempt 1.* Pair at w=2 l=16 and load at w=2 l=8 (strong inversion): the loop left its range, with rmid 160 to
+200 mV above cmid at tt. Not kept.
+
+*Attempt 2.* Pair at w=2 l=16 and load at w=64 l=2 (weak inversion, four times the area): the spread at tt fell to
++0.5 to +5.4 mV over five samples, but with a systematic +3.6 mV at tt and +19 to +21 mV at ss_cold, because
+the load diode no longer sits at pg. Not kept. A load whose diode tracks pg at a low gm/I, or a pair with more
+headroom, is still needed.
