@@ -47,7 +47,9 @@ def compose(template, setting, params):
         raise MeasureError(f"{template}: empty")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     given = {"cmsel": setting.cmsel, **params}
-    return "\n".join([lines[0], f'.include "{setting.header}"', f'.include "{setting.netlist}"', *body,
+    # the receiver's top level is read from the project, because a listed parent would hide its blocks' layouts
+    top = Path(__file__).resolve().parent.parent / "cells" / "wakerx.spice"
+    return "\n".join([lines[0], f'.include "{setting.header}"', f'.include "{setting.netlist}"', f'.include "{top}"', *body,
                       *(f".param {name}={value}" for name, value in given.items()), ".end", ""])
 
 
