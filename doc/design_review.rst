@@ -123,3 +123,99 @@ Findings
        the README).
      - The project's own row ``wake_sine_100mvppd`` runs the wake bench with a sine burst (shape = 1) at every
        corner and common mode of ``wake_100mvppd``.
+
+Review of the first cut
+-----------------------
+
+The first whole receiver was reviewed against its cells, benches and measurement scripts, with runs outside the
+configuration where a row could not show the fault. The findings continue the numbering above. The figures
+after each fix are in the README's results table and in ``doc/design_notes.rst``, each with the run that made
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R17
+     - The offset and PSRR benches chose the trim code from the sign of C2P − C2N at an operating point, an
+       ideal comparator. The receiver's own calibration landed up to 5 codes away, and one sample forced to its
+       real code had 7.3 mV of offset at the common mode it was calibrated at.
+     - Serious
+     - Both benches run the calibration in a transient with the controller in Icarus and the transistor
+       comparator, then measure at that code in a second run of the same sample, from operating points. A run
+       that drew another sample fails. Removing the mismatch of one group at a time showed the comparator's
+       input-mux switches, not the kickback, as the cause, so the switches are eight times wider.
+     - ``offset_trimmed`` and ``psrr_10mhz`` from the real calibration, and the project row
+       ``calibration_code_error`` (real code against an operating-point search, within ±1).
+   * - R18
+     - Multi-unit devices were written ``m=N`` without ``mult=N``, so each had the mismatch of one unit.
+     - Serious
+     - ``mult=N m=N`` on every multi-unit device. The extracted netlist of the drawn core folds parallel
+       fingers the same way (``layout/merge.py``).
+     - Every mismatch row, rerun in CI.
+   * - R19
+     - The hand-over balance sinks carry current only while the P half works, so their mismatch (about 1.2 mV σ
+       at the input) is an offset that calibration at another common mode cannot remove.
+     - Serious
+     - Every device on kk is a long unit (w=2 l=4) at 2.5 µA, ten a side for each sink, interdigitated in the
+       layout. The term is 0.38 mV σ and has its line in the offset budget.
+     - ``offset_trimmed`` at three common modes after calibrating at one.
+   * - R20
+     - PSRR at the lowest common mode missed by up to 15 dB, and the path was not known.
+     - Serious
+     - Moving groups of devices to a quiet supply found the P tail gate and its FDP replica. The replica pair
+       is a quarter of its area and a 1.46 pF MIM capacitor holds the tail gate to VDD.
+     - ``psrr_10mhz``, ten samples at every corner and common mode, on the extracted preamplifier.
+   * - R21
+     - The threshold reference's balance amplifier has about 6 mV σ of offset, which moves the threshold, and
+       no wake row ran mismatch.
+     - Serious
+     - Resized in attempts recorded in the design notes.
+     - ``wake_100mvppd_mismatch``, ``nowake_40mvppd_mismatch`` and the project row ``wake_sine_mismatch``, ten
+       samples each.
+   * - R22
+     - The stability bench ran no point inside the hand-over band, a CMFB loop without a 0 dB crossing passed,
+       and neither the common-mode step nor the start-up code was held by a row.
+     - Serious
+     - AC points from 0.40 to 0.70 V at each corner, a loop without a crossing reports 0°, rows for the
+       step's settling and peak, and a second calibration 1.5 µs after the power-up one in the start-up bench.
+     - ``cmfb_phase_margin``, ``fdp_phase_margin``, ``cmstep_settle``, ``cmstep_peak``, ``startup_code``,
+       ``startup_cal_fail``, and ``balance_loop_phase_margin`` for the threshold reference's loop.
+   * - R23
+     - Every burst started at the same phase of the clock, the sine and the ripple.
+     - Serious
+     - The wake bench has a start shift.
+     - ``wake_sine_phase`` (ss_cold, cmsel 0, shifts of 0 to 7.5 ns) and ``ripple_nowake_phase`` (every
+       corner, cmsel 0, shifts of 2.5 to 7.5 ns).
+   * - R24
+     - A 200 mV move of the idle line's common mode woke the receiver: O1's common mode collapsed, O2 rose to
+       VDD together and ENVREF lagged ENV.
+     - Serious
+     - The P tail gate is held to VDD, the replica pair is smaller, the CMFB has twice its tail current, and the
+       threshold reference's loop capacitor returns to the sensed common mode.
+     - ``cmstep_nowake`` at every corner and at cmsel 0, 0.25, 0.5, 0.65 and 1.
+   * - R25
+     - The offset bench's DC sweeps took three quarters of the CI time.
+     - Minor
+     - The residual comes from operating points: the shorted-input output over the small-signal gain.
+     - The CI wall time in the README.
+   * - R26
+     - The top cascode bias sat at 0.08 V at ss_cold with its sink in triode.
+     - Minor
+     - The cascodes are w=60 and their bias diode l=4. vcp is 0.16 to 0.63 V over the corners.
+     - The gm bench prints vcp, the O1 swing and the cascodes' headroom on a 100 mVppd burst.
+   * - R27
+     - The gm bench stepped 0.1 V across a hand-over band of similar width.
+     - Minor
+     - 25 mV steps from 0.35 to 0.725 V.
+     - ``gm_flatness``.
+   * - R28
+     - The crossing corners were recorded nowhere.
+     - Minor
+     - Each block's shortest bench was run once at the crossing corners.
+     - ``doc/crossings.rst``, with the command of each line.
