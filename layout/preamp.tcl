@@ -650,6 +650,13 @@ proc preamprows {ytop} {
 # Write one top cell
 proc finish {cell ports xr} {
     spines $ports $xr
+
+    # write the cell flat
+    # Magic's hierarchical extraction counted one piece's diffusion twice on some nets (fn, up),
+    # which left the halves of a pair unequal in the extracted netlist.
+    cellname rename $cell ${cell}_pieces
+    flatten $cell
+    load $cell
     select top cell
     save $cell
     gds write $cell.gds
