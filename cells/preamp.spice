@@ -48,7 +48,7 @@ XMrp1 tpd gp srp srp sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.5
 XMrp2 tpd gn srp srp sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XMrp1
 XMrtp srp tp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica tail
 XRbp tpd tp VSS sky130_fd_pr__res_high_po w=2 l=1 $ gate line resistor
-XCtp tp VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.46 pF, holds the P tail VSG against supply ripple and line common-mode edges
+XCtp tp VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2 $ 3.6 pF in two units of the largest kit size, holds the P tail VSG against supply ripple and line common-mode edges
 
 * hand-over balance sinks
 * They copy the PMOS share into the folding nodes, so the folding currents stay the same in both halves.

@@ -1,7 +1,7 @@
 # Preamplifier and trim DAC layout
 
-# Sizes: finger width, length and finger count of every transistor piece, width and
-# length of the MIM capacitor, and width, segment length, segment count and kit generator
+# Sizes: finger width, length and finger count of every transistor piece, width, length
+# and unit count of the MIM capacitor, and width, segment length, segment count and kit generator
 # of every resistor
 # For the interdigitated mirrors (Mf, Mg, Mh, Mbt, Mbb, Mb) the count is the units of each side.
 array set size {
@@ -27,7 +27,7 @@ array set size {
     Mvnb     {4 2 1}         Mvn      {0.42 10 1}
     Mc12     {4 0.5 1}       Mct      {2 2 20}      Mc3      {1 0.5 1}
 
-    Ctp      {27 27}
+    Ctp      {30 30 2}
 
     Rd       {1 14.66 2 0p69}
     Rb       {2 1 1 1p41}
@@ -642,8 +642,11 @@ proc preamprows {ytop} {
     }
     lassign [row r VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
-    # P tail gate capacitor
-    lassign [mimrow {*}$size(Ctp) tp VDD $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    # P tail gate capacitor, one row per unit
+    lassign $size(Ctp) w l n
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [mimrow $w $l tp VDD $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    }
     return [list $ytop $xr]
 }
 
