@@ -347,6 +347,67 @@ unrelated metal3), both at the top plate's via3.
 plate.
 
 *Fix.* The tab is 1 µm longer, so the pad sits 1.75 µm from the bottom plate. DRC is clean.
+Preamplifier layout: supply rejection at the low common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+*Failure.* On the extracted preamplifier, ``signoff sim signoff/wakerx.toml psrr --corner ff_hot --samples 10 -j 2
+--at cmsel=0`` gave 38.3 dB (sample 1), 39.2 dB (sample 6) and 40.9 dB (sample 8), and 44.7 to 55.8 dB for the
+others. Without mismatch (``--samples 0``) the extracted block gave 54.1 dB where the schematic (``--schematic``)
+gave 76.6 dB, so the layout itself turned supply ripple into a differential signal, on top of the mismatch draw.
+
+*Cause.* Copies of ``build/layout/preamp.spice`` were edited and run with the bench's own deck in ngspice, outside
+the configuration. Two layout effects of about the same size were found:
+
+1. Magic's hierarchical extraction counted the drain diffusion of one transistor piece twice on some nets. The
+   drawn pieces of each pair are the same cell, but fn had 158.3 µm² of drain junction to the P pair's well (sp)
+   where fp had 140.7 µm², and up had 8.7 µm² more PMOS junction to VDD than un. The well sp carries supply
+   ripple into the high-impedance folding nodes. With the junctions of the paired nets made equal, the copy gave
+   67.3 dB.
+2. The halves still differ in their wiring, most in their capacitance to VSS (fn 108 fF against fp 97 fF, un 74 fF
+   against up 66 fF). The folding nodes carry about 0.6 to 0.8 V/V of common-mode ripple, so unequal loading
+   turns it into a differential signal. With the paired wiring made equal, the copy gave 62.7 dB. With both
+   removed it gave 53.0 dB, because what remains (the trim DAC at its code, with its own cascode-node wiring)
+   has the opposite phase.
+
+The mismatch part still comes through the P tail, as in the entry on the P tail gate. At 10 MHz the tail gate tp
+follows VDD at 0.90 V/V, because its capacitance to quiet nodes (the tail's overlap to sp, the replica drain and
+the wiring to VSS) divides against XCtp. In the worst sample of attempt 1, moving the P tail, its replica tail and
+XCtp to a quiet copy of the supply raised the figure from 39.2 to 51.7 dB. An extra 0.75, 1.5 and 3 pF from tp to
+VDD raised it to 40.3, 41.1 and 42.5 dB.
+
+*Attempt 1.* The layout script flattens each cell before it writes the GDS, so the extraction counts each
+diffusion once and the paired nets have equal junctions. ``signoff sim signoff/wakerx.toml psrr --corner ff_hot
+--samples 10 -j 1 --at cmsel=0`` gave 39.2 dB (sample 9) to 48.0 dB. The flat extraction numbers the devices in
+another order, so these draws are not those of the failing run. DRC, LVS and extraction stay clean.
+
+*Attempt 2.* XCtp is two 30 µm by 30 µm units (3.6 pF) in rows of their own, because the kit's MIM generator
+draws at most 30 µm a side. The same command gives 44.4 dB (sample 10) to 57.8 dB, and ``--samples 0`` gives
+58.9 dB against 78.8 dB on the schematic. The block grew from 122,800 to 131,500 µm² and carries 6.4 pF of wiring.
+
+The other figures of this version are listed below. Each comes from ``signoff sim signoff/wakerx.toml BENCH
+--corner CORNER`` on the extracted preamplifier, with the options given. The wake run used ``--samples 0 --at
+vppd=0 --at cmstep=0.2 --at shape=0 --at shift=0 --at ripple=0 --at cmsel=0``.
+
+========================================  ====================================================================
+Bench, corner and options                 Result
+========================================  ====================================================================
+psrr, tt, 10 samples, cmsel 0             48.7 to 57.3 dB
+psrr, ss_cold, 10 samples, cmsel 0        46.8 to 55.1 dB
+stability, tt, ss_cold and ff_hot         CMFB margin 60.2°, 71.1° and 58.6°, FDP margin 83.0°, 82.8° and
+                                          83.9°, ``cmstep_settle`` 13.1, 10.8 and 13.0 ns
+gm, tt, ss_cold and ff_hot                ``gm_dev_pct`` 6.01, 5.89 and 7.69 %, A1 at mid-rail 3.80, 3.89 and
+                                          3.59, O1 bandwidth 78.0, 66.7 and 80.1 MHz
+wake, ff_hot, common-mode step            no wake, ``env_peak_v`` 1.103 V against ``envref_v`` 1.115 V
+                                          (1.105 V with the single 1.46 pF unit in the flat layout)
+startup, ff_hot, no mismatch              ``code_change`` 0, settled after 724 ns
+========================================  ====================================================================
+
+``signoff run signoff/preamp.toml`` passes DRC, LVS and extraction. Its ``spec`` group fails only because bias and
+gainstage have no layout yet (``gm_flatness`` met at 7.69 %).
+
+*Still open.* The gap of about 20 dB between the extracted and the schematic figures without mismatch remains.
+It comes from the wiring to VSS of fp/fn and up/un and from the trim DAC's cascode nodes, and was not attempted.
+
 Calibration path and detector
 =============================
 
