@@ -393,6 +393,8 @@ Bench, corner and options                 Result
 ========================================  ====================================================================
 psrr, tt, 10 samples, cmsel 0             48.7 to 57.3 dB
 psrr, ss_cold, 10 samples, cmsel 0        46.8 to 55.1 dB
+psrr, ff_hot, 10 samples, cmsel 0.5       52.4 to 60.5 dB
+psrr, ff_hot, 10 samples, cmsel 1         53.8 to 65.1 dB
 stability, tt, ss_cold and ff_hot         CMFB margin 60.2°, 71.1° and 58.6°, FDP margin 83.0°, 82.8° and
                                           83.9°, ``cmstep_settle`` 13.1, 10.8 and 13.0 ns
 gm, tt, ss_cold and ff_hot                ``gm_dev_pct`` 6.01, 5.89 and 7.69 %, A1 at mid-rail 3.80, 3.89 and
@@ -400,6 +402,7 @@ gm, tt, ss_cold and ff_hot                ``gm_dev_pct`` 6.01, 5.89 and 7.69 %, 
 wake, ff_hot, common-mode step            no wake, ``env_peak_v`` 1.103 V against ``envref_v`` 1.115 V
                                           (1.105 V with the single 1.46 pF unit in the flat layout)
 startup, ff_hot, no mismatch              ``code_change`` 0, settled after 724 ns
+wake, ff_hot, 50 mV ripple, cmsel 0       no wake at the three ripple phases (2.5, 5 and 7.5 ns)
 ========================================  ====================================================================
 
 ``signoff run signoff/preamp.toml`` passes DRC, LVS and extraction. Its ``spec`` group fails only because bias and
