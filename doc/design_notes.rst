@@ -400,7 +400,7 @@ stability, tt, ss_cold and ff_hot         CMFB margin 60.2°, 71.1° and 58.6°,
                                           83.9°, ``cmstep_settle`` 13.1, 10.8 and 13.0 ns
 gm, tt, ss_cold and ff_hot                ``gm_dev_pct`` 6.01, 5.89 and 7.69 %, A1 at mid-rail 3.80, 3.89 and
                                           3.59, O1 bandwidth 78.0, 66.7 and 80.1 MHz
-wake, ff_hot, step                        no wake, ``env_peak_v`` 1.103 V against ``envref_v`` 1.115 V
+wake, ff_hot, common-mode step            no wake, ``env_peak_v`` 1.103 V against ``envref_v`` 1.115 V
                                           (1.105 V with the single 1.46 pF unit in the flat layout)
 startup, ff_hot, no mismatch              ``code_change`` 0, settled after 724 ns
 wake, ff_hot, 50 mV ripple, cmsel 0       no wake at the three ripple phases (2.5, 5 and 7.5 ns)
