@@ -277,6 +277,79 @@ to 1.13 V with the CMFB margin unchanged (46.5° at tt), but the settling of the
 signoff/wakerx.toml wake --corner ff_hot --samples 0 -j 2 --at cmsel=1 --at vppd=0 --at cmstep=0.2`` gives no wake
 (``env_peak_v`` 1.17 V against ``envref_v`` 1.12 V).
 
+O1 common mode on a line common-mode step inside the hand-over band
+-------------------------------------------------------------------
+
+*Failure.* ``signoff sim signoff/wakerx.toml wake --corner ff_hot --samples 0 -j 2 --at cmsel=0.25 --at vppd=0
+--at cmstep=0.2 --at shape=0 --at shift=0 --at ripple=0`` woke the receiver 70 ns after the step from 0.545 V to
+0.745 V (``cmstep_nowake``). The same command woke it at tt (70 ns) and at ss_cold (90 ns).
+
+*Cause.* The figures below come from a deck in ``build/`` with the bias cell, the preamplifier (schematic, code
+16, no mismatch) and its gain stage load, the line through 50 Ω per side and the wake bench's step (200 mV, 20 ns
+edges). At ff_hot and 0.545 V the N half carries the whole shared current, but its tail runs in triode with 33 mV
+across it, and the FDP holds tn at 0.65 V to keep 65 µA flowing. On the rising edge the tail leaves triode, and
+its current rises to 116 µA before the loop has lowered tn by 73 mV, about 30 ns later. The tn line carried the
+tail's 100 µm² of gate, and only the replica's tenth of the surge discharges it. The extra 25 µA a side is drawn
+from up and un, the CMFB can return less than 10 µA of it, and O1's common mode fell from 0.98 V to 0.21 V.
+
+At tt (0.50 V) and ss_cold (0.455 V) the idle point lies inside the band. At tt the P tail carries 47 µA and the
+N tail 13 µA with 0.7 mV across it, and tnd sits at the stack height of 1.40 V where the N tail needs about
+0.62 V in saturation. The step turns the N tail into a near short, 213 µA at the middle of the edge, so up and un
+collapse and O1's common mode stays under 0.1 V for about 100 ns. kk (about 3.5 pF of sink gates, discharged by
+XMk2 alone) and tp (held by XCtp) then hand the current back over several hundred nanoseconds.
+
+*Attempt 1.* XMtn and XMrtn are w=2.5 l=0.25, the same W/L at a sixteenth of the gate area, so the FDP
+follows the edge. On the deck at ff_hot and 0.545 V, O1's common mode stays within 0.86 V to 1.10 V (w=5 l=0.5
+gave 0.73 V to 1.14 V, w=3.5 l=0.35 gave 0.82 V to 1.11 V). The failing command above no longer wakes
+(``env_peak_v`` 1.106 V against ``envref_v`` 1.118 V), and neither does it at cmsel 0 and 0.65 at ff_hot. At tt
+and ss_cold it still wakes at 70 ns and 90 ns, and the deck gives a minimum of 0.06 V and 0.04 V.
+``signoff sim signoff/wakerx.toml stability --corner C -j 2`` gives these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CMFB margin (°)
+     - FDP margin (°)
+     - Step settling (ns)
+     - Step peak (mV)
+   * - tt
+     - 60.6
+     - 75.6
+     - 58.7
+     - 13.1
+   * - ss_cold
+     - 71.8
+     - 75.1
+     - 15.1
+     - 11.1
+   * - ff_hot
+     - 58.9
+     - 76.5
+     - 60.3
+     - 12.2
+
+``gm_flatness`` is 7.9 % at tt, 5.5 % at ss_cold and 11.8 % at ff_hot (``signoff sim signoff/wakerx.toml gm
+--corner C -j 2``). At ff_hot the schematic gives 11.6 % against 8.6 % before the change (the same command with
+``--schematic``). ``signoff run signoff/preamp.toml`` is DRC and LVS clean with the new tails. Not kept: it mends ff_hot alone, the
+row still fails at tt and ss_cold, and it raises the gm deviation at ff_hot from 8.6 % to 11.6 % on the
+schematic, past the 10 % stretch goal. Its effect on supply rejection was not run.
+
+*Attempt 2.* A MIM capacitor of 22 µm or 32 µm a side across XMk1 (tnd to kk), with the tails of attempt 1, to pull kk
+down with tnd. On the deck at tt kk fell within 20 ns, but the capacitor loads tnd, the N surge lasted longer and
+O1's minimum was 0.057 V and 0.046 V. Not kept.
+
+*Attempt 3.* A lower tail W/L (w=2.5 l=1 and w=5 l=1, ten units) to lower the triode conductance at the stack
+height. On the deck at tt the minimum was 0.050 V and 0.045 V, and at ff_hot 0.17 V and 0.26 V, because the band
+moved up onto 0.545 V. A shorter XMk1 (w=20 l=0.5, w=10 l=0.25) to lighten tnd gave 0.067 V at tt, and a 40 µA
+CMFB tail without the tail change gave 0.61 V at ff_hot with O1's idle common mode raised to 1.07 V. None was
+kept.
+
+*Still open.* Inside the band the N tail's gate sits at two VGS while its drain is at VSS, so any common-mode rise
+meets a near short until tnd has fallen by 0.8 V. A fix must limit the N tail's current in the band (a lower
+clamp of tnd, or a current limit in series with the tail and its replica), which is a change of the hand-over
+stack and was not attempted.
+
 Preamplifier layout
 -------------------
 
