@@ -109,3 +109,13 @@ def same_sample(calibration, held):
     if shift > SAME_SAMPLE_V:
         raise MeasureError(f"the runs disagree by {shift*1e6:.3f} uV at reset, so they hold different samples")
     return shift
+
+
+def run_at_code(setting, name, names):
+    """Calibrate, then run benches/NAME.sp at that code on the same sample; return code, log, values and shift."""
+    code, calibration = calibrate(setting)
+    print(f"{name}: calibrated code {code}", flush=True)
+    text = run_spice(compose(ROOT / "benches" / f"{name}.sp", setting, {"code": code}), name, setting.folder)
+    found = values(text, ["reset_output", *names])
+    shift = same_sample(calibration["reset_output"], found["reset_output"])
+    return code, text, found, shift

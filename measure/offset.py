@@ -4,7 +4,7 @@ import math
 import re
 import sys
 
-from measure.calibrated import ROOT, NUMBER, Setting, calibrate, compose, run_spice, same_sample, values
+from measure.calibrated import NUMBER, Setting, run_at_code
 from measure.tables import MeasureError
 
 # Least differential gain to the comparator input that makes an offset readable
@@ -35,11 +35,7 @@ def worst(offsets):
 def main():
     try:
         setting = Setting()
-        code, calibration = calibrate(setting)
-        print(f"offset: calibrated code {code}", flush=True)
-        text = run_spice(compose(ROOT / "benches" / "offset.sp", setting, {"code": code}), "offset", setting.folder)
-        held = values(text, ["reset_output", "search_code"])
-        shift = same_sample(calibration["reset_output"], held["reset_output"])
+        code, text, held, shift = run_at_code(setting, "offset", ["search_code"])
         untrimmed, trimmed = points(text)
         raw = input_offset(*untrimmed[1:])
         offsets = [input_offset(*point[1:]) for point in trimmed]

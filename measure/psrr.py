@@ -2,18 +2,14 @@
 
 import sys
 
-from measure.calibrated import ROOT, Setting, calibrate, compose, run_spice, same_sample, values
+from measure.calibrated import Setting, run_at_code
 from measure.tables import MeasureError
 
 
 def main():
     try:
         setting = Setting()
-        code, calibration = calibrate(setting)
-        print(f"psrr: calibrated code {code}", flush=True)
-        text = run_spice(compose(ROOT / "benches" / "psrr.sp", setting, {"code": code}), "psrr", setting.folder)
-        found = values(text, ["reset_output", "diff_gain", "psrr_db"])
-        shift = same_sample(calibration["reset_output"], found["reset_output"])
+        code, _, found, shift = run_at_code(setting, "psrr", ["diff_gain", "psrr_db"])
     except MeasureError as error:
         print(f"psrr: {error}", file=sys.stderr)
         return 1
