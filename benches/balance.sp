@@ -22,7 +22,8 @@ Vmark mark 0 PULSE(0 1 {tstep} 5n 5n 1 2)
 Vclk clk_src 0 0
 Rclk clk_src CLK 50
 
-* receiver
+* receiver top level, included so the drawn blocks keep their layouts
+.include $ROOT/cells/wakerx.spice
 Xdut VDD 0 INP INN IBIAS ITH CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF SHORT CALSEL D wakerx
 Cd D 0 2f
 

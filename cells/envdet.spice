@@ -29,7 +29,7 @@ XCm cmid VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF to VDD, so the sensed c
 * sees +-ITH*R_T/2 about the same common mode as the signal squarer.
 XMid ITH ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 mult=3 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units of ITH/3, long for output resistance and matching
 XMsink refn ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 mult=3 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMid, sets the R_T current to ITH
-XMps refp pg VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 mult=6 m=6 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, so its gate stays high enough for XMbb at ss_cold
+XMps refp pg VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 mult=6 m=6 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ six load units in weak inversion, so its gate sits at the load diode's voltage
 XRtp refp rmid VSS sky130_fd_pr__res_high_po w=1 l=36 $ R_T/2, sets the threshold with ITH
 XRtn rmid refn VSS sky130_fd_pr__res_high_po w=1 l=36 $ R_T/2
 * The loop capacitor returns to the sensed common mode, so above the loop bandwidth the replica
@@ -37,14 +37,14 @@ XRtn rmid refn VSS sky130_fd_pr__res_high_po w=1 l=36 $ R_T/2
 XCrm rmid cmid sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF: loop load
 
 * balance loop
-* Pair with a mirror load drives the PMOS gate; its gain removes the pair's need for an input step.
-* The pair's output must sit above its tail node, so pg >= cmid - Vt(n) - the tightest point is ss_cold.
-XMba la rmid bt VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long and narrow: large VGS keeps bt low for the outputs' headroom
-XMbb pg cmid bt VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMba
+* Pair with a mirror load drives the PMOS gate. The load and XMps share one unit, so the load diode
+* sits at pg at every corner. At ss_cold pg is below cmid - Vt(n) and the pair runs in triode.
+XMba la rmid bt VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ W/L of 1/8 keeps VGS large for the outputs' headroom, 50 um2 for matching
+XMbb pg cmid bt VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches XMba
 XMbt bt ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one XMid unit, ITH/3 tail
-XMla la la VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ load diode at the current density of XMps, so both load drains sit at one voltage
-XMlb pg la VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMla
-XCc pg refp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF Miller capacitor, splits the pg and rmid poles
+XMla la la VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ one XMps unit at its current, 128 um2 because its mismatch is referred with gain 3.5
+XMlb pg la VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches XMla
+XCc pg refp sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF Miller capacitor, splits the pg and rmid poles against XMps's gate load
 
 * calibration followers
 XMfp VDD O2P C2P C2P sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of XMsp
