@@ -10,15 +10,16 @@ XMs2p csi csb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 * input mux
 * The inputs sit between 0.65 V and VDD - 0.3 V, where both halves of each gate conduct at every corner.
 * The pair's gates are kicked through these switches at every decision, and a mismatch of their
-* resistance leaves a differential error at the decision, so they are wide.
-XMlpn ENV csb inp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ listen path, wide so its resistance mismatch adds little to the kick recovery
-XMlpp ENV csi inp VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ listen path, carries the upper range
-XMlnn ENVREF csb inn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMlpn
-XMlnp ENVREF csi inn VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMlpp
-XMcpn C2P csi inp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ calibration path, same size as the listen path
-XMcpp C2P csb inp VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ calibration path, same size as the listen path
-XMcnn C2N csi inn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMcpn
-XMcnp C2N csb inn VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMcpp
+* resistance leaves a differential error at the decision, so they are wide. Calibration does not trim
+* the listen path's share, so every switch has four times the width that the calibration alone needed.
+XMlpn ENV csb inp VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ listen path, wide so its resistance mismatch adds little to the kick recovery
+XMlpp ENV csi inp VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ listen path, carries the upper range
+XMlnn ENVREF csb inn VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XMlpn
+XMlnp ENVREF csi inn VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches XMlpp
+XMcpn C2P csi inp VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ calibration path, same size as the listen path
+XMcpp C2P csb inp VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ calibration path, same size as the listen path
+XMcnn C2N csi inn VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XMcpn
+XMcnp C2N csb inn VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches XMcpp
 
 * clock buffer
 XMk1n ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on the clock pin

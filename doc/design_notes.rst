@@ -467,3 +467,35 @@ threshold's mismatch and not the comparator change.
 +0.5 to +5.4 mV over five samples, but with a systematic +3.6 mV at tt and +19 to +21 mV at ss_cold, because
 the load diode no longer sits at pg. Not kept. A load whose diode tracks pg at a low gm/I, or a pair with more
 headroom, is still needed.
+
+*Attempt 3.* The load and XMps now share one unit, w=64 l=2 in weak inversion: XMla and XMlb are one unit each
+at ITH/6 and XMps is six units at ITH, so the load diode sits at pg at every corner, and each load device has
+16 times the area of the first cut's. The pair is w=2.5 l=20 (W/L of 1/8 as before, 6 times the area). XMps's
+gate load grew by about 2 pF, and with the 0.5 pF Miller capacitor the loop rang for more than the 1.5 µs of the
+record at tt and ff_hot and had 43.7° at ss_cold. XCc is now 3 pF (1.5 pF gave 43° at ff_hot). A 3-times tail
+with 3-times loads was also tried for less load mismatch: it needed a 9 pF Miller capacitor for 42° at ff_hot,
+and a nulling resistor in series with XCc lowered the margin, so it was not kept.
+
+The spread of rmid - cmid fell from 6.7 to 1.8 mV σ at tt, cmsel 0.5 (mean +3.5 to +0.2 mV), and is 2.5 mV σ at
+ss_cold, cmsel 0 (mean -3.4 mV) over ten samples (``signoff sim signoff/wakerx.toml balance --corner tt
+--samples 10 -j 1 --at cmsel=0.5``, and ``--corner ss_cold --at cmsel=0``). ``balance_loop_phase_margin`` is
+52.6° at tt, 61.0° at ss_cold and 50.1° at ff_hot, worst over cmsel 0, 0.5 and 1 (``signoff sim
+signoff/wakerx.toml balance --corner tt -j 2``, then ss_cold and ff_hot). At ss_cold XMbb's drain (pg) sits at
+0.58 V against 0.63 V before, because the l=2 unit has a higher threshold, so the pair stays in triode there as
+it was before (drain-source 0.15 V against a saturation voltage of 0.26 V).
+
+With the merged preamplifier (extracted) the sine row at ss_cold, cmsel 0 missed in 5 of 10 samples before this
+change (samples 3, 4, 8, 9 and 10) and misses in 2 after it (samples 8 and 10, 450 ns), the others waking after
+140 to 240 ns (``signoff sim signoff/wakerx.toml wake --corner ss_cold --samples 10 -j 2 --at cmsel=0 --at
+vppd=0.1 --at shape=1 --at shift=0 --at ripple=0 --at cmstep=0``). In the last 140 ns of the burst, ENV - ENVREF
+averages +7.9 mV in sample 8 and +5.9 mV in sample 10, while sample 3 wakes at -0.7 mV, so the remaining misses
+are set by the comparator's offset between ENV and ENVREF, which calibration does not trim. The trapezoid
+wakes after 100 to 160 ns (``wake_100mvppd_mismatch``, same command with ``--at shape=0``).
+
+*Attempt 4.* Every input-mux switch of the comparator is four times wider (nfet w=32, pfet w=64, l=0.15), so
+that the kick recovery through the listen path leaves less offset between ENV and ENVREF. The sine row then
+misses in 1 of 10 samples (sample 3, 450 ns), and the others wake after 180 to 260 ns (same command as above).
+In the run before, sample 3's ENV - ENVREF averaged -0.7 mV over the end of the burst, 8 mV below the mean of
+the ten, while its balance offset at ss_cold (-1.3 mV) is only 2.1 mV above their mean, so most of its miss
+comes from the rest of the detector's mismatch (squarers, replica, filters and R_T). The trapezoid wakes after 120 to 140 ns
+(``wake_100mvppd_mismatch``).
