@@ -492,10 +492,21 @@ averages +7.9 mV in sample 8 and +5.9 mV in sample 10, while sample 3 wakes at -
 are set by the comparator's offset between ENV and ENVREF, which calibration does not trim. The trapezoid
 wakes after 100 to 160 ns (``wake_100mvppd_mismatch``, same command with ``--at shape=0``).
 
-*Attempt 4.* Every input-mux switch of the comparator is four times wider (nfet w=32, pfet w=64, l=0.15), so
-that the kick recovery through the listen path leaves less offset between ENV and ENVREF. The sine row then
-misses in 1 of 10 samples (sample 3, 450 ns), and the others wake after 180 to 260 ns (same command as above).
-In the run before, sample 3's ENV - ENVREF averaged -0.7 mV over the end of the burst, 8 mV below the mean of
-the ten, while its balance offset at ss_cold (-1.3 mV) is only 2.1 mV above their mean, so most of its miss
-comes from the rest of the detector's mismatch (squarers, replica, filters and R_T). The trapezoid wakes after 120 to 140 ns
-(``wake_100mvppd_mismatch``).
+*Attempt 4.* Every input-mux switch of the comparator is four times wider (nfet w=32, pfet w=64, l=0.15), so that
+the kick recovery through the listen path leaves less offset between ENV and ENVREF. The sine row then misses in 1
+of 10 samples (sample 3, 450 ns), and the others wake after 180 to 260 ns (same command as above). In the run
+before, sample 3's ENV - ENVREF averaged -0.7 mV over the end of the burst, 8 mV below the mean of the ten, while
+its balance offset at ss_cold (-1.3 mV) is only 2.1 mV above their mean, so most of its miss comes from the rest
+of the detector's mismatch (squarers, replica, filters and R_T). The trapezoid wakes after 120 to 140 ns
+(``wake_100mvppd_mismatch``). No sample of ten wakes on 40 mVppd at ff_hot, cmsel 0.5, with attempt 3 alone or
+with attempt 4 (``nowake_40mvppd_mismatch``, ``signoff sim signoff/wakerx.toml wake --corner ff_hot --samples 10
+-j 2 --at cmsel=0.5 --at vppd=0.04 --at shape=0 --at shift=0 --at ripple=0 --at cmstep=0``). At tt, cmsel 0.5 the
+part wakes after 100 ns, and its ten samples after 90 to 100 ns (``wake_tt``, the same command with ``--corner tt
+--at cmsel=0.5 --at vppd=0.1``). With the wider switches the calibration at tt, cmsel 0 gives ``code_diff`` of 0
+in all ten samples and a worst ``offset_trimmed`` of 1.26 mV (``signoff sim signoff/wakerx.toml offset --corner tt
+--samples 10 -j 1 --at cmsel=0``). At ss_cold, cmsel 0.5 nine samples give ``code_diff`` of -1 to +1 and a worst
+``offset_trimmed`` of 2.77 mV, and sample 8 chose code 15 against 16 with the narrower switches. Sample 9
+calibrates to code 31 and the offset deck then finds a gain of 0.009, so that run gives no figure. It does the
+same with the narrower switches, with identical output and gain, so this failure comes with the merged
+preamplifier and not with the switches (``signoff sim signoff/wakerx.toml offset --corner ss_cold --samples 10 -j
+2 --at cmsel=0.5``, with each comparator).
