@@ -648,3 +648,10 @@ calibrates to code 31 and the offset deck then finds a gain of 0.009, so that ru
 same with the narrower switches, with identical output and gain, so this failure comes with the merged
 preamplifier and not with the switches (``signoff sim signoff/wakerx.toml offset --corner ss_cold --samples 10 -j
 2 --at cmsel=0.5``, with each comparator).
+
+With the same draws, that sample had a gain of 0.0017 at 0.81 V and 0.0002 at 1.52 V after a calibration at 0.1 V
+(code 16), so the preamplifier had lost its gain wherever the N half carries the signal. The flat extraction of the
+preamplifier changed the order of its devices and so the draws: ``signoff sim signoff/wakerx.toml offset --corner
+ss_cold --samples 10 -j 8 --at cmsel=0`` on the merged circuit then gives a figure for every sample (worst 2.42 mV,
+``code_diff`` -1 to +1). The cause for the earlier draw was not found, so a sample with the same mismatch can still
+fail.
