@@ -655,3 +655,21 @@ preamplifier changed the order of its devices and so the draws: ``signoff sim si
 ss_cold --samples 10 -j 8 --at cmsel=0`` on the merged circuit then gives a figure for every sample (worst 2.42 mV,
 ``code_diff`` -1 to +1). The cause for the earlier draw was not found, so a sample with the same mismatch can still
 fail.
+
+Benches
+=======
+
+Wake bench results depend on the time step (open)
+-------------------------------------------------
+
+*Failure.* Four runs of the wake bench's own decks from the CI configuration were repeated with the transient's
+largest step capped at 1 ns instead of the 100 ps that ``tran 100p`` sets, to shorten the runs (about 15 % less
+time). Sample 3 of ``wake_sine_mismatch`` then woke after 160 ns where the bench's run does not wake, and ENVREF
+moved by 10 mV there and by up to 17 mV in a no-wake run at ff_hot (``nowake_40mvppd_mismatch``, sample 1). The
+common-mode step at cmsel 0.25 and ff_hot woke at 70 ns in both.
+
+*Cause.* Not found. No source in the bench draws noise, so the difference is numerical, most likely in the
+clocked comparator's kick and the detector's sampled filters.
+
+*Fix.* None yet. The benches keep the 100 ps cap, and a check that their figures hold at a finer step is listed
+in ``signoff/pending`` (``wake_time_step``).

@@ -175,7 +175,10 @@ it.
      - The threshold reference's balance amplifier has about 6 mV σ of offset, which moves the threshold, and
        no wake row ran mismatch.
      - Serious
-     - Resized in attempts recorded in the design notes.
+     - The balance amplifier's load and its PMOS source are one weak-inversion unit of 128 µm², so the load
+       diode sits at the PMOS gate at every corner, and the pair is six times its area. Its offset fell from
+       6.7 to 1.8 mV σ at tt, short of the 1 mV aim. The comparator's input-mux switches are four times wider
+       again, which lowers its untrimmed offset while listening.
      - ``wake_100mvppd_mismatch``, ``nowake_40mvppd_mismatch`` and the project row ``wake_sine_mismatch``, ten
        samples each.
    * - R22

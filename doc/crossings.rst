@@ -1,0 +1,137 @@
+Crossing corners
+================
+
+The sign-off corners are tt, ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
+100 C, resistors and capacitors low). Each block's shortest bench was also run once, outside CI, at the
+crossing corners defined in ``benches/crossings.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ss_hot_low
+     - ss
+     - 1.62
+     - 100
+     - typical
+   * - ff_cold_high
+     - ff
+     - 1.98
+     - 0
+     - typical
+   * - ff_hot_low
+     - ff
+     - 1.62
+     - 100
+     - typical
+   * - sf
+     - sf
+     - 1.80
+     - 27
+     - typical
+   * - fs
+     - fs
+     - 1.80
+     - 27
+     - typical
+   * - ss_passives_low
+     - ss
+     - 1.62
+     - 0
+     - low
+   * - ff_passives_high
+     - ff
+     - 1.98
+     - 100
+     - high
+
+The runs used commit 3a589cb with the drawn preamplifier and trim DAC extracted (``make all`` first) and every
+other block from its schematic, without mismatch. Each line of the table below was made by the command in its
+heading, with ``--corner C -j 1`` added for the corner C of the row:
+
+- gm: ``signoff sim benches/crossings.toml gm``
+- stability: ``signoff sim benches/crossings.toml stability``
+- start-up: ``signoff sim benches/crossings.toml startup --samples 0``
+- wake: ``signoff sim benches/crossings.toml wake --samples 0 --at cmsel=0.5 --at vppd=0.1 --at shape=0 --at
+  shift=0 --at ripple=0 --at cmstep=0``, and the same with ``--at vppd=0.04`` for no-wake
+- offset: ``signoff sim benches/crossings.toml offset --samples 0 --at cmsel=0``
+- balance: ``signoff sim benches/crossings.toml balance --at cmsel=0.5``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm deviation (%)
+     - CMFB and FDP margin (°)
+     - Step settling (ns), peak (mV)
+     - Bias settled (ns), code change
+     - WAKE at 100 mVppd (ns), wakes at 40 mVppd
+     - Trimmed offset (mV), code error
+     - Balance loop margin (°)
+   * - ss_hot_low
+     - 6.27
+     - 63.8, 83.2
+     - 84.4, 5.0
+     - 926, 0
+     - 90.4, 0
+     - 0.91, −1
+     - 51.6
+   * - ff_cold_high
+     - 7.25
+     - 60.6, 83.0
+     - 12.8, 4.2
+     - 905, 0
+     - 100.3, 0
+     - 0.79, 0
+     - 53.2
+   * - ff_hot_low
+     - 5.46
+     - 63.1, 83.2
+     - 76.5, 4.7
+     - 854, 0
+     - 100.3, 0
+     - 0.90, −1
+     - 51.0
+   * - sf
+     - 6.41
+     - 60.4, 83.2
+     - 72.4, 4.3
+     - 928, 0
+     - 100.4, 0
+     - 0.84, −1
+     - 56.4
+   * - fs
+     - 5.60
+     - 60.4, 82.8
+     - 13.3, 4.9
+     - 918, 0
+     - 100.4, 0
+     - no figure (see below)
+     - 50.9
+   * - ss_passives_low
+     - 7.49
+     - 68.7, 83.4
+     - 10.4, 2.9
+     - 1066, 0
+     - 70.3, 0
+     - 0.79, −1
+     - 59.6
+   * - ff_passives_high
+     - 8.26
+     - 58.0, 83.5
+     - 74.6, 4.5
+     - 838, 0
+     - 140.4, 0
+     - 0.96, 0
+     - 51.1
+
+Every figure meets its row's limit. CAL_FAIL stayed low in every start-up run.
+
+At fs the offset bench gave no figure: its two runs of the same part disagreed by 2.2 µV at the reset state,
+more than the 1 µV that the bench allows before it decides that they hold different mismatch samples. The run had
+no mismatch, so the difference comes from the two operating points themselves. It is listed in
+``signoff/pending`` as ``crossing_offset_fs``.

@@ -21,32 +21,61 @@ over temperature. The detect threshold follows 1/gm, so this is what holds the t
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from `signoff run signoff/wakerx.toml` in the CI run
-(`bash .ci/run` on a clean clone, 2026-12-24) of commit fa403fb, whose circuits and benches are the ones
-described here. Its last line was `SIGNOFF OPEN`: every row that failed is listed in `signoff/pending`. Offset and
-PSRR rows run ten mismatch samples at each corner and common mode.
+The figures below come from `signoff run signoff/wakerx.toml` of commit 3a589cb (2026-12-25), whose circuits and
+benches are the ones described here. The preamplifier and its trim DAC are simulated from their extracted layout,
+and the bias cell, gain stage, envelope detector and comparator from their schematics with estimated wire loads.
+Rows with samples run ten mismatch samples (three for the start-up code) at each corner and common mode. Its
+spec check failed only on rows listed in `signoff/pending` and on three pending rows that it no longer needed,
+which were then removed.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| WAKE delay, 100 mVppd, mid-rail, tt | ≤ 400 ns | 90.4 ns | tt | met |
-| WAKE delay, 100 mVppd trapezoid, 0.1 V to VDD - 0.1 V | ≤ 400 ns | 120.4 ns | ss_cold, cmsel 0.25 | met |
-| WAKE delay, 100 mVppd sine (project row) | ≤ 400 ns | 220.4 ns | ss_cold, cmsel 0 | met |
+| WAKE delay, 100 mVppd, mid-rail, tt | ≤ 400 ns | 100.3 ns | tt | met |
+| WAKE delay, 100 mVppd trapezoid, 0.1 V to VDD - 0.1 V | ≤ 400 ns | 120.4 ns | ss_cold, cmsel 0 | met |
+| WAKE delay, trapezoid, ten mismatch samples | ≤ 400 ns | 170.4 ns | ss_cold, cmsel 0, sample 7 | met |
+| WAKE delay, 100 mVppd sine (project row) | ≤ 400 ns | 200.4 ns | ss_cold, cmsel 0 | met |
+| WAKE delay, sine, start shifted 0 to 7.5 ns (project row) | ≤ 400 ns | 225.4 ns | ss_cold, cmsel 0, 5 ns | met |
+| WAKE delay, sine, ten mismatch samples (project row) | ≤ 400 ns | no wake in 450 ns | ss_cold, cmsel 0, samples 3 and 4 | **unmet**, listed in `signoff/pending` |
 | WAKE assertions, 40 mVppd | 0 | 0 | every corner and common mode | met |
+| WAKE assertions, 40 mVppd, ten mismatch samples | 0 | 0 | ff_hot, cmsel 0.5 | met |
 | WAKE assertions, 50 mVpp 10 MHz supply ripple | 0 | 0 | every corner and common mode | met |
-| gm deviation from mid-rail, 0.15 V to VDD - 0.15 V | ≤ 20% (10% stretch) | 9.8% | ss_cold | met |
-| Trimmed offset | ≤ 4 mV | 4.42 mV | tt, cmsel 0, sample 4 | **unmet**, listed in `signoff/pending` |
-| Untrimmed offset (reported) | | 7.36 mV | | |
+| WAKE assertions, ripple shifted 2.5 to 7.5 ns (project row) | 0 | 0 | every corner, cmsel 0 | met |
+| WAKE assertions, 200 mV idle common-mode step (project row) | 0 | 2 | tt and ss_cold, cmsel 0.25 | **unmet**, listed in `signoff/pending` |
+| gm deviation from mid-rail, 0.15 V to VDD - 0.15 V | ≤ 20% (10% stretch) | 7.69% | ff_hot | met |
+| Trimmed offset, calibrated by the receiver | ≤ 4 mV | 3.10 mV | ss_cold, cmsel 0.5, sample 4 | met |
+| Untrimmed offset (reported) | | 2.10 mV | | |
+| Calibration code against an ideal search (project row) | ±1 code | ±1 | every corner | met |
 | Calibration cycles | ≤ 64 | 49.0 | every corner | met |
-| PSRR at 10 MHz | ≥ 40 dB (50 dB stretch) | 32.7 dB | ff_hot, cmsel 0, sample 3 | **unmet**, listed in `signoff/pending` |
-| Listening current of the transistors, tt | ≤ 900 µA | 346 µA | tt | met |
-| CMFB phase margin | ≥ 45° | 48.4° | tt, cmsel 0 | met |
-| FDP phase margin | ≥ 45° | 61.4° | ss_cold, cmsel 0 | met |
-| Start-up, bias within 5% after the ramp | ≤ 2000 ns | 1053 ns | ss_cold | met |
+| PSRR at 10 MHz | ≥ 40 dB (50 dB stretch) | 44.4 dB | ff_hot, cmsel 0, sample 10 | met (stretch missed by 16 of 90 samples) |
+| Listening current of the transistors, tt | ≤ 900 µA | 362 µA | tt | met |
+| CMFB phase margin | ≥ 45° | 58.6° | ff_hot | met |
+| FDP phase margin | ≥ 45° | 82.8° | ss_cold | met |
+| Preamplifier common-mode step, settling and peak (project rows) | ≤ 200 ns, ≤ 25 mV | 13.1 ns, 4.4 mV | tt | met |
+| Threshold reference balance loop margin (project row) | ≥ 45° | 50.1° | ff_hot, cmsel 0 | met |
+| Start-up, bias within 5% after the ramp | ≤ 2000 ns | 1180 ns | ss_cold | met |
+| Start-up code against a settled calibration (project row) | ≤ 1 code | 0 | tt, three samples | met |
+| CAL_FAIL after start-up (project row) | 0 | 0 | tt, three samples | met |
 
 The model's agreement row, the controller's logic bench, reset test, flow slack, violations and power rows are
-not built yet and are listed in `signoff/pending`, as are the layout and the planted faults.
+not built yet and are listed in `signoff/pending`, as are the model's and the logic's planted faults and the
+datasheet. The crossing corners (slow and fast at the other supply and temperature, sf, fs, and passives
+against transistors) are in `doc/crossings.rst`.
+
+## Layout
+
+The preamplifier with its trim DAC is drawn by `layout/preamp.tcl` (`make layout`) from the kit's Magic device
+generators. The input pairs are common centroid with dummies, the folding sources, hand-over sinks and DAC units
+are interdigitated, and every row has its own guard ring. The block takes 131,500 µm² and carries 6.4 pF of
+wiring (`signoff run signoff/preamp.toml`). `signoff run signoff/preamp.toml` checks its DRC, LVS and extraction, and a planted layout fault. Its
+gm row stays open there because the bench also uses the bias cell and the gain stage, which are not drawn. The
+receiver's benches simulate the netlist that `layout/extract.tcl` extracts with Magic and `layout/merge.py`
+folds into multi-unit devices, so that the drawn block's mismatch is that of its units. The plot is
+`doc/preamp_layout.png`, made by `layout/plot.py`.
 
 ## Threshold
+
+The brackets in this section were measured on the first cut (commit fa403fb) and were not run again on the
+present circuits.
 
 The threshold follows ITH·R_T/(A1·A2), where R_T is the replica resistor (two res_high_po halves, 24.7 kΩ at tt)
 and A1·A2 is the gain from the pins to O2 (7.6 at tt, from the O2 swing at 40 mVppd). ITH is 6.8 µA. A sine burst
@@ -66,9 +95,9 @@ tt, 55 mVppd with ripple woke it after 540 ns, outside the window.
 
 ## Run times
 
-One short wake run (100 mVppd, ending 450 ns after the burst starts) takes 22.9 s of CPU time at ss_cold, and one
-long run (40 mVppd, a 2 µs window) takes 48.4 s, each measured with `/usr/bin/time` on `ngspice -b` of the deck
-that `signoff sim` wrote, with the sign-off tool's start-up file, alone on the machine. The whole of `bash .ci/run` took 29 min 21 s of wall time on 8 cores in the same CI run.
+`signoff run signoff/wakerx.toml` of commit 3a589cb took 29 min 45 s of wall time and 210 min of CPU time on 8
+cores, measured with `time`, while the crossing runs shared the machine at the lowest priority. The wake bench
+took 57% of that CPU time, the offset and PSRR benches 31%.
 
 ## Using it
 
@@ -107,10 +136,11 @@ Run the project's tests:
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block |
+| `layout/` | the Magic script that draws the preamplifier and its trim DAC, its extraction script, the finger folding step and the plot script |
 | `rtl/` | the controller `wake_ctrl` in SystemVerilog |
-| `benches/` | ngspice testbenches of the rows |
-| `measure/` | measurement scripts that turn bench output into figures |
+| `benches/` | ngspice testbenches of the rows, and `crossings.toml` with the crossing corners |
+| `measure/` | measurement scripts and command benches that turn bench output into figures |
 | `flow/` | the controller's OpenROAD flow set-up and timing script |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review, design notes |
-| `tests/` | tests of the measurements |
+| `signoff/` | sign-off configurations (`wakerx.toml` for the receiver, `preamp.toml` for the drawn core), locked limits and the pending list |
+| `doc/` | design review, design notes, crossing corners, layout plot |
+| `tests/` | tests of the measurements and of the netlist folding, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
