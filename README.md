@@ -21,12 +21,12 @@ over temperature. The detect threshold follows 1/gm, so this is what holds the t
 
 ## Results
 
-The figures below come from `signoff run signoff/wakerx.toml` of commit 3a589cb (2026-12-25), whose circuits and
-benches are the ones described here. The preamplifier and its trim DAC are simulated from their extracted layout,
-and the bias cell, gain stage, envelope detector and comparator from their schematics with estimated wire loads.
-Rows with samples run ten mismatch samples (three for the start-up code) at each corner and common mode. Its
-spec check failed only on rows listed in `signoff/pending` and on three pending rows that it no longer needed,
-which were then removed.
+The figures below come from the CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25) of
+commit 5dc171f, whose circuits and benches are the ones described here. The preamplifier and its trim DAC are
+simulated from their extracted layout, and the bias cell, gain stage, envelope detector and comparator from their
+schematics with estimated wire loads. Rows with samples run ten mismatch samples (three for the start-up code) at
+each corner and common mode. Both sign-off runs ended with `SIGNOFF OPEN`: every row that failed is listed in
+`signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -95,9 +95,9 @@ tt, 55 mVppd with ripple woke it after 540 ns, outside the window.
 
 ## Run times
 
-`signoff run signoff/wakerx.toml` of commit 3a589cb took 29 min 45 s of wall time and 210 min of CPU time on 8
-cores, measured with `time`, while the crossing runs shared the machine at the lowest priority. The wake bench
-took 57% of that CPU time, the offset and PSRR benches 31%.
+The whole of `bash .ci/run` took 27 min 9 s of wall time and 194 min of CPU time on 8 cores in the same CI run,
+which runs both configurations at once. In `signoff run signoff/wakerx.toml` of commit 3a589cb, with the same circuits, the
+wake bench took 57% of the CPU time and the offset and PSRR benches 31%.
 
 ## Using it
 
