@@ -48,7 +48,7 @@ def compose(template, setting, params):
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     given = {"cmsel": setting.cmsel, **params}
     # the receiver's top level is read from the project, because a listed parent would hide its blocks' layouts
-    top = Path(__file__).resolve().parent.parent / "cells" / "wakerx.spice"
+    top = ROOT / "cells" / "wakerx.spice"
     return "\n".join([lines[0], f'.include "{setting.header}"', f'.include "{setting.netlist}"', f'.include "{top}"', *body,
                       *(f".param {name}={value}" for name, value in given.items()), ".end", ""])
 

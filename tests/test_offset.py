@@ -70,24 +70,31 @@ def test_garbled_point_fails():
         points(text)
 
 
-def run_offset(tmp_path, calibration=CALIBRATION_LOG, hold=None, environment=None):
+def run_command(tmp_path, bench, hold, calibration=CALIBRATION_LOG, cmsel="0", environment=None):
+    """Run measure.BENCH against a fake ngspice that replays the calibration log and the bench's hold log."""
     tools = tmp_path / "tools"
     tools.mkdir()
     spice = tools / "ngspice"
     spice.write_text(FAKE_SPICE)
     spice.chmod(spice.stat().st_mode | stat.S_IEXEC)
     (tools / "calibrate.log").write_text(calibration)
-    (tools / "offset.log").write_text((CASES / "offset_hold.log").read_text() if hold is None else hold)
+    (tools / f"{bench}.log").write_text(hold)
     folder = tmp_path / "run"
     folder.mkdir()
     for name in ("header.spice", "cells.spice"):
         (folder / name).write_text("* empty\n")
     given = {"PATH": f"{tools}:{os.environ['PATH']}", "SIGNOFF_DIR": str(folder),
              "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
-             "SIGNOFF_CMSEL": "0"}
+             "SIGNOFF_CMSEL": cmsel}
     given.update(environment or {})
     given = {name: value for name, value in given.items() if value is not None}
-    return subprocess.run([sys.executable, "-m", "measure.offset"], capture_output=True, text=True, cwd=ROOT, env=given)
+    return subprocess.run([sys.executable, "-m", f"measure.{bench}"], capture_output=True, text=True, cwd=ROOT,
+                          env=given)
+
+
+def run_offset(tmp_path, calibration=CALIBRATION_LOG, hold=None, environment=None):
+    hold = (CASES / "offset_hold.log").read_text() if hold is None else hold
+    return run_command(tmp_path, "offset", hold, calibration, "0", environment)
 
 
 def figures(stdout):

@@ -1,13 +1,8 @@
 """Tests of the supply rejection run."""
 
-import os
-import stat
-import subprocess
-import sys
-
 import pytest
 
-from tests.test_offset import CALIBRATION_LOG, FAKE_SPICE, ROOT
+from tests.test_offset import run_command
 
 HOLD_LOG = """reset_output = -1.815172051e-01
 diff_gain = 4.2
@@ -16,21 +11,7 @@ psrr_db = 36.5
 
 
 def run_psrr(tmp_path, hold=HOLD_LOG):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    spice = tools / "ngspice"
-    spice.write_text(FAKE_SPICE)
-    spice.chmod(spice.stat().st_mode | stat.S_IEXEC)
-    (tools / "calibrate.log").write_text(CALIBRATION_LOG)
-    (tools / "psrr.log").write_text(hold)
-    folder = tmp_path / "run"
-    folder.mkdir()
-    for name in ("header.spice", "cells.spice"):
-        (folder / name).write_text("* empty\n")
-    given = {"PATH": f"{tools}:{os.environ['PATH']}", "SIGNOFF_DIR": str(folder),
-             "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
-             "SIGNOFF_CMSEL": "0.5"}
-    return subprocess.run([sys.executable, "-m", "measure.psrr"], capture_output=True, text=True, cwd=ROOT, env=given)
+    return run_command(tmp_path, "psrr", hold, cmsel="0.5")
 
 
 def test_figure_passed_on(tmp_path):
