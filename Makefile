@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl layout test wake-tt signoff clean
+.PHONY: all rtl layout test wake-tt signoff plots clean
 
 all: rtl layout
 
@@ -34,6 +34,10 @@ wake-tt: rtl
 # Whole sign-off
 signoff: rtl
 	signoff run signoff/wakerx.toml
+
+# Datasheet plots: simulations in build/plots, the offset plot from the last signoff run
+plots: rtl
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -77,5 +77,17 @@ ac lin 1 10e6 10e6
 let diff_gain = mag(v(xdut.o1p) - v(xdut.o1n)) / mag(v(inp) - v(inn))
 let psrr_db = 20*log10(diff_gain / $supply_gains)
 print diff_gain psrr_db
+
+* write both gains over frequency for the rejection curve
+alter @vdp[acmag] = 0
+alter @vsup[acmag] = 1
+ac dec 10 100e3 1e9
+let curve_supply = mag(v(xdut.o1p) - v(xdut.o1n)) / mag(v(vdd))
+wrdata psrr_supply.txt curve_supply
+alter @vsup[acmag] = 0
+alter @vdp[acmag] = 0.5
+ac dec 10 100e3 1e9
+let curve_diff = mag(v(xdut.o1p) - v(xdut.o1n)) / mag(v(inp) - v(inn))
+wrdata psrr_diff.txt curve_diff
 .endc
 .end
