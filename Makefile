@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl layout test wake-tt signoff clean
+.PHONY: all rtl layout test wake-tt logic flow signoff clean
 
 all: rtl layout
 
@@ -30,6 +30,13 @@ test: rtl
 # Receiver at one corner
 wake-tt: rtl
 	signoff sim signoff/wakerx.toml wake --corner $(CORNER) --at cmsel=0.5 --at vppd=0.1
+
+# Controller testbenches, and its place and route with timing and power
+logic:
+	signoff sim signoff/wakerx.toml logic
+
+flow:
+	signoff sim signoff/wakerx.toml flow
 
 # Whole sign-off
 signoff: rtl

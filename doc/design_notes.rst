@@ -673,3 +673,102 @@ clocked comparator's kick and the detector's sampled filters.
 
 *Fix.* None yet. The benches keep the 100 ps cap, and a check that their figures hold at a finer step is listed
 in ``signoff/pending`` (``wake_time_step``).
+
+Controller
+==========
+
+The controller (``rtl/wake_ctrl.sv``) is checked by two benches. ``signoff sim signoff/wakerx.toml logic`` runs the
+self-checking testbench and the reset test in Icarus on the RTL. ``signoff sim signoff/wakerx.toml flow`` places and
+routes the controller with the stock flow on sky130hd, runs the same two testbenches and a listening run on the
+routed netlist, and times and powers it with OpenROAD. Each bench works in its own run folder.
+
+Listening current of the controller over its share
+--------------------------------------------------
+
+*Failure.* The first cut of the controller drew 473 µW at the typical library corner, or 263 µA at 1.8 V, against
+the 100 µA of ``listen_current_logic``. That figure came from the first cut's flow script (stock flow, then
+``flow/timing.tcl`` with an input activity of 0.05 and OpenSTA's default activities elsewhere).
+
+*Cause.* The power report showed the clock pins of the 34 flip-flops at about 4 µW each, and five clkbuf_16 clock
+buffers at about 27 µW each. While listening only the wake filter (seven flip-flops) has work to do.
+
+*Attempts.* Every figure below is ``listen_ua`` of the flow bench, with the activity read from a gate-level run of
+the routed netlist that listens to an idle line for 400 cycles (``flow/tb_listen.sv``).
+
+=============================================================================  =========
+Change                                                                         listen_ua
+=============================================================================  =========
+Clock gate (dlclkp) on the search registers while listening, stock buffers     123 µA
+Clock buffers limited to clkbuf_2 and clkbuf_4, no gate                        119 µA
+Both                                                                           62.0 µA
+=============================================================================  =========
+
+With the gate alone, the clock tree builder still used 11 clkbuf_16 cells, two of them as delay buffers that balance
+the ungated branch against the gated one, so the free-running clock net alone drew about 140 µW. The run without the
+gate was made on a copy of the project with the first cut's RTL and the new flow settings (``SIGNOFF_DIR=... python3
+flow/run.py``).
+
+*Fix.* Both are kept. The search registers run from a clock gated with ``phase != LISTEN``, and ``CTS_BUF_LIST``
+holds the two small clock buffers. The gated RTL was compared with the first cut cycle by cycle in Icarus over
+300,000 cycles of random decisions and resets, with 775 wake events, and no output differed. The flow bench then
+gives 62.0 µA, a setup slack of 4.39 ns (slow corner) and a hold slack of 0.087 ns (fast corner), both with the 5%
+derate (``signoff sim signoff/wakerx.toml flow``).
+
+Note that OpenSTA takes the activity over the time span of the VCD file, not from time zero. Two listening runs whose
+dump started 0.56 µs and 10.56 µs after time zero gave 221.6 µW and 220.5 µW.
+
+Routed netlist read after the testbenches' strobes
+--------------------------------------------------
+
+*Failure.* The routed netlist failed 7 checks of the self-checking testbench and gave one unknown output when it
+was simulated with the kit's cell models and ``-DUNIT_DELAY=#1``. The cycle count read 50 and the reset values were
+wrong at their strobes.
+
+*Cause.* The cell models put the unit delay on every flip-flop and none on gates. With 1 ns, each output moved 1 ns
+after its clock edge, and the asynchronous reset passes two flip-flops (the synchronizer, then the register). The
+testbench reads outputs 0.1 ns to 1 ns after an edge.
+
+*Fix.* The flow bench simulates with ``-DUNIT_DELAY=#0.01``. All checks then pass on the routed netlist, and the
+reset test finds no unknown output.
+
+CAL_FAIL rule not held by the testbench
+---------------------------------------
+
+*Failure.* A copy of the controller whose CAL_FAIL ignored whether every decision agreed, and looked at the end
+code alone, passed the self-checking testbench. This was one of 13 altered copies of ``rtl/wake_ctrl.sv`` run in
+Icarus outside the benches. The others (wake on 3 decisions, release on 15, the lower bits cleared on one vote or
+only on three, sampling one cycle early, no HALF, a wrong start code, one more latency cycle, a shorter hand-over,
+no gate of WAKE by CAL_FAIL, and no reset of ``votes``, ``wake`` or ``cal_fail``) each failed the testbench or the
+reset test.
+
+*Cause.* The offsets beyond the trim range gave only runs in which every decision agreed, so both rules gave the
+same CAL_FAIL.
+
+*Fix.* The testbench now calibrates at 17.2 and −17.2 LSB with one lower-bit decision flipped. The code still ends
+at 00000 or 11111, and CAL_FAIL must stay low. A copy without reset of ``low_run`` passes both benches, because no
+output can become unknown through it, and it was left at that.
+
+Testbench coverage
+------------------
+
+========================================  =========================================================================
+Case                                      Check
+========================================  =========================================================================
+Offset sweep over ±2 LSB, step 0.05 LSB   code equals a reference search, residual within 0.5 LSB, no CAL_FAIL
+Offset sweep over ±18 LSB, step 0.5 LSB   code and CAL_FAIL equal the reference, residual within 0.5 LSB inside
+                                          ±15 LSB
+Calibration length                        49 cycles from RSTN to CAL_DONE, printed as ``cal_cycles``
+One wrong vote in each lower bit          code equals the reference
+One wrong vote beyond the range           code at an end, CAL_FAIL low
+Comparator stuck at 0 and at 1            code 11111 or 00000 with CAL_FAIL, WAKE held low
+Wake filter                               WAKE rises on the fourth high decision and falls on the sixteenth low one
+Reset in a search and while awake         reset values at once, then a new 49-cycle calibration to the same code
+Every cycle                               code, SHORT, CALSEL and HALF still while listening, WAKE low until
+                                          CAL_DONE, no unknown output
+========================================  =========================================================================
+
+The analog side is modelled as a path that settles 50 ns after the code or a control moves (a decision taken
+earlier is wrong) and a comparator that decides at each rising edge and gives D 1.5 ns later. The reset test
+(``tests/logic/tb_reset.sv``) starts with RSTN and D unknown, scrambles D between 0, 1 and unknown during every
+reset and for six cycles after it, and resets from power-up, during a search, while listening, for 2 ns, and with
+the clock stopped.

@@ -1,19 +1,32 @@
-"""Place and route the controller with the stock flow, then time it and read its power."""
+"""Controller place and route, timing and power."""
 
+import math
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
 CORNERS = {
     "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
     "typical": "sky130_fd_sc_hd__tt_025C_1v80.lib",
 }
 TYPICAL_VOLTS = 1.8
+FLOW_SECONDS = 300
+TOOL_SECONDS = 120
+
+# The cell models give flip-flops this delay and gates none. It is kept far
+# below the testbenches' 0.1 ns strobes, so that outputs read as in the RTL.
+NETLIST_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.01"]
+NETLIST_BENCHES = {
+    "bench": ROOT / "tests/logic/tb_wake_ctrl.sv",
+    "reset": ROOT / "tests/logic/tb_reset.sv",
+    "listen": ROOT / "flow/tb_listen.sv",
+}
 
 
 class FlowError(Exception):
@@ -26,11 +39,13 @@ def read_figures(text, names):
     for name in names:
         found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
         if len(found) != 1:
-            raise FlowError(f"{name}: {len(found)} values in the timing report")
+            raise FlowError(f"{name}: {len(found)} values in the report")
         try:
             figures[name] = float(found[0])
         except ValueError:
-            raise FlowError(f"{name}: not a number: {found[0]}")
+            raise FlowError(f"{name}: not a number: {found[0]}") from None
+        if not math.isfinite(figures[name]):
+            raise FlowError(f"{name}: {found[0]}, so nothing was measured")
     return figures
 
 
@@ -41,53 +56,106 @@ def route_violations(report):
     return sum(1 for line in report.read_text().splitlines() if line.startswith("violation type"))
 
 
-def summarize(by_corner, drc_count):
-    """Worst slack over slow and fast, violations, and the typical listening current."""
+def summarize(by_corner, drc_count, netlist):
+    """Worst slack over slow and fast, violations, the typical listening current and the netlist's failures."""
+    missing = {"slow", "fast", "typical"} - set(by_corner)
+    if missing:
+        raise FlowError(f"no figures for the {', '.join(sorted(missing))} corner")
     setup = min(by_corner[corner]["setup_slack_ns"] for corner in ("slow", "fast"))
     hold = min(by_corner[corner]["hold_slack_ns"] for corner in ("slow", "fast"))
-    antenna = max(by_corner[corner]["antenna_nets"] for corner in by_corner)
-    current_ua = by_corner["typical"]["power_w"] / TYPICAL_VOLTS * 1e6
+    typical = by_corner["typical"]
+    if typical["unannotated_pins"] != 0:
+        raise FlowError(f"{int(typical['unannotated_pins'])} pins have no activity from the listening run")
     return {
         "setup_slack_ns": setup,
         "hold_slack_ns": hold,
-        "violations": drc_count + int(antenna),
-        "listen_ua": current_ua,
+        "violations": drc_count + int(typical["antenna_nets"]),
+        "listen_ua": typical["power_w"] / TYPICAL_VOLTS * 1e6,
+        "netlist_failures": int(netlist["failures"] + netlist["unknown_outputs"]),
     }
 
 
-def main():
-    work = ROOT / "build" / "flow"
-    environment = dict(os.environ, PROJECT_ROOT=str(ROOT), WORK_HOME=str(work), TMPDIR="/tmp")
-    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-    print("flow: place and route of wake_ctrl", flush=True)
-    log = work / "flow.log"
-    work.mkdir(parents=True, exist_ok=True)
-    with open(log, "w") as handle:
-        done = subprocess.run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={ROOT}/flow/config.mk",
-                               f"NUM_CORES={os.cpu_count() or 2}"],
-                              env=environment, stdout=handle, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        print(f"flow: the stock flow failed, see {log}", file=sys.stderr)
-        return 1
-    results = work / "results/sky130hd/wake_ctrl/base"
-    by_corner = {}
+def run(command, log, seconds, **options):
+    """Run a tool with its output in a log; a failure or a time-out raises."""
     try:
+        with open(log, "w") as handle:
+            done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, timeout=seconds, **options)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"{command[0]} ran over {seconds} s, see {log}") from None
+    if done.returncode != 0:
+        raise FlowError(f"{command[0]} exited with {done.returncode}, see {log}")
+    return log.read_text(errors="replace")
+
+
+def simulate_netlist(netlist, work):
+    """Run the controller's testbenches on the routed netlist; returns their figures and the listening activity."""
+    models = [str(KIT / "verilog/primitives.v"), str(KIT / "verilog/sky130_fd_sc_hd.v")]
+    figures = {}
+    for name, bench in NETLIST_BENCHES.items():
+        print(f"flow: {name} testbench on the routed netlist", flush=True)
+        program = work / f"{name}.vvp"
+        run(["iverilog", "-g2012", *NETLIST_DEFINES, "-o", str(program), *models, str(netlist), str(bench)],
+            work / f"{name}_compile.log", TOOL_SECONDS)
+        text = run(["vvp", "-n", str(program)], work / f"{name}.log", TOOL_SECONDS, cwd=work)
+        if "$finish called" not in text:
+            raise FlowError(f"the {name} testbench did not reach its end")
+        if name == "bench":
+            figures |= read_figures(text, ["failures"])
+        elif name == "reset":
+            figures |= read_figures(text, ["unknown_outputs"])
+    activity = work / "listen.vcd"
+    if not activity.is_file() or activity.stat().st_size == 0:
+        raise FlowError(f"{activity}: missing or empty")
+    print(f"flow: netlist {int(figures['failures'])} failed checks, {int(figures['unknown_outputs'])} unknown outputs",
+          flush=True)
+    return figures, activity
+
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        print("flow: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    work = Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow"
+    work.mkdir(parents=True, exist_ok=True)
+    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    cores = min(4, os.cpu_count() or 2)
+    environment = dict(os.environ, PROJECT_ROOT=str(ROOT), WORK_HOME=str(work), TMPDIR="/tmp")
+    results = work / "results/sky130hd/wake_ctrl/base"
+    start = time.monotonic()
+    try:
+        # Place and route with the stock flow
+        print(f"flow: place and route of wake_ctrl on {cores} cores", flush=True)
+        run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={ROOT}/flow/config.mk", f"NUM_CORES={cores}"],
+            work / "flow.log", FLOW_SECONDS, env=environment, cwd=work)
+        print(f"flow: routed after {time.monotonic() - start:.0f} s", flush=True)
+        for name in ("6_final.odb", "6_final.sdc", "6_final.spef", "6_final.v"):
+            if not (results / name).is_file():
+                raise FlowError(f"{results / name}: missing")
+
+        # Simulate the routed netlist
+        netlist, activity = simulate_netlist(results / "6_final.v", work)
+
+        # Time every library corner, and take the power at the typical one
+        by_corner = {}
         for corner, liberty in CORNERS.items():
             print(f"flow: timing at the {corner} corner", flush=True)
-            timing = subprocess.run(["openroad", "-exit", "-no_init", str(ROOT / "flow/timing.tcl")],
-                                    env=dict(environment, RESULTS=str(results), LIBERTY=str(LIBRARY / liberty)),
-                                    capture_output=True, text=True, timeout=600)
-            if timing.returncode != 0:
-                raise FlowError(f"openroad failed at {corner}: {timing.stderr.strip()[-400:]}")
-            by_corner[corner] = read_figures(timing.stdout, ["setup_slack_ns", "hold_slack_ns", "power_w",
-                                                             "antenna_nets"])
+            settings = dict(environment, RESULTS=str(results), LIBERTY=str(KIT / "lib" / liberty))
+            names = ["setup_slack_ns", "hold_slack_ns"]
+            if corner == "typical":
+                settings |= {"ACTIVITY": str(activity), "ACTIVITY_SCOPE": "tb_listen/dut"}
+                names += ["unannotated_pins", "power_w", "antenna_nets"]
+            text = run(["openroad", "-exit", "-no_init", str(ROOT / "flow/timing.tcl")],
+                       work / f"timing_{corner}.log", TOOL_SECONDS, env=settings, cwd=work)
+            by_corner[corner] = read_figures(text, names)
             print(f"flow: {corner}: setup {by_corner[corner]['setup_slack_ns']:.3f} ns, "
-                  f"hold {by_corner[corner]['hold_slack_ns']:.3f} ns")
+                  f"hold {by_corner[corner]['hold_slack_ns']:.3f} ns", flush=True)
         drc_count = route_violations(work / "reports/sky130hd/wake_ctrl/base/5_route_drc.rpt")
-    except (FlowError, subprocess.TimeoutExpired) as error:
+        summary = summarize(by_corner, drc_count, netlist)
+    except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
-    for name, value in summarize(by_corner, drc_count).items():
+    print(f"flow: done after {time.monotonic() - start:.0f} s", flush=True)
+    for name, value in summary.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 

@@ -1,4 +1,4 @@
-# Controller timing and power after routing, one library corner a run
+# Routed controller timing and power
 set results $::env(RESULTS)
 read_liberty $::env(LIBERTY)
 read_db $results/6_final.odb
@@ -10,7 +10,7 @@ set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Worst setup and hold slack
+# Report the worst setup and hold slack
 sta::redirect_string_begin
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
@@ -18,16 +18,27 @@ set slacks [sta::redirect_string_end]
 puts "setup_slack_ns = [lindex $slacks 3]"
 puts "hold_slack_ns = [lindex $slacks 7]"
 
-# Listening power: clock running, inputs nearly still
-set_power_activity -input -activity 0.05
-sta::redirect_string_begin
-report_power -digits 9
-set report [sta::redirect_string_end]
-foreach line [split $report "\n"] {
-    if {[lindex $line 0] eq "Total"} {
-        puts "power_w = [lindex $line 4]"
+if {[info exists ::env(ACTIVITY)]} {
+    # Take every pin's activity from the gate-level listening run
+    read_vcd -scope $::env(ACTIVITY_SCOPE) $::env(ACTIVITY)
+    sta::redirect_string_begin
+    report_activity_annotation
+    set annotation [sta::redirect_string_end]
+    foreach line [split $annotation "\n"] {
+        if {[lindex $line 0] eq "unannotated"} {
+            puts "unannotated_pins = [lindex $line 1]"
+        }
     }
-}
 
-# Antenna check on the routed wires
-puts "antenna_nets = [check_antennas]"
+    sta::redirect_string_begin
+    report_power -digits 9
+    set report [sta::redirect_string_end]
+    foreach line [split $report "\n"] {
+        if {[lindex $line 0] eq "Total"} {
+            puts "power_w = [lindex $line 4]"
+        }
+    }
+
+    # Check the routed wires for antenna faults
+    puts "antenna_nets = [check_antennas]"
+}

@@ -46,6 +46,8 @@ module wake_ctrl (
     logic [4:0] trial_mask;
     logic [4:0] next_mask;
     logic [4:0] resolved;
+    logic       search_enable;
+    logic       search_clk;
 
     // Synchronize reset release
     always_ff @(posedge clk or negedge rst_n) begin
@@ -57,6 +59,24 @@ module wake_ctrl (
 
     assign rst_sync_n = sync[1];
 
+    // Stop the search registers' clock while listening
+    // Only the wake filter runs then, and the clock pins of the search registers
+    // would otherwise draw most of the listening current.
+    assign search_enable = (phase != LISTEN);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 search_gate (.CLK(clk), .GATE(search_enable), .GCLK(search_clk));
+`else
+    logic search_latch;
+
+    always_latch begin
+        if (!clk)
+            search_latch = search_enable;
+    end
+
+    assign search_clk = clk & search_latch;
+`endif
+
     // Decode the bit under test
     assign upper_bit   = (bit_index >= 3'd2);
     assign apply_count = upper_bit ? UPPER_APPLY : LOWER_APPLY;
@@ -66,8 +86,8 @@ module wake_ctrl (
     assign next_mask   = (bit_index == 3'd0) ? 5'b00000 : (5'b00001 << (bit_index - 3'd1));
     assign resolved    = (clear_bit ? (trim & ~trial_mask) : trim) | next_mask;
 
-    // Calibration search and wake filter
-    always_ff @(posedge clk or negedge rst_sync_n) begin
+    // Calibration search
+    always_ff @(posedge search_clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             phase     <= START;
             bit_index <= 3'd4;
@@ -75,15 +95,12 @@ module wake_ctrl (
             votes     <= 2'd0;
             seen_one  <= 1'b0;
             seen_zero <= 1'b0;
-            high_run  <= 2'd0;
-            low_run   <= 4'd0;
             trim      <= 5'b10000;
             half      <= 1'b0;
             short     <= 1'b0;
             calsel    <= 1'b0;
             cal_done  <= 1'b0;
             cal_fail  <= 1'b0;
-            wake      <= 1'b0;
         end else begin
             case (phase)
                 START: begin
@@ -128,24 +145,33 @@ module wake_ctrl (
                     count <= count + 4'd1;
                 end
 
-                LISTEN: begin
-                    if (d) begin
-                        low_run <= 4'd0;
-                        if (high_run == 2'd3)
-                            wake <= !cal_fail;
-                        else
-                            high_run <= high_run + 2'd1;
-                    end else begin
-                        high_run <= 2'd0;
-                        if (low_run == 4'd15)
-                            wake <= 1'b0;
-                        else
-                            low_run <= low_run + 4'd1;
-                    end
-                end
+                LISTEN: ;
 
                 default: phase <= START;
             endcase
+        end
+    end
+
+    // Wake filter
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            high_run <= 2'd0;
+            low_run  <= 4'd0;
+            wake     <= 1'b0;
+        end else if (phase == LISTEN) begin
+            if (d) begin
+                low_run <= 4'd0;
+                if (high_run == 2'd3)
+                    wake <= !cal_fail;
+                else
+                    high_run <= high_run + 2'd1;
+            end else begin
+                high_run <= 2'd0;
+                if (low_run == 4'd15)
+                    wake <= 1'b0;
+                else
+                    low_run <= low_run + 4'd1;
+            end
         end
     end
 

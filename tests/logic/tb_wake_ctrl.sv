@@ -78,6 +78,30 @@ module tb_wake_ctrl;
         end
     end
 
+    // Hold the code and the calibration controls still while listening,
+    // and WAKE low until calibration is done
+    logic [4:0] done_trim;
+    int         held_errors = 0;
+
+    always @(posedge cal_done) done_trim = trim;
+
+    always @(negedge clk) begin
+        bit moving;
+        moving = 0;
+        if (armed && rst_n === 1'b1) begin
+            if (cal_done === 1'b1 && (trim !== done_trim || short !== 1'b0 || calsel !== 1'b0 || half !== 1'b0))
+                moving = 1;
+            if (cal_done !== 1'b1 && wake !== 1'b0)
+                moving = 1;
+        end
+        if (moving) begin
+            held_errors++;
+            if (held_errors <= 10)
+                $display("FAIL at %0t: trim %b half %b short %b calsel %b done %b wake %b while %s", $realtime,
+                         trim, half, short, calsel, cal_done, wake, cal_done ? "listening" : "calibrating");
+        end
+    end
+
     task automatic check(input bit condition, input string what);
         checks++;
         if (!condition) begin
@@ -129,12 +153,14 @@ module tb_wake_ctrl;
     endtask
 
     int         cycles;
+    int         first_cycles;
     int         worst_cycles;
     logic [4:0] expected_code;
     bit         expected_fail;
     real        worst_residual;
     real        offset;
     string      text;
+    real        beyond[2] = '{17.2, -17.2};
 
     initial begin
         // Reset from time zero
@@ -150,6 +176,7 @@ module tb_wake_ctrl;
         calibrate(cycles);
         check(cycles == 49, $sformatf("calibration took %0d cycles, not 49", cycles));
         check(!short && !calsel && !half, "SHORT, CALSEL and HALF still high after calibration");
+        first_cycles = cycles;
 
         // Sweep the offset finely over two LSB
         $display("offset sweep over +-2 LSB");
@@ -199,6 +226,19 @@ module tb_wake_ctrl;
             reference(offset, expected_code, expected_fail);
             check(trim == expected_code, $sformatf("one flipped vote at offset %.2f LSB gave code %0d, reference %0d",
                                                    offset, trim, expected_code));
+        end
+
+        // Keep CAL_FAIL low at an end of the range once one decision disagreed
+        $display("outvoted decision beyond the range");
+        foreach (beyond[index]) begin
+            offset_lsb = beyond[index];
+            flip_edges = {};
+            flip_edges.push_back(edge_count + 3 + 45);
+            calibrate(cycles);
+            flip_edges = {};
+            expected_code = beyond[index] > 0.0 ? 5'b00000 : 5'b11111;
+            check(trim == expected_code && !cal_fail, $sformatf("offset %.1f LSB with one outvoted decision gave code %b, CAL_FAIL %b",
+                                                               beyond[index], trim, cal_fail));
         end
 
         // Filter the listening decisions
@@ -256,6 +296,9 @@ module tb_wake_ctrl;
         #1 check_reset_values("in the middle of a search");
         calibrate(cycles);
         check(cycles == 49, $sformatf("calibration after a reset took %0d cycles", cycles));
+        reference(offset_lsb, expected_code, expected_fail);
+        check(trim == expected_code && !cal_fail, $sformatf("calibration after a reset gave code %0d, reference %0d",
+                                                           trim, expected_code));
         listen_d = 1'b1;
         repeat (10) @(posedge clk);
         check(wake, "WAKE did not rise before the reset test");
@@ -263,10 +306,19 @@ module tb_wake_ctrl;
         #1 check_reset_values("while awake");
         repeat (5) @(posedge clk);
         check_reset_values("held in reset");
+        calibrate(cycles);
+        check(cycles == 49 && trim == expected_code, $sformatf("calibration after a reset while awake took %0d cycles to code %0d",
+                                                              cycles, trim));
+        listen_d = 1'b0;
+        repeat (20) @(posedge clk);
+        check(!wake, "WAKE high on an idle line after a reset while awake");
 
-        $display("%0d checks run", checks);
+        // Count unknown outputs and moving controls as failures too
+        $display("%0d checks run, %0d unknown outputs, %0d cycles with moving controls", checks, unknown_outputs,
+                 held_errors);
+        failures += unknown_outputs + held_errors;
+        $display("cal_cycles = %0d", first_cycles);
         $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end
 
