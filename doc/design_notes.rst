@@ -686,8 +686,8 @@ Listening current of the controller over its share
 --------------------------------------------------
 
 *Failure.* The first cut of the controller drew 473 µW at the typical library corner, or 263 µA at 1.8 V, against
-the 100 µA of ``listen_current_logic``. That figure came from the first cut's flow script (stock flow, then
-``flow/timing.tcl`` with an input activity of 0.05 and OpenSTA's default activities elsewhere).
+the 100 µA of ``listen_current_logic``. That figure came from the stock flow and the first cut's ``flow/timing.tcl``,
+run by hand, with an input activity of 0.05 and OpenSTA's default activities elsewhere.
 
 *Cause.* The power report showed the clock pins of the 34 flip-flops at about 4 µW each, and five clkbuf_16 clock
 buffers at about 27 µW each. While listening only the wake filter (seven flip-flops) has work to do.
@@ -735,18 +735,18 @@ CAL_FAIL rule not held by the testbench
 ---------------------------------------
 
 *Failure.* A copy of the controller whose CAL_FAIL ignored whether every decision agreed, and looked at the end
-code alone, passed the self-checking testbench. This was one of 13 altered copies of ``rtl/wake_ctrl.sv`` run in
-Icarus outside the benches. The others (wake on 3 decisions, release on 15, the lower bits cleared on one vote or
-only on three, sampling one cycle early, no HALF, a wrong start code, one more latency cycle, a shorter hand-over,
-no gate of WAKE by CAL_FAIL, and no reset of ``votes``, ``wake`` or ``cal_fail``) each failed the testbench or the
-reset test.
+code alone, passed the self-checking testbench. This was one of 15 altered copies of ``rtl/wake_ctrl.sv`` run in
+Icarus outside the benches. Thirteen others (wake on 3 decisions, release on 15, the lower bits cleared on one vote
+or only on three, sampling one cycle early, no HALF, a wrong start code, one more latency cycle, a shorter
+hand-over, no gate of WAKE by CAL_FAIL, and no reset of ``votes``, ``wake`` or ``cal_fail``) each failed the
+testbench or the reset test.
 
 *Cause.* The offsets beyond the trim range gave only runs in which every decision agreed, so both rules gave the
 same CAL_FAIL.
 
 *Fix.* The testbench now calibrates at 17.2 and −17.2 LSB with one lower-bit decision flipped. The code still ends
-at 00000 or 11111, and CAL_FAIL must stay low. A copy without reset of ``low_run`` passes both benches, because no
-output can become unknown through it, and it was left at that.
+at 00000 or 11111, and CAL_FAIL must stay low. The last copy, without a reset of ``low_run``, passes both
+benches, because an unknown count is cleared by the first high decision and never reaches an output.
 
 Testbench coverage
 ------------------

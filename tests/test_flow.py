@@ -1,8 +1,12 @@
 """Tests of the flow's figure reading."""
 
+from pathlib import Path
+
 import pytest
 
-from flow.run import FlowError, read_figures, route_violations, summarize
+from flow.run import FlowError, main, read_figures, route_violations, simulate_netlist, summarize
+
+ROOT = Path(__file__).resolve().parent.parent
 
 CLEAN = {"failures": 0.0, "unknown_outputs": 0.0}
 
@@ -89,3 +93,34 @@ def test_route_report_count(tmp_path):
     report = tmp_path / "drc.rpt"
     report.write_text("violation type: Short\n  srcs: net1 net2\nviolation type: Metal Spacing\n")
     assert route_violations(report) == 2
+
+
+def test_netlist_known_answers(tmp_path):
+    print("flow: testbenches on a netlist equal to the RTL and on one with the planted fault")
+    (tmp_path / "good").mkdir()
+    figures, activity = simulate_netlist(ROOT / "rtl/wake_ctrl.sv", tmp_path / "good")
+    assert figures == {"failures": 0.0, "unknown_outputs": 0.0}
+    assert activity.stat().st_size > 0
+    faulty = tmp_path / "faulty"
+    faulty.mkdir()
+    source = (ROOT / "rtl/wake_ctrl.sv").read_text()
+    assert "high_run == 2'd3" in source
+    (faulty / "wake_ctrl.v").write_text(source.replace("high_run == 2'd3", "high_run == 2'd2"))
+    figures, _ = simulate_netlist(faulty / "wake_ctrl.v", faulty)
+    assert figures["failures"] == 1.0
+
+
+def test_broken_netlist_fails(tmp_path):
+    print("flow: a netlist that does not compile")
+    (tmp_path / "broken.v").write_text("module wake_ctrl (input clk\n")
+    with pytest.raises(FlowError):
+        simulate_netlist(tmp_path / "broken.v", tmp_path)
+
+
+def test_flow_that_cannot_run_fails(tmp_path, monkeypatch):
+    print("flow: no run folder, then a flow folder without a Makefile")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert main() == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "noflow"))
+    assert main() == 1
