@@ -673,3 +673,48 @@ clocked comparator's kick and the detector's sampled filters.
 
 *Fix.* None yet. The benches keep the 100 ps cap, and a check that their figures hold at a finer step is listed
 in ``signoff/pending`` (``wake_time_step``).
+
+Transistor threshold
+====================
+
+``measure/threshold.py`` measures the wake threshold of the transistors for the model bench. It runs the whole
+receiver in listening mode at the calibrated code, with steady 25 MHz bursts at three to five amplitudes of each
+shape in one ngspice run of ``benches/threshold.sp``, takes the least of the four ENV - ENVREF samples at the
+rising CLK edges of one burst period, and finds the amplitude where that figure rises through zero. The runs
+below used a trial entry for this command bench in ``signoff/wakerx.toml`` (``command = "python3 -m
+measure.threshold"``, with the receiver's six blocks in ``cell``), which was not kept.
+
+Envelope not settled at 340 ns
+------------------------------
+
+*Failure.* The first deck sampled the burst period from 360 to 400 ns after the burst start and compared it with
+the period before. At tt, cmsel 0.5 the least sample still moved by 0.19 mV between the two periods at 80 mVppd
+(trapezoid), over the 0.1 mV allowed (``signoff sim signoff/wakerx.toml threshold --corner tt --at cmsel=0.5``).
+
+*Cause.* The run starts from the operating point, which is not the state of the clocked comparator. ENVREF
+starts at 0.983 V and climbs to 0.996 V while ENV climbs with it, and the figure approaches its final value with
+a time constant of about 70 ns, slower than the 52 ns of the filter alone.
+
+*Fix.* Each run now lasts 620 ns and the figure is the period from 560 to 600 ns after the burst start. The
+change from the period before is at most 0.04 mV at tt, ss_cold and ff_hot, cmsel 0.5. At ss_cold the figure at
+65 mVppd peaks at +2.38 mV and falls by 0.02 mV a period after that, so a slow component is left there.
+
+Threshold interpolated on amplitude squared
+-------------------------------------------
+
+*Failure.* The threshold was first interpolated linearly in the amplitude squared between the two amplitudes
+around the zero. At tt, cmsel 0.5 this gave 58.85 mVppd for the trapezoid and 82.21 mVppd for the sine. A run
+with added amplitudes at the thresholds of the three-point parabola below then measured +0.147 mV at 58.4 mVppd
+(trapezoid) and -0.022 mV at 81.9 mVppd (sine), so the interpolation read about 0.6 and 0.3 mVppd high
+(``signoff sim signoff/wakerx.toml threshold --corner tt --at cmsel=0.5 --at trapezoid=0.05:0.0584:0.065:0.08
+--at sine=0.06:0.0819:0.08:0.1``).
+
+*Cause.* The figure is close to linear in amplitude and bends over slightly (at tt it rises by 18.3 mV from 50
+to 65 mVppd and by 17.4 mV from 65 to 80 mVppd). At the threshold O2 swings by about 0.2 V on each side, far
+beyond the squarers' square-law range, so each squarer follows its larger gate as a peak detector does, and the
+gain stage compresses on top of that.
+
+*Fix.* The threshold is now the zero of the parabola in amplitude through the two bracketing points and the
+nearer neighbour (the line through the pair when only two amplitudes are given). From the three default
+amplitudes of each shape the parabola gives 58.28 and 81.96 mVppd at tt, within 0.03 mVppd of the four-point
+figures of 58.28 and 81.93 mVppd.
