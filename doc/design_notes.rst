@@ -684,16 +684,41 @@ rising CLK edges of one burst period, and finds the amplitude where that figure 
 below used a trial entry for this command bench in ``signoff/wakerx.toml`` (``command = "python3 -m
 measure.threshold"``, with the receiver's six blocks in ``cell``), which was not kept.
 
-Envelope not settled at 340 ns
-------------------------------
+The thresholds below come from the default amplitudes (trapezoid 50, 65 and 80 mVppd, sine 60, 80 and 100 mVppd)
+with the 200 ps step, schematic, no mismatch (``signoff sim signoff/wakerx.toml threshold --corner C -j 1
+--samples 0 --at cmsel=S``). The calibration chose code 15 in every run. Each call took 51 to 53 s of ngspice
+CPU time on one core.
+
+=========  =====  =================  ============
+Corner     cmsel  Trapezoid (mVppd)  Sine (mVppd)
+=========  =====  =================  ============
+tt         0      61.14              83.43
+tt         0.5    58.28              81.95
+tt         1      54.62              76.60
+ss_cold    0.5    62.98              88.38
+ff_hot     0.5    52.94              73.29
+=========  =====  =================  ============
+
+With a 100 ps step at tt, cmsel 0.5 the six points moved by at most 0.025 mV, and the thresholds taken from
+them moved by 0.006 mVppd (trapezoid) and 0.031 mVppd (sine) (``--at step=1e-10``).
+
+The threshold agrees with the wake bench at tt, cmsel 0.5. A 56 mVppd trapezoid does not wake the receiver within
+2 µs, and a 61 mVppd trapezoid wakes it after 240 ns (``signoff sim signoff/wakerx.toml wake --corner tt -j 1
+--samples 0 --at cmsel=0.5 --at vppd=0.056 --at shape=0 --at shift=0 --at ripple=0 --at cmstep=0``, and the same
+with ``--at vppd=0.061``).
+
+Envelope not settled 400 ns after the burst start
+-------------------------------------------------
 
 *Failure.* The first deck sampled the burst period from 360 to 400 ns after the burst start and compared it with
 the period before. At tt, cmsel 0.5 the least sample still moved by 0.19 mV between the two periods at 80 mVppd
 (trapezoid), over the 0.1 mV allowed (``signoff sim signoff/wakerx.toml threshold --corner tt --at cmsel=0.5``).
 
 *Cause.* The run starts from the operating point, which is not the state of the clocked comparator. ENVREF
-starts at 0.983 V and climbs to 0.996 V while ENV climbs with it, and the figure approaches its final value with
-a time constant of about 70 ns, slower than the 52 ns of the filter alone.
+starts at 0.983 V and climbs to 0.996 V at every amplitude while ENV climbs with it, and the figure approaches
+its final value with a time constant of about 70 ns, slower than the 52 ns of the filter alone. The wake bench
+shows the same climb of ENVREF, from 0.983 V to 0.996 V, in the 200 ns after CALSEL falls and the comparator
+starts to compare ENV with ENVREF.
 
 *Fix.* Each run now lasts 620 ns and the figure is the period from 560 to 600 ns after the burst start. The
 change from the period before is at most 0.04 mV at tt, ss_cold and ff_hot, cmsel 0.5. At ss_cold the figure at
