@@ -686,7 +686,9 @@ measure.threshold"``, with the receiver's six blocks in ``cell``), which was not
 
 The thresholds below come from the default amplitudes (trapezoid 50, 65 and 80 mVppd, sine 60, 80 and 100 mVppd)
 with the 200 ps step, schematic, no mismatch (``signoff sim signoff/wakerx.toml threshold --corner C -j 1
---samples 0 --at cmsel=S``). The calibration chose code 15 in every run. Each call took 51 to 53 s of ngspice
+--samples 0 --at cmsel=S``). The calibration chose code 15, or 16 at ss_cold, cmsel 0 and at ff_hot, cmsel 1.
+At ff_hot, cmsel 1 the trapezoid figure was already +1.25 mV at 50 mVppd, so the call failed for want of a
+bracket, and that row was run with ``--at trapezoid=0.04:0.055:0.07``. Each call took 51 to 53 s of ngspice
 CPU time on one core.
 
 =========  =====  =================  ============
@@ -695,8 +697,10 @@ Corner     cmsel  Trapezoid (mVppd)  Sine (mVppd)
 tt         0      61.14              83.43
 tt         0.5    58.28              81.95
 tt         1      54.62              76.60
+ss_cold    0      67.99              93.31
 ss_cold    0.5    62.98              88.38
 ff_hot     0.5    52.94              73.29
+ff_hot     1      49.00              67.68
 =========  =====  =================  ============
 
 With a 100 ps step at tt, cmsel 0.5 the six points moved by at most 0.025 mV, and the thresholds taken from
