@@ -688,7 +688,7 @@ The thresholds below come from the default amplitudes (trapezoid 50, 65 and 80 m
 with the 200 ps step, schematic, no mismatch (``signoff sim signoff/wakerx.toml threshold --corner C -j 1
 --samples 0 --at cmsel=S``). The calibration chose code 15, or 16 at ss_cold, cmsel 0 and at ff_hot, cmsel 1.
 At ff_hot, cmsel 1 the trapezoid figure was already +1.25 mV at 50 mVppd, so the call failed for want of a
-bracket, and that row was run with ``--at trapezoid=0.04:0.055:0.07``. Each call took 51 to 53 s of ngspice
+bracket, and that row was run with ``--at trapezoid=0.04:0.055:0.07``. Each call took 50 to 55 s of ngspice
 CPU time on one core.
 
 =========  =====  =================  ============
