@@ -675,7 +675,8 @@ clocked comparator's kick and the detector's sampled filters.
 in ``signoff/pending`` (``wake_time_step``).
 
 Controller
-==========
+===
+
 
 The controller (``rtl/wake_ctrl.sv``) is checked by two benches. ``signoff sim signoff/wakerx.toml logic`` runs the
 self-checking testbench and the reset test in Icarus on the RTL. ``signoff sim signoff/wakerx.toml flow`` places and
@@ -772,3 +773,77 @@ earlier is wrong) and a comparator that decides at each rising edge and gives D 
 (``tests/logic/tb_reset.sv``) starts with RSTN and D unknown, scrambles D between 0, 1 and unknown during every
 reset and for six cycles after it, and resets from power-up, during a search, while listening, for 2 ns, and with
 the clock stopped.
+=======
+Transistor threshold
+====================
+
+``measure/threshold.py`` measures the wake threshold of the transistors for the model bench. It runs the whole
+receiver in listening mode at the calibrated code, with steady 25 MHz bursts at three to five amplitudes of each
+shape in one ngspice run of ``benches/threshold.sp``, takes the least of the four ENV - ENVREF samples at the
+rising CLK edges of one burst period, and finds the amplitude where that figure rises through zero. The runs
+below used a trial entry for this command bench in ``signoff/wakerx.toml`` (``command = "python3 -m
+measure.threshold"``, with the receiver's six blocks in ``cell``), which was not kept.
+
+The thresholds below come from the default amplitudes (trapezoid 50, 65 and 80 mVppd, sine 60, 80 and 100 mVppd)
+with the 200 ps step, schematic, no mismatch (``signoff sim signoff/wakerx.toml threshold --corner C -j 1
+--samples 0 --at cmsel=S``). The calibration chose code 15, or 16 at ss_cold, cmsel 0 and at ff_hot, cmsel 1.
+At ff_hot, cmsel 1 the trapezoid figure was already +1.25 mV at 50 mVppd, so the call failed for want of a
+bracket, and that row was run with ``--at trapezoid=0.04:0.055:0.07``. Each call took 50 to 55 s of ngspice
+CPU time on one core.
+
+=========  =====  =================  ============
+Corner     cmsel  Trapezoid (mVppd)  Sine (mVppd)
+=========  =====  =================  ============
+tt         0      61.14              83.43
+tt         0.5    58.28              81.95
+tt         1      54.62              76.60
+ss_cold    0      67.99              93.31
+ss_cold    0.5    62.98              88.38
+ff_hot     0.5    52.94              73.29
+ff_hot     1      49.00              67.68
+=========  =====  =================  ============
+
+With a 100 ps step at tt, cmsel 0.5 the six points moved by at most 0.025 mV, and the thresholds taken from
+them moved by 0.006 mVppd (trapezoid) and 0.031 mVppd (sine) (``--at step=1e-10``).
+
+The threshold agrees with the wake bench at tt, cmsel 0.5. A 56 mVppd trapezoid does not wake the receiver within
+2 µs, and a 61 mVppd trapezoid wakes it after 240 ns (``signoff sim signoff/wakerx.toml wake --corner tt -j 1
+--samples 0 --at cmsel=0.5 --at vppd=0.056 --at shape=0 --at shift=0 --at ripple=0 --at cmstep=0``, and the same
+with ``--at vppd=0.061``).
+
+Envelope not settled 400 ns after the burst start
+-------------------------------------------------
+
+*Failure.* The first deck sampled the burst period from 360 to 400 ns after the burst start and compared it with
+the period before. At tt, cmsel 0.5 the least sample still moved by 0.19 mV between the two periods at 80 mVppd
+(trapezoid), over the 0.1 mV allowed (``signoff sim signoff/wakerx.toml threshold --corner tt --at cmsel=0.5``).
+
+*Cause.* The run starts from the operating point, which is not the state of the clocked comparator. ENVREF
+starts at 0.983 V and climbs to 0.996 V at every amplitude while ENV climbs with it, and the figure approaches
+its final value with a time constant of about 70 ns, slower than the 52 ns of the filter alone. The wake bench
+shows the same climb of ENVREF, from 0.983 V to 0.996 V, in the 200 ns after CALSEL falls and the comparator
+starts to compare ENV with ENVREF.
+
+*Fix.* Each run now lasts 620 ns and the figure is the period from 560 to 600 ns after the burst start. The
+change from the period before is at most 0.04 mV at tt, ss_cold and ff_hot, cmsel 0.5. At ss_cold the figure at
+65 mVppd peaks at +2.38 mV and falls by 0.02 mV a period after that, so a slow component is left there.
+
+Threshold interpolated on amplitude squared
+-------------------------------------------
+
+*Failure.* The threshold was first interpolated linearly in the amplitude squared between the two amplitudes
+around the zero. At tt, cmsel 0.5 this gave 58.85 mVppd for the trapezoid and 82.21 mVppd for the sine. A run
+with added amplitudes at the thresholds of the three-point parabola below then measured +0.147 mV at 58.4 mVppd
+(trapezoid) and -0.022 mV at 81.9 mVppd (sine), so the interpolation read about 0.6 and 0.3 mVppd high
+(``signoff sim signoff/wakerx.toml threshold --corner tt --at cmsel=0.5 --at trapezoid=0.05:0.0584:0.065:0.08
+--at sine=0.06:0.0819:0.08:0.1``).
+
+*Cause.* The figure is close to linear in amplitude and bends over slightly (at tt it rises by 18.3 mV from 50
+to 65 mVppd and by 17.4 mV from 65 to 80 mVppd). At the threshold O2 swings by about 0.2 V on each side, far
+beyond the squarers' square-law range, so each squarer follows its larger gate as a peak detector does, and the
+gain stage compresses on top of that.
+
+*Fix.* The threshold is now the zero of the parabola in amplitude through the two bracketing points and the
+nearer neighbour (the line through the pair when only two amplitudes are given). From the three default
+amplitudes of each shape the parabola gives 58.28 and 81.96 mVppd at tt, within 0.03 mVppd of the four-point
+figures of 58.28 and 81.93 mVppd.
