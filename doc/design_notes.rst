@@ -773,7 +773,7 @@ earlier is wrong) and a comparator that decides at each rising edge and gives D 
 (``tests/logic/tb_reset.sv``) starts with RSTN and D unknown, scrambles D between 0, 1 and unknown during every
 reset and for six cycles after it, and resets from power-up, during a search, while listening, for 2 ns, and with
 the clock stopped.
-=======
+
 Transistor threshold
 ====================
 
