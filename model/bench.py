@@ -1,0 +1,196 @@
+"""Threshold model bench: calibration, block runs, transistor thresholds, then the model."""
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+from measure.calibrated import ROOT, Setting, calibrate, compose, run_spice
+from measure.tables import MeasureError
+from model import receiver
+
+BLOCKS = Path(__file__).with_name("blocks.sp")
+DEFAULT_CMSEL = "0.5"
+# Amplitudes of the transistor runs about the model's threshold, then the wider set of the one retry
+SPANS = ((0.85, 1.0, 1.15), (0.6, 1.0, 1.4))
+
+# Largest change of the reset-state output between the calibration and the block runs of one sample.
+# The transient's operating point and a plain one differ by 2.2 uV at tt without mismatch, while ten
+# mismatch samples at tt lie at least 53 uV apart.
+SAME_SAMPLE_V = 20e-6
+
+# Peak of the ripple rows' square supply ripple
+RIPPLE_HALF = receiver.RIPPLE_VPP / 2
+
+
+def report(name, value, source, words):
+    print(f"{name}: {words} ({source})")
+    print(f"{name} = {value:.6g}")
+
+
+def flag(environment, name, default):
+    text = environment.get(name, default)
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value not in (0, 1):
+        raise MeasureError(f"{name} must be 0 or 1, not {text!r}")
+    return value == 1
+
+
+def same_sample(calibration, held):
+    """Fail unless the calibration and the block runs show one sample at the reset state."""
+    shift = abs(calibration - held)
+    if shift > SAME_SAMPLE_V:
+        raise MeasureError(f"the runs disagree by {shift*1e6:.3f} uV at reset, so they hold different samples")
+    return shift
+
+
+def error_pct(model, transistors_mvppd):
+    """Absolute error of the model (V) in percent of the transistors' figure (mVppd)."""
+    if not transistors_mvppd > 0:
+        raise MeasureError(f"no transistor threshold ({transistors_mvppd})")
+    return abs(model * 1e3 - transistors_mvppd) / transistors_mvppd * 100
+
+
+def transistor_runs(setting, code, predictions):
+    """Thresholds of the whole receiver at steady bursts about the model's figures, one retry wider."""
+    try:
+        from measure.threshold import transistor_thresholds
+    except ImportError as error:
+        raise MeasureError(f"no transistor threshold measurement: {error}")
+    for attempt, span in enumerate(SPANS):
+        amplitudes = {shape: [factor * predictions[shape] for factor in span] for shape in predictions}
+        print("model: transistor runs at " + ", ".join(
+            f"{receiver.SHAPES[shape]} " + " ".join(f"{value*1e3:.1f}" for value in amplitudes[shape])
+            for shape in amplitudes) + " mVppd", flush=True)
+        try:
+            return transistor_thresholds(setting, code, amplitudes)
+        except MeasureError as error:
+            if attempt == len(SPANS) - 1:
+                raise
+            print(f"model: {error}; widening the amplitudes once", flush=True)
+
+
+def main():
+    started = time.monotonic()
+    environment = dict(os.environ)
+    try:
+        if not environment.get("SIGNOFF_CMSEL"):
+            environment["SIGNOFF_CMSEL"] = DEFAULT_CMSEL
+            print(f"model: SIGNOFF_CMSEL not set, so cmsel {DEFAULT_CMSEL}")
+        transistors = flag(environment, "SIGNOFF_TRANSISTORS", "1")
+        setting = Setting(environment)
+        print(f"model: cmsel {setting.cmsel:g}, transistor thresholds {'on' if transistors else 'off'}")
+
+        # calibrate, then run the blocks at that code
+        code, calibration = calibrate(setting)
+        print(f"model: calibrated code {code}", flush=True)
+        text = run_spice(compose(BLOCKS, setting, {"code": code}), "blocks", setting.folder)
+        blocks = receiver.parse_blocks(text, setting.folder / "model_sweep.txt")
+        shift = same_sample(calibration["reset_output"], blocks.figures["reset_output"])
+        chain = receiver.Chain(blocks)
+
+        # model thresholds
+        figures = blocks.figures
+        models = {shape: chain.threshold(shape) for shape in receiver.SHAPES}
+        formula = receiver.formula_threshold(figures["replica_vd"], figures["a1"], figures["a2"])
+        measured = transistor_runs(setting, code, models) if transistors else None
+        errors = {shape: error_pct(models[shape], measured[shape].mvppd) for shape in models} if measured else {}
+        tau, tau_spread = receiver.filter_tau(blocks.filter_points)
+
+        # noise and idle decisions
+        noise_env = figures["noise_env_out_total"]
+        noise_in = figures["noise_o2_out_total"] / abs(figures["gain_dc"])
+        rectified = 0.5 * chain.curvature() * figures["noise_o2_out_total"] ** 2
+        ripple_peak = figures["supply_env"] * RIPPLE_HALF
+        margin = -(figures["env_idle"] - figures["envref_idle"] + rectified + ripple_peak)
+        probability, log10 = receiver.false_wake(margin, noise_env)
+
+        # offset
+        residual = receiver.input_offset(figures["o2_offset"], figures["gain_dc"])
+        untrimmed = receiver.input_offset(blocks.untrimmed[1], blocks.untrimmed[2])
+        step = receiver.trim_step(blocks.codes, figures["gain_dc"])
+        line_cm = blocks.untrimmed[0]
+        far = receiver.farthest(blocks.common_modes, line_cm)
+        other = receiver.input_offset(far[3], far[4])
+        coefficients = receiver.kit_coefficients(os.environ.get("PDK_ROOT", ""))
+        preamp = (ROOT / "cells" / "preamp.spice").read_text()
+        sigma_n = receiver.pair_sigma(coefficients["nfet_01v8"], *receiver.device_size(preamp, "XMn1"))
+        sigma_p = receiver.pair_sigma(coefficients["pfet_01v8"], *receiver.device_size(preamp, "XMp1"))
+        a1_values = [point[1] for point in blocks.common_modes]
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"sample_shift_uv = {shift*1e6:.3f}")
+    print(f"trim_code = {code}")
+
+    # thresholds
+    if measured is not None:
+        for shape in receiver.SHAPES:
+            report("threshold_err_pct", errors[shape], "model against transistors",
+                   f"{receiver.SHAPES[shape]} model {models[shape]*1e3:.2f} mVppd, "
+                   f"transistors {measured[shape].mvppd:.2f} mVppd")
+        report("threshold_mvppd", measured[0].mvppd, "transistors", "trapezoid threshold, interpolated")
+        report("threshold_sine_mvppd", measured[1].mvppd, "transistors", "sine threshold, interpolated")
+    else:
+        print("model: transistor threshold runs skipped, transistors set to 0")
+    report("model_threshold_mvppd", models[0] * 1e3, "model",
+           "trapezoid threshold from the large-signal curves, filter and least clock-edge sample")
+    report("model_threshold_sine_mvppd", models[1] * 1e3, "model", "sine threshold, the same way")
+    report("formula_threshold_mvppd", formula * 1e3, "model", "2 ITH R_T / (A1 A2) with k of 1")
+    for shape in receiver.SHAPES:
+        report(f"k_{receiver.SHAPES[shape]}", models[shape] / formula, "model",
+               f"large-signal threshold over the formula's, {receiver.SHAPES[shape]}")
+        report(f"ripple_{receiver.SHAPES[shape]}_mv", chain.ripple(models[shape], shape) * 1e3, "model",
+               "peak-to-peak ENV - ENVREF over a burst period at the threshold")
+
+    # blocks
+    report("a1", figures["a1"], "block runs", f"preamplifier gain at 25 MHz from the pins at {line_cm:.3f} V")
+    report("a2", figures["a2"], "block runs", "gain stage gain at 25 MHz")
+    report("a1_dev_pct", receiver.deviation_pct(a1_values), "block runs",
+           f"A1 deviation from mid-rail over {len(a1_values)} common modes")
+    report("replica_vd_mv", figures["replica_vd"] * 1e3, "block runs", "ITH R_T across the replica gates")
+    report("path_delay_ns", chain.delay * 1e9, "block runs", "line to O2 delay from the 25 MHz phase")
+    report("gain_scale_25mhz", chain.scale, "block runs", "line to O2 gain at 25 MHz over the gain at 1 kHz")
+    report("tau_ns", tau * 1e9, "block runs",
+           f"envelope filter, one pole from 1 to 8 MHz, spread {tau_spread*100:.1f} %")
+
+    # noise and false wake
+    report("noise_in_uv", noise_in * 1e6, "block runs",
+           ".noise estimate: O2 noise from 1 kHz to 10 GHz over the low-frequency gain, input-referred rms")
+    report("noise_env_uv", noise_env * 1e6, "block runs",
+           ".noise estimate: ENV - ENVREF rms, 1 kHz to 10 GHz, without the clocked comparator's own noise")
+    report("idle_margin_mv", margin * 1e3, "model",
+           "ENVREF - ENV while idle, less the rectified O2 noise and the peak of a 50 mVpp supply ripple")
+    print(f"model: {receiver.WATCH_S:g} s of {receiver.DECISION_HZ/1e6:g} MHz decisions; a wake needs "
+          f"{receiver.RUN_TO_WAKE} in a row, counted as fully correlated (tau {tau*1e9:.0f} ns), "
+          "so each run costs the chance of one decision")
+    report("false_wake_probability", probability, "model", "idle line, noise, residual offset and ripple")
+    report("false_wake_log10", log10, "model", "log10 of the same, where it underflows")
+
+    # offset
+    report("vos_residual_mv", residual * 1e3, "block runs",
+           "input offset at the calibrated code, O2 output over the 1 kHz gain")
+    report("vos_untrimmed_mv", untrimmed * 1e3, "block runs",
+           "input offset of this sample with the DAC at zero (code 10000 and the half step)")
+    report("vos_sigma_n_pair_mv", sigma_n * 1e3, "kit",
+           "NMOS input pair offset sigma from the kit's vth0 mismatch coefficient and the drawn area")
+    report("vos_sigma_p_pair_mv", sigma_p * 1e3, "kit", "PMOS input pair, the same way")
+    report("trim_step_mv", step * 1e3, "block runs", "input-referred step of one code at the calibrated code")
+    report("vos_other_half_mv", other * 1e3, "block runs",
+           f"input offset at {far[0]:.3f} V, the end of the range farthest from the calibration")
+
+    # supply
+    report("psrr_db", figures["psrr_db"], "block runs", "preamplifier differential PSRR at 10 MHz at the code")
+    report("supply_o2_per_v", figures["supply_o2"], "block runs", "O2 differential per volt of VDD at 10 MHz")
+    report("supply_env_per_v", figures["supply_env"], "block runs", "ENV - ENVREF per volt of VDD at 10 MHz")
+    print(f"model: done in {time.monotonic() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,398 @@
+"""Tests of the threshold model and its bench."""
+
+import math
+import os
+import re
+import shutil
+import stat
+import subprocess
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.tables import MeasureError
+from model import bench, receiver
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "model"
+
+CALIBRATION_LOG = """trim_code = 1.5000000000e+01
+cal_done = 1.0000000000e+00
+cal_fail = 0.0000000000e+00
+reset_output = -1.787682767e-01
+"""
+
+# Stand-in for ngspice: replays a canned log by deck name, and the sweep table for the block deck
+FAKE_SPICE = """#!/usr/bin/env python3
+import shutil, sys
+from pathlib import Path
+deck = Path(sys.argv[-1])
+here = Path(__file__).parent
+print((here / (deck.stem + ".log")).read_text(), end="")
+if (here / "model_sweep.txt").exists() and deck.stem == "blocks":
+    shutil.copy(here / "model_sweep.txt", "model_sweep.txt")
+"""
+
+
+def synthetic(detector, gain=10.0, tau=1e-6, delay=0.0, pole=None, span=0.2, points=2001):
+    """Blocks of a path of `gain` with a delay or one pole, a detector curve of O2 and one filter pole."""
+    line = np.linspace(-span, span, points)
+    o2 = gain * line
+
+    def response(frequency):
+        shaped = gain * np.exp(-2j * math.pi * frequency * delay)
+        return shaped / (1 + 1j * frequency / pole) if pole else shaped
+
+    fundamental = response(25e6)
+    figures = {"gain_dc": gain, "gain_25_re": fundamental.real, "gain_25_im": fundamental.imag}
+    path_points = [(25e6 * harmonic, response(25e6 * harmonic).real, response(25e6 * harmonic).imag)
+                   for harmonic in receiver.HARMONICS]
+    filter_points = [(frequency, *(lambda r: (r.real, r.imag))(0.4 / (1 + 2j * math.pi * frequency * tau)))
+                     for frequency in (1e3, 1e6, 2e6, 4e6)]
+    return receiver.Blocks(figures, (0.9, 0.0, gain), {15: 0.0, 16: 0.01}, [], filter_points,
+                           {"line": line, "o2": o2, "detector": detector(o2)}, path_points)
+
+
+# Formula
+
+def test_formula_is_peak_to_peak():
+    print("model: Vd 0.25 V over A1 A2 = 10 is 50 mVppd, not 25 or 100")
+    assert receiver.formula_threshold(0.25, 4, 2.5) == pytest.approx(0.050, rel=1e-9)
+    assert receiver.formula_threshold(0.25, 4, 2.5, k=math.pi / 2) == pytest.approx(0.050 * math.pi / 2, rel=1e-9)
+
+
+# Large-signal threshold on known detectors
+
+@pytest.mark.parametrize("name, detector, shape, k", [
+    ("square law, sine", lambda o2: o2**2 - 0.25**2, 1, math.sqrt(2)),
+    ("rectifier, sine", lambda o2: np.abs(o2) - 0.25, 1, math.pi / 2),
+    ("rectifier, trapezoid", lambda o2: np.abs(o2) - 0.25, 0, 1 / 0.95),
+])
+def test_known_threshold(name, detector, shape, k):
+    print(f"model: {name} with Vd 0.25 V and gain 10 gives k = {k:.4f}")
+    chain = receiver.Chain(synthetic(detector))
+    assert chain.threshold(shape) == pytest.approx(2 * k * 0.25 / 10, rel=2e-3)
+
+
+def test_burst_polarity_and_edges():
+    print("model: the trapezoid rises over the first 2 ns and falls at half the period")
+    time = np.array([0.0, 1e-9, 2e-9, 19e-9, 21e-9, 22e-9, 39e-9])
+    assert receiver.burst(0, time) == pytest.approx([-1, 0, 1, 1, 0, -1, -1])
+    assert receiver.burst(1, np.array([10e-9, 30e-9])) == pytest.approx([1, -1])
+    with pytest.raises(MeasureError):
+        receiver.burst(2, time)
+
+
+def test_path_delay_and_sign():
+    print("model: a 5 ns path delay moves the sine 5 ns later, and a gain of -10 is a 180 degree shift")
+    chain = receiver.Chain(synthetic(lambda o2: np.abs(o2) - 0.25, tau=1e-5, delay=5e-9))
+    assert chain.delay == pytest.approx(5e-9, rel=1e-6)
+    time = np.arange(receiver.STEPS) * receiver.PERIOD / receiver.STEPS
+    shaped = chain.through_path(receiver.burst(1, time))
+    assert shaped == pytest.approx(receiver.burst(1, time - 5e-9), abs=1e-9)
+    assert chain.threshold(1) == pytest.approx(2 * math.pi / 2 * 0.25 / 10, rel=2e-3)
+    inverted = receiver.Chain(synthetic(lambda o2: np.abs(o2) - 0.25, delay=20e-9))
+    assert inverted.through_path(receiver.burst(1, time)) == pytest.approx(-receiver.burst(1, time), abs=1e-9)
+
+
+def test_half_gain_at_harmonics_doubles_threshold():
+    print("model: half the path gain at every harmonic doubles the threshold")
+    full = receiver.Chain(synthetic(lambda o2: o2**2 - 0.25**2)).threshold(1)
+    blocks = synthetic(lambda o2: o2**2 - 0.25**2)
+    blocks.path_points = [(frequency, real / 2, imaginary / 2) for frequency, real, imaginary in blocks.path_points]
+    assert receiver.Chain(blocks).threshold(1) == pytest.approx(2 * full, rel=2e-3)
+
+
+def test_slow_path_raises_trapezoid_threshold():
+    print("model: a 30 MHz path pole slows the trapezoid's edges, so its threshold rises while a flat path's does not")
+    flat = receiver.Chain(synthetic(lambda o2: np.abs(o2) - 0.25)).threshold(0)
+    slow = receiver.Chain(synthetic(lambda o2: np.abs(o2) - 0.25, pole=30e6))
+    gain_25 = abs(1 / (1 + 1j * 25 / 30))
+    assert flat == pytest.approx(2 * 0.25 / 10 / 0.95, rel=2e-3)
+    assert slow.threshold(0) > flat / gain_25 * 0.9
+    assert slow.threshold(0) > flat * 1.2
+
+
+# Sampled ripple
+
+def test_least_phase_sets_threshold():
+    print("model: with a short filter the least clock-edge sample, not the mean, sets the threshold")
+    chain = receiver.Chain(synthetic(lambda o2: o2**2 - 0.25**2, tau=5e-9))
+    threshold = chain.threshold(1)
+    assert min(chain.samples(threshold, 1)) == pytest.approx(0, abs=1e-6)
+    assert max(chain.samples(threshold, 1)) > 1e-3
+    assert threshold > 2 * math.sqrt(2) * 0.25 / 10 * 1.01
+
+
+@pytest.mark.parametrize("samples", [[3.0, -1.0, 2.0, 0.5], [0.5, 2.0, -1.0, 3.0], [-1.0, 3.0, 0.5, 2.0]])
+def test_least_in_any_order(samples):
+    print(f"model: least of {samples}")
+    assert receiver.least(samples) == -1.0
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        receiver.least([])
+
+
+def test_periodic_filter_steady_state():
+    print("model: a square wave through one pole has its known steady-state peaks")
+    steps, tau = 1000, 10e-9
+    step = 40e-9 / steps
+    signal = np.where(np.arange(steps) < steps // 2, 1.0, -1.0)
+    response = receiver.periodic_filter(signal, step, tau)
+    peak = math.tanh(20e-9 / (2 * tau))
+    assert response[steps // 2 - 1] == pytest.approx(peak, rel=1e-3)
+    assert response[-1] == pytest.approx(-peak, rel=1e-3)
+    assert receiver.periodic_filter(np.full(50, 0.3), step, tau) == pytest.approx(np.full(50, 0.3))
+
+
+def test_filter_tau():
+    print("model: a 45 ns pole is read as 45 ns")
+    blocks = synthetic(lambda o2: o2**2, tau=45e-9)
+    tau, spread = receiver.filter_tau(blocks.filter_points)
+    assert tau == pytest.approx(45e-9, rel=1e-6)
+    assert spread < 1e-6
+    with pytest.raises(MeasureError):
+        receiver.filter_tau([(1e3, 0.4, 0.0), (1e6, 0.5, 0.0)])
+
+
+def test_threshold_not_bracketed_fails():
+    print("model: a detector that never crosses its reference must fail")
+    with pytest.raises(MeasureError):
+        receiver.Chain(synthetic(lambda o2: o2**2 + 0.01)).threshold(0)
+    with pytest.raises(MeasureError):
+        receiver.Chain(synthetic(lambda o2: o2**2 - 100.0)).threshold(0)
+
+
+def test_non_monotonic_path_fails():
+    blocks = synthetic(lambda o2: o2**2)
+    blocks.sweep["o2"] = np.abs(blocks.sweep["o2"])
+    with pytest.raises(MeasureError):
+        receiver.Chain(blocks)
+
+
+# Offset and idle decisions
+
+def test_trim_step_and_offsets():
+    print("model: 11.9 mV of O2 between codes 14 and 16 at gain 7.2 is a 0.83 mV step")
+    assert receiver.trim_step({14: -0.0119, 16: 0.0119, 15: 0.0}, 7.2) == pytest.approx(0.0238 / 2 / 7.2)
+    assert receiver.input_offset(7.2e-3, 7.2) == pytest.approx(-1e-3)
+    with pytest.raises(MeasureError):
+        receiver.input_offset(1e-3, 0.01)
+    with pytest.raises(MeasureError):
+        receiver.trim_step({15: 0.0}, 7.2)
+
+
+@pytest.mark.parametrize("order", [[(0.1, 0, 0, 1, 7), (1.7, 0, 0, 2, 7)], [(1.7, 0, 0, 2, 7), (0.1, 0, 0, 1, 7)]])
+def test_farthest_common_mode(order):
+    print("model: the common mode farthest from the calibration, in either order")
+    assert receiver.farthest(order, 1.5)[0] == 0.1
+    assert receiver.farthest(order, 0.2)[0] == 1.7
+
+
+def test_pair_sigma_and_kit_coefficients(tmp_path):
+    print("model: 3.356 mV um over 150 um2 is 0.3875 mV for the pair")
+    assert receiver.pair_sigma(3.356e-3, 150, 1) == pytest.approx(math.sqrt(2) * 3.356e-3 / math.sqrt(150))
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous"
+    folder.mkdir(parents=True)
+    (folder / "models_global.spice").write_text("+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;\n")
+    with pytest.raises(MeasureError):
+        receiver.kit_coefficients(tmp_path)
+    with pytest.raises(MeasureError):
+        receiver.kit_coefficients(tmp_path / "nokit")
+
+
+def test_device_size():
+    text = "XMn1 un gp sn VSS sky130_fd_pr__nfet_01v8 w=150 l=1 ad=43.5\n"
+    assert receiver.device_size(text, "XMn1") == (150, 1)
+    with pytest.raises(MeasureError):
+        receiver.device_size(text, "XMp1")
+
+
+def test_false_wake():
+    print("model: 6 sigma of margin is 9.87e-10 a decision, 0.0987 over 1e8 decisions")
+    probability, log10 = receiver.false_wake(6e-3, 1e-3)
+    assert probability == pytest.approx(1e8 * 9.8659e-10, rel=1e-3)
+    assert log10 == pytest.approx(math.log10(probability), abs=1e-6)
+    assert receiver.false_wake(0.0, 1e-3)[0] == 1.0
+    assert receiver.false_wake(-6e-3, 1e-3)[0] == 1.0
+    tiny, tiny_log = receiver.false_wake(0.1, 1e-3)
+    assert tiny == 0.0 and tiny_log < -2000
+    with pytest.raises(MeasureError):
+        receiver.false_wake(6e-3, 0.0)
+
+
+def test_normal_tail_joins():
+    print("model: the asymptotic tail meets erfc at 30 sigma")
+    exact = math.log10(0.5 * math.erfc(29.999 / math.sqrt(2)))
+    assert receiver.normal_tail(30.001)[1] == pytest.approx(exact, abs=0.05)
+
+
+# Block log
+
+def test_blocks_from_case():
+    print("model: the stored block runs of tt, cmsel 0.5")
+    blocks = receiver.parse_blocks((CASES / "blocks.log").read_text(), CASES / "model_sweep.txt")
+    assert blocks.figures["replica_vd"] == pytest.approx(0.17144, rel=1e-4)
+    assert len(blocks.common_modes) == 11 and blocks.codes[15] == pytest.approx(-0.00593271)
+    chain = receiver.Chain(blocks)
+    assert chain.delay == pytest.approx(4.18e-9, rel=0.01)
+    assert 40e-3 < chain.threshold(0) < chain.threshold(1) < 100e-3
+
+
+@pytest.mark.parametrize("edit", ["drop a1", "drop cm", "garble filter", "nan", "short sweep", "drop harmonic",
+                                  "one-way sweep"])
+def test_bad_blocks_fail(tmp_path, edit):
+    print(f"model: block log with {edit} must fail")
+    text = (CASES / "blocks.log").read_text()
+    sweep = tmp_path / "model_sweep.txt"
+    shutil.copy(CASES / "model_sweep.txt", sweep)
+    if edit == "drop a1":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("a1 ="))
+    elif edit == "drop cm":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("cm_point")
+                         or line.startswith("cm_point 0.1 "))
+    elif edit == "garble filter":
+        text = text.replace("filter_point 4e6 0.13102", "filter_point 4e6 0.13x02")
+    elif edit == "nan":
+        text = text.replace("gain_dc = 7.2184982029e+00", "gain_dc = nan")
+    elif edit == "drop harmonic":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("path_point 3.75E+08"))
+    elif edit == "one-way sweep":
+        rows = sweep.read_text().splitlines()
+        rows = sorted(rows, key=lambda row: float(row.split()[1]))
+        sweep.write_text("\n".join(rows) + "\n")
+    elif edit == "short sweep":
+        sweep.write_text("\n".join(sweep.read_text().splitlines()[:-3]) + "\n")
+    with pytest.raises(MeasureError):
+        receiver.parse_blocks(text, sweep)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        receiver.parse_blocks((CASES / "blocks.log").read_text(), tmp_path / "model_sweep.txt")
+
+
+# Transistor runs
+
+class Result:
+    def __init__(self, mvppd):
+        self.mvppd, self.points = mvppd, []
+
+
+def fake_threshold(monkeypatch, behaviour):
+    module = types.ModuleType("measure.threshold")
+    module.transistor_thresholds = behaviour
+    monkeypatch.setitem(sys.modules, "measure.threshold", module)
+
+
+def test_transistor_runs_bracket_and_retry(monkeypatch):
+    print("model: amplitudes at 0.85, 1 and 1.15 times the model, then one wider retry")
+    calls = []
+
+    def behaviour(setting, code, amplitudes):
+        calls.append(amplitudes)
+        if len(calls) == 1:
+            raise MeasureError("the amplitudes do not bracket the threshold")
+        return {0: Result(60.0), 1: Result(90.0)}
+
+    fake_threshold(monkeypatch, behaviour)
+    found = bench.transistor_runs(None, 15, {0: 0.050, 1: 0.080})
+    assert found[1].mvppd == 90.0
+    assert calls[0][0] == pytest.approx([0.0425, 0.050, 0.0575])
+    assert calls[1][1] == pytest.approx([0.048, 0.080, 0.112])
+
+
+def test_transistor_runs_fail_after_retry(monkeypatch):
+    def behaviour(setting, code, amplitudes):
+        raise MeasureError("the amplitudes do not bracket the threshold")
+
+    fake_threshold(monkeypatch, behaviour)
+    with pytest.raises(MeasureError):
+        bench.transistor_runs(None, 15, {0: 0.050, 1: 0.080})
+
+
+def test_transistor_runs_without_measurement_fail(monkeypatch):
+    monkeypatch.setitem(sys.modules, "measure.threshold", None)
+    with pytest.raises(MeasureError):
+        bench.transistor_runs(None, 15, {0: 0.050, 1: 0.080})
+
+
+def test_error_pct_both_ways():
+    print("model: 55 against 50 and 45 against 50 are both 10 %")
+    assert bench.error_pct(0.055, 50.0) == pytest.approx(10.0)
+    assert bench.error_pct(0.045, 50.0) == pytest.approx(10.0)
+    with pytest.raises(MeasureError):
+        bench.error_pct(0.05, 0.0)
+
+
+# Whole bench on canned logs
+
+def run_bench(tmp_path, calibration=CALIBRATION_LOG, blocks=None, sweep=True, environment=None):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    spice = tools / "ngspice"
+    spice.write_text(FAKE_SPICE)
+    spice.chmod(spice.stat().st_mode | stat.S_IEXEC)
+    (tools / "calibrate.log").write_text(calibration)
+    (tools / "blocks.log").write_text((CASES / "blocks.log").read_text() if blocks is None else blocks)
+    if sweep:
+        shutil.copy(CASES / "model_sweep.txt", tools / "model_sweep.txt")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name in ("header.spice", "cells.spice"):
+        (folder / name).write_text("* empty\n")
+    given = {"PATH": f"{tools}:{os.environ['PATH']}", "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
+             "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+             "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_TRANSISTORS": "0"}
+    given.update(environment or {})
+    given = {name: value for name, value in given.items() if value is not None}
+    return subprocess.run([sys.executable, "-m", "model.bench"], capture_output=True, text=True, cwd=ROOT, env=given)
+
+
+def figures(stdout):
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", stdout):
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+@pytest.fixture
+def controller():
+    if not (ROOT / "build" / "rtl" / "wake_ctrl.vvp").is_file():
+        pytest.fail("build/rtl/wake_ctrl.vvp missing: run make")
+    if not Path(os.environ.get("PDK_ROOT", "/nokit")).is_dir():
+        pytest.fail("PDK_ROOT not set")
+
+
+def test_model_alone(tmp_path, controller):
+    print("model: model-only run on canned logs, cmsel unset")
+    result = run_bench(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "cmsel 0.5" in result.stdout
+    values = figures(result.stdout)
+    assert "threshold_err_pct" not in values
+    assert 40 < values["model_threshold_mvppd"][0] < values["model_threshold_sine_mvppd"][0] < 100
+    assert values["formula_threshold_mvppd"][0] == pytest.approx(2 * 171.44 / (3.81752 * 1.80601), rel=1e-3)
+    assert values["trim_code"] == [15]
+
+
+@pytest.mark.parametrize("case", ["other sample", "no sweep", "garbled", "transistors"])
+def test_bench_failures(tmp_path, controller, case):
+    print(f"model: {case} must fail")
+    calibration, blocks, sweep, environment = CALIBRATION_LOG, None, True, {}
+    if case == "other sample":
+        calibration = CALIBRATION_LOG.replace("-1.787682767e-01", "-1.797682767e-01")
+    elif case == "no sweep":
+        sweep = False
+    elif case == "garbled":
+        blocks = (CASES / "blocks.log").read_text().replace("replica_vd = 1.7144", "replica_vd = x1.7144")
+    elif case == "transistors":
+        environment = {"SIGNOFF_TRANSISTORS": "yes"}
+    result = run_bench(tmp_path, calibration, blocks, sweep, environment)
+    assert result.returncode != 0
+    assert "model_threshold_mvppd" not in result.stdout
