@@ -62,14 +62,15 @@ def transistor_runs(setting, code, predictions):
     except ImportError as error:
         raise MeasureError(f"no transistor threshold measurement: {error}")
     for attempt, span in enumerate(SPANS):
-        amplitudes = {shape: [factor * predictions[shape] for factor in span] for shape in predictions}
+        # round to 10 uVppd, so the amplitudes that the deck echoes read back exactly
+        amplitudes = {shape: [round(factor * predictions[shape], 5) for factor in span] for shape in predictions}
         print("model: transistor runs at " + ", ".join(
             f"{receiver.SHAPES[shape]} " + " ".join(f"{value*1e3:.1f}" for value in amplitudes[shape])
             for shape in amplitudes) + " mVppd", flush=True)
         try:
             return transistor_thresholds(setting, code, amplitudes)
         except MeasureError as error:
-            if attempt == len(SPANS) - 1:
+            if attempt == len(SPANS) - 1 or "bracket" not in str(error):
                 raise
             print(f"model: {error}; widening the amplitudes once", flush=True)
 

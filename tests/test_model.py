@@ -307,6 +307,21 @@ def test_transistor_runs_bracket_and_retry(monkeypatch):
     assert calls[1][1] == pytest.approx([0.048, 0.080, 0.112])
 
 
+def test_transistor_runs_round_and_fail_at_once(monkeypatch):
+    print("model: amplitudes go out rounded to 10 uVppd, and a failed run is not retried")
+    calls = []
+
+    def behaviour(setting, code, amplitudes):
+        calls.append(amplitudes)
+        raise MeasureError("threshold.log: ngspice exit code 1")
+
+    fake_threshold(monkeypatch, behaviour)
+    with pytest.raises(MeasureError):
+        bench.transistor_runs(None, 15, {0: 0.0627834, 1: 0.0887153})
+    assert len(calls) == 1
+    assert calls[0][1] == [0.07541, 0.08872, 0.10202]
+
+
 def test_transistor_runs_fail_after_retry(monkeypatch):
     def behaviour(setting, code, amplitudes):
         raise MeasureError("the amplitudes do not bracket the threshold")
