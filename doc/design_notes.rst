@@ -743,3 +743,118 @@ gain stage compresses on top of that.
 nearer neighbour (the line through the pair when only two amplitudes are given). From the three default
 amplitudes of each shape the parabola gives 58.28 and 81.96 mVppd at tt, within 0.03 mVppd of the four-point
 figures of 58.28 and 81.93 mVppd.
+
+Model
+=====
+
+The ``model`` bench (``python3 -m model.bench``) predicts the wake threshold from runs of the receiver's own
+blocks and compares it with ``measure/threshold.py``. It calibrates the sample with the controller and the
+transistor comparator, then runs ``model/blocks.sp`` once at that code. That deck gives the gains A1 and A2 at
+25 MHz against line common mode, the path's response from the line to O2 at the odd harmonics of the burst up
+to the 15th, the static transfer from the line to O2 and to ENV - ENVREF, the replica voltage ITH·R_T, the
+envelope filter's pole, ``.noise`` estimates, the offset points and the supply coupling at 10 MHz.
+``model/receiver.py`` shapes one period of the burst by the path's response, passes it through the static
+curves and the filter to its periodic steady state, takes the least of the four clock-edge samples and solves
+for the amplitude at which that sample is zero. When ``cmsel`` is not given, the bench runs at 0.5 and says so.
+With ``--at transistors=0`` it skips the transistor runs and takes under a minute.
+
+The figures below come from ``signoff sim signoff/wakerx.toml model --corner C -j 1`` on the schematic without
+mismatch, cmsel 0.5 (code 15 at every corner). Thresholds are in mVppd. The formula is 2·ITH·R_T/(A1·A2) with
+k = 1.
+
+=========  =========  ===========  =====  =====  ===========  =====  =======
+Corner     Trapezoid  Transistors  Error  Sine   Transistors  Error  Formula
+=========  =========  ===========  =====  =====  ===========  =====  =======
+tt         57.81      58.28        0.81%  81.11  81.93        1.00%  49.73
+ss_cold    62.78      62.99        0.33%  88.72  88.48        0.26%  53.66
+ff_hot     52.50      52.97        0.89%  72.63  73.36        0.99%  46.08
+=========  =========  ===========  =====  =====  ===========  =====  =======
+
+The ff_hot row was run before the amplitudes sent to the transistor runs were rounded (see below), which does
+not change its figures because its first amplitudes bracketed both thresholds. A whole run took 100 to 107 s of
+one core, and a run with ``--at transistors=0`` 40 to 50 s, of which the calibration takes about 15 s.
+
+The model's thresholds against line common mode are below, in mVppd (``signoff sim signoff/wakerx.toml model
+--corner C -j 1 --at cmsel=0,0.25,0.5,0.75,1 --at transistors=0``, with ``-j 2`` at ff_hot). The code was 15 or
+16 in every run. At tt the transistor figures of the "Transistor threshold" entry agree within 1.2 % at cmsel 0
+and 1 (61.14 and 83.43 mVppd at cmsel 0, 54.62 and 76.60 mVppd at cmsel 1).
+
+=========  =====  =========  =====
+Corner     cmsel  Trapezoid  Sine
+=========  =====  =========  =====
+tt         0      60.44      83.28
+tt         0.25   57.43      79.94
+tt         0.5    57.81      81.11
+tt         0.75   56.49      79.24
+tt         1      54.19      75.96
+ss_cold    0      67.61      94.16
+ss_cold    0.25   65.95      92.54
+ss_cold    0.5    62.78      88.72
+ss_cold    0.75   60.76      86.36
+ss_cold    1      58.67      83.44
+ff_hot     0      51.76      70.05
+ff_hot     0.25   52.11      72.06
+ff_hot     0.5    52.50      72.63
+ff_hot     0.75   50.47      69.79
+ff_hot     1      48.56      67.10
+=========  =====  =========  =====
+
+These runs print the other figures as well. At cmsel 0 the ``.noise`` estimate of ENV - ENVREF is 333 to 399 µV
+rms, the idle margin is more than 150 times that, and ``false_wake_probability`` underflows to 0 at every corner
+(``false_wake_log10`` -1973 at ss_cold). That estimate leaves out the clocked comparator's own noise and its
+offset, which no ``.noise`` run can give, so it bounds only the detector's share.
+
+Static curves from operating points too slow
+--------------------------------------------
+
+*Failure.* The first deck took the static curve from a ``dc`` sweep of 401 points and the block deck took 3
+minutes at tt instead of the 18 s it took outside the sign-off tool. An ``op`` loop of 151 points still took 100 s.
+
+*Cause.* Under the sign-off tool's ngspice settings (``ngbehavior=hsa``) every operating point of this receiver
+goes through dynamic gmin stepping and costs about 0.4 s, and a ``dc`` sweep point costs as much.
+
+*Fix.* The deck ramps the line differential up and back in a 30 µs transient (10 mV/µs on each side), and the
+model averages the two directions on one grid, which cancels the filter's lag to first order. At ±50 mVppd the
+two directions differ by 5.7 mV in ENV - ENVREF at tt. The thresholds moved by less than 0.1 mVppd from those
+of the ``op`` loop (54.07 and 81.65 mVppd against 54.06 and 81.71 mVppd with the model then in use). The block
+deck now takes about 25 s.
+
+Trapezoid threshold 7 % low
+---------------------------
+
+*Failure.* With the burst scaled by the path's gain and delayed by its phase at 25 MHz, the model gave 54.07
+mVppd for the trapezoid at tt against 58.32 mVppd from the transistors (7.28 %), and 58.16 against 62.98 mVppd
+at ss_cold (7.6 %). The sine agreed within 0.4 % at tt and 1.8 % at ss_cold (``signoff sim signoff/wakerx.toml
+model --corner tt -j 1``, and ``--corner ss_cold --at transistors=0``).
+
+*Cause.* The path from the line to O2 has lost 37° at 25 MHz and keeps only 9 % of its low-frequency gain at
+375 MHz, so the trapezoid's 2 ns edges arrive at the squarers several nanoseconds long. The rectified dips at
+each edge are then wider than the fundamental's scaling shows. A sine has no harmonics, so it was not affected.
+
+*Fix.* The deck measures the path's response at the odd harmonics 1 to 15, and the model filters the line
+waveform with it before the static curve. The trapezoid error fell to 0.81 % at tt and 0.33 % at ss_cold (table
+above).
+
+Calibration and block runs disagreed at reset
+---------------------------------------------
+
+*Failure.* Without mismatch at tt the reset-state output of the block deck differed by 2.23 µV from the one that
+the calibration transient gave, over the 1 µV of ``measure.calibrated.same_sample``, so the bench stopped. The
+``psrr`` bench fails the same way at that corner without samples (``signoff sim signoff/wakerx.toml psrr
+--corner tt --samples 0 -j 1 --at cmsel=0.5``).
+
+*Cause.* The transient's initial operating point and a plain ``op`` stop at different points inside the
+solver's tolerance.
+
+*Fix.* The model bench ties the two runs with its own limit of 20 µV. The ten mismatch samples of ``psrr`` at
+tt, cmsel 0.5 lie at least 53 µV apart at reset (``signoff sim signoff/wakerx.toml psrr --corner tt --at
+cmsel=0.5``), so a run of another sample still fails.
+
+Transistor runs refused the model's amplitudes
+----------------------------------------------
+
+*Failure.* At ss_cold ``measure.threshold`` rejected both calls: its deck echoes each amplitude with six digits
+and the check reads it back within one part in a million, which an amplitude such as 0.10202261 Vppd misses.
+
+*Fix.* The bench rounds the amplitudes to 10 µVppd before the call, and it widens and retries only when the
+amplitudes do not bracket the threshold.
