@@ -800,8 +800,8 @@ ff_hot     1      48.56      67.10
 =========  =====  =========  =====
 
 These runs print the other figures as well. At cmsel 0 the ``.noise`` estimate of ENV - ENVREF is 333 to 399 µV
-rms, the idle margin is more than 150 times that, and ``false_wake_probability`` underflows to 0 at every corner
-(``false_wake_log10`` -1973 at ss_cold). That estimate leaves out the clocked comparator's own noise and its
+rms, the idle margin (38 to 57 mV) is more than 95 times that, and ``false_wake_probability`` underflows to 0 at
+every corner (``false_wake_log10`` -1973 at ff_hot). That estimate leaves out the clocked comparator's own noise and its
 offset, which no ``.noise`` run can give, so it bounds only the detector's share.
 
 Static curves from operating points too slow
