@@ -804,6 +804,11 @@ rms, the idle margin (38 to 57 mV) is more than 95 times that, and ``false_wake_
 every corner (``false_wake_log10`` -1973 at ff_hot). That estimate leaves out the clocked comparator's own noise and its
 offset, which no ``.noise`` run can give, so it bounds only the detector's share.
 
+With mismatch the bench runs as it does without. Two samples at tt, cmsel 0.5 calibrated to codes 15 and 16 and
+gave 55.52 to 55.92 mVppd (trapezoid) and 77.73 to 78.27 mVppd (sine), a residual offset of -1.37 to +0.13 mV
+against a trim step of 1.55 to 1.68 mV, and 53.3 to 53.8 dB of PSRR (``signoff sim signoff/wakerx.toml model
+--corner tt --samples 2 -j 2 --at transistors=0``).
+
 Static curves from operating points too slow
 --------------------------------------------
 
