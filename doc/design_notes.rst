@@ -809,6 +809,11 @@ gave 55.52 to 55.92 mVppd (trapezoid) and 77.73 to 78.27 mVppd (sine), a residua
 against a trim step of 1.55 to 1.68 mV, and 53.3 to 53.8 dB of PSRR (``signoff sim signoff/wakerx.toml model
 --corner tt --samples 2 -j 2 --at transistors=0``).
 
+The planted fault ``tests/faults/replica_resistor_length.patch`` doubles both halves of R_T. Applied to a copy of
+the project, it moves the model's thresholds at tt to 140.5 mVppd (trapezoid) and 226.2 mVppd (sine), so
+``model_threshold_sine`` fails (``signoff sim signoff/wakerx.toml model --corner tt -j 1 --at transistors=0`` in
+the copy). ``signoff run --only faults`` was not run, because it repeats the whole specification first.
+
 Static curves from operating points too slow
 --------------------------------------------
 
