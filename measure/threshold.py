@@ -115,8 +115,9 @@ def parse_runs(text, runs, code):
     found = re.findall(rf"(?m)^threshold_run (\d+) ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$", text)
     if len(found) != len(runs):
         raise MeasureError(f"the log reports {len(found)} runs, {len(runs)} expected")
+    # ngspice echoes six significant digits, so the read-back amplitude may differ by 5 parts in a million
     for index, ((shape, amplitude), (number, form, given, applied)) in enumerate(zip(runs, found)):
-        if int(number) != index or float(form) != shape or not math.isclose(float(given), amplitude, rel_tol=1e-6):
+        if int(number) != index or float(form) != shape or not math.isclose(float(given), amplitude, rel_tol=1e-5):
             raise MeasureError(f"run {index} of the log is shape {form} at {given} Vppd, "
                                f"shape {shape} at {amplitude} Vppd expected")
         if round(float(applied)) != code:
