@@ -185,14 +185,29 @@ def threshold_plot(work, target, run):
             shape = "sine" if "sine" in name else "trapezoid"
             axes.plot([c for c, _ in points], [v for _, v in points], style, ms=4, color=COLOURS[corner],
                       label=f"{corner} {shape}")
+    # Overlay the transistors' thresholds that the full model bench measures at three common modes
+    out = work / "model_transistors"
+    if run:
+        simulate("model", ",".join(CORNERS), {"cmsel": "0,0.5,1"}, out, jobs=3)
+    for folder in folders(out, "model"):
+        if folder.name.endswith("_transistors_0"):
+            continue
+        corner = next(name for name in CORNERS if folder.name.startswith(name + "_"))
+        for name in ("threshold_mvppd", "threshold_sine_mvppd"):
+            value = printed(folder / "command.log", name)
+            if value is None:
+                raise PlotError(f"{folder}: no {name}")
+            axes.plot(parameter(folder, "cmsel"), value, "kx", ms=6)
+    axes.plot([], [], "kx", ms=6, label="transistors")
     axes.axhline(40, color="k", ls="--", lw=1)
     axes.axhline(100, color="k", ls="--", lw=1)
     axes.set_xlabel("cmsel (common mode 0.1 V + cmsel (VDD - 0.2 V))")
     axes.set_ylabel("threshold (mVppd)")
-    axes.set_title("Wake threshold at the input, from the model", fontsize=10)
+    axes.set_ylim(15, 105)
+    axes.set_title("Wake threshold at the input, model (lines) and transistors (crosses)", fontsize=10)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, ncol=3)
-    save(figure, target / "threshold_common_mode.png", "signoff sim signoff/wakerx.toml model with transistors=0")
+    axes.legend(fontsize=7, ncol=4, loc="lower center")
+    save(figure, target / "threshold_common_mode.png", "signoff sim signoff/wakerx.toml model, with transistors=0 for the lines")
 
 
 def main():

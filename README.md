@@ -56,10 +56,17 @@ each corner and common mode. Both sign-off runs ended with `SIGNOFF OPEN`: every
 | Start-up code against a settled calibration (project row) | ≤ 1 code | 0 | tt, three samples | met |
 | CAL_FAIL after start-up (project row) | 0 | 0 | tt, three samples | met |
 
-The model's agreement row, the controller's logic bench, reset test, flow slack, violations and power rows are
-not built yet and are listed in `signoff/pending`, as are the model's and the logic's planted faults and the
-datasheet. The crossing corners (slow and fast at the other supply and temperature, sf, fs, and passives
-against transistors) are in `doc/crossings.rst`.
+| Model threshold against the transistors, trapezoid and sine | ≤ 10 % | 1.81 % | ff_hot, cmsel 0 (datasheet run) | met |
+| Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | met |
+| Controller setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 4.39 ns, 0.087 ns | routed (flow bench run) | met |
+| Controller routing and antenna violations | 0 | 0 | routed (flow bench run) | met |
+| Controller listening current, 100 MHz | ≤ 100 µA | 62.0 µA | routed (flow bench run) | met |
+
+The model, controller and flow rows above are from `signoff sim signoff/wakerx.toml model --corner
+tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1` and `signoff sim signoff/wakerx.toml flow` at commit 1292e9e,
+which also run in CI. The crossing corners (slow and fast at the other supply and temperature, sf, fs, and
+passives against transistors) are in `doc/crossings.rst`. The datasheet for a chip team that integrates the
+macro is `doc/datasheet.md`.
 
 ## Layout
 
@@ -74,24 +81,13 @@ folds into multi-unit devices, so that the drawn block's mismatch is that of its
 
 ## Threshold
 
-The brackets in this section were measured on the first cut (commit fa403fb) and were not run again on the
-present circuits.
-
-The threshold follows ITH·R_T/(A1·A2), where R_T is the replica resistor (two res_high_po halves, 24.7 kΩ at tt)
-and A1·A2 is the gain from the pins to O2 (7.6 at tt, from the O2 swing at 40 mVppd). ITH is 6.8 µA. A sine burst
-needs more amplitude than the trapezoid (2 ns edges) of the wake bench, because its envelope after squaring is
-lower, so both shapes are run. The brackets below are the amplitudes between which WAKE first rises within
-400 ns of the burst start, at a line common mode of VDD/2, from `signoff sim signoff/wakerx.toml wake --corner C
---at cmsel=0.5 --at vppd=...` (and `--at shape=1` for the sine), schematic.
-
-| Corner | Trapezoid | Trapezoid with 50 mVpp ripple | Sine |
-|---|---|---|---|
-| tt | 55 to 60 mVppd | 55 to 60 mVppd | 75 to 80 mVppd |
-| ss_cold | 60 to 65 mVppd | 60 to 65 mVppd | 85 to 90 mVppd |
-| ff_hot | 50 to 55 mVppd | 50 to 55 mVppd | at most 70 mVppd (70 wakes; lower amplitudes not run) |
-
-Each bracket means that the lower amplitude did not wake the receiver within 400 ns and the higher one did. At
-tt, 55 mVppd with ripple woke it after 540 ns, outside the window.
+The threshold at the input is 2k·ITH·R_T/(A1·A2) in volts peak to peak, where R_T is the replica resistor, A1·A2
+the gain from the pins to O2, and k about 1.16 for the benches' trapezoidal burst and 1.6 for a sine. The `model`
+bench measures it on the transistors (the whole receiver at its calibrated code, steady bursts at three
+amplitudes, the least of four clock-edge samples of ENV - ENVREF, interpolated) and predicts it with the Python
+model in `model/receiver.py` from block runs at the same corner. Without mismatch the transistors give 49.0 to
+68.1 mVppd for the trapezoid and 67.7 to 93.3 mVppd for the sine over the three corners and common modes, and
+the model is within 1.9 % of them. The full table and plot are in `doc/datasheet.md`.
 
 ## Run times
 
@@ -113,6 +109,12 @@ Run the receiver at the typical corner and print its WAKE delay:
 Run the project's tests:
 
     make test
+
+Run the controller's testbenches, its OpenROAD flow, and the datasheet plots (several minutes of simulation):
+
+    make logic
+    make flow
+    make plots
 
 `bash .ci/run` builds everything from source, runs the tests and runs `signoff run` on each configuration in
 `signoff/`.
@@ -140,7 +142,8 @@ Run the project's tests:
 | `rtl/` | the controller `wake_ctrl` in SystemVerilog |
 | `benches/` | ngspice testbenches of the rows, and `crossings.toml` with the crossing corners |
 | `measure/` | measurement scripts and command benches that turn bench output into figures |
-| `flow/` | the controller's OpenROAD flow set-up and timing script |
+| `model/` | the receiver's threshold, noise, offset and supply model and its command bench |
+| `flow/` | the controller's OpenROAD flow bench, timing script and listening testbench |
 | `signoff/` | sign-off configurations (`wakerx.toml` for the receiver, `preamp.toml` for the drawn core), locked limits and the pending list |
-| `doc/` | design review, design notes, crossing corners, layout plot |
-| `tests/` | tests of the measurements and of the netlist folding, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet and its plot script, design review, design notes, crossing corners |
+| `tests/` | tests of the measurements, the model and the netlist folding, the controller's testbenches in `tests/logic/`, test inputs in `tests/cases/`, planted faults in `tests/faults/` |

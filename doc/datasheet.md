@@ -1,0 +1,226 @@
+# magpie-wake wake-up receiver
+
+magpie-wake is a signal-detect wake-up receiver for a network link chip, delivered as hard IP in SKY130. While the
+link sleeps it watches the differential line and asserts WAKE when a 25 MHz burst of 100 mVppd or more arrives, at
+any line common mode from 0.1 V to VDD - 0.1 V. A burst of 40 mVppd or less never wakes it. At reset release it
+trims its own input offset with the line shorted at the preamplifier, and then listens with a 100 MHz comparator
+and a digital wake filter.
+
+The input stage is a complementary rail-to-rail pair in weak inversion. Feedback differential pairs steer one
+bias current to whichever half the line's common mode allows, so the transconductance gm1, and with it the
+threshold, stays nearly flat over common mode, and a PTAT share of the bias holds it flat over temperature. The
+preamplifier drives a resistively loaded gain stage, a squaring envelope detector with an RC filter, and a
+StrongARM comparator. A replica squarer driven by ITH sets the threshold.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | analog and logic supply |
+| VSS | supply | 0 V | ground |
+| INP, INN | analog input | common mode 0.1 V to VDD - 0.1 V | line, AC signal up to a few hundred mVppd |
+| IBIAS | current input | 10 µA into the pin | bias reference, flat in temperature |
+| ITH | current input | 6.8 µA into the pin | threshold reference |
+| CLK | digital input | VDD swing | 100 MHz comparator and controller clock |
+| RSTN | digital input | VDD swing | active-low reset, starts calibration at its release |
+| WAKE | digital output | VDD swing | asserted after 4 decisions above the threshold, released after 16 below it |
+| CAL_DONE | digital output | VDD swing | asserted when the offset calibration has finished |
+| CAL_FAIL | digital output | VDD swing | calibration ended at a code limit with every decision equal; WAKE is then held low |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.80 | 1.98 | V |
+| Temperature | 0 | 27 | 100 | C |
+| Line common mode | 0.1 | | VDD - 0.1 | V |
+| Line source impedance, each side | | 50 | | Ω |
+| IBIAS | | 10 | | µA |
+| ITH | | 6.8 | | µA |
+| CLK frequency | | 100 | | MHz |
+| RSTN low after VDD reaches 1.62 V | 2 | | | µs |
+
+The receiver was simulated at three corners: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
+capacitors high) and ff_hot (ff, 1.98 V, 100 C, resistors and capacitors low). The crossings that these three
+leave out are listed in `doc/crossings.rst`.
+
+## Electrical characteristics
+
+The figures below are the worst over the common modes and mismatch samples that each row runs, from the CI run
+of commit a26c9be (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
+another run. In the source column, *extracted* means that the preamplifier and its trim DAC were simulated from
+their extracted layout while the bias cell, gain stage, envelope detector and comparator were simulated from
+their schematics with estimated wire loads. *Model* figures come from the Python model in `model/`, whose
+parameters come from block simulations at the same corner.
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|---|
+| WAKE delay | 100 mVppd trapezoid, cmsel 0 to 1 | 100.3 ns | 120.4 ns | 80.3 ns | ≤ 400 ns | extracted |
+| WAKE delay | 100 mVppd sine, cmsel 0 to 1 | 140.3 ns | 200.4 ns | 100.4 ns | ≤ 400 ns | extracted |
+| WAKE delay, ten mismatch samples | 100 mVppd trapezoid, cmsel 0 | | 170.4 ns | | ≤ 400 ns | extracted |
+| WAKE assertions | 40 mVppd, 2 µs, cmsel 0 to 1 | 0 | 0 | 0 | 0 | extracted |
+| WAKE assertions | 50 mVpp 10 MHz ripple on VDD, idle line | 0 | 0 | 0 | 0 | extracted |
+| gm1 deviation from mid-rail | 0.15 V to VDD - 0.15 V, 25 MHz | 6.0 % | 5.9 % | 7.7 % | ≤ 20 % | extracted |
+| Untrimmed input offset | ten samples, cmsel 0, 0.5, 1 | 1.97 mV | 2.10 mV | 1.77 mV | | extracted |
+| Trimmed input offset | ten samples, worst of three common modes | 2.87 mV | 3.10 mV | 2.55 mV | ≤ 4 mV | extracted |
+| Calibration length | from RSTN release to CAL_DONE | 49 cycles | 49 cycles | 49 cycles | ≤ 64 | extracted |
+| Differential PSRR at 10 MHz | ten samples, trimmed code | 48.7 dB | 48.6 dB | 44.4 dB | ≥ 40 dB | extracted |
+| Listening current, transistors | 1.8 V, 27 C | 362 µA | | | ≤ 900 µA | extracted |
+| Listening current, controller | 100 MHz, typical library corner | 62 µA | | | ≤ 100 µA | routed netlist, `signoff sim signoff/wakerx.toml flow` at commit 1292e9e |
+| Start-up, bias within 5 % | after the supply ramp | 922 ns | 1180 ns | 725 ns | ≤ 2000 ns | extracted |
+| CMFB phase margin | cmsel 0, 0.5, 1 | 60.2° | 71.1° | 58.6° | ≥ 45° | extracted |
+| FDP phase margin | loops above 0 dB | 83.0° | 82.8° | 83.9° | ≥ 45° | extracted |
+
+The calibration, offset and PSRR figures come from the receiver's own calibration: the controller runs in Icarus
+beside the transistor comparator during a transient, and the offset or PSRR is then measured at the code it chose.
+Two rows are not met on every run, and both are listed in `signoff/pending`:
+
+- With a 100 mVppd sine at ss_cold and the lowest common mode, 2 of 10 mismatch samples do not wake within
+  450 ns. The sine threshold there is 93 mVppd without mismatch (below), so the threshold reference's and the
+  comparator's mismatch can take it over 100 mVppd.
+- A 200 mV step of the idle line's common mode with 20 ns edges, starting at cmsel 0.25 (inside the band where
+  the input stage hands over between its N and P halves), wakes the receiver at every corner, and a step back
+  from cmsel 1 wakes it at ss_cold. Keep the line's common mode still while the receiver listens, or leave the
+  hand-over band (about 0.35 to 0.75 V) out of the line's idle levels.
+
+## Wake threshold
+
+The threshold at the input, in volts peak to peak, is
+
+    Vth = 2 k · ITH · R_T / (A1 · A2)
+
+where R_T is the replica resistor of the envelope detector, A1 = gm1·R1 is the preamplifier's gain and A2 the gain
+stage's. The squarers' own spread cancels because the replica copies the signal squarer. k depends on the burst's
+shape: about 1.16 for a trapezoidal burst with 2 ns edges and about 1.6 for a sine, because a sine carries less
+energy at the same peak-to-peak amplitude.
+
+The table gives the threshold at three common modes. *Transistors* is the amplitude at which the least of the
+comparator's four decisions over one burst period turns positive, measured on the whole receiver at its
+calibrated code with steady bursts and interpolated between three amplitudes. *Model* is the Python model
+(`model/receiver.py`), which passes the burst through the path's large-signal transfer curves, its frequency
+response and the envelope filter, and samples the result at the four clock phases. Both come from
+`signoff sim signoff/wakerx.toml model --corner tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1` at commit
+1292e9e, without mismatch. The model agrees with the transistors within 1.9 % everywhere, against the 10 %
+limit.
+
+| Corner | cmsel | Trapezoid, transistors | Trapezoid, model | Sine, transistors | Sine, model |
+|---|---|---|---|---|---|
+| tt | 0 | 61.1 mVppd | 60.4 mVppd | 83.5 mVppd | 83.3 mVppd |
+| tt | 0.5 | 58.3 mVppd | 57.8 mVppd | 81.9 mVppd | 81.1 mVppd |
+| tt | 1 | 54.6 mVppd | 54.2 mVppd | 76.6 mVppd | 76.0 mVppd |
+| ss_cold | 0 | 68.1 mVppd | 67.6 mVppd | 93.3 mVppd | 94.2 mVppd |
+| ss_cold | 0.5 | 63.0 mVppd | 62.8 mVppd | 88.5 mVppd | 88.7 mVppd |
+| ss_cold | 1 | 58.6 mVppd | 58.7 mVppd | 83.1 mVppd | 83.4 mVppd |
+| ff_hot | 0 | 52.7 mVppd | 51.8 mVppd | 70.9 mVppd | 70.0 mVppd |
+| ff_hot | 0.5 | 53.0 mVppd | 52.5 mVppd | 73.4 mVppd | 72.6 mVppd |
+| ff_hot | 1 | 49.0 mVppd | 48.6 mVppd | 67.7 mVppd | 67.1 mVppd |
+
+![Threshold against common mode](threshold_common_mode.png)
+
+The threshold is highest at ss_cold and the lowest common mode, and lowest at ff_hot and the highest common
+mode. A burst must exceed the threshold of its shape for at least four consecutive decisions (40 ns) to assert
+WAKE, so the delay grows as the amplitude approaches the threshold.
+
+![WAKE delay against amplitude](wake_amplitude.png)
+
+## Model figures
+
+These come from the same model bench runs (`signoff sim signoff/wakerx.toml model`, commit 1292e9e), at cmsel 0.5
+unless stated. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its
+devices are silent in a transient.
+
+| Quantity | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| A1 (preamplifier) | 3.82 | 3.92 | 3.61 | block runs at 25 MHz |
+| A2 (gain stage) | 1.81 | 1.80 | 1.86 | block runs |
+| ITH·R_T (replica) | 171 mV | 189 mV | 154 mV | block runs |
+| Envelope filter time constant | 61 ns | 74 ns | 51 ns | block runs |
+| Input-referred noise, 1 kHz to 10 GHz | 185 µV rms | 180 µV rms | 209 µV rms | `.noise` estimate |
+| Idle margin of ENV below ENVREF, less noise and 50 mVpp ripple | 50.9 mV | 56.9 mV | 38.4 mV | model |
+| Residual offset at the calibrated code | 0.82 mV | 0.87 mV | 0.81 mV | block runs, no mismatch |
+| Trim step referred to the input | 1.64 mV | 1.73 mV | 1.62 mV | block runs |
+| PSRR at 10 MHz, nominal | 54.3 dB | 57.1 dB | 54.5 dB | block runs |
+
+## False wake
+
+The model estimates the probability of a false wake over one second of listening (10^8 comparator decisions)
+from the idle distance between ENV and ENVREF, the detector's noise from `.noise`, the residual offset and the
+sampled 50 mVpp supply ripple. Four consecutive decisions are needed, and the model counts them as one decision
+(fully correlated), which overstates the probability. The idle margin is about 100 times the noise at ENV, so the
+estimate underflows to 0 at every corner: its base-10 logarithm is -5034 at tt, -3526 at ss_cold and -2009 at
+ff_hot (cmsel 0.5), and -1973 at worst (ff_hot, cmsel 0). The estimate leaves out the clocked comparator's own
+noise, which `.noise` cannot give, and mismatch, so it covers only the detector's share. Supply ripple and idle
+common-mode steps are the practical false-wake risks, and the ripple rows and the common-mode step row above
+show how far they have been tested.
+
+## Setting ITH and IBIAS
+
+IBIAS sets every tail current in the receiver. Feed it 10 µA into the pin from a source that is flat in
+temperature; the PTAT share that keeps gm1 flat is made inside the macro. Only 10 µA has been simulated. The
+threshold falls as IBIAS rises, because gm1 and the gain stage's transconductance both grow with it.
+
+ITH sets the threshold through the replica: Vth is proportional to ITH to first order. Feed 6.8 µA into the pin.
+Only 6.8 µA has been simulated. At that current the trapezoid threshold stays between 49 and 68 mVppd and the
+sine threshold below 94 mVppd over corners and common mode (transistors, table above). ITH may therefore be at
+most about 7 % high before the sine threshold at ss_cold reaches 100 mVppd, and about 18 % low before the
+trapezoid threshold at ff_hot falls to 40 mVppd, before mismatch is counted.
+
+## Reset and calibration
+
+Hold RSTN low for at least 2 µs after VDD reaches 1.62 V, so that the bias has settled before the calibration
+starts (the start-up bench measures 1.18 µs at ss_cold). RSTN passes a two-flop synchronizer. At its release the
+controller shorts the preamplifier's inputs to the line's own common mode through a resistive divider, moves the
+comparator onto the calibration followers and searches the 5-bit trim code, most significant bit first. CAL_DONE
+rises 49 clock cycles (490 ns at 100 MHz) after RSTN rises, and from then on the receiver listens. The line may
+sit at its idle common mode during the calibration; a burst that arrives then is not seen until CAL_DONE.
+
+If the comparator gave the same answer at every step and the code ended at 00000 or 11111, CAL_FAIL rises with
+CAL_DONE and WAKE is held low. Pulse RSTN low to calibrate again. RSTN may be pulsed at any time, and the outputs
+return to their reset values at once (the reset test applies pulses as short as 2 ns).
+
+| Output | During reset | After CAL_DONE |
+|---|---|---|
+| WAKE | low | high after 4 decisions above the threshold, low after 16 below |
+| CAL_DONE | low | high |
+| CAL_FAIL | low | high only if the calibration failed |
+
+## Controller
+
+The controller `wake_ctrl` (SystemVerilog, `rtl/wake_ctrl.sv`) was taken through the kit's stock OpenROAD flow on
+the sky130_fd_sc_hd library, routed, and timed at the slow and fast library corners with a 5 % derate
+(`signoff sim signoff/wakerx.toml flow`, commit 1292e9e). Its search registers are clock-gated while the
+receiver listens, so only the wake filter and the synchronizer run then.
+
+| Quantity | Figure | Limit |
+|---|---|---|
+| Worst setup slack, slow and fast corners, 100 MHz | 4.39 ns | ≥ 0 |
+| Worst hold slack, slow and fast corners | 0.087 ns | ≥ 0 |
+| Routing DRC and antenna violations | 0 | 0 |
+| Listening current at the typical library corner, 100 MHz | 62.0 µA | ≤ 100 µA |
+| Failed checks of the testbenches on the routed netlist | 0 | 0 |
+
+## Curves
+
+Preamplifier gain A1 against the line's common mode (`doc/plots.py`, gm bench at each corner, preamplifier
+extracted):
+
+![gm against common mode](gm_common_mode.png)
+
+Input offset before and after the receiver's own calibration, ten mismatch samples at each corner and calibration
+common mode (the CI run of commit a26c9be). The untrimmed figure is taken at the calibration's common mode, the
+trimmed one is the largest of the three common modes 0.1 V, mid-rail and VDD - 0.1 V, so it includes the offset of
+the half that the calibration did not see and up to one trim step from the search:
+
+![Offset before and after trim](offset_trim.png)
+
+Differential PSRR of the preamplifier at its trimmed code against frequency, mismatch sample 1, common mode
+0.1 V, the lowest-rejection common mode of the PSRR row:
+
+![PSRR against frequency](psrr_frequency.png)
+
+Layout of the preamplifier and its trim DAC (`layout/plot.py`):
+
+![Preamplifier layout](preamp_layout.png)
+
+Every plot but the layout is made by `doc/plots.py` (`make plots`), which runs the benches through `signoff sim`
+into `build/plots` and writes the PNGs here. The offset plot reads the `values.csv` of a `signoff run`.
