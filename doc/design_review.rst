@@ -25,8 +25,9 @@ Findings
      - Threshold in volts peak to peak differential is 2k·ITH·R_T/(A1·A2), with k set by the burst shape. The
        model uses the blocks' large-signal transfer curves. With R_T = 24.7 kΩ and A1·A2 = 7.6 at tt, ITH is
        6.8 µA.
-     - ``wake_100mvppd`` and ``nowake_40mvppd`` bracket it at every corner. A model test with a burst of known
-       amplitude and ``threshold_agreement`` are planned with the model.
+     - ``wake_100mvppd`` and ``nowake_40mvppd`` bracket it at every corner. ``tests/test_model.py``
+       (``test_formula_is_peak_to_peak``, ``test_known_threshold``) fails on a factor of 2, and
+       ``threshold_agreement`` holds the model to the transistors at every corner.
    * - R2
      - With A1·A2 = 16, O2 and ENV cannot both sit in the comparator's input range at ss_cold, and the
        comparator's offset was trimmed 0.7 V away from its working common mode.
@@ -41,7 +42,7 @@ Findings
      - Serious
      - The ``model`` bench also runs the transistors at 3 to 5 steady amplitudes and interpolates their
        threshold.
-     - ``threshold_agreement`` (planned with the model).
+     - ``threshold_agreement`` at every corner, with ``measure/threshold.py`` and its tests.
    * - R4
      - A series switch on INN alone is weakest near 1.0 V at ss_cold (about 20 kΩ into 0.5 pF), so a 100 mVppd
        burst arrives as about 69 mVppd and the path is asymmetric.
@@ -61,7 +62,7 @@ Findings
        65 cycles.
      - Serious
      - One decision on the three upper bits and the majority of 3 on the two lower bits give 49 cycles.
-     - ``cal_cycles`` at every corner and common mode. The logic bench's count is planned with it.
+     - ``cal_cycles`` at every corner and common mode, and ``logic_cal_cycles`` from the logic bench.
    * - R7
      - Calibration could start before the bias settles, and a wrong MSB leaves up to 9 mV of offset.
      - Serious
@@ -78,7 +79,8 @@ Findings
      - The SAR leaves up to one LSB of residual, so the trimmed offset budget reached 3.0 to 3.8 mV.
      - Minor
      - A half-step unit (HALF) is on during the search, which centres the residual.
-     - ``offset_trimmed``. The logic bench's modelled offset sweep is planned with it.
+     - ``offset_trimmed``, and the logic bench's sweeps of a modelled offset over ±2 LSB and the whole range
+       (``logic_bench``).
    * - R10
      - The trim is found in the half that is active at calibration, and the other half's own offset returns
        when the common mode moves.
@@ -96,12 +98,13 @@ Findings
      - The listening-current row could not see the controller.
      - Minor
      - 900 µA is held for the transistors and 100 µA for the routed controller by a flow power figure.
-     - ``listen_current``; ``listen_current_logic`` (planned with the flow).
+     - ``listen_current``; ``listen_current_logic`` from the flow bench's power report.
    * - R13
      - With res and cap low at ff_hot the filter's τ falls to 32 ns and the sampled 50 MHz ripple reaches ±10%.
      - Minor
      - τ at least 40 ns at ff_hot. The sampled ripple is part of the threshold budget and of the model.
-     - ``nowake_40mvppd`` and ``wake_100mvppd`` at ff_hot; ``threshold_agreement`` at ff_hot (planned).
+     - ``nowake_40mvppd`` and ``wake_100mvppd`` at ff_hot; ``threshold_agreement`` at ff_hot, whose model
+       samples the filtered envelope at the four clock phases.
    * - R14
      - A fixed DAC code in the PSRR bench would never show supply coupling through a large trim current.
      - Minor
@@ -111,7 +114,7 @@ Findings
      - A stuck comparator ends calibration at 00000 or 11111, and WAKE then sticks high or never rises.
      - Minor
      - CAL_FAIL rises and WAKE is held low when every decision agreed and the code reached an end.
-     - Logic bench cases with D held at 0 and at 1 (planned with the logic bench).
+     - The logic bench's cases with D held at 0 and at 1 (``logic_bench``).
    * - R16
      - A 100 mVppd sine burst is as valid as a trapezoid, but its k is 1.41 to 1.57. With the trapezoid
        threshold planned at 63 mVppd nominal and 82 mVppd worst, a 100 mVppd sine never wakes the receiver at
