@@ -859,7 +859,7 @@ to the 15th, the static transfer from the line to O2 and to ENV - ENVREF, the re
 envelope filter's pole, ``.noise`` estimates, the offset points and the supply coupling at 10 MHz.
 ``model/receiver.py`` shapes one period of the burst by the path's response, passes it through the static
 curves and the filter to its periodic steady state, takes the least of the four clock-edge samples and solves
-for the amplitude at which that sample is zero. When ``cmsel`` is not given, the bench runs at 0.5 and says so.
+for the amplitude at which that sample is zero. When ``cmsel`` is not given, the bench runs at 0 (0.5 in the runs of this table and the next) and says so.
 With ``--at transistors=0`` it skips the transistor runs and takes under a minute.
 
 The figures below come from ``signoff sim signoff/wakerx.toml model --corner C -j 1`` on the schematic without
@@ -913,10 +913,14 @@ gave 55.52 to 55.92 mVppd (trapezoid) and 77.73 to 78.27 mVppd (sine), a residua
 against a trim step of 1.55 to 1.68 mV, and 53.3 to 53.8 dB of PSRR (``signoff sim signoff/wakerx.toml model
 --corner tt --samples 2 -j 2 --at transistors=0``).
 
-The planted fault ``tests/faults/replica_resistor_length.patch`` doubles both halves of R_T. Applied to a copy of
-the project, it moves the model's thresholds at tt to 140.5 mVppd (trapezoid) and 226.2 mVppd (sine), so
-``model_threshold_sine`` fails (``signoff sim signoff/wakerx.toml model --corner tt -j 1 --at transistors=0`` in
-the copy). ``signoff run --only faults`` was not run, because it repeats the whole specification first.
+The planted fault was first ``replica_resistor_length.patch``, which doubled both halves of R_T and moved the
+model's thresholds at tt to 140.5 mVppd (trapezoid) and 226.2 mVppd (sine). In the CI run of commit e4600e5 it
+was not caught: at ss_cold and cmsel 0 the model's static curve ends before the detector reaches its doubled
+reference (no crossing up to 242.8 mVppd), so the bench stopped without a figure and the row gave an error, not
+a failure. The fault is now ``tests/faults/replica_resistor_half.patch``, which draws both halves of R_T at half
+length, aimed at ``model_threshold_trapezoid`` (at least 40 mVppd, model alone at cmsel 1). Applied to a copy of
+the project it gives 24.2 mVppd at ff_hot and 26.9 mVppd at ss_cold (``signoff sim signoff/wakerx.toml model
+--corner ff_hot,ss_cold -j 2 --samples 0 --at cmsel=1 --at transistors=0`` in the copy).
 
 Static curves from operating points too slow
 --------------------------------------------
@@ -972,3 +976,23 @@ and the check reads it back within one part in a million, which an amplitude suc
 
 *Fix.* The bench rounds the amplitudes to 10 µVppd before the call, and it widens and retries only when the
 amplitudes do not bracket the threshold.
+
+CI over 30 minutes with the model and the flow
+----------------------------------------------
+
+*Failure.* The CI run of commit e4600e5 (``bash .ci/run`` on a clean clone) took 34 min 10 s of wall time and
+236 min of CPU time, over the 30 minutes that CI is given. Of the CPU time the wake bench took about 130 min, the
+offset and PSRR benches 61 min, the start-up bench 25 min and the model bench 12.5 min (from the run folders'
+times).
+
+*Cause.* The sign-off tool starts the runs in the order of the rows, locked rows first. The three start-up runs
+with mismatch, each about 4.5 minutes under load, came after the wake bench's project rows and ran almost alone
+for the last 4 minutes. The model ran nine runs: three whole runs for ``threshold_agreement`` and three runs of
+the model alone for each of its two project rows. The sine phase row ran a clock-aligned start that
+``wake_sine_100mvppd`` already runs.
+
+*Fix.* The project rows are ordered longest first (start-up samples, common-mode steps, ripple phases, then the
+sine rows). The model bench runs at cmsel 0 when no cmsel is given, where the sine threshold is highest and the
+model's agreement was least, so ``model_threshold_sine`` shares the three runs of ``threshold_agreement``; only
+the trapezoid row runs the model alone, at cmsel 1, where that threshold is lowest. The sine phase row runs the
+starts 2.5, 5 and 7.5 ns after the edge, and the start on the edge stays with ``wake_sine_100mvppd``.

@@ -11,7 +11,7 @@ from measure.tables import MeasureError
 from model import receiver
 
 BLOCKS = Path(__file__).with_name("blocks.sp")
-DEFAULT_CMSEL = "0.5"
+DEFAULT_CMSEL = "0"
 # Amplitudes of the transistor runs about the model's threshold, then the wider set of the one retry
 SPANS = ((0.85, 1.0, 1.15), (0.6, 1.0, 1.4))
 

@@ -388,7 +388,7 @@ def test_model_alone(tmp_path, controller):
     print("model: model-only run on canned logs, cmsel unset")
     result = run_bench(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "cmsel 0.5" in result.stdout
+    assert "cmsel 0" in result.stdout
     values = figures(result.stdout)
     assert "threshold_err_pct" not in values
     assert 40 < values["model_threshold_mvppd"][0] < values["model_threshold_sine_mvppd"][0] < 100
