@@ -996,3 +996,11 @@ sine rows). The model bench runs at cmsel 0 when no cmsel is given, where the si
 model's agreement was least, so ``model_threshold_sine`` shares the three runs of ``threshold_agreement``; only
 the trapezoid row runs the model alone, at cmsel 1, where that threshold is lowest. The sine phase row runs the
 starts 2.5, 5 and 7.5 ns after the edge, and the start on the edge stays with ``wake_sine_100mvppd``.
+
+The CI run of commit 6ce7fbc with these changes still took 34 min 14 s, with 249 min of CPU time. The runs now
+kept all 8 cores busy from 09:42:39 to 10:14:11, so the CPU time itself had to fall. ngspice had used its
+default sparse solver. With ``options = "klu"`` in ``signoff/wakerx.toml`` a short wake run at tt took 52.5 s
+of one core against 63.1 s, with the same figures to the last printed digit, and the offset, PSRR, stability,
+gm, balance, start-up and model rows at tt (two samples where they have any) gave the figures of that CI run
+(``signoff sim signoff/wakerx.toml offset psrr stability balance gm model startup --corner tt --samples 2`` on a
+copy). ngspice refuses ``.noise`` under KLU, so ``model/blocks.sp`` sets the sparse solver for itself.

@@ -47,6 +47,9 @@ Rhhalf hhalf HALF 1k
 Rhshort hshort SHORT 1k
 Rhcalsel hcalsel CALSEL 1k
 
+* The sparse solver here, because ngspice refuses .noise with KLU
+.options sparse
+
 .control
 set num_threads=1
 op
