@@ -1004,3 +1004,5 @@ of one core against 63.1 s, with the same figures to the last printed digit, and
 gm, balance, start-up and model rows at tt (two samples where they have any) gave the figures of that CI run
 (``signoff sim signoff/wakerx.toml offset psrr stability balance gm model startup --corner tt --samples 2`` on a
 copy). ngspice refuses ``.noise`` under KLU, so ``model/blocks.sp`` sets the sparse solver for itself.
+The CI run of commit 9b350ce, with KLU, took 27 min 41 s of wall time and 197 min of CPU time, and its
+figures are those of the run of commit a26c9be.

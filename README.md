@@ -22,7 +22,7 @@ over temperature. The detect threshold follows 1/gm, so this is what holds the t
 ## Results
 
 The figures below come from the CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25) of
-commit 5dc171f, whose circuits and benches are the ones described here. The preamplifier and its trim DAC are
+commit 9b350ce, whose circuits and benches are the ones described here. The preamplifier and its trim DAC are
 simulated from their extracted layout, and the bias cell, gain stage, envelope detector and comparator from their
 schematics with estimated wire loads. Rows with samples run ten mismatch samples (three for the start-up code) at
 each corner and common mode. Both sign-off runs ended with `SIGNOFF OPEN`: every row that failed is listed in
@@ -56,15 +56,17 @@ each corner and common mode. Both sign-off runs ended with `SIGNOFF OPEN`: every
 | Start-up code against a settled calibration (project row) | ≤ 1 code | 0 | tt, three samples | met |
 | CAL_FAIL after start-up (project row) | 0 | 0 | tt, three samples | met |
 
-| Model threshold against the transistors, trapezoid and sine | ≤ 10 % | 1.81 % | ff_hot, cmsel 0 (datasheet run) | met |
+| Model threshold against the transistors, trapezoid and sine | ≤ 10 % | 1.81 % | ff_hot, cmsel 0 | met |
+| Model threshold alone, trapezoid at cmsel 1 and sine at cmsel 0 (project rows) | ≥ 40, ≤ 100 mVppd | 48.6, 94.2 mVppd | ff_hot, ss_cold | met |
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | met |
-| Controller setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 4.39 ns, 0.087 ns | routed (flow bench run) | met |
-| Controller routing and antenna violations | 0 | 0 | routed (flow bench run) | met |
-| Controller listening current, 100 MHz | ≤ 100 µA | 62.0 µA | routed (flow bench run) | met |
+| Controller setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 4.39 ns, 0.087 ns | routed | met |
+| Controller routing and antenna violations | 0 | 0 | routed | met |
+| Controller listening current, 100 MHz | ≤ 100 µA | 62.0 µA | routed | met |
 
-The model, controller and flow rows above are from `signoff sim signoff/wakerx.toml model --corner
-tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1` and `signoff sim signoff/wakerx.toml flow` at commit 1292e9e,
-which also run in CI. The crossing corners (slow and fast at the other supply and temperature, sf, fs, and
+The model rows compare the model with the transistors at cmsel 0, where the bench runs when a row gives no
+common mode; `doc/datasheet.md` gives both at cmsel 0, 0.5 and 1. The three planted faults of this
+configuration (the PTAT resistor, the replica resistor at half length and the wake filter asserting on the third
+decision) were each caught by their rows. The crossing corners (slow and fast at the other supply and temperature, sf, fs, and
 passives against transistors) are in `doc/crossings.rst`. The datasheet for a chip team that integrates the
 macro is `doc/datasheet.md`.
 
@@ -91,9 +93,10 @@ the model is within 1.9 % of them. The full table and plot are in `doc/datasheet
 
 ## Run times
 
-The whole of `bash .ci/run` took 27 min 9 s of wall time and 194 min of CPU time on 8 cores in the same CI run,
-which runs both configurations at once. In `signoff run signoff/wakerx.toml` of commit 3a589cb, with the same circuits, the
-wake bench took 57% of the CPU time and the offset and PSRR benches 31%.
+The whole of `bash .ci/run` took 27 min 41 s of wall time and 197 min of CPU time on 8 cores in the same CI run,
+which runs both configurations at once. The receiver's rows are run in the order in which they are written, so
+its configuration lists the longest project rows first. From the run folders' times, the wake bench took about
+55 % of the CPU time, the offset and PSRR benches 29 %, the start-up bench 9 % and the model bench 4 %.
 
 ## Using it
 
