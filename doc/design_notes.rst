@@ -1005,4 +1005,5 @@ gm, balance, start-up and model rows at tt (two samples where they have any) gav
 (``signoff sim signoff/wakerx.toml offset psrr stability balance gm model startup --corner tt --samples 2`` on a
 copy). ngspice refuses ``.noise`` under KLU, so ``model/blocks.sp`` sets the sparse solver for itself.
 The CI run of commit 9b350ce, with KLU, took 27 min 41 s of wall time and 197 min of CPU time, and its
-figures are those of the run of commit a26c9be.
+least and greatest figures of every row agree with those of the run of commit a26c9be to four digits, except
+the start-up time at ff_hot (724.8 against 724.9 ns).
