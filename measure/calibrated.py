@@ -103,10 +103,10 @@ def calibrate(setting):
     return round(found["trim_code"]), found
 
 
-def same_sample(calibration, held):
-    """Fail unless two runs show one mismatch sample at the reset state."""
+def same_sample(calibration, held, limit=SAME_SAMPLE_V):
+    """Fail unless two runs show one mismatch sample at the reset state, within limit volts."""
     shift = abs(calibration - held)
-    if shift > SAME_SAMPLE_V:
+    if shift > limit:
         raise MeasureError(f"the runs disagree by {shift*1e6:.3f} uV at reset, so they hold different samples")
     return shift
 

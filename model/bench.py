@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from measure.calibrated import ROOT, Setting, calibrate, compose, run_spice
+from measure.calibrated import ROOT, Setting, calibrate, compose, run_spice, same_sample
 from measure.tables import MeasureError
 from model import receiver
 
@@ -38,14 +38,6 @@ def flag(environment, name, default):
     if value not in (0, 1):
         raise MeasureError(f"{name} must be 0 or 1, not {text!r}")
     return value == 1
-
-
-def same_sample(calibration, held):
-    """Fail unless the calibration and the block runs show one sample at the reset state."""
-    shift = abs(calibration - held)
-    if shift > SAME_SAMPLE_V:
-        raise MeasureError(f"the runs disagree by {shift*1e6:.3f} uV at reset, so they hold different samples")
-    return shift
 
 
 def error_pct(model, transistors_mvppd):
@@ -91,7 +83,7 @@ def main():
         print(f"model: calibrated code {code}", flush=True)
         text = run_spice(compose(BLOCKS, setting, {"code": code}), "blocks", setting.folder)
         blocks = receiver.parse_blocks(text, setting.folder / "model_sweep.txt")
-        shift = same_sample(calibration["reset_output"], blocks.figures["reset_output"])
+        shift = same_sample(calibration["reset_output"], blocks.figures["reset_output"], SAME_SAMPLE_V)
         chain = receiver.Chain(blocks)
 
         # model thresholds

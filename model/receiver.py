@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.calibrated import NUMBER, values
+from measure.offset import input_offset  # noqa: F401, the bench refers its offsets to the input with it
 from measure.tables import MeasureError, read_columns
 
 # Burst and clock
@@ -274,12 +275,6 @@ def deviation_pct(values_):
 
 
 # Offset
-
-def input_offset(output, gain):
-    if abs(gain) < 0.5:
-        raise MeasureError(f"no offset from output {output} V at gain {gain}")
-    return -output / gain
-
 
 def trim_step(codes, gain):
     """Input-referred step of one code from the outputs at neighbouring codes."""
