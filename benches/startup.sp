@@ -84,6 +84,10 @@ Cdone CAL_DONE 0 10f
 Cfail CAL_FAIL 0 10f
 Cwake WAKE 0 10f
 
+* The sparse solver here: under KLU one mismatch sample stopped with a time step too small
+* during the supply ramp, where the sparse solver has run every sample
+.options sparse
+
 .control
 set num_threads=1
 save v(vsup) v(rstn) v(cal_done) v(cal_fail) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

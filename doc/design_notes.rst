@@ -1007,3 +1007,8 @@ copy). ngspice refuses ``.noise`` under KLU, so ``model/blocks.sp`` sets the spa
 The CI run of commit 9b350ce, with KLU, took 27 min 41 s of wall time and 197 min of CPU time, and its
 least and greatest figures of every row agree with those of the run of commit a26c9be to four digits, except
 the start-up time at ff_hot (724.8 against 724.9 ns).
+
+The next CI run (commit bc56356, whose change from 9b350ce is in Python only) stopped in the start-up bench: at tt,
+mismatch sample 2, ngspice gave up with a time step too small 270 ns into the supply ramp, although the same
+sample had run in the run of 9b350ce. The start-up deck now sets the sparse solver for itself, as the model's
+noise deck does, so KLU serves only the benches whose runs start from a full supply.
