@@ -1012,3 +1012,4 @@ The next CI run (commit bc56356, whose change from 9b350ce is in Python only) st
 mismatch sample 2, ngspice gave up with a time step too small 270 ns into the supply ramp, although the same
 sample had run in the run of 9b350ce. The start-up deck now sets the sparse solver for itself, as the model's
 noise deck does, so KLU serves only the benches whose runs start from a full supply.
+The CI run of commit 07de2a8 then passed in 29 min 8 s with 209 min of CPU time, and gave the same figures.

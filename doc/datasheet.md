@@ -47,7 +47,7 @@ leave out are listed in `doc/crossings.rst`.
 ## Electrical characteristics
 
 The figures below are the worst over the common modes and mismatch samples that each row runs, from the CI run
-of commit 9b350ce (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
+of commit 07de2a8 (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
 another run. In the source column, *extracted* means that the preamplifier and its trim DAC were simulated from
 their extracted layout while the bias cell, gain stage, envelope detector and comparator were simulated from
 their schematics with estimated wire loads. *Model* figures come from the Python model in `model/`, whose
@@ -101,7 +101,7 @@ calibrated code with steady bursts and interpolated between three amplitudes. *M
 response and the envelope filter, and samples the result at the four clock phases. Both come from
 `signoff sim signoff/wakerx.toml model --corner tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1` at commit
 1292e9e, without mismatch. The model agrees with the transistors within 1.9 % everywhere, against the 10 %
-limit. The CI run of commit 9b350ce repeats the cmsel 0 rows of this table with the same figures.
+limit. The CI run of commit 07de2a8 repeats the cmsel 0 rows of this table with the same figures.
 
 | Corner | cmsel | Trapezoid, transistors | Trapezoid, model | Sine, transistors | Sine, model |
 |---|---|---|---|---|---|
@@ -189,7 +189,7 @@ return to their reset values at once (the reset test applies pulses as short as 
 The controller `wake_ctrl` (SystemVerilog, `rtl/wake_ctrl.sv`) was taken through the kit's stock OpenROAD flow on
 the sky130_fd_sc_hd library, routed, and timed at the slow and fast library corners with a 5 % derate
 (`signoff sim signoff/wakerx.toml flow` at commit 1292e9e, and the same figures in the CI run of commit
-9b350ce). Its search registers are clock-gated while the
+07de2a8). Its search registers are clock-gated while the
 receiver listens, so only the wake filter and the synchronizer run then.
 
 | Quantity | Figure | Limit |
@@ -208,7 +208,7 @@ extracted):
 ![gm against common mode](gm_common_mode.png)
 
 Input offset before and after the receiver's own calibration, ten mismatch samples at each corner and calibration
-common mode (the CI run of commit 9b350ce). The untrimmed figure is taken at the calibration's common mode, the
+common mode (the CI run of commit 07de2a8). The untrimmed figure is taken at the calibration's common mode, the
 trimmed one is the largest of the three common modes 0.1 V, mid-rail and VDD - 0.1 V, so it includes the offset of
 the half that the calibration did not see and up to one trim step from the search:
 
