@@ -96,7 +96,7 @@ the model is within 1.9 % of them. The full table and plot are in `doc/datasheet
 The whole of `bash .ci/run` took 29 min 8 s of wall time and 209 min of CPU time on 8 cores in the same CI run,
 which runs both configurations at once. The receiver's rows are run in the order in which they are written, so
 its configuration lists the longest project rows first. From the run folders' times, the wake bench took about
-55 % of the CPU time, the offset and PSRR benches 29 %, the start-up bench 9 % and the model bench 4 %.
+52 % of the CPU time, the offset and PSRR benches 29 %, the start-up bench 12 % and the model bench 4 %.
 
 ## Using it
 
