@@ -40,6 +40,9 @@ Rhcalsel 0 CALSEL 1k
 
 .control
 set num_threads=1
+* Write every number with 17 significant digits: the step after a breakpoint can be
+* under 1e-15 s, which ngspice's default of 11 digits prints as a repeated time
+set numdgt=16
 save v(xdut.xenv.pg) v(xdut.xenv.rmid) v(xdut.xenv.cmid) v(mark)
 tran 1n $&run_end
 let balance_mv = 1e3*(v(xdut.xenv.rmid)[length(v(mark)) - 1] - v(xdut.xenv.cmid)[length(v(mark)) - 1])

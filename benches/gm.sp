@@ -31,6 +31,9 @@ Xload vdd 0 o1p o1n o2p o2n nbc nbp pbc pbp gainstage
 
 .control
 set num_threads=1
+* Write every number with 17 significant digits, as every bench does (ngspice's default
+* of 11 prints two points closer than 1e-10 of their value as one)
+set numdgt=16
 set appendwrite
 set wr_singlescale
 op

@@ -79,6 +79,8 @@ let psrr_db = 20*log10(diff_gain / $supply_gains)
 print diff_gain psrr_db
 
 * write both gains over frequency for the rejection curve
+* with 17 significant digits, as every bench writes its vectors
+set numdgt=16
 alter @vdp[acmag] = 0
 alter @vsup[acmag] = 1
 ac dec 10 100e3 1e9

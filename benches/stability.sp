@@ -32,6 +32,9 @@ Iip 0 xdut.tp dc 0 ac 0
 
 .control
 set num_threads=1
+* Write every number with 17 significant digits, as every bench does (ngspice's default
+* of 11 prints two points closer than 1e-10 of their value as one)
+set numdgt=16
 set wr_singlescale
 op
 print v(line) v(xdut.tnd) v(xdut.tpd)

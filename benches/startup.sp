@@ -90,6 +90,9 @@ Cwake WAKE 0 10f
 
 .control
 set num_threads=1
+* Write every number with 17 significant digits: the step after a breakpoint can be
+* under 1e-15 s, which ngspice's default of 11 digits prints as a repeated time
+set numdgt=16
 save v(vsup) v(rstn) v(cal_done) v(cal_fail) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + i(vpr_nbc) i(vpr_nbp) i(vpr_pbc) i(vpr_pbp)
 tran 100p $&run_end

@@ -68,6 +68,9 @@ Cd D 0 2f
 
 .control
 set num_threads=1
+* Write every number with 17 significant digits: the step after a breakpoint can be
+* under 1e-15 s, which ngspice's default of 11 digits prints as a repeated time
+set numdgt=16
 set wr_singlescale
 
 * list the runs, shape then amplitude in Vppd

@@ -88,6 +88,9 @@ Cwake WAKE 0 10f
 
 .control
 set num_threads=1
+* Write every number with 17 significant digits: the step after a breakpoint can be
+* under 1e-15 s, which ngspice's default of 11 digits prints as a repeated time
+set numdgt=16
 save v(vsup) v(burst) v(rstn) v(calsel) v(cal_done) v(cal_fail) v(wake)
 + i(vsup) i(vibias) i(vith)
 + v(xdut.o2p) v(xdut.o2n) v(xdut.env) v(xdut.envref) v(xdut.c2p) v(xdut.c2n)

@@ -1013,3 +1013,25 @@ mismatch sample 2, ngspice gave up with a time step too small 270 ns into the su
 sample had run in the run of 9b350ce. The start-up deck now sets the sparse solver for itself, as the model's
 noise deck does, so KLU serves only the benches whose runs start from a full supply.
 The CI run of commit 07de2a8 then passed in 29 min 8 s with 209 min of CPU time, and gave the same figures.
+
+Wake trace with a repeated time
+-------------------------------
+
+*Failure.* The CI run of commit 274aabd, on the CI's own machine, stopped in ``nowake_40mvppd_mismatch``: at
+ff_hot, cmsel 0.5, 40 mVppd, sample 1, ``measure/wake_metrics.py`` refused ``wake_traces.txt`` because its time
+column does not increase. The same run had passed here in the CI run of 07de2a8. That run's traces were not
+kept, so its printed times could not be read.
+
+*Cause.* ``wrdata`` prints 11 significant digits unless ``numdgt`` is set. The first step after a breakpoint is
+far shorter than that resolution allows for: among the 130 wake traces of the runs here, the smallest step was
+4.0e-16 s at 1295 ns (3.1e-10 of the time) and, in this very run, 9.9e-16 s at 500.1 ns (2.0e-9 of the time),
+while 11 digits resolve 1e-10 to 1e-11 of it. A run whose arithmetic differs in the last bits, as on another
+processor, can take a first step short enough to print as a repeated time.
+
+*Fix.* Every deck that writes vectors with ``wrdata`` sets ``numdgt=16``, which prints 17 significant digits and
+so every double exactly (``benches/wake.sp``, ``threshold.sp``, ``startup.sp``, ``balance.sp``, ``gm.sp``,
+``stability.sp``, ``psrr.sp`` before its curves, and ``model/blocks.sp``); ``tests/test_decks.py`` holds them to
+it. ngspice adds a positive step to each accepted time point, so the measurement still refuses a time that does not
+increase, which at full precision only a garbled trace can hold. The wake trace grew from 12.9 to 17.2 MB. The rerun of that case here (``signoff sim
+signoff/wakerx.toml wake --corner ff_hot --samples 2 --at cmsel=0.5 --at vppd=0.04 -j 4``) printed the figures
+of before: no wake, ENV 1.0653 V and ENVREF 1.1011 V.

@@ -52,6 +52,9 @@ Rhcalsel hcalsel CALSEL 1k
 
 .control
 set num_threads=1
+* Write every number with 17 significant digits, as every bench does (ngspice's default
+* of 11 prints two points closer than 1e-10 of their value as one)
+set numdgt=16
 op
 let supply = v(vsup)
 set vddv = "$&supply"

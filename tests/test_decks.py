@@ -1,0 +1,46 @@
+# Bench deck tests: every deck writes its vectors at full double precision
+
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def writers():
+    # Every deck of the benches and the model that writes its vectors to a file
+    decks = sorted(ROOT.glob("benches/*.sp")) + sorted(ROOT.glob("model/*.sp"))
+    return [deck for deck in decks if re.search(r"^\s*wrdata\s", deck.read_text(), re.M)]
+
+
+def digits_before_first_write(text):
+    # The numdgt setting in force at the first wrdata, or None when none is set before it
+    digits = None
+    for line in text.splitlines():
+        setting = re.match(r"\s*set\s+numdgt\s*=\s*(\d+)", line)
+        if setting:
+            digits = int(setting.group(1))
+        if re.match(r"\s*wrdata\s", line):
+            return digits
+    raise AssertionError("no wrdata line")
+
+
+def test_writing_decks_are_found():
+    names = {deck.name for deck in writers()}
+    assert {"wake.sp", "threshold.sp", "startup.sp", "blocks.sp"} <= names
+
+
+@pytest.mark.parametrize("deck", writers(), ids=lambda deck: deck.name)
+def test_decks_keep_full_precision(deck):
+    # A time step under 1e-15 s must not print as a repeated time
+    digits = digits_before_first_write(deck.read_text())
+    assert digits is not None and digits >= 16
+
+
+def test_digits_reader():
+    assert digits_before_first_write("set numdgt=16\ntran 1n 1u\nwrdata a.txt v(a)\n") == 16
+    assert digits_before_first_write("tran 1n 1u\nwrdata a.txt v(a)\nset numdgt=16\n") is None
+    assert digits_before_first_write("set numdgt=8\ntran 1n 1u\nwrdata a.txt v(a)\n") == 8
+    with pytest.raises(AssertionError):
+        digits_before_first_write("tran 1n 1u\n")
