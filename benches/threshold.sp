@@ -47,11 +47,13 @@ Rclk clk_src CLK 50
 .param bit2={floor(code/4) - 2*floor(code/8)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit0={code - 2*floor(code/2)}
-Vtrim4 trim4_o 0 {vdd*bit4}
-Vtrim3 trim3_o 0 {vdd*bit3}
-Vtrim2 trim2_o 0 {vdd*bit2}
-Vtrim1 trim1_o 0 {vdd*bit1}
-Vtrim0 trim0_o 0 {vdd*bit0}
+* held 0 sets every line low, as at reset, for the operating point that names the mismatch sample
+.param held=1
+Vtrim4 trim4_o 0 {vdd*bit4*held}
+Vtrim3 trim3_o 0 {vdd*bit3*held}
+Vtrim2 trim2_o 0 {vdd*bit2*held}
+Vtrim1 trim1_o 0 {vdd*bit1*held}
+Vtrim0 trim0_o 0 {vdd*bit0*held}
 Vlow low_o 0 0
 Rtrim4 trim4_o TRIM4 1k
 Rtrim3 trim3_o TRIM3 1k
@@ -77,8 +79,19 @@ set wr_singlescale
 compose shapes values 0 0 0 1 1 1
 compose amplitudes values 0.05 0.065 0.08 0.06 0.08 0.1
 
-* run each burst and write its traces
 print supply
+
+* the comparator's input at the reset state, which the calibration's run prints for the same sample
+alterparam held = 0
+reset
+op
+let reset_output = v(xdut.c2p) - v(xdut.c2n)
+print reset_output
+alterparam held = 1
+* back to the constants' plot, where the lists and the loop's counter live
+setplot const
+
+* run each burst and write its traces
 save v(clk) v(xdut.env) v(xdut.envref) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let run = 0
 while run < length(amplitudes)

@@ -782,7 +782,9 @@ receiver in listening mode at the calibrated code, with steady 25 MHz bursts at 
 shape in one ngspice run of ``benches/threshold.sp``, takes the least of the four ENV - ENVREF samples at the
 rising CLK edges of one burst period, and finds the amplitude where that figure rises through zero. The runs
 below used a trial entry for this command bench in ``signoff/wakerx.toml`` (``command = "python3 -m
-measure.threshold"``, with the receiver's six blocks in ``cell``), which was not kept.
+measure.threshold"``, with the receiver's six blocks in ``cell``), which was not kept; the module's own entry
+point and its ``SIGNOFF_TRAPEZOID``, ``SIGNOFF_SINE`` and ``SIGNOFF_STEP`` settings were removed later, and the
+model bench is its only caller.
 
 The thresholds below come from the default amplitudes (trapezoid 50, 65 and 80 mVppd, sine 60, 80 and 100 mVppd)
 with the 200 ps step, schematic, no mismatch (``signoff sim signoff/wakerx.toml threshold --corner C -j 1
@@ -967,6 +969,13 @@ solver's tolerance.
 *Fix.* The model bench ties the two runs with its own limit of 20 µV. The ten mismatch samples of ``psrr`` at
 tt, cmsel 0.5 lie at least 53 µV apart at reset (``signoff sim signoff/wakerx.toml psrr --corner tt --at
 cmsel=0.5``), so a run of another sample still fails.
+
+The transistor threshold runs were at first left without this check. ``benches/threshold.sp`` now takes an
+operating point with every logic line low before its bursts and prints ``reset_output``, and
+``measure/threshold.py`` holds it to the calibration's within the same 20 µV. In ``signoff sim
+signoff/wakerx.toml model --corner tt --samples 2 -j 4 --at cmsel=0`` both samples and the run without mismatch
+printed the calibration's reset state to within 0.001 µV (-174.97, -161.40 and -176.50 mV), and the thresholds
+without mismatch were those of before (61.108 and 83.498 mVppd).
 
 Transistor runs refused the model's amplitudes
 ----------------------------------------------

@@ -1,21 +1,16 @@
 """Wake threshold of the receiver's transistors at a fixed trim code."""
 
 import math
-import os
 import re
-import resource
-import sys
-import time
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from measure.calibrated import NUMBER, ROOT, Setting, calibrate, compose, run_spice, values
+from measure.calibrated import NUMBER, ROOT, compose, run_spice, same_sample, values
 from measure.tables import MeasureError, read_columns
 
 DECK = ROOT / "benches" / "threshold.sp"
 SHAPES = {0: "trapezoid", 1: "sine"}
-DEFAULT_AMPLITUDES = {0: [0.050, 0.065, 0.080], 1: [0.060, 0.080, 0.100]}
 CLOCK_PERIOD = 10e-9
 DECISIONS = 4
 
@@ -148,8 +143,12 @@ def deck_text(setting, code, runs, step):
     return text
 
 
-def transistor_thresholds(setting, code, amplitudes, step=200e-12):
-    """Threshold of each shape at the trim code, from the whole receiver in one ngspice run."""
+def transistor_thresholds(setting, code, amplitudes, reset_output, limit, step=200e-12):
+    """Threshold of each shape at the trim code, from the whole receiver in one ngspice run.
+
+    reset_output is the comparator's input at the reset state that the calibration's run printed; the run must
+    print the same within limit volts, so that both hold one mismatch sample.
+    """
     runs = checked_amplitudes(amplitudes)
     if not (isinstance(code, int) and 0 <= code <= 31):
         raise MeasureError(f"trim code {code!r} is not an integer from 0 to 31")
@@ -160,7 +159,10 @@ def transistor_thresholds(setting, code, amplitudes, step=200e-12):
 
     text = run_spice(deck_text(setting, code, runs, step), "threshold", setting.folder)
     parse_runs(text, runs, code)
-    level = values(text, ["supply"])["supply"] / 2
+    printed = values(text, ["supply", "reset_output"])
+    shift = same_sample(reset_output, printed["reset_output"], limit)
+    print(f"threshold: reset state {shift*1e6:.3f} uV from the calibration's", flush=True)
+    level = printed["supply"] / 2
     if not 0.5 < level < 1.25:
         raise MeasureError(f"the log gives a supply of {2*level} V")
 
@@ -173,40 +175,3 @@ def transistor_thresholds(setting, code, amplitudes, step=200e-12):
         print(f"threshold: {SHAPES[shape]} {amplitude*1e3:.1f} mVppd, ENV - ENVREF {figure*1e3:+.3f} mV", flush=True)
         points[shape].append((amplitude, figure))
     return {shape: Threshold(crossing(found) * 1e3, sorted(found)) for shape, found in points.items()}
-
-
-def given_amplitudes(environment):
-    """The default amplitudes, or those of SIGNOFF_TRAPEZOID and SIGNOFF_SINE (in Vppd, colon-separated)."""
-    amplitudes = dict(DEFAULT_AMPLITUDES)
-    for shape, name in SHAPES.items():
-        text = environment.get(f"SIGNOFF_{name.upper()}")
-        if text is not None:
-            try:
-                amplitudes[shape] = [float(value) for value in text.split(":")]
-            except ValueError:
-                raise MeasureError(f"SIGNOFF_{name.upper()} is not a list of numbers: {text}")
-    return amplitudes
-
-
-def main():
-    try:
-        setting = Setting()
-        step = float(os.environ.get("SIGNOFF_STEP", "200e-12"))
-        amplitudes = given_amplitudes(os.environ)
-        code, _ = calibrate(setting)
-        print(f"threshold: calibrated code {code}", flush=True)
-        begin, spent = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        found = transistor_thresholds(setting, code, amplitudes, step)
-    except (MeasureError, ValueError) as error:
-        print(f"threshold: {error}", file=sys.stderr)
-        return 1
-    spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - spent
-    print(f"threshold: measured in {time.time() - begin:.1f} s, ngspice {spent:.1f} s of CPU", flush=True)
-    print(f"trim_code = {code}")
-    for shape, result in found.items():
-        print(f"threshold_{SHAPES[shape]}_mvppd = {result.mvppd:.3f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

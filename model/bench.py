@@ -8,6 +8,7 @@ from pathlib import Path
 
 from measure.calibrated import ROOT, Setting, calibrate, compose, run_spice, same_sample
 from measure.tables import MeasureError
+from measure.threshold import transistor_thresholds
 from model import receiver
 
 BLOCKS = Path(__file__).with_name("blocks.sp")
@@ -15,8 +16,8 @@ DEFAULT_CMSEL = "0"
 # Amplitudes of the transistor runs about the model's threshold, then the wider set of the one retry
 SPANS = ((0.85, 1.0, 1.15), (0.6, 1.0, 1.4))
 
-# Largest change of the reset-state output between the calibration and the block runs of one sample.
-# The transient's operating point and a plain one differ by 2.2 uV at tt without mismatch, while ten
+# Largest change of the reset-state output between the calibration and the block or transistor runs of one
+# sample. The transient's operating point and a plain one differ by 2.2 uV at tt without mismatch, while ten
 # mismatch samples at tt lie at least 53 uV apart.
 SAME_SAMPLE_V = 20e-6
 
@@ -47,12 +48,12 @@ def error_pct(model, transistors_mvppd):
     return abs(model * 1e3 - transistors_mvppd) / transistors_mvppd * 100
 
 
-def transistor_runs(setting, code, predictions):
-    """Thresholds of the whole receiver at steady bursts about the model's figures, one retry wider."""
-    try:
-        from measure.threshold import transistor_thresholds
-    except ImportError as error:
-        raise MeasureError(f"no transistor threshold measurement: {error}")
+def transistor_runs(setting, code, predictions, reset_output):
+    """Thresholds of the whole receiver at steady bursts about the model's figures, one retry wider.
+
+    The runs must hold the calibration's mismatch sample: their reset state lies within SAME_SAMPLE_V of
+    reset_output.
+    """
     for attempt, span in enumerate(SPANS):
         # round to 10 uVppd, so the amplitudes that the deck echoes read back exactly
         amplitudes = {shape: [round(factor * predictions[shape], 5) for factor in span] for shape in predictions}
@@ -60,7 +61,7 @@ def transistor_runs(setting, code, predictions):
             f"{receiver.SHAPES[shape]} " + " ".join(f"{value*1e3:.1f}" for value in amplitudes[shape])
             for shape in amplitudes) + " mVppd", flush=True)
         try:
-            return transistor_thresholds(setting, code, amplitudes)
+            return transistor_thresholds(setting, code, amplitudes, reset_output, SAME_SAMPLE_V)
         except MeasureError as error:
             if attempt == len(SPANS) - 1 or "bracket" not in str(error):
                 raise
@@ -90,7 +91,7 @@ def main():
         figures = blocks.figures
         models = {shape: chain.threshold(shape) for shape in receiver.SHAPES}
         formula = receiver.formula_threshold(figures["replica_vd"], figures["a1"], figures["a2"])
-        measured = transistor_runs(setting, code, models) if transistors else None
+        measured = transistor_runs(setting, code, models, calibration["reset_output"]) if transistors else None
         errors = {shape: error_pct(models[shape], measured[shape].mvppd) for shape in models} if measured else {}
         tau, tau_spread = receiver.filter_tau(blocks.filter_points)
 

@@ -7,7 +7,6 @@ import shutil
 import stat
 import subprocess
 import sys
-import types
 from pathlib import Path
 
 import numpy as np
@@ -285,23 +284,21 @@ class Result:
 
 
 def fake_threshold(monkeypatch, behaviour):
-    module = types.ModuleType("measure.threshold")
-    module.transistor_thresholds = behaviour
-    monkeypatch.setitem(sys.modules, "measure.threshold", module)
+    monkeypatch.setattr(bench, "transistor_thresholds", behaviour)
 
 
 def test_transistor_runs_bracket_and_retry(monkeypatch):
     print("model: amplitudes at 0.85, 1 and 1.15 times the model, then one wider retry")
     calls = []
 
-    def behaviour(setting, code, amplitudes):
+    def behaviour(setting, code, amplitudes, reset_output, limit):
         calls.append(amplitudes)
         if len(calls) == 1:
             raise MeasureError("the amplitudes do not bracket the threshold")
         return {0: Result(60.0), 1: Result(90.0)}
 
     fake_threshold(monkeypatch, behaviour)
-    found = bench.transistor_runs(None, 15, {0: 0.050, 1: 0.080})
+    found = bench.transistor_runs(None, 15, {0: 0.050, 1: 0.080}, 0.0)
     assert found[1].mvppd == 90.0
     assert calls[0][0] == pytest.approx([0.0425, 0.050, 0.0575])
     assert calls[1][1] == pytest.approx([0.048, 0.080, 0.112])
@@ -311,30 +308,37 @@ def test_transistor_runs_round_and_fail_at_once(monkeypatch):
     print("model: amplitudes go out rounded to 10 uVppd, and a failed run is not retried")
     calls = []
 
-    def behaviour(setting, code, amplitudes):
+    def behaviour(setting, code, amplitudes, reset_output, limit):
         calls.append(amplitudes)
         raise MeasureError("threshold.log: ngspice exit code 1")
 
     fake_threshold(monkeypatch, behaviour)
     with pytest.raises(MeasureError):
-        bench.transistor_runs(None, 15, {0: 0.0627834, 1: 0.0887153})
+        bench.transistor_runs(None, 15, {0: 0.0627834, 1: 0.0887153}, 0.0)
     assert len(calls) == 1
     assert calls[0][1] == [0.07541, 0.08872, 0.10202]
 
 
 def test_transistor_runs_fail_after_retry(monkeypatch):
-    def behaviour(setting, code, amplitudes):
+    def behaviour(setting, code, amplitudes, reset_output, limit):
         raise MeasureError("the amplitudes do not bracket the threshold")
 
     fake_threshold(monkeypatch, behaviour)
     with pytest.raises(MeasureError):
-        bench.transistor_runs(None, 15, {0: 0.050, 1: 0.080})
+        bench.transistor_runs(None, 15, {0: 0.050, 1: 0.080}, 0.0)
 
 
-def test_transistor_runs_without_measurement_fail(monkeypatch):
-    monkeypatch.setitem(sys.modules, "measure.threshold", None)
-    with pytest.raises(MeasureError):
-        bench.transistor_runs(None, 15, {0: 0.050, 1: 0.080})
+def test_transistor_runs_pass_the_calibration(monkeypatch):
+    print("model: the transistor runs get the calibration's reset output and the bench's own limit")
+    calls = []
+
+    def behaviour(setting, code, amplitudes, reset_output, limit):
+        calls.append((reset_output, limit))
+        return {0: Result(60.0), 1: Result(90.0)}
+
+    fake_threshold(monkeypatch, behaviour)
+    bench.transistor_runs(None, 15, {0: 0.050, 1: 0.080}, -1.5e-4)
+    assert calls == [(-1.5e-4, bench.SAME_SAMPLE_V)]
 
 
 def test_error_pct_both_ways():

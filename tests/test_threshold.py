@@ -10,11 +10,19 @@ import pytest
 
 from measure.calibrated import Setting
 from measure.tables import MeasureError
-from measure.threshold import (CHECK_START, DEFAULT_AMPLITUDES, FINAL_START, RUN_END, crossing, given_amplitudes, least,
-                               parse_runs, settled_figure, transistor_thresholds)
+from measure.threshold import (CHECK_START, FINAL_START, RUN_END, crossing, least, parse_runs, settled_figure,
+                               transistor_thresholds as measure_thresholds)
 
 CASES = Path(__file__).parent / "cases" / "threshold"
 RUNS = [(0, 0.05), (0, 0.065), (0, 0.08), (1, 0.06), (1, 0.08), (1, 0.1)]
+AMPLITUDES = {0: [0.050, 0.065, 0.080], 1: [0.060, 0.080, 0.100]}
+# The reset-state output that the canned log prints, and the same-sample limit of the model bench
+RESET_OUTPUT = -1.2345e-4
+LIMIT = 20e-6
+
+
+def transistor_thresholds(setting, code, amplitudes, reset_output=RESET_OUTPUT, limit=LIMIT):
+    return measure_thresholds(setting, code, amplitudes, reset_output, limit)
 
 
 def square_law(zero, slope=6.0):
@@ -185,7 +193,7 @@ def fake_spice(tmp_path, monkeypatch):
 
 def test_whole_call(fake_spice):
     print("threshold: whole call on the fake ngspice gives both zeros of its square law")
-    found = transistor_thresholds(fake_spice, 15, DEFAULT_AMPLITUDES)
+    found = transistor_thresholds(fake_spice, 15, AMPLITUDES)
     assert found[0].mvppd == pytest.approx(58.8, abs=1e-6)
     assert found[1].mvppd == pytest.approx(82.2, abs=1e-6)
     assert [amplitude for amplitude, _ in found[1].points] == [0.06, 0.08, 0.1]
@@ -198,45 +206,62 @@ def write_log(tmp_path, monkeypatch, text):
     monkeypatch.setenv("THRESHOLD_LOG", str(path))
 
 
-@pytest.mark.parametrize("case", ["no supply", "garbled supply", "error line", "run missing", "other code"])
+@pytest.mark.parametrize("case", ["no supply", "garbled supply", "no reset output", "garbled reset output",
+                                  "error line", "run missing", "other code"])
 def test_whole_call_bad_log_fails(fake_spice, tmp_path, monkeypatch, case):
     print(f"threshold: whole call with {case} must fail")
     text = {"no supply": LOG.replace("supply = 1.8000000000e+00\n", ""),
             "garbled supply": LOG.replace("supply = 1.8000000000e+00", "supply = 1.8.0"),
+            "no reset output": LOG.replace("reset_output = -1.2345000000000000e-04\n", ""),
+            "garbled reset output": LOG.replace("reset_output = -1.2345000000000000e-04",
+                                                "reset_output = -1.2345000000000000e-04 V"),
             "error line": "Error: no such vector xdut.env\n" + LOG,
             "run missing": LOG.replace("threshold_run 2 0 0.08 15\n", ""),
             "other code": LOG}[case]
     write_log(tmp_path, monkeypatch, text)
     with pytest.raises(MeasureError):
-        transistor_thresholds(fake_spice, 16 if case == "other code" else 15, DEFAULT_AMPLITUDES)
+        transistor_thresholds(fake_spice, 16 if case == "other code" else 15, AMPLITUDES)
+
+
+@pytest.mark.parametrize("calibration", [RESET_OUTPUT + 21e-6, RESET_OUTPUT - 21e-6, -RESET_OUTPUT])
+def test_other_sample_fails(fake_spice, calibration):
+    print(f"threshold: a calibration at {calibration*1e6:.1f} uV against the run's -123.45 uV must fail")
+    with pytest.raises(MeasureError, match="different samples"):
+        transistor_thresholds(fake_spice, 15, AMPLITUDES, reset_output=calibration)
+
+
+@pytest.mark.parametrize("calibration", [RESET_OUTPUT + 19e-6, RESET_OUTPUT - 19e-6])
+def test_same_sample_within_limit(fake_spice, calibration):
+    found = transistor_thresholds(fake_spice, 15, AMPLITUDES, reset_output=calibration)
+    assert found[0].mvppd == pytest.approx(58.8, abs=1e-6)
 
 
 def test_whole_call_garbled_trace_fails(fake_spice, monkeypatch):
     print("threshold: a trace with a word in it must fail")
-    original = transistor_thresholds.__globals__["read_columns"]
+    original = measure_thresholds.__globals__["read_columns"]
 
     def garbled(path, count):
         if path.name == "threshold_4.txt":
             path.write_text(path.read_text().replace("e-", "x-", 1))
         return original(path, count)
 
-    monkeypatch.setitem(transistor_thresholds.__globals__, "read_columns", garbled)
+    monkeypatch.setitem(measure_thresholds.__globals__, "read_columns", garbled)
     with pytest.raises(MeasureError, match="not a number"):
-        transistor_thresholds(fake_spice, 15, DEFAULT_AMPLITUDES)
+        transistor_thresholds(fake_spice, 15, AMPLITUDES)
 
 
 def test_whole_call_missing_trace_fails(fake_spice, monkeypatch):
     print("threshold: a run that wrote no trace must fail")
-    original = transistor_thresholds.__globals__["read_columns"]
+    original = measure_thresholds.__globals__["read_columns"]
 
     def missing(path, count):
         if path.name == "threshold_1.txt":
             path.unlink()
         return original(path, count)
 
-    monkeypatch.setitem(transistor_thresholds.__globals__, "read_columns", missing)
+    monkeypatch.setitem(measure_thresholds.__globals__, "read_columns", missing)
     with pytest.raises(MeasureError, match="missing"):
-        transistor_thresholds(fake_spice, 15, DEFAULT_AMPLITUDES)
+        transistor_thresholds(fake_spice, 15, AMPLITUDES)
 
 
 @pytest.mark.parametrize("amplitudes", [{}, {2: [0.05, 0.06]}, {0: [0.05]}, {0: [0.05, float("nan")]},
@@ -249,24 +274,11 @@ def test_bad_amplitudes_fail(fake_spice, amplitudes):
 @pytest.mark.parametrize("code", [-1, 32, 15.0, "15"])
 def test_bad_code_fails(fake_spice, code):
     with pytest.raises(MeasureError):
-        transistor_thresholds(fake_spice, code, DEFAULT_AMPLITUDES)
+        transistor_thresholds(fake_spice, code, AMPLITUDES)
 
 
 def test_no_spice_fails(fake_spice, monkeypatch):
     print("threshold: no ngspice on the path must fail")
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(MeasureError, match="not found"):
-        transistor_thresholds(fake_spice, 15, DEFAULT_AMPLITUDES)
-
-
-def test_given_amplitudes():
-    print("threshold: amplitudes from the environment replace the defaults of their shape")
-    assert given_amplitudes({}) == DEFAULT_AMPLITUDES
-    found = given_amplitudes({"SIGNOFF_SINE": "0.07:0.09:0.11"})
-    assert found == {0: DEFAULT_AMPLITUDES[0], 1: [0.07, 0.09, 0.11]}
-
-
-@pytest.mark.parametrize("text", ["0.07,0.09", "0.07::0.09", "seventy"])
-def test_garbled_given_amplitudes_fail(text):
-    with pytest.raises(MeasureError):
-        given_amplitudes({"SIGNOFF_TRAPEZOID": text})
+        transistor_thresholds(fake_spice, 15, AMPLITUDES)
