@@ -1044,3 +1044,5 @@ it. ngspice adds a positive step to each accepted time point, so the measurement
 increase, which at full precision only a garbled trace can hold. The wake trace grew from 12.9 to 17.2 MB. The rerun of that case here (``signoff sim
 signoff/wakerx.toml wake --corner ff_hot --samples 2 --at cmsel=0.5 --at vppd=0.04 -j 4``) printed the figures
 of before: no wake, ENV 1.0653 V and ENVREF 1.1011 V.
+The CI run of commit f736c94, which also holds the transistor threshold runs to the calibration's sample, passed
+here in 26 min 17 s of wall time with the figures of the run of 07de2a8.

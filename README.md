@@ -22,7 +22,7 @@ over temperature. The detect threshold follows 1/gm, so this is what holds the t
 ## Results
 
 The figures below come from the CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25) of
-commit 07de2a8, whose circuits and benches are the ones described here. The preamplifier and its trim DAC are
+commit f736c94, whose circuits and benches are the ones described here. The preamplifier and its trim DAC are
 simulated from their extracted layout, and the bias cell, gain stage, envelope detector and comparator from their
 schematics with estimated wire loads. Rows with samples run ten mismatch samples (three for the start-up code) at
 each corner and common mode. Both sign-off runs ended with `SIGNOFF OPEN`: every row that failed is listed in
@@ -93,10 +93,12 @@ the model is within 1.9 % of them. The full table and plot are in `doc/datasheet
 
 ## Run times
 
-The whole of `bash .ci/run` took 29 min 8 s of wall time and 209 min of CPU time on 8 cores in the same CI run,
-which runs both configurations at once. The receiver's rows are run in the order in which they are written, so
-its configuration lists the longest project rows first. From the run folders' times, the wake bench took about
-52 % of the CPU time, the offset and PSRR benches 29 %, the start-up bench 12 % and the model bench 4 %.
+The whole of `bash .ci/run` took 26 min 17 s of wall time on 8 cores in the same CI run, which runs both
+configurations at once; its CPU time was not measured. The CI run of commit 07de2a8, with the same benches less
+the full-precision traces and the threshold runs' reset-state check, took 29 min 8 s and 209 min of CPU time.
+The receiver's rows are run in the order in which they are written, so its configuration lists the longest
+project rows first. From the run folders' times of the run of 07de2a8, the wake bench took about 52 % of the
+CPU time, the offset and PSRR benches 29 %, the start-up bench 12 % and the model bench 4 %.
 
 ## Using it
 

@@ -47,7 +47,7 @@ leave out are listed in `doc/crossings.rst`.
 ## Electrical characteristics
 
 The figures below are the worst over the common modes and mismatch samples that each row runs, from the CI run
-of commit 07de2a8 (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
+of commit f736c94 (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
 another run. In the source column, *extracted* means that the preamplifier and its trim DAC were simulated from
 their extracted layout while the bias cell, gain stage, envelope detector and comparator were simulated from
 their schematics with estimated wire loads. *Model* figures come from the Python model in `model/`, whose
@@ -101,7 +101,7 @@ calibrated code with steady bursts and interpolated between three amplitudes. *M
 response and the envelope filter, and samples the result at the four clock phases. Both come from
 `signoff sim signoff/wakerx.toml model --corner tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1` at commit
 1292e9e, without mismatch. The model agrees with the transistors within 1.9 % everywhere, against the 10 %
-limit. The CI run of commit 07de2a8 repeats the cmsel 0 rows of this table with the same figures.
+limit. The CI run of commit f736c94 repeats the cmsel 0 rows of this table with the same figures.
 
 | Corner | cmsel | Trapezoid, transistors | Trapezoid, model | Sine, transistors | Sine, model |
 |---|---|---|---|---|---|
@@ -189,7 +189,7 @@ return to their reset values at once (the reset test applies pulses as short as 
 The controller `wake_ctrl` (SystemVerilog, `rtl/wake_ctrl.sv`) was taken through the kit's stock OpenROAD flow on
 the sky130_fd_sc_hd library, routed, and timed at the slow and fast library corners with a 5 % derate
 (`signoff sim signoff/wakerx.toml flow` at commit 1292e9e, and the same figures in the CI run of commit
-07de2a8). Its search registers are clock-gated while the
+f736c94). Its search registers are clock-gated while the
 receiver listens, so only the wake filter and the synchronizer run then.
 
 | Quantity | Figure | Limit |
