@@ -3,7 +3,9 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl layout test wake-tt logic flow signoff plots clean
+JOBS ?= 2
+
+.PHONY: all rtl layout test wake-tt logic flow signoff plots step-check clean
 
 all: rtl layout
 
@@ -27,9 +29,16 @@ layout:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-# Receiver at one corner
-wake-tt: rtl
-	signoff sim signoff/wakerx.toml wake --corner $(CORNER) --at cmsel=0.5 --at vppd=0.1
+# One wake run at one corner without mismatch, 100 mVppd trapezoid at mid-rail
+# signoff sim judges every wake row at this one setting, so its exit status means nothing here; the run's own
+# figures are printed from its folder, and a run that gave none fails.
+WAKE_RUN = build/wake-$(CORNER)
+wake-tt: all
+	@echo "wake: one run at $(CORNER), 100 mVppd at mid-rail (about a minute; log in $(WAKE_RUN).log)"
+	@signoff sim signoff/wakerx.toml wake --corner $(CORNER) --samples 0 --at cmsel=0.5 --at vppd=0.1 \
+		--at shape=0 --at shift=0 --at ripple=0 --at cmstep=0 -j 1 --out $(WAKE_RUN) > $(WAKE_RUN).log 2>&1 || true
+	@grep -hE '^(wake_ns|wake_count|cal_cycles|idle_ua) = ' $(WAKE_RUN)/spec/wake/*/post.log \
+		|| (tail -20 $(WAKE_RUN).log; echo "wake: the run gave no figures"; exit 1)
 
 # Controller testbenches, and its place and route with timing and power
 logic:
@@ -41,6 +50,30 @@ flow:
 # Whole sign-off
 signoff: rtl
 	signoff run signoff/wakerx.toml
+
+# Time step of the benches with the controller: each case at the bench's largest step and at half of it, and at
+# a fine step with ngspice's truncation tolerance of 1 for XSPICE devices; every figure must agree with the
+# finest run of its case. Several minutes of JOBS cores.
+STEP_RUN = build/step
+IDLE = --at shape=0 --at shift=0 --at ripple=0 --at cmstep=0
+
+# name, bench, corner, samples, settings, fine step
+define step_case
+	-signoff sim signoff/wakerx.toml $(2) --corner $(3) --samples $(4) $(5) --at tmax=200p,400p --at truncation=7 \
+		-j $(JOBS) --out $(STEP_RUN)/$(1) > $(STEP_RUN)/$(1).log 2>&1
+	-signoff sim signoff/wakerx.toml $(2) --corner $(3) --samples $(4) $(5) --at tmax=$(6) --at truncation=1 \
+		-j $(JOBS) --out $(STEP_RUN)/$(1)-fine > $(STEP_RUN)/$(1)-fine.log 2>&1
+endef
+
+step-check: all
+	mkdir -p $(STEP_RUN)
+	$(call step_case,sine,wake,ss_cold,4,$(IDLE) --at cmsel=0 --at vppd=0.1 --at shape=1,50p)
+	$(call step_case,quiet,wake,ff_hot,2,$(IDLE) --at cmsel=1 --at vppd=0.04,50p)
+	$(call step_case,ripple,wake,ff_hot,0,$(IDLE) --at cmsel=0 --at vppd=0 --at ripple=0.05 --at shift=2.5n,50p)
+	$(call step_case,cmstep,wake,tt,0,$(IDLE) --at cmsel=0.25 --at vppd=0 --at cmstep=0.2,50p)
+	$(call step_case,startup,startup,tt,3,,100p)
+	$(call step_case,calibration,offset,ss_cold,4,--at cmsel=0,100p)
+	$(PYTHON) -m measure.step_compare $(STEP_RUN)/*/
 
 # Datasheet plots: simulations in build/plots, the offset plot from the last signoff run
 plots: rtl

@@ -44,7 +44,7 @@ set num_threads=1
 * under 1e-15 s, which ngspice's default of 11 digits prints as a repeated time
 set numdgt=16
 save v(xdut.xenv.pg) v(xdut.xenv.rmid) v(xdut.xenv.cmid) v(mark)
-tran 1n $&run_end
+tran 1n $&run_end 0 1n
 let balance_mv = 1e3*(v(xdut.xenv.rmid)[length(v(mark)) - 1] - v(xdut.xenv.cmid)[length(v(mark)) - 1])
 print balance_mv
 wrdata balance_step.txt v(xdut.xenv.pg) v(mark)

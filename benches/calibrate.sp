@@ -3,6 +3,11 @@ Receiver start-up calibration by its own controller and comparator
 .param release=50n
 .csparam run_end=560n
 .csparam supply={vdd}
+* Largest time step, and the truncation tolerance for the controller's XSPICE devices (doc/benches.rst)
+.param tmax=400p
+.param truncation=7
+.csparam max_step={tmax}
+.csparam truncation_value={truncation}
 
 * supply with its source impedance
 Vsup vsup 0 {vdd}
@@ -53,8 +58,9 @@ Cfail CAL_FAIL 0 10f
 
 .control
 set num_threads=1
+set xtrtol=$&truncation_value
 save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done) v(cal_fail) v(xdut.c2p) v(xdut.c2n)
-tran 200p $&run_end
+tran $&max_step $&run_end 0 $&max_step
 let last = length(v(trim0)) - 1
 let level = $&supply/2
 let trim_code = 16*(v(trim4)[last] gt level) + 8*(v(trim3)[last] gt level)

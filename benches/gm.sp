@@ -89,7 +89,7 @@ foreach side 0 1
   let cmset = 0.15 + $side*($vddstr/2 - 0.15)
   set cmstr = "$&cmset"
   alter vcm = $&cmset
-  tran 0.1n 180n
+  tran 0.1n 180n 0 0.1n
   let vsd_cpp = v(xdut.up) - v(o1p)
   let vsd_cpn = v(xdut.un) - v(o1n)
   let vds_cnp = v(o1p) - v(xdut.fp)

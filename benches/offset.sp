@@ -2,6 +2,9 @@ Receiver offset at the code of its own calibration
 .param ith=6.8u
 .param code=16
 .csparam code_value={code}
+* nominal 1 leaves out the search and the untrimmed point, for the gains of the corner without mismatch
+.param nominal=0
+.csparam nominal_run={nominal}
 
 * supply with its source impedance
 Vsup vsup 0 {vdd}
@@ -53,53 +56,55 @@ let reset_output = v(xdut.c2p) - v(xdut.c2n)
 print reset_output
 
 * search in the controller's order with an ideal sign, inputs shorted
-alter vhshort dc = $vddv
-alter vhcalsel dc = $vddv
-alter vhhalf dc = $vddv
-set search = 0
-set pos = 4
-repeat 5
-  let trial = $search + 2^$pos
-  set trialv = "$&trial"
-  let level0 = (floor(trial/1) - 2*floor(trial/2))*$vddv
-  let level1 = (floor(trial/2) - 2*floor(trial/4))*$vddv
-  let level2 = (floor(trial/4) - 2*floor(trial/8))*$vddv
-  let level3 = (floor(trial/8) - 2*floor(trial/16))*$vddv
-  let level4 = (floor(trial/16) - 2*floor(trial/32))*$vddv
-  alter vh0 dc = $&level0
-  alter vh1 dc = $&level1
-  alter vh2 dc = $&level2
-  alter vh3 dc = $&level3
-  alter vh4 dc = $&level4
-  op
-  let decision = v(xdut.c2p) - v(xdut.c2n)
-  if decision lt 0
-    set search = "$trialv"
+if nominal_run = 0
+  alter vhshort dc = $vddv
+  alter vhcalsel dc = $vddv
+  alter vhhalf dc = $vddv
+  set search = 0
+  set pos = 4
+  repeat 5
+    let trial = $search + 2^$pos
+    set trialv = "$&trial"
+    let level0 = (floor(trial/1) - 2*floor(trial/2))*$vddv
+    let level1 = (floor(trial/2) - 2*floor(trial/4))*$vddv
+    let level2 = (floor(trial/4) - 2*floor(trial/8))*$vddv
+    let level3 = (floor(trial/8) - 2*floor(trial/16))*$vddv
+    let level4 = (floor(trial/16) - 2*floor(trial/32))*$vddv
+    alter vh0 dc = $&level0
+    alter vh1 dc = $&level1
+    alter vh2 dc = $&level2
+    alter vh3 dc = $&level3
+    alter vh4 dc = $&level4
+    op
+    let decision = v(xdut.c2p) - v(xdut.c2n)
+    if decision lt 0
+      set search = "$trialv"
+    end
+    let nextpos = $pos - 1
+    set pos = "$&nextpos"
   end
-  let nextpos = $pos - 1
-  set pos = "$&nextpos"
-end
-echo "search_code = $search"
+  echo "search_code = $search"
 
 * untrimmed: code 10000 with the half step on gives zero DAC current
-alter vh4 dc = $vddv
-alter vh3 dc = 0
-alter vh2 dc = 0
-alter vh1 dc = 0
-alter vh0 dc = 0
-alter vhshort dc = 0
-alter vhcalsel dc = 0
-op
-let out = v(xdut.c2p) - v(xdut.c2n)
-let linecm = v(cm)
-set outs = "$&out"
-set cms = "$&linecm"
-alter @vdp[acmag] = 1
-ac lin 1 1k 1k
-let small = real((v(xdut.c2p) - v(xdut.c2n)) / (v(inp) - v(inn)))
-set smalls = "$&small"
-alter @vdp[acmag] = 0
-echo "point untrimmed $cms $outs $smalls"
+  alter vh4 dc = $vddv
+  alter vh3 dc = 0
+  alter vh2 dc = 0
+  alter vh1 dc = 0
+  alter vh0 dc = 0
+  alter vhshort dc = 0
+  alter vhcalsel dc = 0
+  op
+  let out = v(xdut.c2p) - v(xdut.c2n)
+  let linecm = v(cm)
+  set outs = "$&out"
+  set cms = "$&linecm"
+  alter @vdp[acmag] = 1
+  ac lin 1 1k 1k
+  let small = real((v(xdut.c2p) - v(xdut.c2n)) / (v(inp) - v(inn)))
+  set smalls = "$&small"
+  alter @vdp[acmag] = 0
+  echo "point untrimmed $cms $outs $smalls"
+end
 
 * apply the calibrated code with the half step off
 let level0 = (floor(code_value/1) - 2*floor(code_value/2))*$vddv

@@ -96,7 +96,7 @@ foreach point 0 40 45 50 55 60 65 70
 end
 
 * common-mode step 0.25 V to 0.85 V and back, through the hand-over band
-tran 0.2n 500n
+tran 0.2n 500n 0 0.2n
 let vod = (v(o1p) - v(o1n))*1000
 let ocm = (v(o1p) + v(o1n))/2*1000
 meas tran vod_final avg vod from=280n to=300n

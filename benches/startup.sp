@@ -8,6 +8,11 @@ Wake receiver power-up, bias settling and calibration after reset release
 .csparam release={ramp_start + ramp_time + 2u}
 .csparam recal={ramp_start + ramp_time + 2u + 1.5u}
 .csparam run_end={ramp_start + ramp_time + 2u + 1.5u + 700n}
+* Largest time step, and the truncation tolerance for the controller's XSPICE devices (doc/benches.rst)
+.param tmax=400p
+.param truncation=7
+.csparam max_step={tmax}
+.csparam truncation_value={truncation}
 
 * Ramp the supply through its source impedance
 Vsup vsup 0 PWL(0 0 {ramp_start} 0 {ramp_start + ramp_time} {vdd})
@@ -93,9 +98,10 @@ set num_threads=1
 * Write every number with 17 significant digits: the step after a breakpoint can be
 * under 1e-15 s, which ngspice's default of 11 digits prints as a repeated time
 set numdgt=16
+set xtrtol=$&truncation_value
 save v(vsup) v(rstn) v(cal_done) v(cal_fail) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + i(vpr_nbc) i(vpr_nbp) i(vpr_pbc) i(vpr_pbp)
-tran 100p $&run_end
+tran $&max_step $&run_end 0 $&max_step
 
 * Find both reset releases and the ends of both calibrations
 let half_supply = v(vsup)[length(v(vsup)) - 1] / 2

@@ -100,7 +100,7 @@ while run < length(amplitudes)
   alterparam shape = $&form
   alterparam vppd = $&amplitude
   reset
-  tran $&max_step $&run_end
+  tran $&max_step $&run_end 0 $&max_step
   wrdata threshold_{$&run}.txt v(clk) v(xdut.env) v(xdut.envref)
   let level = $&supply/2
   let applied = 16*(v(trim4)[0] gt level) + 8*(v(trim3)[0] gt level) + 4*(v(trim2)[0] gt level)

@@ -8,10 +8,16 @@ Wake receiver and controller, 25 MHz burst on the line
 .param cmstep=0
 * Threshold current into ITH, to be matched to the envelope detector's R_T
 .param ith=6.8u
+* Largest time step, and the truncation tolerance that ngspice would otherwise cut to 1 for the controller's
+* XSPICE devices; both were held against halved steps (doc/benches.rst)
+.param tmax=400p
+.param truncation=7
 .param tburst={800n + shift}
 .param trapezoid={vppd/4*(1-shape)}
 .param sine={vppd/4*shape}
 .csparam run_end={tburst + (vppd >= 0.07 ? 450n : 2u)}
+.csparam max_step={tmax}
+.csparam truncation_value={truncation}
 
 * Supply with its source impedance and a 10 MHz square ripple
 Vsup vsup 0 {vdd}
@@ -91,10 +97,18 @@ set num_threads=1
 * Write every number with 17 significant digits: the step after a breakpoint can be
 * under 1e-15 s, which ngspice's default of 11 digits prints as a repeated time
 set numdgt=16
-save v(vsup) v(burst) v(rstn) v(calsel) v(cal_done) v(cal_fail) v(wake)
+set xtrtol=$&truncation_value
+save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vsup) v(burst) v(rstn) v(calsel) v(cal_done) v(cal_fail) v(wake)
 + i(vsup) i(vibias) i(vith)
 + v(xdut.o2p) v(xdut.o2n) v(xdut.env) v(xdut.envref) v(xdut.c2p) v(xdut.c2n)
-tran 100p $&run_end
+tran $&max_step $&run_end 0 $&max_step
+
+* trim code at the end of the run
+let last = length(v(trim0)) - 1
+let level = v(vsup)[0]/2
+let trim_code = 16*(v(trim4)[last] gt level) + 8*(v(trim3)[last] gt level)
++ + 4*(v(trim2)[last] gt level) + 2*(v(trim1)[last] gt level) + (v(trim0)[last] gt level)
+print trim_code
 set wr_vecnames
 set wr_singlescale
 wrdata wake_traces.txt v(vsup) v(burst) v(rstn) v(calsel) v(cal_done) v(cal_fail) v(wake)

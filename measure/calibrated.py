@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -15,8 +16,10 @@ FAULTS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted 
                     r"no such (vector|command)|unable to open|undefined parameter|mismatched|"
                     r"not a valid .* line|too (few|many) parameters", re.I | re.M)
 
-# Largest change of the reset-state output between two runs of one sample
-SAME_SAMPLE_V = 1e-6
+# Largest change of the reset-state output between two runs of one sample. A transient's operating point and a
+# plain one of the same sample differ by up to 2.2 uV (fs and tt without mismatch), while ten mismatch samples at
+# tt lie at least 53 uV apart.
+SAME_SAMPLE_V = 20e-6
 
 
 class Setting:
@@ -38,6 +41,9 @@ class Setting:
         for path in (self.folder, self.header, self.netlist):
             if not path.exists():
                 raise MeasureError(f"{path}: missing")
+        # a run's own time-step settings for the calibration transient, as the step checks give them
+        self.step = {name: environment[f"SIGNOFF_{name.upper()}"] for name in ("tmax", "truncation")
+                     if environment.get(f"SIGNOFF_{name.upper()}")}
 
 
 def compose(template, setting, params):
@@ -58,6 +64,7 @@ def run_spice(text, name, folder, minutes=10):
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(text)
     print(f"{name}: running ngspice", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         with open(log, "w") as output:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
@@ -66,6 +73,9 @@ def run_spice(text, name, folder, minutes=10):
         raise MeasureError("ngspice not found")
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{log}: no end within {minutes} minutes")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{name}: ngspice used {used:.1f} s of CPU", flush=True)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise MeasureError(f"{log}: ngspice exit code {done.returncode}")
@@ -96,7 +106,7 @@ def calibrate(setting):
     link = setting.folder / CONTROLLER.name
     link.unlink(missing_ok=True)
     link.symlink_to(CONTROLLER)
-    text = compose(ROOT / "benches" / "calibrate.sp", setting, {})
+    text = compose(ROOT / "benches" / "calibrate.sp", setting, setting.step)
     found = values(run_spice(text, "calibrate", setting.folder), ["trim_code", "cal_done", "cal_fail", "reset_output"])
     if found["cal_done"] != 1:
         raise MeasureError("the calibration did not finish within the transient")

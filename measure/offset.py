@@ -4,7 +4,7 @@ import math
 import re
 import sys
 
-from measure.calibrated import NUMBER, Setting, run_at_code
+from measure.calibrated import NUMBER, ROOT, Setting, compose, run_at_code, run_spice
 from measure.tables import MeasureError
 
 # Least differential gain to the comparator input that makes an offset readable
@@ -18,18 +18,38 @@ def input_offset(output, gain):
     return -output / gain
 
 
-def points(text):
-    """The untrimmed point and the three trimmed ones as (common mode, output, gain)."""
+def points(text, untrimmed=1):
+    """The untrimmed points and the three trimmed ones as (common mode, output, gain)."""
     found = {"untrimmed": [], "trimmed": []}
     for kind, *numbers in re.findall(rf"(?m)^point (untrimmed|trimmed) ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$", text):
         found[kind].append(tuple(float(number) for number in numbers))
-    if len(found["untrimmed"]) != 1 or len(found["trimmed"]) != 3:
-        raise MeasureError(f"{len(found['untrimmed'])} untrimmed and {len(found['trimmed'])} trimmed points, 1 and 3 expected")
-    return found["untrimmed"][0], found["trimmed"]
+    if len(found["untrimmed"]) != untrimmed or len(found["trimmed"]) != 3:
+        raise MeasureError(f"{len(found['untrimmed'])} untrimmed and {len(found['trimmed'])} trimmed points, "
+                           f"{untrimmed} and 3 expected")
+    return found["untrimmed"], found["trimmed"]
 
 
 def worst(offsets):
     return max(abs(value) for value in offsets)
+
+
+def nominal_gains(setting, code):
+    """Gains at the three common modes of the same corner and code with the kit's mismatch off."""
+    text = compose(ROOT / "benches" / "offset.sp", setting, {"code": code, "nominal": 1, "MC_MM_SWITCH": 0})
+    _, trimmed = points(run_spice(text, "offset_nominal", setting.folder), untrimmed=0)
+    return trimmed
+
+
+def gain_ratios(trimmed, nominal):
+    """Each common mode's gain over the corner's gain without mismatch there."""
+    ratios = []
+    for (linecm, _, gain), (nominal_cm, _, nominal_gain) in zip(trimmed, nominal):
+        if not math.isclose(linecm, nominal_cm, abs_tol=1e-6):
+            raise MeasureError(f"gain at {linecm:.4f} V against the nominal one at {nominal_cm:.4f} V")
+        if not (math.isfinite(gain) and math.isfinite(nominal_gain)) or abs(nominal_gain) < MIN_GAIN:
+            raise MeasureError(f"no gain ratio from {gain} and {nominal_gain} at {linecm:.3f} V")
+        ratios.append(gain / nominal_gain)
+    return ratios
 
 
 def main():
@@ -37,19 +57,21 @@ def main():
         setting = Setting()
         code, text, held, shift = run_at_code(setting, "offset", ["search_code"])
         untrimmed, trimmed = points(text)
-        raw = input_offset(*untrimmed[1:])
+        raw = input_offset(*untrimmed[0][1:])
         offsets = [input_offset(*point[1:]) for point in trimmed]
+        ratios = gain_ratios(trimmed, nominal_gains(setting, code))
     except MeasureError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
-    for (linecm, _, gain), value in zip(trimmed, offsets):
-        print(f"offset: {value*1e3:+.3f} mV at {linecm:.3f} V, gain {gain:.2f}")
+    for (linecm, _, gain), value, ratio in zip(trimmed, offsets, ratios):
+        print(f"offset: {value*1e3:+.3f} mV at {linecm:.3f} V, gain {gain:.2f}, {ratio:.3f} of the gain without mismatch")
     print(f"sample_shift_uv = {shift*1e6:.3f}")
     print(f"trim_code = {code}")
     print(f"search_code = {round(held['search_code'])}")
     print(f"code_diff = {code - round(held['search_code'])}")
     print(f"vos_raw_mv = {abs(raw)*1e3:.3f}")
     print(f"vos_trim_mv = {worst(offsets)*1e3:.3f}")
+    print(f"gain_ratio = {min(ratios):.4f}")
     return 0
 
 

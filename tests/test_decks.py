@@ -44,3 +44,33 @@ def test_digits_reader():
     assert digits_before_first_write("set numdgt=8\ntran 1n 1u\nwrdata a.txt v(a)\n") == 8
     with pytest.raises(AssertionError):
         digits_before_first_write("tran 1n 1u\n")
+
+
+def decks():
+    return sorted(ROOT.glob("benches/*.sp")) + sorted(ROOT.glob("model/*.sp"))
+
+
+def transients(text):
+    # Each tran line's arguments, continuation lines joined
+    return [line.split()[1:] for line in text.splitlines() if re.match(r"\s*tran\s", line)]
+
+
+@pytest.mark.parametrize("deck", decks(), ids=lambda deck: deck.name)
+def test_transients_name_their_largest_step(deck):
+    # tran TSTEP TSTOP TSTART TMAX: without TMAX ngspice picks one from the other arguments
+    for arguments in transients(deck.read_text()):
+        assert len(arguments) >= 4, f"{deck.name}: tran {' '.join(arguments)}"
+
+
+@pytest.mark.parametrize("deck", decks(), ids=lambda deck: deck.name)
+def test_xspice_decks_set_their_truncation_tolerance(deck):
+    # ngspice cuts trtol to 1 for a circuit with XSPICE devices unless xtrtol is set before the transient
+    text = deck.read_text()
+    if not re.search(r"^A\w+\s", text, re.M) or not transients(text):
+        return
+    before = text[:re.search(r"^\s*tran\s", text, re.M).start()]
+    assert re.search(r"^\s*set\s+xtrtol\s*=", before, re.M), deck.name
+
+
+def test_transient_reader():
+    assert transients("tran 100p 1u 0 100p\n  tran $&a $&b\n* tran 1n\n") == [["100p", "1u", "0", "100p"], ["$&a", "$&b"]]

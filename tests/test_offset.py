@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from measure.offset import input_offset, points, worst
+from measure.calibrated import same_sample
+from measure.offset import gain_ratios, input_offset, points, worst
 from measure.tables import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -18,6 +19,13 @@ CALIBRATION_LOG = """trim_code = 1.6000000000e+01
 cal_done = 1.0000000000e+00
 cal_fail = 0.0000000000e+00
 reset_output = -1.815172051e-01
+"""
+
+# Nominal gains of the corner: the stored sample is 0.925, 0.9 and 1.1 of them
+NOMINAL_LOG = """reset_output = -1.780000000e-01
+point trimmed 0.1 -1.000e-04 8.00
+point trimmed 0.9 2.000e-04 8.00
+point trimmed 1.7 -1.000e-04 7.00
 """
 
 # Stand-in for ngspice: copies a canned log by deck name
@@ -39,7 +47,7 @@ def test_known_offset_and_sign():
 def test_points_from_case():
     print("offset: points of the stored hold log")
     untrimmed, trimmed = points((CASES / "offset_hold.log").read_text())
-    assert untrimmed == (0.1, 1.443e-02, 7.40)
+    assert untrimmed == [(0.1, 1.443e-02, 7.40)]
     offsets = [input_offset(output, gain) for _, output, gain in trimmed]
     assert offsets == pytest.approx([1e-3, -3e-3, 2e-3], rel=1e-6)
     assert worst(offsets) == pytest.approx(3e-3)
@@ -70,7 +78,7 @@ def test_garbled_point_fails():
         points(text)
 
 
-def run_command(tmp_path, bench, hold, calibration=CALIBRATION_LOG, cmsel="0", environment=None):
+def run_command(tmp_path, bench, hold, calibration=CALIBRATION_LOG, cmsel="0", environment=None, nominal=None):
     """Run measure.BENCH against a fake ngspice that replays the calibration log and the bench's hold log."""
     tools = tmp_path / "tools"
     tools.mkdir()
@@ -79,6 +87,7 @@ def run_command(tmp_path, bench, hold, calibration=CALIBRATION_LOG, cmsel="0", e
     spice.chmod(spice.stat().st_mode | stat.S_IEXEC)
     (tools / "calibrate.log").write_text(calibration)
     (tools / f"{bench}.log").write_text(hold)
+    (tools / f"{bench}_nominal.log").write_text(nominal if nominal is not None else NOMINAL_LOG)
     folder = tmp_path / "run"
     folder.mkdir()
     for name in ("header.spice", "cells.spice"):
@@ -92,9 +101,9 @@ def run_command(tmp_path, bench, hold, calibration=CALIBRATION_LOG, cmsel="0", e
                           env=given)
 
 
-def run_offset(tmp_path, calibration=CALIBRATION_LOG, hold=None, environment=None):
+def run_offset(tmp_path, calibration=CALIBRATION_LOG, hold=None, environment=None, nominal=None):
     hold = (CASES / "offset_hold.log").read_text() if hold is None else hold
-    return run_command(tmp_path, "offset", hold, calibration, "0", environment)
+    return run_command(tmp_path, "offset", hold, calibration, "0", environment, nominal)
 
 
 def figures(stdout):
@@ -116,12 +125,40 @@ def test_whole_run(tmp_path, controller):
     assert values["vos_raw_mv"] == pytest.approx(1.95, abs=1e-3)
     assert values["code_diff"] == -1
     assert values["trim_code"] == 16
+    assert values["gain_ratio"] == pytest.approx(0.9, abs=1e-4)
 
 
-@pytest.mark.parametrize("case", ["other sample", "not finished", "error line", "no code", "no cmsel", "no spice"])
+def test_gain_ratio_picks_the_least_in_any_order():
+    print("offset: gain ratios against the corner without mismatch")
+    nominal = [(0.1, 0.0, 7.0), (0.9, 0.0, 7.0), (1.7, 0.0, 7.0)]
+    for gains in ([3.5, 7.0, 7.7], [7.7, 3.5, 7.0], [7.0, 7.7, 3.5]):
+        trimmed = [(cm, 0.0, gain) for (cm, _, _), gain in zip(nominal, gains)]
+        assert min(gain_ratios(trimmed, nominal)) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("nominal", [[(0.1, 0.0, 7.0), (0.9, 0.0, 7.0), (1.6, 0.0, 7.0)],
+                                     [(0.1, 0.0, 7.0), (0.9, 0.0, 0.01), (1.7, 0.0, 7.0)],
+                                     [(0.1, 0.0, 7.0), (0.9, 0.0, float("nan")), (1.7, 0.0, 7.0)]])
+def test_gain_ratio_refuses_other_points(nominal):
+    trimmed = [(0.1, 0.0, 7.0), (0.9, 0.0, 7.0), (1.7, 0.0, 7.0)]
+    with pytest.raises(MeasureError):
+        gain_ratios(trimmed, nominal)
+
+
+def test_same_sample_limit_between_runs_and_samples():
+    print("offset: 2.2 uV between runs of one sample passes, 53 uV between samples fails, in both orders")
+    for first, second in ((-0.18, -0.18 + 2.2e-6), (-0.18 + 2.2e-6, -0.18)):
+        assert same_sample(first, second) == pytest.approx(2.2e-6)
+    for first, second in ((-0.18, -0.18 + 53e-6), (-0.18 + 53e-6, -0.18)):
+        with pytest.raises(MeasureError):
+            same_sample(first, second)
+
+
+@pytest.mark.parametrize("case", ["other sample", "not finished", "error line", "no code", "no cmsel", "no spice",
+                                  "no nominal point"])
 def test_failures(tmp_path, controller, case):
     print(f"offset: {case} must fail")
-    calibration, hold, environment = CALIBRATION_LOG, None, {}
+    calibration, hold, environment, nominal = CALIBRATION_LOG, None, {}, None
     if case == "other sample":
         hold = (CASES / "offset_hold.log").read_text().replace("-1.815172051e-01", "-1.825172051e-01")
     elif case == "not finished":
@@ -134,6 +171,8 @@ def test_failures(tmp_path, controller, case):
         environment = {"SIGNOFF_CMSEL": None}
     elif case == "no spice":
         environment = {"PATH": "/nonexistent"}
-    result = run_offset(tmp_path, calibration, hold, environment)
+    elif case == "no nominal point":
+        nominal = NOMINAL_LOG.replace("point trimmed 0.9", "point trimmed")
+    result = run_offset(tmp_path, calibration, hold, environment, nominal)
     assert result.returncode != 0
     assert "vos_" not in result.stdout
