@@ -18,6 +18,10 @@ EXACT = {"wake_count", "false_wake_count", "cal_fail", "trim_code", "search_code
 TOLERANCES = (("_ns", 1.0), ("_v", 0.2e-3), ("_mv", 0.2), ("_uv", 1.0), ("_ua", 0.5), ("cal_cycles", 0.01))
 RELATIVE = 1e-3
 
+# The start-up bench's samples of the logic lines (p0 to p4, pfail), in volts at a rail
+LINE_SAMPLE = re.compile(r"p(\d|fail)")
+LINE_SAMPLE_V = 1e-3
+
 
 def seconds(text):
     """A time written as ngspice does (400p, 1e-10, 0.2n)."""
@@ -55,6 +59,8 @@ def figures(folder):
 def tolerance(name, reference):
     if name in EXACT:
         return 0.0
+    if LINE_SAMPLE.fullmatch(name):
+        return LINE_SAMPLE_V
     for suffix, limit in TOLERANCES:
         if name.endswith(suffix):
             return limit

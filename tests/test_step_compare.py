@@ -93,3 +93,12 @@ def test_settings_from_two_folders_pair_up(tmp_path):
     case(tmp_path / "fine", "50p", "1.0", BASE)
     case(tmp_path / "bench", "400p", "7.0", dict(BASE, env_v=1.07832))
     assert step_compare.main([str(tmp_path / "fine"), str(tmp_path / "bench")]) == 0
+
+
+def test_logic_line_samples_hold_to_a_millivolt(tmp_path):
+    case(tmp_path, "100p", "1.0", dict(BASE, p4=-1.8e-6, p3=1.8))
+    case(tmp_path, "400p", "7.0", dict(BASE, p4=4.1e-7, p3=1.8))
+    assert step_compare.main([str(tmp_path)]) == 0
+    case(tmp_path / "flipped", "100p", "1.0", dict(BASE, p4=-1.8e-6))
+    case(tmp_path / "flipped", "400p", "7.0", dict(BASE, p4=1.8))
+    assert step_compare.main([str(tmp_path / "flipped")]) == 1

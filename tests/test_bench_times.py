@@ -1,0 +1,62 @@
+# Bench CPU table tests
+
+import importlib.util
+import os
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "doc" / "bench_times.py"
+spec = importlib.util.spec_from_file_location("bench_times", SCRIPT)
+bench_times = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench_times)
+
+
+def deck_run(root, case, seconds):
+    folder = root / "spec" / "wake" / case
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("deck\n")
+    (folder / "run.log").write_text("log\n")
+    start = 1_800_000_000
+    os.utime(folder / "run.sp", (start, start))
+    os.utime(folder / "run.log", (start + seconds, start + seconds))
+
+
+def command_run(root, case, lines):
+    folder = root / "spec" / "offset" / case
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_known_table(tmp_path):
+    print("bench_times: two wake runs and one offset run of known CPU time")
+    deck_run(tmp_path, "tt_cmsel_0.5_vppd_0.1", 25)
+    deck_run(tmp_path, "ff_hot_cmsel_1_vppd_0.04", 56)
+    command_run(tmp_path, "tt_cmsel_0_sample_1", ["calibrate: ngspice used 6.0 s of CPU",
+                                                  "offset: ngspice used 4.0 s of CPU"])
+    text = bench_times.table(tmp_path)
+    rows = text.split("   * - ")[1:]
+    offset, wake, total = ([line.strip(" -") for line in row.splitlines()] for row in rows[1:])
+    assert offset == ["offset", "1", "0.56", "10.0", "17.9", "0.2"]
+    # 1.25 and 2.8 us of simulated time, 81 s in all
+    assert wake == ["wake", "2", "2.02", "40.5", "20.0", "1.4"]
+    assert total[0] == "Total" and total[-1] == "1.5"
+
+
+def test_command_without_cpu_fails(tmp_path):
+    command_run(tmp_path, "tt_cmsel_0_sample_1", ["calibrate: running ngspice"])
+    with pytest.raises(ValueError):
+        bench_times.table(tmp_path)
+
+
+def test_run_without_log_fails(tmp_path):
+    deck_run(tmp_path, "tt_cmsel_0.5_vppd_0.1", 25)
+    (tmp_path / "spec" / "wake" / "tt_cmsel_0.5_vppd_0.1" / "run.log").unlink()
+    with pytest.raises(ValueError):
+        bench_times.table(tmp_path)
+
+
+def test_empty_folder_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    with pytest.raises(ValueError):
+        bench_times.table(tmp_path)
