@@ -58,14 +58,14 @@ XMbb1 fp kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=10 m=10 ad=0.748 as=
 XMbb2 fn kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=10 m=10 ad=0.748 as=0.748 pd=5.74 ps=5.74 $ matches XMbb1
 
 * folded summing stage
-XMf1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=13 m=13 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed top current, PBC units, leaves the CMFB near mid-range from ss_cold to ff_hot
-XMf2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=13 m=13 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMf1
+XMf1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=12 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed top current, PBC units, centres the CMFB share between ss_cold and ff_hot
+XMf2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=12 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMf1
 XMg1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, flat share
 XMg2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, flat share
 XMh1 up PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=15 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
 XMh2 un PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=15 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
-XMcf1 up cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CMFB share of the top current
-XMcf2 un cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CMFB share of the top current
+XMcf1 up cmg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB share of the top current, w=2 so the mirror holds its ratio with 0.31 V across it at ss_cold
+XMcf2 un cmg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMcf1
 XMcp1 O1P vcp up VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ PMOS cascode, about 20 uA, wide for a low VSG at ss_cold
 XMcp2 O1N vcp un VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches XMcp1
 XMcn1 O1P vcn fp VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NMOS cascode, about 20 uA
@@ -84,10 +84,10 @@ XMvn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=
 * common-mode feedback
 XRr1 VDD vref VSS sky130_fd_pr__res_high_po w=0.5 l=150 $ about 100 kohm
 XRr2 vref VSS VSS sky130_fd_pr__res_high_po w=0.5 l=150 $ matches XRr1, vref is VDD/2
-XMc1 VDD cmt ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side
-XMc2 cmg vref ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference side
+XMc1 VDD cmt ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side, four units for a low VGS, so the tail keeps 0.11 V at ss_cold
+XMc2 cmg vref ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference side, matches XMc1
 XMct ct NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA CMFB tail, range for the common-mode step
-XMc3 cmg cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, narrow so the pole at cmg stays well above the loop crossover
+XMc3 cmg cmg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, matches XMcf1, short so the pole at cmg stays above the loop crossover
 
 * trim DAC at the bottom folding nodes
 Xdac VDD VSS fp fn TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF NBC NBP PBC PBP trimdac
