@@ -59,7 +59,7 @@ IDLE = --at shape=0 --at shift=0 --at ripple=0 --at cmstep=0
 
 # name, bench, corner, samples, settings, fine step
 define step_case
-	-signoff sim signoff/wakerx.toml $(2) --corner $(3) --samples $(4) $(5) --at tmax=400p,800p --at truncation=7 \
+	-signoff sim signoff/wakerx.toml $(2) --corner $(3) --samples $(4) $(5) --at tmax=200p,400p --at truncation=7 \
 		-j $(JOBS) --out $(STEP_RUN)/$(1) > $(STEP_RUN)/$(1).log 2>&1
 	-signoff sim signoff/wakerx.toml $(2) --corner $(3) --samples $(4) $(5) --at tmax=$(6) --at truncation=1 \
 		-j $(JOBS) --out $(STEP_RUN)/$(1)-fine > $(STEP_RUN)/$(1)-fine.log 2>&1

@@ -4,7 +4,7 @@ Receiver start-up calibration by its own controller and comparator
 .csparam run_end=560n
 .csparam supply={vdd}
 * Largest time step, and the truncation tolerance for the controller's XSPICE devices (doc/benches.rst)
-.param tmax=800p
+.param tmax=400p
 .param truncation=7
 .csparam max_step={tmax}
 .csparam truncation_value={truncation}

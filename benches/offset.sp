@@ -119,8 +119,8 @@ alter vh3 dc = $&level3
 alter vh4 dc = $&level4
 alter vhhalf dc = 0
 
-* output and gain at the three line common modes
-foreach share 0 0.5 1
+* output and gain across the line's range, offsets at its ends and middle, gains at every point
+foreach share 0 0.25 0.5 0.75 1
   let level = 0.1 + $share*($vddv - 0.2)
   set cms = "$&level"
   alter vcm dc = $cms
@@ -132,7 +132,7 @@ foreach share 0 0.5 1
   let small = real((v(xdut.c2p) - v(xdut.c2n)) / (v(inp) - v(inn)))
   set smalls = "$&small"
   alter @vdp[acmag] = 0
-  echo "point trimmed $cms $outs $smalls"
+  echo "point trimmed $share $cms $outs $smalls"
 end
 .endc
 .end

@@ -9,7 +9,7 @@ Wake receiver power-up, bias settling and calibration after reset release
 .csparam recal={ramp_start + ramp_time + 2u + 1.5u}
 .csparam run_end={ramp_start + ramp_time + 2u + 1.5u + 700n}
 * Largest time step, and the truncation tolerance for the controller's XSPICE devices (doc/benches.rst)
-.param tmax=800p
+.param tmax=400p
 .param truncation=7
 .csparam max_step={tmax}
 .csparam truncation_value={truncation}

@@ -10,7 +10,7 @@ Wake receiver and controller, 25 MHz burst on the line
 .param ith=6.8u
 * Largest time step, and the truncation tolerance that ngspice would otherwise cut to 1 for the controller's
 * XSPICE devices; both were held against halved steps (doc/benches.rst)
-.param tmax=800p
+.param tmax=400p
 .param truncation=7
 .param tburst={800n + shift}
 .param trapezoid={vppd/4*(1-shape)}

@@ -23,9 +23,11 @@ reset_output = -1.815172051e-01
 
 # Nominal gains of the corner: the stored sample is 0.925, 0.9 and 1.1 of them
 NOMINAL_LOG = """reset_output = -1.780000000e-01
-point trimmed 0.1 -1.000e-04 8.00
-point trimmed 0.9 2.000e-04 8.00
-point trimmed 1.7 -1.000e-04 7.00
+point trimmed 0 0.1 -1.000e-04 8.00
+point trimmed 0.25 0.38 -1.000e-04 8.00
+point trimmed 0.5 0.9 2.000e-04 8.00
+point trimmed 0.75 1.3 -1.000e-04 8.00
+point trimmed 1 1.7 -1.000e-04 7.00
 """
 
 # Stand-in for ngspice: copies a canned log by deck name
@@ -48,7 +50,7 @@ def test_points_from_case():
     print("offset: points of the stored hold log")
     untrimmed, trimmed = points((CASES / "offset_hold.log").read_text())
     assert untrimmed == [(0.1, 1.443e-02, 7.40)]
-    offsets = [input_offset(output, gain) for _, output, gain in trimmed]
+    offsets = [input_offset(*trimmed[share][1:]) for share in (0, 0.5, 1)]
     assert offsets == pytest.approx([1e-3, -3e-3, 2e-3], rel=1e-6)
     assert worst(offsets) == pytest.approx(3e-3)
 
@@ -65,7 +67,7 @@ def test_no_gain_fails(output, gain):
         input_offset(output, gain)
 
 
-@pytest.mark.parametrize("drop", ["point untrimmed", "point trimmed 0.9"])
+@pytest.mark.parametrize("drop", ["point untrimmed", "point trimmed 0.5 ", "point trimmed 0.25 "])
 def test_missing_point_fails(drop):
     text = "\n".join(line for line in (CASES / "offset_hold.log").read_text().splitlines() if not line.startswith(drop))
     with pytest.raises(MeasureError):
@@ -128,21 +130,30 @@ def test_whole_run(tmp_path, controller):
     assert values["gain_ratio"] == pytest.approx(0.9, abs=1e-4)
 
 
+NOMINAL = {0: (0.1, 0.0, 7.0), 0.5: (0.9, 0.0, 7.0), 1: (1.7, 0.0, 7.0)}
+
+
 def test_gain_ratio_picks_the_least_in_any_order():
     print("offset: gain ratios against the corner without mismatch")
-    nominal = [(0.1, 0.0, 7.0), (0.9, 0.0, 7.0), (1.7, 0.0, 7.0)]
     for gains in ([3.5, 7.0, 7.7], [7.7, 3.5, 7.0], [7.0, 7.7, 3.5]):
-        trimmed = [(cm, 0.0, gain) for (cm, _, _), gain in zip(nominal, gains)]
-        assert min(gain_ratios(trimmed, nominal)) == pytest.approx(0.5)
+        trimmed = {share: (cm, 0.0, gain) for (share, (cm, _, _)), gain in zip(NOMINAL.items(), gains)}
+        assert min(gain_ratios(trimmed, NOMINAL)) == pytest.approx(0.5)
 
 
-@pytest.mark.parametrize("nominal", [[(0.1, 0.0, 7.0), (0.9, 0.0, 7.0), (1.6, 0.0, 7.0)],
-                                     [(0.1, 0.0, 7.0), (0.9, 0.0, 0.01), (1.7, 0.0, 7.0)],
-                                     [(0.1, 0.0, 7.0), (0.9, 0.0, float("nan")), (1.7, 0.0, 7.0)]])
-def test_gain_ratio_refuses_other_points(nominal):
-    trimmed = [(0.1, 0.0, 7.0), (0.9, 0.0, 7.0), (1.7, 0.0, 7.0)]
+@pytest.mark.parametrize("change", [{1: (1.6, 0.0, 7.0)}, {0.5: (0.9, 0.0, 0.01)}, {0.5: (0.9, 0.0, float("nan"))},
+                                    {0.75: (1.3, 0.0, 7.0)}])
+def test_gain_ratio_refuses_other_points(change):
     with pytest.raises(MeasureError):
-        gain_ratios(trimmed, nominal)
+        gain_ratios(NOMINAL, {**NOMINAL, **change})
+
+
+def test_collapse_between_the_offset_points_is_seen(tmp_path, controller):
+    print("offset: a gain lost at 0.38 V only sets gain_ratio")
+    hold = (CASES / "offset_hold.log").read_text().replace("point trimmed 0.25 0.38 1.000e-03 7.30",
+                                                          "point trimmed 0.25 0.38 1.000e-03 1.90")
+    result = run_offset(tmp_path, hold=hold)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["gain_ratio"] == pytest.approx(1.9 / 8.0, abs=1e-4)
 
 
 def test_same_sample_limit_between_runs_and_samples():
@@ -172,7 +183,7 @@ def test_failures(tmp_path, controller, case):
     elif case == "no spice":
         environment = {"PATH": "/nonexistent"}
     elif case == "no nominal point":
-        nominal = NOMINAL_LOG.replace("point trimmed 0.9", "point trimmed")
+        nominal = NOMINAL_LOG.replace("point trimmed 0.5 0.9", "point trimmed 0.5")
     result = run_offset(tmp_path, calibration, hold, environment, nominal)
     assert result.returncode != 0
     assert "vos_" not in result.stdout
