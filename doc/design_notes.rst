@@ -792,8 +792,8 @@ half at ss_cold".
 Benches
 =======
 
-Wake bench results depend on the time step (open)
--------------------------------------------------
+Wake bench results depend on the time step
+------------------------------------------
 
 *Failure.* Four runs of the wake bench's own decks from the CI configuration were repeated with the transient's
 largest step capped at 1 ns instead of the 100 ps that ``tran 100p`` sets, to shorten the runs (about 15 % less
@@ -801,11 +801,30 @@ time). Sample 3 of ``wake_sine_mismatch`` then woke after 160 ns where the bench
 moved by 10 mV there and by up to 17 mV in a no-wake run at ff_hot (``nowake_40mvppd_mismatch``, sample 1). The
 common-mode step at cmsel 0.25 and ff_hot woke at 70 ns in both.
 
-*Cause.* Not found. No source in the bench draws noise, so the difference is numerical, most likely in the
-clocked comparator's kick and the detector's sampled filters.
+*Cause.* Those runs were made with ngspice directly on the decks, outside ``signoff sim``, so they did not read the
+tool's ngspice settings (the compatibility mode ``hsa`` among them). A deck of the no-wake run at ff_hot, cmsel 0.5
+run that way here chose trim code 15 with a 400 ps cap and 16 with 100 ps, and ENV moved by 0.8 mV between two
+runs at the same cap, while every run of the same case through ``signoff sim`` chose code 16 with caps from 50 ps
+to 1.6 ns and printed ENV and ENVREF within 0.02 mV. Without mismatch that part sits on the boundary between two
+codes, so the controller's search can fall either way.
 
-*Fix.* None yet. The benches keep the 100 ps cap, and a check that their figures hold at a finer step is listed
-in ``signoff/pending`` (``wake_time_step``).
+A second effect sets the run time: ngspice lowers its truncation tolerance ``trtol`` from 7 to 1 for a whole circuit
+that holds an XSPICE device, and the bridges and the controller are XSPICE devices. The transient then takes
+several times the time points that its accuracy needs.
+
+*Fix.* Every transient names its largest step. The wake, calibration and start-up decks take it and the truncation
+tolerance as parameters (``tmax``, ``truncation``), 400 ps and 7 (``set xtrtol``). ``make step-check`` runs four wake
+cases (sine at ss_cold, cmsel 0, four samples; 40 mVppd at ff_hot, cmsel 1, two samples; the ripple at ff_hot; the
+common-mode step at tt, cmsel 0.25), the start-up bench at tt with three samples and the offset bench's calibration
+at ss_cold with four samples, each at 200 and 400 ps with a tolerance of 7 and at 50 ps (100 ps for the start-up and
+calibration decks) with a tolerance of 1, and ``measure/step_compare.py`` holds every printed figure of each case
+to its finest run: counts and codes exactly, times to 1 ns, voltages to 0.2 mV, and the start-up bench's samples
+of the logic lines to 1 mV. In the run here of commit ad7ef1c (the cells of the CI run of f736c94) all 36
+comparisons agreed. The first comparison of that run flagged those logic-line samples, which are microvolts of
+a line at VSS that moved by 2 µV, so they got their 1 mV tolerance. Samples 3 and 4 of the sine case did not wake at
+any setting, as in CI. A 2.8 µs no-wake run at ff_hot fell from 67 s of one core to 37 s. With the step at 800 ps the
+calibration's mean C2 common mode (``c2_cm_v``) moved by 0.3 mV against the 50 ps run in the three no-wake cases
+at ff_hot, so 800 ps was not kept.
 
 Controller
 ===

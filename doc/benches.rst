@@ -1,0 +1,33 @@
+Benches
+=======
+
+Every row of ``signoff/wakerx.toml`` is judged on a run of one of the benches below. Each run is one ngspice
+process on one thread, so the CPU time of CI is the sum of its runs, and a machine with two cores must finish
+``.ci/run`` in 120 minutes. The whole of ``.ci/run`` is held to 150 core-minutes, which it prints at its end.
+
+Time step
+---------
+
+The benches that hold the controller (``wake``, the calibration of ``offset``, ``psrr`` and ``model``, and
+``startup``) run it as XSPICE devices through d_cosim. ngspice lowers its truncation tolerance ``trtol`` from 7 to
+1 for a circuit with any XSPICE device, which about doubles the time points without making the figures any
+closer. These decks set ``xtrtol`` back to 7 and cap the step at 400 ps (parameters ``truncation`` and ``tmax``).
+Every other transient writes its largest step in its ``tran`` line.
+
+``make step-check`` is the evidence for those settings. It runs four wake cases, the start-up bench and the
+offset bench's calibration at 200 and 400 ps with a tolerance of 7, and at a fine step with a tolerance of 1, and
+``measure/step_compare.py`` holds every figure that each case prints to its finest run (counts and codes exactly,
+times to 1 ns, voltages to 0.2 mV). The cases, their results and an 800 ps step that did not hold are in
+``doc/design_notes.rst`` under "Wake bench results depend on the time step".
+
+CPU time
+--------
+
+CPU_TABLE
+
+The table is written by ``python3 doc/bench_times.py build/signoff/wakerx`` from CPU_RUN. A command bench's CPU
+time is the sum of the ngspice times that it prints; a deck's is the time from the writing of its deck to the
+last line of its log, which on a machine with a core for every run is the CPU time of its one thread. Simulated
+time counts the transients of the receiver: a wake run ends 450 ns after the burst at 100 mVppd and 2 µs after it
+otherwise, and the offset, PSRR and model runs count their 560 ns calibration (and the model its six 620 ns
+threshold runs), so their time per simulated microsecond also holds their operating points and AC runs.
