@@ -5,7 +5,7 @@ Receiver listening at a fixed trim code, steady 25 MHz bursts on the line
 .param vppd=0.065
 .param ith=6.8u
 .param tburst=20n
-.param stop=620n
+.param stop=630n
 .param step=200p
 .param trapezoid={vppd/4*(1-shape)}
 .param sine={vppd/4*shape}
@@ -92,7 +92,7 @@ alterparam held = 1
 setplot const
 
 * run each burst and write its traces
-save v(clk) v(xdut.env) v(xdut.envref) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(clk) v(xdut.env) v(xdut.envref) v(d) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let run = 0
 while run < length(amplitudes)
   let form = shapes[run]
@@ -100,8 +100,8 @@ while run < length(amplitudes)
   alterparam shape = $&form
   alterparam vppd = $&amplitude
   reset
-  tran $&max_step $&run_end
-  wrdata threshold_{$&run}.txt v(clk) v(xdut.env) v(xdut.envref)
+  tran $&max_step $&run_end 0 $&max_step
+  wrdata threshold_{$&run}.txt v(clk) v(xdut.env) v(xdut.envref) v(d)
   let level = $&supply/2
   let applied = 16*(v(trim4)[0] gt level) + 8*(v(trim3)[0] gt level) + 4*(v(trim2)[0] gt level)
   + + 2*(v(trim1)[0] gt level) + (v(trim0)[0] gt level)

@@ -16,17 +16,27 @@ DECISIONS = 4
 
 # Burst start and run end of the deck, and the two periods that are sampled
 BURST_START = 20e-9
-RUN_END = 620e-9
+# The run ends a clock period after the last sampled edge, whose decision D shows until the next edge
+RUN_END = 630e-9
 CHECK_START = BURST_START + 520e-9
 FINAL_START = BURST_START + 560e-9
 
 # Largest change of the figure between the two sampled periods
 SETTLED_V = 0.1e-3
 
+# D is read at the rising clock edge after each decision, as the controller reads it, and must sit this close
+# to a rail there (share of VDD)
+LOGIC_MARGIN = 0.2
+
+# Room about the comparator's trip points within which a decision of the sampled period may go either way
+DECISION_MARGIN_V = 1e-3
+
 
 @dataclass
 class Threshold:
-    """Threshold of one burst shape in mVppd, and (amplitude in Vppd, least sampled ENV - ENVREF in V) points."""
+    """Threshold of one burst shape in mVppd, and (amplitude in Vppd, least sampled ENV - ENVREF in V) points.
+
+    The threshold is where the points reach the comparator's rising trip, not zero."""
     mvppd: float
     points: list = field(default_factory=list)
 
@@ -39,6 +49,39 @@ def rising_edges(times, clock, level):
     index = np.nonzero(below & above)[0]
     fraction = (level - clock[index]) / (clock[index + 1] - clock[index])
     return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def read_decisions(times, clock, d, level):
+    """Rising clock edges and the comparator's decision at each, read from D at the next rising edge.
+
+    The last edge, which has no next one, is dropped; D away from both rails fails."""
+    times, d = np.asarray(times, dtype=float), np.asarray(d, dtype=float)
+    edges = rising_edges(times, clock, level)
+    states = np.interp(edges[1:], times, d)
+    for edge, value in zip(edges, states):
+        if abs(value - level) < level * (1 - 2 * LOGIC_MARGIN):
+            raise MeasureError(f"D is {value:.3f} V a clock period after the edge at {edge*1e9:.1f} ns, "
+                               "no clear decision")
+    return edges[:-1], states > level
+
+
+def checked_decisions(times, clock, difference, d, level, trip):
+    """The comparator's decisions at the sampled period's four edges, checked against its trip points.
+
+    Each decision is held to the trip that the decision before it selects (rising after a low one, falling after
+    a high one), with DECISION_MARGIN_V of room either way."""
+    edges, states = read_decisions(times, clock, d, level)
+    chosen = np.nonzero(edges >= FINAL_START)[0][:DECISIONS]
+    if len(chosen) < DECISIONS or chosen[0] == 0:
+        raise MeasureError(f"{len(chosen)} decisions read in the sampled period, {DECISIONS} needed")
+    for index in chosen:
+        sample = float(np.interp(edges[index], times, difference))
+        limit = trip.falling if states[index - 1] else trip.rising
+        if (sample - limit) * (1 if states[index] else -1) < -DECISION_MARGIN_V:
+            raise MeasureError(f"the comparator decided {'high' if states[index] else 'low'} at "
+                               f"{edges[index]*1e9:.1f} ns with ENV - ENVREF {sample*1e3:+.3f} mV, against its trip "
+                               f"of {limit*1e3:+.3f} mV")
+    return [bool(state) for state in states[chosen]]
 
 
 def decisions(times, clock, difference, level, start):
@@ -143,11 +186,14 @@ def deck_text(setting, code, runs, step):
     return text
 
 
-def transistor_thresholds(setting, code, amplitudes, reset_output, limit, step=200e-12):
+def transistor_thresholds(setting, code, amplitudes, reset_output, limit, trip, step=200e-12):
     """Threshold of each shape at the trim code, from the whole receiver in one ngspice run.
 
     reset_output is the comparator's input at the reset state that the calibration's run printed; the run must
-    print the same within limit volts, so that both hold one mismatch sample.
+    print the same within limit volts, so that both hold one mismatch sample. trip gives the comparator's trip
+    points (rising and falling, V of ENV - ENVREF at the clock edges) from the listening run of the same sample:
+    the threshold is the amplitude at which the least sample reaches the rising trip, and every decision of the
+    sampled period must agree with them.
     """
     runs = checked_amplitudes(amplitudes)
     if not (isinstance(code, int) and 0 <= code <= 31):
@@ -166,12 +212,17 @@ def transistor_thresholds(setting, code, amplitudes, reset_output, limit, step=2
     if not 0.5 < level < 1.25:
         raise MeasureError(f"the log gives a supply of {2*level} V")
 
-    # Sample each run and gather the points of each shape
+    # Sample each run, check its decisions and gather the points of each shape
     points = {shape: [] for shape in amplitudes}
     for index, (shape, amplitude) in enumerate(runs):
-        times, clock, env, envref = read_columns(setting.folder / f"threshold_{index}.txt", 4)
-        difference = np.asarray(env) - np.asarray(envref)
-        figure = settled_figure(np.asarray(times), np.asarray(clock), difference, level)
-        print(f"threshold: {SHAPES[shape]} {amplitude*1e3:.1f} mVppd, ENV - ENVREF {figure*1e3:+.3f} mV", flush=True)
+        times, clock, env, envref, d = (np.asarray(column) for column in
+                                        read_columns(setting.folder / f"threshold_{index}.txt", 5))
+        difference = env - envref
+        figure = settled_figure(times, clock, difference, level)
+        states = checked_decisions(times, clock, difference, d, level, trip)
+        print(f"threshold: {SHAPES[shape]} {amplitude*1e3:.1f} mVppd, ENV - ENVREF {figure*1e3:+.3f} mV, "
+              f"decisions {''.join('1' if state else '0' for state in states)}", flush=True)
         points[shape].append((amplitude, figure))
-    return {shape: Threshold(crossing(found) * 1e3, sorted(found)) for shape, found in points.items()}
+    return {shape: Threshold(crossing([(amplitude, figure - trip.rising) for amplitude, figure in found]) * 1e3,
+                             sorted(found))
+            for shape, found in points.items()}

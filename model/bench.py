@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 from measure.calibrated import ROOT, Setting, calibrate, compose, run_spice, same_sample
+from measure.listen_offset import listen_offset
 from measure.tables import MeasureError
 from measure.threshold import transistor_thresholds
 from model import receiver
@@ -23,6 +24,10 @@ SAME_SAMPLE_V = 20e-6
 
 # Peak of the ripple rows' square supply ripple
 RIPPLE_HALF = receiver.RIPPLE_VPP / 2
+
+# The listening run ramps the line between the levels where the static ENV - ENVREF is this far either side of
+# zero, which leaves room for the comparator's trip and its kick
+LISTEN_SPAN_V = 12e-3
 
 
 def report(name, value, source, words):
@@ -48,11 +53,11 @@ def error_pct(model, transistors_mvppd):
     return abs(model * 1e3 - transistors_mvppd) / transistors_mvppd * 100
 
 
-def transistor_runs(setting, code, predictions, reset_output):
+def transistor_runs(setting, code, predictions, reset_output, trip):
     """Thresholds of the whole receiver at steady bursts about the model's figures, one retry wider.
 
     The runs must hold the calibration's mismatch sample: their reset state lies within SAME_SAMPLE_V of
-    reset_output.
+    reset_output. trip is the comparator's trip from the listening run of the same sample.
     """
     for attempt, span in enumerate(SPANS):
         # round to 10 uVppd, so the amplitudes that the deck echoes read back exactly
@@ -61,7 +66,7 @@ def transistor_runs(setting, code, predictions, reset_output):
             f"{receiver.SHAPES[shape]} " + " ".join(f"{value*1e3:.1f}" for value in amplitudes[shape])
             for shape in amplitudes) + " mVppd", flush=True)
         try:
-            return transistor_thresholds(setting, code, amplitudes, reset_output, SAME_SAMPLE_V)
+            return transistor_thresholds(setting, code, amplitudes, reset_output, SAME_SAMPLE_V, trip)
         except MeasureError as error:
             if attempt == len(SPANS) - 1 or "bracket" not in str(error):
                 raise
@@ -87,20 +92,31 @@ def main():
         shift = same_sample(calibration["reset_output"], blocks.figures["reset_output"], SAME_SAMPLE_V)
         chain = receiver.Chain(blocks)
 
-        # model thresholds
+        # comparator trip while listening, on a line ramp across the static curve's zero
+        low, high = (chain.line_at(level) for level in (-LISTEN_SPAN_V, LISTEN_SPAN_V))
+        trip = listen_offset(setting, code, low, high, calibration["reset_output"], SAME_SAMPLE_V)
+
+        # model thresholds at the trip, in the static curve's terms
         figures = blocks.figures
-        models = {shape: chain.threshold(shape) for shape in receiver.SHAPES}
+        level = trip.unclocked
+        models = {shape: chain.threshold(shape, level) for shape in receiver.SHAPES}
+        sensitivity = {shape: chain.level_sensitivity(shape, level) for shape in receiver.SHAPES}
         formula = receiver.formula_threshold(figures["replica_vd"], figures["a1"], figures["a2"])
-        measured = transistor_runs(setting, code, models, calibration["reset_output"]) if transistors else None
+        measured = transistor_runs(setting, code, models, calibration["reset_output"], trip) if transistors else None
         errors = {shape: error_pct(models[shape], measured[shape].mvppd) for shape in models} if measured else {}
         tau, tau_spread = receiver.filter_tau(blocks.filter_points)
+
+        # offsets of the detector at ENV - ENVREF
+        balance = figures["balance_offset"]
+        detector = chain.detector_offset(figures["replica_vd"])
+        squarers = detector + balance
 
         # noise and idle decisions
         noise_env = figures["noise_env_out_total"]
         noise_in = figures["noise_o2_out_total"] / abs(figures["gain_dc"])
         rectified = 0.5 * chain.curvature() * figures["noise_o2_out_total"] ** 2
         ripple_peak = figures["supply_env"] * RIPPLE_HALF
-        margin = -(figures["env_idle"] - figures["envref_idle"] + rectified + ripple_peak)
+        margin = level - (figures["env_idle"] - figures["envref_idle"] + rectified + ripple_peak)
         probability, log10 = receiver.false_wake(margin, noise_env)
 
         # offset
@@ -133,8 +149,33 @@ def main():
     else:
         print("model: transistor threshold runs skipped, transistors set to 0")
     report("model_threshold_mvppd", models[0] * 1e3, "model",
-           "trapezoid threshold from the large-signal curves, filter and least clock-edge sample")
+           "trapezoid threshold from the large-signal curves, filter and least clock-edge sample at the trip")
     report("model_threshold_sine_mvppd", models[1] * 1e3, "model", "sine threshold, the same way")
+
+    # comparator and detector offsets, and their share of the threshold
+    report("comparator_offset_mv", trip.rising * 1e3, "listening run, transistors",
+           "ENV - ENVREF at the clock edges where the decisions turn high on a slow line ramp")
+    report("comparator_hysteresis_mv", trip.hysteresis * 1e3, "listening run, transistors",
+           f"rising trip less falling trip, read to {trip.resolution*1e3:.2f} mV")
+    report("comparator_kick_mv", trip.kick * 1e3, "listening run, transistors",
+           "clocked ENV - ENVREF less its unclocked level, from the comparator's kickback")
+    report("comparator_level_mv", level * 1e3, "listening run, transistors",
+           "the trip in the block runs' static ENV - ENVREF, at which the model solves")
+    report("balance_offset_mv", balance * 1e3, "block runs", "rmid - cmid of the threshold reference while idle")
+    report("detector_offset_mv", detector * 1e3, "block runs",
+           "static ENV - ENVREF with O2 at the replica's differential, both polarities averaged")
+    report("squarer_offset_mv", squarers * 1e3, "block runs",
+           "the detector's offset less that of the balance amplifier: squarers, replica, R_T and filters")
+    for shape in receiver.SHAPES:
+        name = receiver.SHAPES[shape]
+        report(f"threshold_per_mv_{name}", sensitivity[shape], "model",
+               f"{name} threshold change in mVppd per mV of trip")
+        report(f"comparator_shift_{name}_mvppd", level * sensitivity[shape] * 1e3, "model",
+               f"{name} threshold change from the comparator's trip")
+        report(f"balance_shift_{name}_mvppd", balance * sensitivity[shape] * 1e3, "model",
+               f"{name} threshold change from the balance amplifier's offset")
+        report(f"squarer_shift_{name}_mvppd", -squarers * sensitivity[shape] * 1e3, "model",
+               f"{name} threshold change from the squarers against the replica")
     report("formula_threshold_mvppd", formula * 1e3, "model", "2 ITH R_T / (A1 A2) with k of 1")
     for shape in receiver.SHAPES:
         report(f"k_{receiver.SHAPES[shape]}", models[shape] / formula, "model",
@@ -159,7 +200,7 @@ def main():
     report("noise_env_uv", noise_env * 1e6, "block runs",
            ".noise estimate: ENV - ENVREF rms, 1 kHz to 10 GHz, without the clocked comparator's own noise")
     report("idle_margin_mv", margin * 1e3, "model",
-           "ENVREF - ENV while idle, less the rectified O2 noise and the peak of a 50 mVpp supply ripple")
+           "the trip less ENV - ENVREF while idle, the rectified O2 noise and the peak of a 50 mVpp supply ripple")
     print(f"model: {receiver.WATCH_S:g} s of {receiver.DECISION_HZ/1e6:g} MHz decisions; a wake needs "
           f"{receiver.RUN_TO_WAKE} in a row, counted as fully correlated (tau {tau*1e9:.0f} ns), "
           "so each run costs the chance of one decision")

@@ -101,7 +101,8 @@ let o2_cm = (v(xdut.o2p) + v(xdut.o2n))/2
 let env_idle = v(xdut.env)
 let envref_idle = v(xdut.envref)
 let replica_vd = v(xdut.xenv.refp) - v(xdut.xenv.refn)
-print o2_offset o2_cm env_idle envref_idle replica_vd
+let balance_offset = v(xdut.xenv.rmid) - v(xdut.xenv.cmid)
+print o2_offset o2_cm env_idle envref_idle replica_vd balance_offset
 
 * gains from the pins at 1 kHz and 25 MHz
 alter @vdp[acmag] = 0.5

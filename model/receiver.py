@@ -29,8 +29,8 @@ RIPPLE_VPP = 0.05
 STEPS = 2000
 HARMONICS = (1, 3, 5, 7, 9, 11, 13, 15)
 
-IDLE_NAMES = ["reset_output", "o2_offset", "o2_cm", "env_idle", "envref_idle", "replica_vd", "gain_dc",
-              "a1", "a2", "gain_25_re", "gain_25_im", "supply_o1", "supply_o2", "supply_env", "psrr_db",
+IDLE_NAMES = ["reset_output", "o2_offset", "o2_cm", "env_idle", "envref_idle", "replica_vd", "balance_offset",
+              "gain_dc", "a1", "a2", "gain_25_re", "gain_25_im", "supply_o1", "supply_o2", "supply_env", "psrr_db",
               "noise_o2_out_total", "noise_env_out_total", "sweep_points"]
 
 # Line grid of the static curves
@@ -228,22 +228,46 @@ class Chain:
     def least_sample(self, vppd, shape):
         return least(self.samples(vppd, shape))
 
-    def threshold(self, shape, low=1e-3, tolerance=1e-6):
-        """Burst amplitude in Vppd whose least clock-edge sample of ENV - ENVREF is zero."""
+    def threshold(self, shape, level=0.0, low=1e-3, tolerance=1e-6):
+        """Burst amplitude in Vppd whose least clock-edge sample of ENV - ENVREF reaches the comparator's trip.
+
+        level is the trip in V of the static ENV - ENVREF, the detector's unclocked level."""
         time = np.arange(STEPS) * PERIOD / STEPS
         peak = np.abs(self.through_path(burst(shape, time))).max()
         high = 2 * min(-self.line[0], self.line[-1]) / peak * 0.999
-        if self.least_sample(low, shape) >= 0:
-            raise MeasureError(f"the detector is above its reference at {low*1e3:g} mVppd")
-        if self.least_sample(high, shape) <= 0:
-            raise MeasureError(f"the detector stays below its reference up to {high*1e3:g} mVppd")
+        if self.least_sample(low, shape) >= level:
+            raise MeasureError(f"the detector is above the trip at {low*1e3:g} mVppd")
+        if self.least_sample(high, shape) <= level:
+            raise MeasureError(f"the detector stays below the trip up to {high*1e3:g} mVppd")
         while high - low > tolerance:
             middle = (low + high) / 2
-            if self.least_sample(middle, shape) > 0:
+            if self.least_sample(middle, shape) > level:
                 high = middle
             else:
                 low = middle
         return (low + high) / 2
+
+    def level_sensitivity(self, shape, level=0.0, change=0.5e-3):
+        """Change of the threshold in Vppd per V of trip, about the given trip."""
+        return (self.threshold(shape, level + change) - self.threshold(shape, level - change)) / (2 * change)
+
+    def line_at(self, level):
+        """Positive line differential in V at which the static ENV - ENVREF first reaches the level."""
+        positive = self.line >= 0
+        line, detector = self.line[positive], self.detector[positive]
+        above = np.nonzero(detector >= level)[0]
+        if not len(above) or above[0] == 0:
+            raise MeasureError(f"the static ENV - ENVREF does not rise through {level*1e3:+.3f} mV on the positive "
+                               f"line side ({detector[0]*1e3:+.3f} to {detector.max()*1e3:+.3f} mV)")
+        index = above[0]
+        fraction = (level - detector[index - 1]) / (detector[index] - detector[index - 1])
+        return float(line[index - 1] + fraction * (line[index] - line[index - 1]))
+
+    def detector_offset(self, vd):
+        """Static ENV - ENVREF with the signal squarer at the replica's own differential, both polarities averaged."""
+        if not 0 < vd < min(-self.o2.min(), self.o2.max()):
+            raise MeasureError(f"replica differential {vd*1e3:.1f} mV outside the swept O2 range")
+        return float((self.at_detector(vd) + self.at_detector(-vd)) / 2)
 
     def ripple(self, vppd, shape):
         """Peak-to-peak of the filtered ENV - ENVREF over a period, in volts."""

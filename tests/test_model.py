@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from measure.listen_offset import Trip
 from measure.tables import MeasureError
 from model import bench, receiver
 
@@ -24,12 +25,16 @@ cal_fail = 0.0000000000e+00
 reset_output = -1.787682767e-01
 """
 
-# Stand-in for ngspice: replays a canned log by deck name, and the sweep table for the block deck
-FAKE_SPICE = """#!/usr/bin/env python3
-import shutil, sys
+# Stand-in for ngspice: replays a canned log by deck name, and the sweep table for the block deck; the listening
+# deck goes to its own stand-in, which writes a ramp with a comparator tripping at FAKE_TRIP
+LISTEN_SPICE = Path(__file__).parent / "cases" / "listen_offset" / "fake_ngspice.py"
+FAKE_SPICE = f"""#!/usr/bin/env python3
+import os, shutil, sys
 from pathlib import Path
 deck = Path(sys.argv[-1])
 here = Path(__file__).parent
+if deck.stem == "listen_offset":
+    os.execv(sys.executable, [sys.executable, "{LISTEN_SPICE}", str(deck)])
 print((here / (deck.stem + ".log")).read_text(), end="")
 if (here / "model_sweep.txt").exists() and deck.stem == "blocks":
     shutil.copy(here / "model_sweep.txt", "model_sweep.txt")
@@ -159,6 +164,34 @@ def test_filter_tau():
         receiver.filter_tau([(1e3, 0.4, 0.0), (1e6, 0.5, 0.0)])
 
 
+@pytest.mark.parametrize("level", [5e-3, -4e-3])
+def test_trip_moves_threshold(level):
+    print(f"model: a rectifier's sine threshold moves by pi/gain per volt of a {level*1e3:+.0f} mV trip")
+    chain = receiver.Chain(synthetic(lambda o2: np.abs(o2) - 0.25))
+    assert chain.threshold(1, level) == pytest.approx((0.25 + level) * math.pi / 10, rel=2e-3)
+    assert chain.threshold(1, level) - chain.threshold(1) == pytest.approx(level * math.pi / 10, rel=2e-2)
+    assert chain.level_sensitivity(1, level) == pytest.approx(math.pi / 10, rel=1e-2)
+
+
+def test_line_at_level():
+    print("model: a square-law detector of gain 10 reaches +10 mV at 26.93 mV of line")
+    chain = receiver.Chain(synthetic(lambda o2: o2**2 - 0.25**2))
+    assert chain.line_at(0.01) == pytest.approx(math.sqrt(0.0725) / 10, abs=1e-6)
+    assert chain.line_at(-0.01) == pytest.approx(math.sqrt(0.0525) / 10, abs=1e-6)
+    with pytest.raises(MeasureError):
+        chain.line_at(10.0)
+    with pytest.raises(MeasureError):
+        chain.line_at(-0.1)
+
+
+def test_detector_offset_averages_polarities():
+    print("model: +3 mV at positive O2 and +1 mV at negative O2 average to +2 mV")
+    chain = receiver.Chain(synthetic(lambda o2: np.abs(o2) - 0.25 + np.where(o2 > 0, 3e-3, 1e-3)))
+    assert chain.detector_offset(0.25) == pytest.approx(2e-3, abs=1e-9)
+    with pytest.raises(MeasureError):
+        chain.detector_offset(5.0)
+
+
 def test_threshold_not_bracketed_fails():
     print("model: a detector that never crosses its reference must fail")
     with pytest.raises(MeasureError):
@@ -278,6 +311,9 @@ def test_missing_sweep_fails(tmp_path):
 
 # Transistor runs
 
+TRIP = Trip(rising=1.5e-3, falling=1.2e-3, kick=-0.2e-3)
+
+
 class Result:
     def __init__(self, mvppd):
         self.mvppd, self.points = mvppd, []
@@ -291,14 +327,14 @@ def test_transistor_runs_bracket_and_retry(monkeypatch):
     print("model: amplitudes at 0.85, 1 and 1.15 times the model, then one wider retry")
     calls = []
 
-    def behaviour(setting, code, amplitudes, reset_output, limit):
+    def behaviour(setting, code, amplitudes, reset_output, limit, trip):
         calls.append(amplitudes)
         if len(calls) == 1:
             raise MeasureError("the amplitudes do not bracket the threshold")
         return {0: Result(60.0), 1: Result(90.0)}
 
     fake_threshold(monkeypatch, behaviour)
-    found = bench.transistor_runs(None, 15, {0: 0.050, 1: 0.080}, 0.0)
+    found = bench.transistor_runs(None, 15, {0: 0.050, 1: 0.080}, 0.0, TRIP)
     assert found[1].mvppd == 90.0
     assert calls[0][0] == pytest.approx([0.0425, 0.050, 0.0575])
     assert calls[1][1] == pytest.approx([0.048, 0.080, 0.112])
@@ -308,37 +344,37 @@ def test_transistor_runs_round_and_fail_at_once(monkeypatch):
     print("model: amplitudes go out rounded to 10 uVppd, and a failed run is not retried")
     calls = []
 
-    def behaviour(setting, code, amplitudes, reset_output, limit):
+    def behaviour(setting, code, amplitudes, reset_output, limit, trip):
         calls.append(amplitudes)
         raise MeasureError("threshold.log: ngspice exit code 1")
 
     fake_threshold(monkeypatch, behaviour)
     with pytest.raises(MeasureError):
-        bench.transistor_runs(None, 15, {0: 0.0627834, 1: 0.0887153}, 0.0)
+        bench.transistor_runs(None, 15, {0: 0.0627834, 1: 0.0887153}, 0.0, TRIP)
     assert len(calls) == 1
     assert calls[0][1] == [0.07541, 0.08872, 0.10202]
 
 
 def test_transistor_runs_fail_after_retry(monkeypatch):
-    def behaviour(setting, code, amplitudes, reset_output, limit):
+    def behaviour(setting, code, amplitudes, reset_output, limit, trip):
         raise MeasureError("the amplitudes do not bracket the threshold")
 
     fake_threshold(monkeypatch, behaviour)
     with pytest.raises(MeasureError):
-        bench.transistor_runs(None, 15, {0: 0.050, 1: 0.080}, 0.0)
+        bench.transistor_runs(None, 15, {0: 0.050, 1: 0.080}, 0.0, TRIP)
 
 
 def test_transistor_runs_pass_the_calibration(monkeypatch):
     print("model: the transistor runs get the calibration's reset output and the bench's own limit")
     calls = []
 
-    def behaviour(setting, code, amplitudes, reset_output, limit):
-        calls.append((reset_output, limit))
+    def behaviour(setting, code, amplitudes, reset_output, limit, trip):
+        calls.append((reset_output, limit, trip))
         return {0: Result(60.0), 1: Result(90.0)}
 
     fake_threshold(monkeypatch, behaviour)
-    bench.transistor_runs(None, 15, {0: 0.050, 1: 0.080}, -1.5e-4)
-    assert calls == [(-1.5e-4, bench.SAME_SAMPLE_V)]
+    bench.transistor_runs(None, 15, {0: 0.050, 1: 0.080}, -1.5e-4, TRIP)
+    assert calls == [(-1.5e-4, bench.SAME_SAMPLE_V, TRIP)]
 
 
 def test_error_pct_both_ways():
@@ -367,7 +403,8 @@ def run_bench(tmp_path, calibration=CALIBRATION_LOG, blocks=None, sweep=True, en
         (folder / name).write_text("* empty\n")
     given = {"PATH": f"{tools}:{os.environ['PATH']}", "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
              "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
-             "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_TRANSISTORS": "0"}
+             "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_TRANSISTORS": "0",
+             "FAKE_RESET_OUTPUT": "-1.787682767e-01", "FAKE_TRIP": "1.5e-3", "FAKE_KICK": "-0.2e-3"}
     given.update(environment or {})
     given = {name: value for name, value in given.items() if value is not None}
     return subprocess.run([sys.executable, "-m", "model.bench"], capture_output=True, text=True, cwd=ROOT, env=given)
@@ -399,13 +436,31 @@ def test_model_alone(tmp_path, controller):
     assert values["formula_threshold_mvppd"][0] == pytest.approx(2 * 171.44 / (3.81752 * 1.80601), rel=1e-3)
     assert values["trim_code"] == [15]
 
+    # the listening run's trip, less its kick, is the level at which the model solves
+    assert values["comparator_offset_mv"][0] == pytest.approx(1.5, abs=0.25)
+    assert values["comparator_kick_mv"][0] == pytest.approx(-0.2, abs=1e-6)
+    level = values["comparator_level_mv"][0]
+    assert level == pytest.approx(values["comparator_offset_mv"][0] + 0.2, abs=1e-6)
+    chain = receiver.Chain(receiver.parse_blocks((CASES / "blocks.log").read_text(), CASES / "model_sweep.txt"))
+    for name, shape in (("model_threshold_mvppd", 0), ("model_threshold_sine_mvppd", 1)):
+        assert values[name][0] == pytest.approx(chain.threshold(shape, level * 1e-3) * 1e3, abs=1e-3)
+        assert values[name][0] > chain.threshold(shape) * 1e3 + 1.0
+    assert values["balance_offset_mv"][0] == pytest.approx(-0.67247512452, rel=1e-5)
+    assert values["squarer_offset_mv"][0] == pytest.approx(values["detector_offset_mv"][0] - 0.67247512452,
+                                                           abs=1e-5)
 
-@pytest.mark.parametrize("case", ["other sample", "no sweep", "garbled", "transistors"])
+
+@pytest.mark.parametrize("case", ["other sample", "no sweep", "garbled", "transistors", "listening sample",
+                                  "no trip"])
 def test_bench_failures(tmp_path, controller, case):
     print(f"model: {case} must fail")
     calibration, blocks, sweep, environment = CALIBRATION_LOG, None, True, {}
     if case == "other sample":
         calibration = CALIBRATION_LOG.replace("-1.787682767e-01", "-1.797682767e-01")
+    elif case == "listening sample":
+        environment = {"FAKE_RESET_OUTPUT": "-1.788682767e-01"}
+    elif case == "no trip":
+        environment = {"FAKE_TRIP": "0.05"}
     elif case == "no sweep":
         sweep = False
     elif case == "garbled":

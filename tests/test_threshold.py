@@ -9,8 +9,10 @@ import numpy as np
 import pytest
 
 from measure.calibrated import Setting
+from measure.listen_offset import Trip
 from measure.tables import MeasureError
-from measure.threshold import (CHECK_START, FINAL_START, RUN_END, crossing, least, parse_runs, settled_figure,
+from measure.threshold import (CHECK_START, DECISION_MARGIN_V, FINAL_START, RUN_END, checked_decisions, crossing,
+                               least, parse_runs, read_decisions, settled_figure,
                                transistor_thresholds as measure_thresholds)
 
 CASES = Path(__file__).parent / "cases" / "threshold"
@@ -21,8 +23,12 @@ RESET_OUTPUT = -1.2345e-4
 LIMIT = 20e-6
 
 
-def transistor_thresholds(setting, code, amplitudes, reset_output=RESET_OUTPUT, limit=LIMIT):
-    return measure_thresholds(setting, code, amplitudes, reset_output, limit)
+# A comparator without offset or hysteresis
+CENTRED = Trip(rising=0.0, falling=0.0, kick=0.0)
+
+
+def transistor_thresholds(setting, code, amplitudes, reset_output=RESET_OUTPUT, limit=LIMIT, trip=CENTRED):
+    return measure_thresholds(setting, code, amplitudes, reset_output, limit, trip)
 
 
 def square_law(zero, slope=6.0):
@@ -34,17 +40,22 @@ def compressed(zero):
     return lambda amplitude: 1.2 * (amplitude - zero) - 3.0 * (amplitude - zero) ** 2
 
 
-def traces(per_edge, drift=0.0, step=50e-12, stop=RUN_END):
-    """A 100 MHz clock with 100 ps edges and ENV - ENVREF holding per_edge[k % 4] at rising edge k."""
+def traces(per_edge, drift=0.0, step=50e-12, stop=RUN_END, states=None, delay=1e-9):
+    """A 100 MHz clock with 100 ps edges and ENV - ENVREF holding per_edge[k % 4] at rising edge k.
+
+    D shows states[k % 4] from delay after rising edge k, or the sign of the sample when states is not given."""
     times = np.arange(0, stop + step / 2, step)
     phase = times % 10e-9
     clock = np.clip(np.minimum(phase / 100e-12, (5.1e-9 - phase) / 100e-12), 0, 1) * 1.8
     edge = np.round(times / 10e-9).astype(int)
     difference = np.array([per_edge[k % 4] for k in edge]) + drift * times / 40e-9
+    states = [value > 0 for value in per_edge] if states is None else states
+    decided = np.floor((times - delay) / 10e-9).astype(int)
+    d = np.array([1.8 * states[k % 4] if k >= 0 else 0.0 for k in decided])
 
     # Put a deep dip at the falling edges, so that sampling them shows
     difference = np.where(abs(phase - 5e-9) < 1e-9, -0.5, difference)
-    return times, clock, difference
+    return times, clock, difference, d
 
 
 def test_square_law_zero():
@@ -127,7 +138,7 @@ def test_least_needs_four():
                                       (7e-3, 6e-3, 5e-3, -1e-3)])
 def test_rising_edges_sampled(per_edge):
     print(f"threshold: least of {per_edge} at the rising edges, with a dip at the falling edges")
-    times, clock, difference = traces(per_edge)
+    times, clock, difference, _ = traces(per_edge)
     assert settled_figure(times, clock, difference, 0.9) == pytest.approx(min(per_edge), abs=1e-12)
 
 
@@ -143,14 +154,14 @@ def test_coarse_points_interpolated():
 
 def test_unsettled_fails():
     print("threshold: 0.2 mV of drift per burst period must fail")
-    times, clock, difference = traces((3e-3, 1e-3, 4e-3, 2e-3), drift=0.2e-3)
+    times, clock, difference, _ = traces((3e-3, 1e-3, 4e-3, 2e-3), drift=0.2e-3)
     with pytest.raises(MeasureError, match="settled"):
         settled_figure(times, clock, difference, 0.9)
 
 
 def test_short_run_fails():
     print("threshold: a run that ends before the sampled period must fail")
-    times, clock, difference = traces((3e-3, 1e-3, 4e-3, 2e-3), stop=FINAL_START + 20e-9)
+    times, clock, difference, _ = traces((3e-3, 1e-3, 4e-3, 2e-3), stop=FINAL_START + 20e-9)
     with pytest.raises(MeasureError):
         settled_figure(times, clock, difference, 0.9)
 
@@ -282,3 +293,74 @@ def test_no_spice_fails(fake_spice, monkeypatch):
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(MeasureError, match="not found"):
         transistor_thresholds(fake_spice, 15, AMPLITUDES)
+
+
+# Decisions of the comparator
+
+@pytest.mark.parametrize("delay", [0.5e-9, 6e-9, 9.5e-9])
+def test_decisions_read_at_next_edge(delay):
+    print(f"threshold: a decision that D shows {delay*1e9:g} ns after its edge is read at the next edge")
+    times, clock, _, d = traces((3e-3, -1e-3, 4e-3, -2e-3), delay=delay)
+    edges, states = read_decisions(times, clock, d, 0.9)
+    assert edges[:4] == pytest.approx([50e-12, 10.05e-9, 20.05e-9, 30.05e-9], abs=1e-12)
+    assert list(states[:8]) == [True, False, True, False] * 2
+    assert len(edges) == round(RUN_END / 10e-9) - 1
+
+
+def test_late_decision_is_not_read():
+    print("threshold: D that changes only after the next edge belongs to the next decision")
+    times, clock, _, d = traces((3e-3, -1e-3, 4e-3, -2e-3), delay=10.5e-9)
+    states = read_decisions(times, clock, d, 0.9)[1]
+    assert list(states[1:9]) == [True, False, True, False] * 2
+
+
+def test_undecided_d_fails():
+    times, clock, _, d = traces((3e-3, -1e-3, 4e-3, -2e-3))
+    d = np.where((times > 108e-9) & (times < 112e-9), 0.9, d)
+    with pytest.raises(MeasureError, match="no clear decision"):
+        read_decisions(times, clock, d, 0.9)
+
+
+@pytest.mark.parametrize("per_edge, states, trip", [
+    ((3e-3, -1e-3, 4e-3, -2e-3), (True, False, True, False), Trip(0.0, 0.0, 0.0)),
+    ((0.5e-3, 0.2e-3, 0.8e-3, 0.1e-3), (False, True, False, True), Trip(0.0, 0.0, 0.0)),
+    ((1e-3, 2e-3, 1.5e-3, 2.5e-3), (True, True, True, True), Trip(3e-3, -1e-3, 0.0)),
+])
+def test_decisions_agree_with_trip(per_edge, states, trip):
+    print(f"threshold: decisions {states} at {per_edge} agree with trips {trip.rising}, {trip.falling} V")
+    times, clock, difference, d = traces(per_edge, states=states)
+    assert checked_decisions(times, clock, difference, d, 0.9, trip) == list(states)
+
+
+@pytest.mark.parametrize("per_edge, states, trip", [
+    ((3e-3, 1.5e-3, 4e-3, 2e-3), (True, False, True, True), Trip(0.0, 0.0, 0.0)),
+    ((-3e-3, -1.5e-3, -4e-3, -2e-3), (False, True, False, False), Trip(0.0, 0.0, 0.0)),
+    ((2e-3, 1e-3, 1.5e-3, 0.5e-3), (True, False, False, False), Trip(-1e-3, -1e-3, 0.0)),
+    ((0.5e-3, -0.5e-3, 1e-3, 0.0), (False, False, True, False), Trip(3e-3, -1e-3, 0.0)),
+])
+def test_decisions_against_trip_fail(per_edge, states, trip):
+    print(f"threshold: decisions {states} at {per_edge} contradict trips {trip.rising}, {trip.falling} V")
+    times, clock, difference, d = traces(per_edge, states=states)
+    with pytest.raises(MeasureError, match="against its trip"):
+        checked_decisions(times, clock, difference, d, 0.9, trip)
+
+
+def test_decision_margin():
+    assert 0.2e-3 <= DECISION_MARGIN_V <= 2e-3
+
+
+@pytest.mark.parametrize("trip", [2e-3, -3e-3])
+def test_trip_moves_threshold(fake_spice, monkeypatch, trip):
+    print(f"threshold: a comparator tripping at {trip*1e3:+.0f} mV moves each zero of the square law to its level")
+    monkeypatch.setenv("FAKE_TRIP", str(trip))
+    found = transistor_thresholds(fake_spice, 15, AMPLITUDES, trip=Trip(trip, trip, 0.0))
+    assert found[0].mvppd == pytest.approx(1e3 * math.sqrt(0.0588**2 + trip / 6.0), abs=1e-6)
+    assert found[1].mvppd == pytest.approx(1e3 * math.sqrt(0.0822**2 + trip / 6.0), abs=1e-6)
+    assert abs(found[0].mvppd - 58.8) > 1.5
+
+
+def test_trip_against_decisions_fails(fake_spice, monkeypatch):
+    print("threshold: a trip of +8 mV given for a comparator that trips at zero must fail")
+    monkeypatch.setenv("FAKE_TRIP", "0")
+    with pytest.raises(MeasureError, match="against its trip"):
+        transistor_thresholds(fake_spice, 15, AMPLITUDES, trip=Trip(8e-3, 8e-3, 0.0))
