@@ -3,20 +3,20 @@
 
 * signal squarer
 * Squarer and follower devices sit in isolated p-wells with the body tied to the source. Without it the body effect puts ENV below 0.65 V at ss_cold.
-XMsp VDD O2P sqs sqs sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion at 10 uA, 12 um2 for matching
-XMsn VDD O2N sqs sqs sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches XMsp
+XMsp VDD O2P sqs sqs sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ weak inversion at 10 uA, 48 um2 so its mismatch against the replica stays near 0.7 mV sigma at ENV - ENVREF
+XMsn VDD O2N sqs sqs sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches XMsp
 XMst sqs NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA PTAT tail
 
 * replica squarer
-XMrp VDD refp rqs rqs sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of XMsp
-XMrn VDD refn rqs rqs sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of XMsn
+XMrp VDD refp rqs rqs sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ copy of XMsp
+XMrn VDD refn rqs rqs sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ copy of XMsn
 XMrt rqs NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XMst
 
 * envelope filters
-XRfs sqs ENV VSS sky130_fd_pr__res_high_po w=1 l=96 $ with 1.48 pF gives 52 ns, so ff_hot stays above 40 ns
-XCfs ENV VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.48 pF
+XRfs sqs ENV VSS sky130_fd_pr__res_high_po w=1 l=96 $ with 1.17 pF and the comparator's 0.3 pF input gives 63, 75 and 53 ns at tt, ss_cold and ff_hot
+XCfs ENV VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.17 pF, the rest is the comparator preamplifier's gate
 XRfr rqs ENVREF VSS sky130_fd_pr__res_high_po w=1 l=96 $ matches XRfs
-XCfr ENVREF VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ matches XCfs
+XCfr ENVREF VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ matches XCfs
 
 * output common mode sense
 XRmp O2P cmid VSS sky130_fd_pr__res_high_po w=1 l=165 $ ten times RL, so the gain stage loses about 10 percent
@@ -37,18 +37,27 @@ XRtn rmid refn VSS sky130_fd_pr__res_high_po w=1 l=36 $ R_T/2
 XCrm rmid cmid sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF: loop load
 
 * balance loop
-* Pair with a mirror load drives the PMOS gate. The load and XMps share one unit, so the load diode
-* sits at pg at every corner. At ss_cold pg is below cmid - Vt(n) and the pair runs in triode.
-XMba la rmid bt VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ W/L of 1/8 keeps VGS large for the outputs' headroom, 50 um2 for matching
-XMbb pg cmid bt VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches XMba
-XMbt bt ITH VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one XMid unit, ITH/3 tail
-XMla la la VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ one XMps unit at its current, 128 um2 because its mismatch is referred with gain 3.5
+* Followers shift rmid and cmid down by one VGS, so the pair runs in weak inversion and stays saturated
+* under pg at ss_cold. Its gm/I then equals the load's, so the load's mismatch reaches the input without
+* gain. The load units are XMps's units at a quarter of its current density, so the load diode sits about
+* 50 mV above pg. The small tail keeps the loop's gain, and so the Miller capacitor's coupling of refp
+* into pg, at that of the strong-inversion pair that came before.
+XMqs qg PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two PBP units, 2 uA into the sinks' diode
+XMqg qg qg VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, so a sink mismatch moves the followers' VGS by under 0.1 mV
+XMqr VDD rmid sr sr sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ weak inversion, 128 um2, body tied to its source so its gate load on rmid stays small
+XMqc VDD cmid sc sc sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XMqr
+XMqrt sr qg VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, copy of XMqg, at least 0.5 V across it
+XMqct sc qg VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMqrt
+XMba la sr bt VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ deep weak inversion at ITH/24, 160 um2 for matching
+XMbb pg sc bt VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XMba
+XMbt bt ITH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of an XMid unit, ITH/12 tail; ITH/3 rang at 22 deg
+XMla la la VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ one XMps unit, 128 um2, the largest term of the offset at 0.7 mV sigma
 XMlb pg la VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches XMla
 XCc pg refp sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF Miller capacitor, splits the pg and rmid poles against XMps's gate load
 
 * calibration followers
-XMfp VDD O2P C2P C2P sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of XMsp
-XMfn VDD O2N C2N C2N sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of XMsn
+XMfp VDD O2P C2P C2P sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ copy of XMsp
+XMfn VDD O2N C2N C2N sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ copy of XMsn
 XMfpt C2P NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, the squarer device current at rest
 XMfnt C2N NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
 
@@ -67,4 +76,7 @@ Cw_pg pg VSS 3f $ wire estimate
 Cw_rmid rmid VSS 3f $ wire estimate
 Cw_bt bt VSS 2f $ wire estimate
 Cw_la la VSS 3f $ wire estimate
+Cw_sr sr VSS 3f $ wire estimate
+Cw_sc sc VSS 3f $ wire estimate
+Cw_qg qg VSS 2f $ wire estimate
 .ends

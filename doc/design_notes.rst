@@ -1046,3 +1046,207 @@ signoff/wakerx.toml wake --corner ff_hot --samples 2 --at cmsel=0.5 --at vppd=0.
 of before: no wake, ENV 1.0653 V and ENVREF 1.1011 V.
 The CI run of commit f736c94, which also holds the transistor threshold runs to the calibration's sample, passed
 here in 26 min 17 s of wall time with the figures of the run of 07de2a8.
+
+Comparator trip and detector offsets while listening
+====================================================
+
+The receiver wakes where the comparator, while listening, first decides that ENV is above ENVREF. The
+comparator's offset there is not trimmed by the calibration, so the model bench measures it on each sample.
+``benches/listen_offset.sp`` holds the whole receiver at the calibrated code and listening (SHORT, CALSEL and HALF
+low through the 1 kΩ drivers), with the real clock through 50 Ω and a differential DC level on the idle line
+through the 50 Ω line resistors. The level is held for 300 ns, ramps up for 600 ns and ramps back down for
+600 ns, between the line levels at which the block runs' static ENV - ENVREF is 12 mV below and above zero.
+``measure/listen_offset.py`` samples ENV - ENVREF at every rising CLK edge and reads the decision from D at the
+next rising edge, as the controller reads it. The run prints the reset state, which must be that of the
+calibration within the model bench's 20 µV.
+
+============================  ==========================================================================
+Figure                        Meaning
+============================  ==========================================================================
+``comparator_offset_mv``      ENV - ENVREF at which the decisions turn high on the up ramp (rising trip)
+``comparator_hysteresis_mv``  rising trip less the trip at which they turn low on the down ramp
+``comparator_kick_mv``        clocked ENV - ENVREF at the end of the hold less its unclocked level at the
+                              start, which the comparator's kickback leaves on the filter capacitors
+``comparator_level_mv``       the rising trip less the kick, the trip in the block runs' static terms
+``balance_offset_mv``         rmid - cmid of the threshold reference while idle, from the block runs
+``squarer_offset_mv``         static ENV - ENVREF with O2 at the replica's own differential (both
+                              polarities averaged), plus the balance offset
+``*_shift_*_mvppd``           each term times the threshold's change per mV of trip, at the input
+============================  ==========================================================================
+
+Each trip is the middle of the two samples between which the decisions change, 0.4 mV apart. The run fails when
+the decisions never change on a ramp, change more than once, change in the wrong sense, change within three
+decisions of a ramp's end, or when D is between the logic levels. It takes 16 to 19 s of one core at tt and
+ss_cold (from the run folders' file times of the runs below).
+
+The transistor threshold is now the amplitude at which the least clock-edge sample reaches the rising trip,
+and each decision of its sampled period must agree with the trip points within 1 mV (the rising trip after a
+low decision, the falling one after a high decision). The model solves for the same level in its static terms.
+The threshold runs last 630 ns, so that D still shows the last sampled decision.
+
+With a 2 mV source in series with the comparator's ENV input (a copy of the cells, ``signoff sim
+signoff/wakerx.toml model --corner tt``, no mismatch, cmsel 0), the trip moved by the expected -2 mV and the
+thresholds by the trip times the model's sensitivity:
+
+============  ===========  ==========  ===========  =========  =================================
+Shape         Transistors  With 2 mV   Change       Expected   Model, without and with
+============  ===========  ==========  ===========  =========  =================================
+Trapezoid     62.85        61.11       -1.73        -1.77      62.83, 61.08
+Sine          84.68        82.27       -2.41        -2.51      85.25, 82.78
+============  ===========  ==========  ===========  =========  =================================
+
+Thresholds are in mVppd. ``comparator_offset_mv`` was -0.006 mV without the source and -1.991 mV with it.
+
+With the final cells, ``threshold_agreement`` holds on two samples a corner: the model is within 0.03 to
+0.79 % of the transistors at tt, 1.19 to 3.74 % at ss_cold and 0.78 to 1.66 % at ff_hot, and within 2.13 %
+without mismatch (``signoff sim signoff/wakerx.toml model --corner tt,ss_cold,ff_hot --samples 2 -j 2``).
+That run's ``model_threshold_sine`` is 101.06 mVppd at ss_cold, cmsel 0, over its limit of 100 (see below).
+
+Comparator: memory of the last decision
+---------------------------------------
+
+*Failure.* The first listening runs found the comparator's trip depending on its last decision. Without
+mismatch at tt, cmsel 0, the decisions turned high at +2.75 mV and low at -2.76 mV of ENV - ENVREF
+(``signoff sim signoff/wakerx.toml model --corner tt -j 2``). Over ten samples the hysteresis was 2.8 mV (σ 0.4)
+at ss_cold, cmsel 0, and 11.5 mV (σ 0.7) at ff_hot, cmsel 1 (``signoff sim signoff/wakerx.toml model --corner
+ss_cold --samples 10 -j 2 --at cmsel=0 --at transistors=0``, and ``--corner ff_hot --at cmsel=1``; at ff_hot
+samples 1 and 9 tripped within three decisions of the ramp's end and were read again with a ±20 mV ramp of
+800 ns). A burst from an idle line must pass the rising trip, so the wake threshold sat half the hysteresis
+above the comparator's mean trip.
+
+*Cause.* The StrongARM outputs om and on drove the SR latch's NAND gates directly. The gate whose output flips
+loads its input through its Miller capacitance, and it is the gate on the side that must change state, so the
+latch opposes every change of decision.
+
+*Fix.* Each output drives one inverter, which every precharge resets, and the inverters drive a NOR latch. The
+inverters have a strong pull-down so that their threshold lies under the dip that the losing side takes before
+regeneration (0.62 V at ss_cold): with ordinary inverters both tripped during the dip, and D glitched for about
+a nanosecond. The hysteresis is now 0.43 mV mean at ss_cold and 0.09 mV at ff_hot (final cells, ten samples as
+above), about the 0.4 mV between the samples that bracket a trip.
+
+Comparator: offset while listening
+----------------------------------
+
+*Failure.* With the latch fixed, the rising trip still spread with 2.77 mV σ over the nine ss_cold samples and
+2.04 mV σ over the ten ff_hot samples above (listening decks run outside the configuration on those runs'
+headers and cells, with the comparator replaced and each sample's own code).
+
+*Cause.* The input pair (12 µm² a device) and, to a lesser part, the input switches. In the same decks, four
+times the pair's area gave 1.25 mV σ on the four samples that gave a figure; the others chattered near the trip
+or drifted by over 0.1 mV at the end of the hold, because the larger gate kicked ENV harder. Four times the
+switch width gave 2.14 mV σ. Four times the area of the regeneration devices or the precharge devices gave no
+improvement, and the NMOS pair brought back 2.7 mV of hysteresis.
+
+*Fix.* A resistively loaded pair ahead of the StrongARM (w=48 l=2, 30 µA PTAT tail, res_high_po loads w=1 l=90)
+takes the kick off ENV and ENVREF and divides the latch's offset by its gain of about 7.5 at ss_cold. The
+StrongARM's pair is w=12 l=0.5, which halves the kick on the preamplifier's outputs. The steps, ss_cold then
+ff_hot σ of the rising trip:
+
+=============================================================  ===========  ===========
+Comparator                                                     ss_cold      ff_hot
+=============================================================  ===========  ===========
+NOR latch only                                                 2.77 mV      2.04 mV
+Preamplifier w=48 l=1, 20 µA, loads l=55, StrongARM pair w=24  1.03 mV
+The same with a StrongARM pair of w=12                         1.63 mV
+30 µA, loads l=60, StrongARM pair w=24                         0.83 mV      0.83 mV
+Loads l=90, StrongARM pair w=12                                0.74 mV      0.73 mV
+Preamplifier pair w=48 l=2 (kept)                              0.57 mV      0.60 mV
+Regeneration devices w=3 l=0.25                                0.89 mV
+=============================================================  ===========  ===========
+
+With the last row, D changed 1.2 to 2.4 ns after the edge at ss_cold, against up to 5.3 ns with the kept
+sizes near the trip. With the first cut's comparator D also changed up to 5.7 ns after the edge there (same
+decks), and the controller reads D a clock period after the edge, so the kept sizes were chosen for the
+offset. The final cells give 0.48 mV σ at ss_cold and 0.53 mV at ff_hot (table below). The preamplifier's
+gate adds about 0.3 pF to ENV and ENVREF, so the filter capacitors are now 1.17 pF, and the filter's time
+constant is 63, 75 and 53 ns at tt, ss_cold and ff_hot without mismatch.
+
+Without mismatch the comparator alone (ENV and ENVREF from the bench's ideal sources, the bias cell for its
+tails) trips within 0.1 mV of zero at 0.65 V and VDD - 0.3 V at ss_cold and ff_hot, and at 0.65 V at tt. At
+0.65 V and ss_cold the preamplifier's tail sits at 42 mV, and its gain falls from 7.4 (at 0.76 V, the lowest
+ENV of the wake runs) to 5.3, so the latch's share of the offset grows by about 1.4 there.
+
+With the comparator changes, the calibration holds: ``signoff sim signoff/wakerx.toml offset --corner
+ss_cold,tt,ff_hot --samples 10 -j 2 --at cmsel=0,0.5,1`` gives a worst ``offset_trimmed`` of 2.90 mV (ss_cold,
+cmsel 0.5, sample 4), ``code_diff`` from -1 to +1 in all 90 runs, and untrimmed offsets up to 1.90 mV. The same
+run with the comparator changed and the envelope detector not yet changed stopped at tt, cmsel 1, sample 2:
+its two decks disagreed by 2.181 µV at the reset state, over the 1 µV of ``measure.calibrated.SAME_SAMPLE_V``,
+which is inside the solver's tolerance (as in ``crossing_offset_fs``); the other 89 runs met both rows.
+
+Balance amplifier offset: level-shifting followers
+--------------------------------------------------
+
+*Failure.* The balance amplifier's offset (rmid - cmid while idle) was 2.17 mV σ at ss_cold, cmsel 0, with a
+mean of -4.28 mV, and 1.40 mV σ at ff_hot, cmsel 1 (model runs above).
+
+*Cause.* As the entry above found: the pair ran in strong inversion for headroom under pg, in triode at
+ss_cold, so the weak-inversion load's mismatch reached its input multiplied, and at ss_cold the pair's gain was
+low.
+
+*Fix.* Two NMOS followers (w=32 l=4, body tied to the source, 2 µA from long strong-inversion sinks) shift rmid
+and cmid down by one VGS, and the pair (w=40 l=4) runs in deep weak inversion on a tail of ITH/12. Its gm/I is
+then that of the load. ``signoff sim signoff/wakerx.toml balance --corner tt --samples 10 -j 2 --at
+cmsel=0.5`` gives 0.98 mV σ (1.8 mV before), and the same at ss_cold, cmsel 0 gives 1.1 mV σ with a mean near
+zero over the nine samples that settle. ``balance_loop_phase_margin`` is 53.4 to 59.9° over the three corners
+and cmsel 0, 0.5 and 1 (``signoff sim signoff/wakerx.toml balance --corner tt,ss_cold,ff_hot -j 2``), and 53 to
+55.7° over the ten tt samples.
+
+*Attempts.* With a tail of ITH/3 (one XMid unit) the bench's step read 21 to 24° of phase margin. A Miller capacitor of 6 or 12 pF (w=55, w=78) left it at 20 to 24°: an AC loop gain (outside the
+configuration, loop broken at the follower's gate with an inductor and a capacitor) gave 65° at 0.36 MHz with
+12 pF, but the step of ITH reaches pg through the Miller capacitor from refp, and the larger capacitor couples
+more of it. A resistor of 100 or 250 kΩ in series with the loop capacitor left 24 to 27°. A pair of w=5 l=10
+(moderate inversion) gave 35 to 38°, and w=10 l=10 gave 27 to 28° and did not settle at ss_cold. The followers with the first cut's pair
+(w=2.5 l=20) gave 50 to 58° but 2.58 mV σ at tt. None was kept.
+
+Squarers against the replica
+----------------------------
+
+The squarers, the replica squarer and the calibration followers are w=48 l=1 (w=24 l=0.5 before), at the same
+W/L. The squarer term fell from 1.38 to 0.68 mV σ at ss_cold and from 1.71 to 0.82 mV at ff_hot. Their larger
+gates lower the gain stage's gain at 25 MHz: A2 is 1.760 against 1.798 at ss_cold and 1.826 against 1.851 at
+ff_hot (means of the samples below).
+
+Threshold terms before and after
+--------------------------------
+
+From ``signoff sim signoff/wakerx.toml model --corner ss_cold --samples 10 -j 2 --at cmsel=0 --at
+transistors=0`` and the same at ``--corner ff_hot --at cmsel=1``, each before the changes above and with the
+final cells. Sample 7 at ss_cold gives no figure in either: its gain stage has collapsed (A2 of 0.50, O2's
+common mode at 1.60 V, rmid - cmid of -97 mV), as in design review finding R31. The σ at the input is that of
+each sample's term times its sensitivity, for the sine at ss_cold and the trapezoid at ff_hot.
+
+==========================  ====================  ====================  ====================  ====================
+Term (σ)                    ss_cold, before       ss_cold, after        ff_hot, before        ff_hot, after
+==========================  ====================  ====================  ====================  ====================
+Comparator (rising trip)    2.66 mV, 3.92 mVppd   0.48 mV, 0.70 mVppd   2.04 mV, 1.53 mVppd   0.53 mV, 0.44 mVppd
+Balance amplifier           2.17 mV, 2.90 mVppd   1.05 mV, 1.49 mVppd   1.40 mV, 1.12 mVppd   1.03 mV, 0.84 mVppd
+Squarers                    1.38 mV, 2.03 mVppd   0.68 mV, 1.06 mVppd   1.71 mV, 1.35 mVppd   0.82 mV, 0.67 mVppd
+Threshold                   10.71 mVppd, 11.2 %   7.40 mVppd, 7.2 %     3.02 mVppd, 5.8 %     1.62 mVppd, 3.2 %
+Threshold mean, range       95.6, 82.8 to 114.6   103.3, 89.2 to 113.9  52.2, 47.9 to 57.0    50.3, 48.3 to 54.3
+Formula 2·ITH·R_T/(A1·A2)   5.5 %                 5.4 %                 2.8 % (8 samples)     2.4 %
+==========================  ====================  ====================  ====================  ====================
+
+The comparator's mean trip was +0.96 mV before at ss_cold and +5.40 mV at ff_hot, from its hysteresis, and is
++0.17 and +0.04 mV now. At ss_cold the path gain (the formula's 5.4 %) now sets most of the spread. The sine
+threshold's mean rose by 7.7 mVppd at ss_cold: the balance amplifier's systematic -4.28 mV there had lowered it
+by about 6 mVppd, and the lower A2 raised it by about 2 %, while the comparator's hysteresis had raised it by
+about 1.3 mVppd. Without mismatch the model gives 101.06 mVppd for the sine at ss_cold, cmsel 0 (96.78
+before, with its rising trip) and 50.01 mVppd for the trapezoid at ff_hot, cmsel 1 (53.36 before), so the
+spread over corners is wider and the threshold has to be centred again.
+
+Wake rows with the final cells
+------------------------------
+
+``signoff sim signoff/wakerx.toml wake --corner ss_cold --samples 10 -j 2 --at cmsel=0 --at vppd=0.1 --at shape=1
+--at shift=0 --at ripple=0 --at cmstep=0`` (``wake_sine_mismatch``) wakes after 270 ns without mismatch (200 ns
+in the CI run of f736c94), and samples 3, 4, 7 and 8 do not wake within 450 ns (samples 3 and 4 before); the
+others wake after 190 to 390 ns. Sample 7 is the one whose gain stage has collapsed. The model puts samples
+3, 4 and 8 at 107 to 114 mVppd and the four that wake slowest (1, 2, 6 and 9) at 102 to 105 mVppd, and at
+ss_cold it reads about 2 % above the transistors. These misses come from the threshold's centre and its
+path-gain spread at ss_cold, not from the detector's mismatch.
+
+``signoff sim signoff/wakerx.toml wake --corner ff_hot --samples 10 -j 2 --at cmsel=1 --at vppd=0.04 --at shape=0
+--at shift=0 --at ripple=0 --at cmstep=0`` wakes on no sample, and the listening current there is 490 to 525 µA.
+At tt, cmsel 0.5, 100 mVppd (``--corner tt --at cmsel=0.5 --at vppd=0.1``, same settings otherwise) the part
+wakes after 100 ns and its ten samples after 100 to 110 ns; the listening current is 393 µA without mismatch
+(362 µA in the CI run of f736c94), the comparator's preamplifier taking 30 µA of it.
