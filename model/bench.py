@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from measure.calibrated import ROOT, Setting, calibrate, compose, run_spice, same_sample
+from measure.calibrated import ROOT, SAME_SAMPLE_V, Setting, calibrate, compose, run_spice, same_sample
 from measure.listen_offset import listen_offset
 from measure.tables import MeasureError
 from measure.threshold import transistor_thresholds
@@ -16,11 +16,6 @@ BLOCKS = Path(__file__).with_name("blocks.sp")
 DEFAULT_CMSEL = "0"
 # Amplitudes of the transistor runs about the model's threshold, then the wider set of the one retry
 SPANS = ((0.85, 1.0, 1.15), (0.6, 1.0, 1.4))
-
-# Largest change of the reset-state output between the calibration and the block or transistor runs of one
-# sample. The transient's operating point and a plain one differ by 2.2 uV at tt without mismatch, while ten
-# mismatch samples at tt lie at least 53 uV apart.
-SAME_SAMPLE_V = 20e-6
 
 # Peak of the ripple rows' square supply ripple
 RIPPLE_HALF = receiver.RIPPLE_VPP / 2
