@@ -31,8 +31,8 @@ XMrn2 tnd gn srn VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 p
 XMrtn srn tn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica tail, same Vds as the main tail
 * The gate line resistors carry no DC; they are the break points of the stability testbench.
 XRbn tnd tn VSS sky130_fd_pr__res_high_po w=2 l=1 $ gate line resistor
-XMs1 tnd PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ flat share of the shared current
-XMs2 tnd PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=3 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PTAT share of the shared current
+XMs1 tnd PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ flat share, four fifths, so gm1 stays near constant while R1 follows the resistor corner
+XMs2 tnd PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PTAT share, one fifth, makes up the pairs' gm/I, which falls with temperature
 
 * hand-over stack
 * It conducts only once tnd rises two VGS, when the NMOS replica can no longer sink the shared current.
@@ -60,10 +60,10 @@ XMbb2 fn kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=10 m=10 ad=0.748 as=
 * folded summing stage
 XMf1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=13 m=13 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed top current, PBC units, leaves the CMFB near mid-range from ss_cold to ff_hot
 XMf2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=13 m=13 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMf1
-XMg1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, flat share
-XMg2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, flat share
-XMh1 up PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=15 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
-XMh2 un PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=15 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
+XMg1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=20 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, flat share
+XMg2 un PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=20 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, flat share
+XMh1 up PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
+XMh2 un PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of half the NMOS tail, PTAT share
 XMcf1 up cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CMFB share of the top current
 XMcf2 un cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CMFB share of the top current
 XMcp1 O1P vcp up VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ PMOS cascode, about 20 uA, wide for a low VSG at ss_cold

@@ -1046,3 +1046,193 @@ signoff/wakerx.toml wake --corner ff_hot --samples 2 --at cmsel=0.5 --at vppd=0.
 of before: no wake, ENV 1.0653 V and ENVREF 1.1011 V.
 The CI run of commit f736c94, which also holds the transistor threshold runs to the calibration's sample, passed
 here in 26 min 17 s of wall time with the figures of the run of 07de2a8.
+
+Threshold spread
+================
+
+Threshold spread over corners and common mode
+---------------------------------------------
+
+*Failure.* Without mismatch the transistor threshold ran from 49.01 mVppd (ff_hot, cmsel 1) to 68.08 mVppd
+(ss_cold, cmsel 0) for the trapezoid and from 67.70 to 93.33 mVppd for the sine, 1.39:1 and 1.38:1 of the 2.5:1
+that the 40 and 100 mVppd limits allow for shape, corner, common mode and mismatch together (``signoff sim
+signoff/wakerx.toml model --corner tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.25,0.5,0.65,1 -j 2``, extracted
+preamplifier). The thresholds are in the table at the end of this entry.
+
+*Cause.* With a fixed ITH the replica voltage ITH·R_T follows the resistor corner, so the path gain A1·A2 must
+follow it too. The two extremes of the trapezoid split as follows. Vd, A1, A2 and k come from the same runs, the
+resistances, currents and gm from operating points of a deck made from their headers (schematic preamplifier).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - ss_cold, cmsel 0
+     - ff_hot, cmsel 1
+     - Share of the ratio
+   * - Vd = ITH·R_T (mV)
+     - 189.3
+     - 154.3
+     - 1.227
+   * - A1 at 25 MHz
+     - 3.683
+     - 3.900
+     - 1.059
+   * - A2 at 25 MHz
+     - 1.778
+     - 1.853
+     - 1.042
+   * - k, trapezoid
+     - 1.170
+     - 1.137
+     - 1.029
+
+R1, R_T and RL all change by 1.24 to 1.25 from ff_hot to ss_cold (8.21 against 6.57 kΩ for R1), so A1 stood
+still only because gm1 fell by the same factor. The shared current was two PBC units of flat current and three
+PBP units of PTAT current (1.57, 1.96 and 2.74 µA a unit at ss_cold, tt and ff_hot). The P tail carried 53.1 µA
+at ss_cold and 83.1 µA at ff_hot, the N tail 43.7 and 65.3 µA, and gm/I fell only to 0.84 (P) and 0.79 (N) of
+its ss_cold value at ff_hot, because neither pair is deep in weak inversion. gm1 was then 494 µS (P half, cmsel
+0) at ss_cold and 638 µS (N half, cmsel 1) at ff_hot. A2 followed its PTAT tails (35.8 against 67.5 µA). Within
+one corner, A1 moved by 8 to 12 % from the P half to the N half at cmsel 1, where the N pair's source sits high
+and its gm/I rises.
+
+*Fix.* The shared current is four PBC units and one PBP unit (XMs1, XMs2), with the folding copies XMg1/2 at
+20 units and XMh1/2 at 5, and the layout table follows. gm1 is now 528 and 587 µS (P half) and 560 and 525 µS (N
+half, mid-rail) at ss_cold and ff_hot, so A1 follows R1. The P half still gains with temperature and the N half
+loses, and no ratio of the shared current serves both.
+
+The gain stage tails are 38 NBP and 15 NBC units a side (41 µA at ss_cold against 36 µA), which puts 2·I·RL at
+0.51 to 0.53 V at ss_cold and the sine threshold at O2 at 57 to 60 % of it. With the pair's body at VSS that
+current left the tails with 0.095 V across them at ss_cold and cmsel 1, where O1 sits at 0.77 V. A2 rose by 4 %
+from cmsel 0 to 1 there, and the transistor threshold run failed its settling check (12.461 mV then 12.357 mV a
+burst period later at 58.2 mVppd). The pair's body is now tied to its source, which gives the tails 0.11 to 0.16
+V at ss_cold and raises A2 to 2.03 to 2.11.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Trapezoid, transistors (mVppd), extracted
+     - 49.01 to 68.08 (1.389)
+     - 45.81 to 54.11 (1.181)
+   * - Sine, transistors (mVppd), extracted
+     - 67.70 to 93.33 (1.379)
+     - 64.81 to 74.65 (1.152)
+   * - Trapezoid, transistors (mVppd), schematic
+     - 46.98 to 63.42 (1.350)
+     - 43.83 to 51.33 (1.171)
+   * - Sine, transistors (mVppd), schematic
+     - 66.00 to 88.94 (1.348)
+     - 63.28 to 72.70 (1.149)
+
+The lowest trapezoid threshold is now at ss_cold, cmsel 1 and the highest sine threshold at ff_hot, cmsel 0.5,
+0.3 % above ss_cold, cmsel 0. The rest of the spread is the P half against the N half at ss_cold (A1 3.95
+against 4.47 at cmsel 0 and 1), which the shared current cannot move.
+
+The thresholds at ITH = 6.8 µA are below, in mVppd, transistors with the model in parentheses, from the command
+above before and after the change. The preamplifier is extracted in both, from the layout of each.
+
+=========  =====  =================  =================  =================  =================
+Corner     cmsel  Trapezoid before   Sine before        Trapezoid after    Sine after
+=========  =====  =================  =================  =================  =================
+tt         0      61.11 (60.44)      83.50 (83.28)      52.72 (52.24)      72.30 (72.08)
+tt         0.25   57.67 (57.43)      79.70 (79.94)      49.81 (49.60)      69.10 (69.14)
+tt         0.5    58.28 (57.81)      81.93 (81.11)      50.19 (49.81)      70.59 (69.94)
+tt         0.65   57.51 (57.04)      80.86 (80.03)      49.53 (49.15)      69.67 (69.01)
+tt         1      54.64 (54.19)      76.65 (75.96)      47.07 (46.70)      66.10 (65.51)
+ss_cold    0      68.08 (67.61)      93.33 (94.16)      54.11 (53.67)      74.42 (74.54)
+ss_cold    0.25   66.07 (65.95)      91.47 (92.54)      52.63 (52.37)      73.02 (73.26)
+ss_cold    0.5    62.99 (62.78)      88.48 (88.72)      49.28 (49.00)      68.94 (68.88)
+ss_cold    0.65   61.60 (61.46)      87.27 (87.22)      48.16 (47.97)      67.91 (67.73)
+ss_cold    1      58.55 (58.67)      83.07 (83.44)      45.81 (45.86)      64.81 (64.91)
+ff_hot     0      52.71 (51.76)      70.89 (70.05)      52.73 (51.92)      71.17 (70.52)
+ff_hot     0.25   52.49 (52.11)      72.32 (72.06)      53.23 (52.83)      73.68 (73.39)
+ff_hot     0.5    52.97 (52.50)      73.36 (72.63)      53.67 (53.19)      74.65 (73.92)
+ff_hot     0.65   51.90 (51.44)      71.80 (71.16)      52.51 (52.04)      72.96 (72.31)
+ff_hot     1      49.01 (48.56)      67.70 (67.10)      49.43 (48.97)      68.55 (67.95)
+=========  =====  =================  =================  =================  =================
+
+The other rows on the changed blocks, extracted preamplifier and no mismatch unless a sample count is given:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure after
+     - Command
+   * - ``gm_flatness``
+     - 5.99, 5.85, 8.05 % (tt, ss_cold, ff_hot)
+     - ``signoff sim signoff/wakerx.toml gm --corner tt,ss_cold,ff_hot -j 2``
+   * - CMFB and FDP margins, step settling and peak
+     - 59.1° and 81.0° at least, 13.5 ns, 5.0 mV
+     - ``signoff sim signoff/wakerx.toml stability --corner tt,ss_cold,ff_hot -j 2``
+   * - Balance loop margin
+     - 50.1° at least
+     - ``signoff sim signoff/wakerx.toml balance --corner tt,ss_cold,ff_hot -j 2``
+   * - Start-up settling
+     - 1157 ns (ss_cold)
+     - ``signoff sim signoff/wakerx.toml startup --corner tt,ss_cold,ff_hot --samples 0 -j 2``
+   * - Listening current, tt, cmsel 0.5
+     - 369 µA, WAKE at 90.3 ns
+     - ``signoff sim signoff/wakerx.toml wake --corner tt --samples 0 --at cmsel=0.5 --at vppd=0.1 -j 2``
+   * - 100 mVppd, ss_cold, cmsel 0
+     - WAKE at 100.4 ns (trapezoid), 140.4 ns (sine)
+     - the same with ``--corner ss_cold --at cmsel=0 --at shape=0,1``
+   * - 40 mVppd, cmsel 1
+     - no wake at ff_hot and ss_cold, trapezoid and sine
+     - the same with ``--corner ff_hot,ss_cold --at cmsel=1 --at vppd=0.04``
+   * - ``offset_trimmed``
+     - 2.85 mV (ss_cold, cmsel 0.5, sample 1)
+     - ``signoff sim signoff/wakerx.toml offset --corner tt,ss_cold,ff_hot --samples 3 --at cmsel=0,0.5,1 -j 2``
+   * - ``psrr_10mhz``
+     - 39.43 dB (ff_hot, sample 6), 48.51 dB at ss_cold
+     - ``signoff sim signoff/wakerx.toml psrr --corner ff_hot,ss_cold --samples 10 --at cmsel=0 -j 2``
+
+Two figures of that table fail their rows: ``psrr_10mhz`` at ff_hot, cmsel 0, sample 6, and
+``calibration_code_error`` of 2 codes (code 17 against 15) at ss_cold, cmsel 0.5, sample 1 of the offset run. The
+new layout numbers its devices differently, so every sample draws new mismatch. Both samples were rerun with the
+old shares and the old gain stage in the same extracted netlist, outside the tool with its start-up settings:
+they gave 39.15 dB and 2 codes. The reverse check, run the same way on the old layout's ten PSRR samples and nine
+offset samples at ss_cold with the new shares and gain stage, gave 44.54 to 59.11 dB against 44.44 to
+57.79 dB and the same code errors. With the schematic, where the samples keep their draws, the new shares raise the PSRR of nine of the ten
+samples at ff_hot by 1.8 to 4.4 dB (``signoff sim signoff/wakerx.toml psrr --schematic --corner ff_hot
+--samples 10 --at cmsel=0 -j 2``). Over 30 samples at ff_hot, cmsel 0 (the default draw and ``--seed 2`` and
+``--seed 3``) the worst PSRR is 39.43 dB with the new layout and 44.44 dB with the old one. Not yet fixed.
+
+*Attempts not kept.* The P share raised by 4 % (XMk3, XMbb1/2 at w=2.68), with the gain stage's tails above and
+the pair's body at VSS, gave the model a trapezoid spread of 1.166 on the schematic, no better, because both
+extremes were on the N half (``signoff sim signoff/wakerx.toml model --schematic --corner tt,ss_cold,ff_hot
+--samples 0 --at cmsel=0,0.25,0.5,0.65,1 --at transistors=0 -j 2``). It also put the P half's A1 10 % over the
+mid-rail figure at ff_hot, against the 10 % stretch of ``gm_flatness``. A pair
+of w=120 in the gain stage gave the tails 25 mV more at ss_cold but lowered A1 at 25 MHz by 5 % with its gate
+load. A deck in which the flat folding copies were five devices of w=16 in place of twenty units of w=4 gave
+less current than the units of XMs1 copy, and at ss_cold the common-mode loop ran out of range and O1
+fell to 0.13 V. The copies must stay in the units of the devices they copy.
+
+Threshold reference current
+---------------------------
+
+ITH = 7.28 µA puts the lowest trapezoid threshold and the highest sine threshold at 49.54 and 80.64 mVppd, whose
+geometric mean is 63.2 mVppd, equally far inside 40 and 100 mVppd (1.238 and 1.240). The figures come from the
+model bench on copies of its decks with ``.param ith`` changed, because the bench's decks set ITH themselves and
+``--at ith`` does not reach them. Both edges are listed below at 6.8 and 7.28 µA, transistors, extracted.
+
+=========  =====  ======  ============  ============  ==============
+Corner     cmsel  Shape   6.8 µA        7.28 µA       Slope (mV/µA)
+=========  =====  ======  ============  ============  ==============
+ss_cold    1      trap.   45.81         49.54         7.8
+ff_hot     1      trap.   49.43         53.15         7.8
+ss_cold    0      sine    74.42         80.64         13.0
+ff_hot     0.5    sine    74.65         80.62         12.4
+=========  =====  ======  ============  ============  ==============
+
+The thresholds grow slightly faster than ITH (exponent 1.15 to 1.18), because the squarers leave their
+square-law range. Without mismatch ITH may fall by 17 % or rise by 20 % before an edge leaves the window. A
+mismatch margin of m (3σ of the threshold, as a fraction) leaves ±((1.24/(1 + m))^0.86 - 1) for ITH: ±11 % at
+m = 10 %, ±7 % at m = 15 % and ±3 % at m = 20 %. At 7.28 µA the wake bench wakes on a 100 mVppd sine at 140.4 ns
+(ss_cold, cmsel 0) and 120.3 ns (ff_hot, cmsel 0.5) and does not wake on 40 mVppd (ss_cold, cmsel 1), without
+mismatch (``signoff sim signoff/wakerx.toml wake --samples 0 -j 2 --at ripple=0 --at cmstep=0 --at shift=0 --at
+ith=7.28e-6`` with the corner, cmsel, vppd and shape of each case). The sine threshold at O2 then reaches 61 to
+63 % of the gain stage's full scale at ss_cold.
