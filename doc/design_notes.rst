@@ -1190,8 +1190,8 @@ The other rows on the changed blocks, extracted preamplifier and no mismatch unl
      - 39.43 dB (ff_hot, sample 6), 48.51 dB at ss_cold
      - ``signoff sim signoff/wakerx.toml psrr --corner ff_hot,ss_cold --samples 10 --at cmsel=0 -j 2``
    * - ``cmstep_nowake``
-     - wakes at cmsel 0.25 at every corner and at ss_cold, cmsel 1, the four runs that woke before; the same two
-       at ss_cold and ff_hot with ITH = 7.28 µA
+     - wakes at cmsel 0.25 at every corner and at ss_cold, cmsel 1, the four runs that woke before; the three of
+       them at ss_cold and ff_hot still wake with ITH = 7.28 µA
      - ``signoff sim signoff/wakerx.toml wake --corner tt,ss_cold,ff_hot --samples 0 --at vppd=0 --at cmstep=0.2
        --at ripple=0 --at shift=0 --at shape=0 --at cmsel=0,0.25,0.5,0.65,1 -j 2``
 
