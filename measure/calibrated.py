@@ -41,9 +41,10 @@ class Setting:
         for path in (self.folder, self.header, self.netlist):
             if not path.exists():
                 raise MeasureError(f"{path}: missing")
-        # a run's own time-step settings for the calibration transient, as the step checks give them
-        self.step = {name: environment[f"SIGNOFF_{name.upper()}"] for name in ("tmax", "truncation")
-                     if environment.get(f"SIGNOFF_{name.upper()}")}
+        # settings that a run may give every deck of the bench: the threshold current, and the time step of the
+        # transients, as the step checks give it
+        self.given = {name: environment[f"SIGNOFF_{name.upper()}"] for name in ("ith", "tmax", "truncation")
+                      if environment.get(f"SIGNOFF_{name.upper()}")}
 
 
 def compose(template, setting, params):
@@ -52,7 +53,7 @@ def compose(template, setting, params):
     if not lines:
         raise MeasureError(f"{template}: empty")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    given = {"cmsel": setting.cmsel, **params}
+    given = {"cmsel": setting.cmsel, **setting.given, **params}
     # the receiver's top level is read from the project, because a listed parent would hide its blocks' layouts
     top = ROOT / "cells" / "wakerx.spice"
     return "\n".join([lines[0], f'.include "{setting.header}"', f'.include "{setting.netlist}"', f'.include "{top}"', *body,
@@ -106,7 +107,7 @@ def calibrate(setting):
     link = setting.folder / CONTROLLER.name
     link.unlink(missing_ok=True)
     link.symlink_to(CONTROLLER)
-    text = compose(ROOT / "benches" / "calibrate.sp", setting, setting.step)
+    text = compose(ROOT / "benches" / "calibrate.sp", setting, {})
     found = values(run_spice(text, "calibrate", setting.folder), ["trim_code", "cal_done", "cal_fail", "reset_output"])
     if found["cal_done"] != 1:
         raise MeasureError("the calibration did not finish within the transient")

@@ -74,3 +74,10 @@ def test_xspice_decks_set_their_truncation_tolerance(deck):
 
 def test_transient_reader():
     assert transients("tran 100p 1u 0 100p\n  tran $&a $&b\n* tran 1n\n") == [["100p", "1u", "0", "100p"], ["$&a", "$&b"]]
+
+
+def test_every_deck_has_one_threshold_current():
+    # ITH is the pin's nominal value, so every bench must feed the same one
+    values = {deck.name: re.findall(r"^\.param ith=(\S+)", deck.read_text(), re.M) for deck in decks()}
+    given = {tuple(found) for found in values.values() if found}
+    assert len(given) == 1 and len(next(iter(given))) == 1, values

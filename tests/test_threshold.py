@@ -364,3 +364,17 @@ def test_trip_against_decisions_fails(fake_spice, monkeypatch):
     monkeypatch.setenv("FAKE_TRIP", "0")
     with pytest.raises(MeasureError, match="against its trip"):
         transistor_thresholds(fake_spice, 15, AMPLITUDES, trip=Trip(8e-3, 8e-3, 0.0))
+
+
+def test_a_run_setting_reaches_every_deck(tmp_path):
+    # ith given to the bench (signoff's --at ith) is appended after the deck's own value, so it wins
+    from measure.calibrated import ROOT, compose
+    folder = tmp_path
+    for name in ("header.spice", "cells.spice"):
+        (folder / name).write_text("* empty\n")
+    setting = Setting({"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+                       "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_CMSEL": "0", "SIGNOFF_ITH": "7e-6"})
+    text = compose(ROOT / "benches" / "calibrate.sp", setting, {"code": 3})
+    lines = text.splitlines()
+    assert lines.index(".param ith=7e-6") > lines.index(".param ith=6.8u")
+    assert ".param code=3" in lines
