@@ -105,29 +105,31 @@ let balance_offset = v(xdut.xenv.rmid) - v(xdut.xenv.cmid)
 print o2_offset o2_cm env_idle envref_idle replica_vd balance_offset
 
 * gains from the pins at 1 kHz and 25 MHz
+* Every ac solves its operating point again, so each sweep takes all of its frequencies at once. ngspice gives
+* one point for ac lin 2, so 1 kHz and 25 MHz are the ends of three.
 alter @vdp[acmag] = 0.5
-ac lin 1 1k 1k
-let gain_dc = real((v(xdut.o2p) - v(xdut.o2n)) / (v(inp) - v(inn)))
-print gain_dc
-ac lin 1 25e6 25e6
+ac lin 3 1k 25e6
 let line = v(inp) - v(inn)
 let o1 = v(xdut.o1p) - v(xdut.o1n)
 let o2 = v(xdut.o2p) - v(xdut.o2n)
-let a1 = mag(o1/line)
-let a2 = mag(o2/o1)
-let gain_25_re = real(o2/line)
-let gain_25_im = imag(o2/line)
+let gain_dc = real(o2[0]/line[0])
+print gain_dc
+let a1 = mag(o1[2]/line[2])
+let a2 = mag(o2[2]/o1[2])
+let gain_25_re = real(o2[2]/line[2])
+let gain_25_im = imag(o2[2]/line[2])
 print a1 a2 gain_25_re gain_25_im
 
-* path response at the burst's odd harmonics
-foreach harmonic 1 3 5 7 9 11 13 15
-  let frequency = 25e6*$harmonic
-  set frequencys = "$&frequency"
-  ac lin 1 $frequencys $frequencys
-  let response = (v(xdut.o2p) - v(xdut.o2n))/(v(inp) - v(inn))
-  let response_re = real(response)
-  let response_im = imag(response)
-  echo "path_point $frequencys $&response_re $&response_im"
+* path response at the burst's odd harmonics, 25 to 375 MHz
+ac lin 8 25e6 375e6
+let response = (v(xdut.o2p) - v(xdut.o2n))/(v(inp) - v(inn))
+let point = 0
+while point < length(response)
+  let hz = real(frequency[point])
+  let response_re = real(response[point])
+  let response_im = imag(response[point])
+  echo "path_point $&hz $&response_re $&response_im"
+  let point = point + 1
 end
 
 * line to supply coupling at 10 MHz
@@ -162,12 +164,14 @@ foreach share 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1
   let out = v(xdut.o2p) - v(xdut.o2n)
   set outs = "$&out"
   alter @vdp[acmag] = 0.5
-  ac lin 1 1k 1k
-  let gain = real((v(xdut.o2p) - v(xdut.o2n)) / (v(inp) - v(inn)))
+  ac lin 3 1k 25e6
+  let line = v(inp) - v(inn)
+  let o1 = v(xdut.o1p) - v(xdut.o1n)
+  let o2 = v(xdut.o2p) - v(xdut.o2n)
+  let gain = real(o2[0]/line[0])
   set gains = "$&gain"
-  ac lin 1 25e6 25e6
-  let a1 = mag((v(xdut.o1p) - v(xdut.o1n))/(v(inp) - v(inn)))
-  let a2 = mag((v(xdut.o2p) - v(xdut.o2n))/(v(xdut.o1p) - v(xdut.o1n)))
+  let a1 = mag(o1[2]/line[2])
+  let a2 = mag(o2[2]/o1[2])
   alter @vdp[acmag] = 0
   echo "cm_point $cms $&a1 $&a2 $outs $gains"
 end
