@@ -2,6 +2,9 @@ Preamplifier differential supply rejection at 10 MHz, at the code of the receive
 .param ith=6.8u
 .param code=16
 .csparam code_value={code}
+* curves 1 writes the gains over frequency for the datasheet's plot
+.param curves=0
+.csparam curves_run={curves}
 
 * supply with its source impedance, the ripple source for the AC run
 Vsup vsup 0 dc {vdd} ac 0
@@ -78,18 +81,20 @@ let diff_gain = mag(v(xdut.o1p) - v(xdut.o1n)) / mag(v(inp) - v(inn))
 let psrr_db = 20*log10(diff_gain / $supply_gains)
 print diff_gain psrr_db
 
-* write both gains over frequency for the rejection curve
+* write both gains over frequency for the rejection curve, when the datasheet's plot asks for it
 * with 17 significant digits, as every bench writes its vectors
 set numdgt=16
-alter @vdp[acmag] = 0
-alter @vsup[acmag] = 1
-ac dec 10 100e3 1e9
-let curve_supply = mag(v(xdut.o1p) - v(xdut.o1n)) / mag(v(vdd))
-wrdata psrr_supply.txt curve_supply
-alter @vsup[acmag] = 0
-alter @vdp[acmag] = 0.5
-ac dec 10 100e3 1e9
-let curve_diff = mag(v(xdut.o1p) - v(xdut.o1n)) / mag(v(inp) - v(inn))
-wrdata psrr_diff.txt curve_diff
+if curves_run = 1
+  alter @vdp[acmag] = 0
+  alter @vsup[acmag] = 1
+  ac dec 10 100e3 1e9
+  let curve_supply = mag(v(xdut.o1p) - v(xdut.o1n)) / mag(v(vdd))
+  wrdata psrr_supply.txt curve_supply
+  alter @vsup[acmag] = 0
+  alter @vdp[acmag] = 0.5
+  ac dec 10 100e3 1e9
+  let curve_diff = mag(v(xdut.o1p) - v(xdut.o1n)) / mag(v(inp) - v(inn))
+  wrdata psrr_diff.txt curve_diff
+end
 .endc
 .end

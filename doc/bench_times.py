@@ -32,9 +32,13 @@ def run_seconds(folder):
     command = folder / "command.log"
     if command.is_file():
         used = [float(value) for value in USED.findall(command.read_text(errors="replace"))]
-        if not used:
-            raise ValueError(f"{command}: no CPU time printed")
-        return sum(used)
+        if used:
+            return sum(used)
+        # a command without ngspice (the logic and flow benches) runs from its command line's writing to its log's end
+        started = folder / "command.log.cmd"
+        if not started.is_file():
+            raise ValueError(f"{command}: no CPU time printed and no command line")
+        return command.stat().st_mtime - started.stat().st_mtime
     deck, log = folder / "run.sp", folder / "run.log"
     if deck.is_file() and log.is_file():
         # one ngspice thread runs from the deck's writing to the log's last line

@@ -225,3 +225,89 @@ it.
      - Minor
      - Each block's shortest bench was run once at the crossing corners.
      - ``doc/crossings.rst``, with the command of each line.
+
+Review of the release
+---------------------
+
+The release with the drawn preamplifier, the model, the controller's flow and the datasheet was reviewed by
+reading it and by runs outside its configuration. IDs continue the table above. A finding marked *open* is not
+fixed yet; its line names the run that will cover it, and ``signoff/pending`` lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R29
+     - The threshold was neither centred nor narrow enough for mismatch. Shape, corner and common mode spread it
+       by 1.90 of the 2.5 that the window allows, two sine samples of ten missed at ss_cold, and gm1 was about
+       12 % lower at ss_cold than at ff_hot.
+     - Serious
+     - The input stage's shared current is four fifths flat and one fifth PTAT, so A1 follows the resistor
+       corner as ITH·R_T does, and the gain stage has a flat share and its pair's bodies tied to their sources.
+       Each shape's spread over corners and common mode is under 1.2:1. The detector's mismatch terms are
+       smaller (next line), and ITH is centred on the extreme cases (datasheet).
+     - Project rows ``model_threshold_sine_mismatch`` and ``model_threshold_sine_3sigma`` (ss_cold, cmsel 0),
+       ``model_threshold_trapezoid_mismatch`` and ``model_threshold_trapezoid_3sigma`` (ff_hot, cmsel 1),
+       ``nowake_40mvppd_mismatch_high_cm`` and ``wake_sine_mismatch``, ten samples each.
+   * - R30
+     - The calibration's residual budget did not close at 3σ: one code of error and the other half's offset
+       could reach about 5.5 mV.
+     - Serious, *open*
+     - Votes on every bit, more settling and a smaller step within the 64 cycles, and a budget at measured σ.
+     - *planned*: a project row on the trimmed offset with statistic 3sigma, and a 30-sample make target run
+       outside CI.
+   * - R31
+     - A mismatch sample lost its path gain wherever the P half carried the signal at ss_cold: its CMFB share
+       was out of the loop's reach, O1's common mode fell and the gain stage cut off. The operating points and a
+       slow common-mode ramp in both directions agreed, so a real part lands there.
+     - Serious
+     - The CMFB pair is four units, its output mirror twice as wide, and the fixed top current one unit less,
+       which widens the share's range at ss_cold.
+     - Project row ``path_gain_mismatch``: the gain at five line common modes against the corner without
+       mismatch, at least 0.8, ten samples at ss_cold and ff_hot and every calibration common mode.
+   * - R32
+     - The transistor threshold and the model left out the comparator's offset while listening.
+     - Serious
+     - ``benches/listen_offset.sp`` measures the comparator's trip on the same sample from its decisions on D, and
+       both thresholds are solved at it. A preamplifier ahead of the StrongARM and an inverter-NOR latch take
+       most of that offset and all of its memory out, and the balance amplifier is about 1 mV σ.
+     - ``threshold_agreement`` and the project row ``threshold_agreement_mismatch`` (two samples at every
+       corner); ``tests/test_listen_offset.py`` and an offset put in series with the comparator's input (design
+       notes).
+   * - R33
+     - The false-wake probability underflowed and left out mismatch and the aggressors that do wake the part.
+     - Serious, *open*
+     - Report the worst sample's idle margin and the smallest ripple and common-mode step that wake it.
+     - *planned*: the model bench's idle figures and a make target for the smallest waking aggressors.
+   * - R34
+     - ``wake_time_step`` was open although a halved step changed no figure.
+     - Minor
+     - Every transient names its largest step. The benches with the controller keep ngspice's truncation
+       tolerance at 7 and cap the step at 400 ps.
+     - ``make step-check`` (design notes, "Wake bench results depend on the time step").
+   * - R35
+     - CAL_FAIL was raised for an in-range part whose best code is 0 or 31, and cleared by one minority vote.
+     - Minor, *open*
+     - Decide CAL_FAIL on the final code's residual sign.
+     - *planned*: logic bench cases at codes 0 and 31.
+   * - R36
+     - The 10:1 tail ratio devices sat side by side and the hand-over sinks interleaved ABAB.
+     - Minor, *open*
+     - Common centroid for the ratio devices and ABBA for the sinks.
+     - *planned*: ``preamp.toml`` LVS and the offset rows after the redraw.
+   * - R37
+     - ``cmstep_settle`` jumped between two modes because it read the last exit from a 2 mV band.
+     - Minor, *open*
+     - Report the time from the step to the last exit and name the corner that sets it.
+     - *planned*: the row's figure at every corner.
+   * - R38
+     - CI used about 209 core-minutes, over 100 minutes on a machine with two cores.
+     - Minor
+     - The controller's benches keep their truncation tolerance, the model takes its AC points in one sweep each,
+       and ``.ci/run`` prints its CPU time.
+     - ``.ci/run``'s last line; ``doc/benches.rst`` gives each bench's runs and core-seconds per simulated µs.

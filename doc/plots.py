@@ -150,7 +150,7 @@ def psrr_plot(work, target, run):
     for corner in CORNERS:
         out = work / f"psrr_{corner}"
         if run:
-            simulate("psrr", corner, {"cmsel": PSRR_CMSEL}, out, samples=2)
+            simulate("psrr", corner, {"cmsel": PSRR_CMSEL, "curves": 1}, out, samples=2)
         folder = [path for path in folders(out, "psrr") if path.name.endswith(f"sample_{PSRR_SAMPLE}")][0]
         frequency, supply = read_columns(folder / "psrr_supply.txt", 2)
         _, differential = read_columns(folder / "psrr_diff.txt", 2)

@@ -41,9 +41,9 @@ class Setting:
         for path in (self.folder, self.header, self.netlist):
             if not path.exists():
                 raise MeasureError(f"{path}: missing")
-        # settings that a run may give every deck of the bench: the threshold current, and the time step of the
-        # transients, as the step checks give it
-        self.given = {name: environment[f"SIGNOFF_{name.upper()}"] for name in ("ith", "tmax", "truncation")
+        # settings that a run may give every deck of the bench: the threshold current, the time step of the
+        # transients, as the step checks give it, and the plots' curves
+        self.given = {name: environment[f"SIGNOFF_{name.upper()}"] for name in ("ith", "tmax", "truncation", "curves")
                       if environment.get(f"SIGNOFF_{name.upper()}")}
 
 

@@ -88,7 +88,7 @@ def main():
         chain = receiver.Chain(blocks)
 
         # comparator trip while listening, on a line ramp across the static curve's zero
-        low, high = (chain.line_at(level) for level in (-LISTEN_SPAN_V, LISTEN_SPAN_V))
+        low, high = chain.line_at(-LISTEN_SPAN_V, from_rest=True), chain.line_at(LISTEN_SPAN_V)
         trip = listen_offset(setting, code, low, high, calibration["reset_output"], SAME_SAMPLE_V)
 
         # model thresholds at the trip, in the static curve's terms

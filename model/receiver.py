@@ -251,11 +251,16 @@ class Chain:
         """Change of the threshold in Vppd per V of trip, about the given trip."""
         return (self.threshold(shape, level + change) - self.threshold(shape, level - change)) / (2 * change)
 
-    def line_at(self, level):
-        """Positive line differential in V at which the static ENV - ENVREF first reaches the level."""
-        positive = self.line >= 0
+    def line_at(self, level, from_rest=False):
+        """Positive line differential in V at which the static ENV - ENVREF first reaches the level.
+
+        With from_rest, a level that the detector already passes at the least positive line differential gives
+        that differential, as for a part whose threshold lies close to its idle level."""
+        positive = self.line > 0
         line, detector = self.line[positive], self.detector[positive]
         above = np.nonzero(detector >= level)[0]
+        if from_rest and len(above) and above[0] == 0:
+            return float(line[0])
         if not len(above) or above[0] == 0:
             raise MeasureError(f"the static ENV - ENVREF does not rise through {level*1e3:+.3f} mV on the positive "
                                f"line side ({detector[0]*1e3:+.3f} to {detector.max()*1e3:+.3f} mV)")

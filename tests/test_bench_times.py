@@ -43,10 +43,19 @@ def test_known_table(tmp_path):
     assert total[0] == "Total" and total[-1] == "1.5"
 
 
-def test_command_without_cpu_fails(tmp_path):
+def test_command_without_cpu_or_command_line_fails(tmp_path):
     command_run(tmp_path, "tt_cmsel_0_sample_1", ["calibrate: running ngspice"])
     with pytest.raises(ValueError):
         bench_times.table(tmp_path)
+
+
+def test_command_without_ngspice_takes_its_log_times(tmp_path):
+    command_run(tmp_path, "tt", ["flow: routed"])
+    folder = tmp_path / "spec" / "offset" / "tt"
+    (folder / "command.log.cmd").write_text("cd . && python3 flow/run.py\n")
+    os.utime(folder / "command.log.cmd", (1_800_000_000, 1_800_000_000))
+    os.utime(folder / "command.log", (1_800_000_090, 1_800_000_090))
+    assert bench_times.run_seconds(folder) == pytest.approx(90)
 
 
 def test_run_without_log_fails(tmp_path):

@@ -184,6 +184,16 @@ def test_line_at_level():
         chain.line_at(-0.1)
 
 
+def test_line_at_a_level_below_rest():
+    print("model: a detector already at -62.5 mV at rest starts its ramp at the least positive line level")
+    chain = receiver.Chain(synthetic(lambda o2: o2**2 - 0.25**2))
+    least = chain.line[chain.line > 0][0]
+    assert chain.line_at(-0.1, from_rest=True) == pytest.approx(least)
+    assert chain.line_at(-0.01, from_rest=True) == pytest.approx(math.sqrt(0.0525) / 10, abs=1e-6)
+    with pytest.raises(MeasureError):
+        chain.line_at(10.0, from_rest=True)
+
+
 def test_detector_offset_averages_polarities():
     print("model: +3 mV at positive O2 and +1 mV at negative O2 average to +2 mV")
     chain = receiver.Chain(synthetic(lambda o2: np.abs(o2) - 0.25 + np.where(o2 > 0, 3e-3, 1e-3)))
