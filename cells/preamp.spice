@@ -43,10 +43,10 @@ XMk3 tpd kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=2 m=2 ad=0.748 as=0.
 * PMOS input pair and its FDP
 XMp1 fn gp sp sp sky130_fd_pr__pfet_01v8 w=800 l=0.5 ad=232 as=232 pd=1601 ps=1601 $ 400 um2 for offset, short for headroom at ss_cold
 XMp2 fp gn sp sp sky130_fd_pr__pfet_01v8 w=800 l=0.5 ad=232 as=232 pd=1601 ps=1601 $ matches Mp1
-XMtp sp tp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 mult=10 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ main tail, ten times the replica tail
+XMtp sp tp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 mult=10 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ main tail, ten times the replica tail, long for a low gm/I against supply ripple on its VSG
 XMrp1 tpd gp srp srp sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ replica half at the main pair's W/L over ten, short so its gate charge barely moves tp on line common-mode edges
 XMrp2 tpd gn srp srp sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XMrp1
-XMrtp srp tp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica tail
+XMrtp srp tp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica tail, 40 um2 in strong inversion so the 10:1 ratio holds under mismatch
 XRbp tpd tp VSS sky130_fd_pr__res_high_po w=2 l=1 $ gate line resistor
 XCtp tp VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2 $ 3.6 pF in two units of the largest kit size, holds the P tail VSG against supply ripple and line common-mode edges
 

@@ -618,6 +618,46 @@ gainstage have no layout yet (``gm_flatness`` met at 7.69 %).
 *Still open.* The gap of about 20 dB between the extracted and the schematic figures without mismatch remains.
 It comes from the wiring to VSS of fp/fn and up/un and from the trim DAC's cascode nodes, and was not attempted.
 
+Preamplifier P tail: supply rejection and path gain under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+*Failure.* After the CMFB and gain-stage changes of the threshold work had renumbered the layout's mismatch
+draws, ``signoff run signoff/wakerx.toml`` of commit 91010cf gave ``psrr_10mhz`` 39.81 dB at ff_hot, cmsel 0,
+sample 6, under the 40 dB limit. ``signoff sim signoff/wakerx.toml psrr --corner ff_hot --samples 10 --at cmsel=0``
+with seeds 1, 2 and 3 gave worst samples of 39.81, 45.92 and 40.60 dB. The path gain under mismatch, the
+largest term of the threshold's σ, had a σ of its ratio to the corner without mismatch of 3.2, 2.9 and 4.0 %
+at ss_cold, cmsel 0 (``offset`` bench, the same three seeds) and 2.4 % at ff_hot.
+
+*Cause.* As in the entries above, the tail gate tp follows VDD at about 0.9 V/V at 10 MHz, so the P tail's VSG
+carries the ripple and the sample's mismatch of the pair and folding nodes turns the tail current's ripple into
+a differential signal. The P tail was ten units of w=20 l=0.5 and its replica one such unit: short, wide and near
+weak inversion, so its gm/I was high (much current ripple per millivolt of VSG) and its current matching poor.
+Copies of the offset bench's decks for one ff_hot sample were run with the mismatch of one device group at a
+time: at 0.1 V only the P tail and its replica tail moved the gain (7.42 without mismatch, 7.33 with theirs
+alone, 7.22 with all), and above the hand-over the N replica tail did.
+
+*Fix.* The P tail and its replica tail are w=10 l=4 (ten units and one), in stronger inversion, with the 10:1
+ratio kept and the replica's area four times the old one. The layout places each replica tail between the two
+halves of its main tail, in both the N and the P row. The runs below are of commit 62278dd with this change,
+preamplifier and trim DAC extracted:
+
+============================================  =================================================================
+Run                                           Result
+============================================  =================================================================
+psrr, ff_hot, cmsel 0, seeds 1, 2 and 3       worst 49.58, 48.45 and 50.28 dB (30 samples, was 39.81 dB)
+psrr, tt and ss_cold, cmsel 0, 10 samples     49.57 to 57.57 dB and 51.30 to 57.52 dB
+psrr, ff_hot, cmsel 0.5 and 1, 10 samples     48.76 to 59.48 dB and 51.65 to 60.99 dB
+offset, ss_cold, cmsel 0, seeds 1, 2 and 3    ``gain_ratio`` σ 2.2, 3.0 and 3.0 %, worst 0.932
+offset, ff_hot, cmsel 0, 10 samples           ``gain_ratio`` σ 1.7 %
+offset, ss_cold and ff_hot, cmsel 0 and 0.5   trimmed offset at most 2.38 mV, code error -1 to 1 (40 samples)
+gm and stability, three corners               ``gm_dev_pct`` at most 8.29 %, CMFB margin at least 50.8°, FDP
+                                              margin at least 81.2°, ``cmstep_settle`` at most 98.8 ns
+model, three corners, cmsel 0 and 1           trapezoid 48.32 to 57.82 mVppd, sine 66.58 to 78.86 mVppd
+startup, three corners, 3 samples             settled by 809 ns, code change 0
+============================================  =================================================================
+
+``signoff run signoff/preamp.toml --only drc,lvs,pex`` is clean; the block is 154,280 µm².
+
 Calibration path and detector
 =============================
 

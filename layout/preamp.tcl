@@ -16,7 +16,7 @@ array set size {
     Mtcgn    {1 0.15 1}      Mtcgp    {2 0.15 1}
     Mn       {9.375 1 4}     Mp       {10 0.5 10}
     Mtn      {10 1 10}       Mrn      {7.5 1 2}     Mrtn     {10 1 1}
-    Mrp      {10 0.25 2}     Mtp      {20 0.5 10}   Mrtp     {20 0.5 1}
+    Mrp      {10 0.25 2}     Mtp      {10 4 10}     Mrtp     {10 4 1}
     Ms1      {4 2 4}         Ms2      {4 2 1}
     Mk1      {10 1 4}        Mk2      {2 4 2}       Mk3      {2.58 4 2}
     Mbt      {2 4 10}        Mbb      {2.58 4 10}
@@ -593,9 +593,11 @@ proc preamprows {ytop} {
     set d {Mrp srp {srp srp} 2}
     lassign [row p srp [list $d $a $b $b $a $d] $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
-    # NMOS tails, replica, upper hand-over diode, cascode bias and CMFB pair
-    set e {
-        {Mtn tn {sn VSS}} {Mrtn tn {srn VSS}} {Mrn gp {tnd srn}} {Mrn gn {tnd srn}}
+    # NMOS tails with the replica between the main tail's halves, upper hand-over diode, cascode bias and CMFB pair
+    set half [expr {[lindex $size(Mtn) 2] / 2}]
+    set e [list [list Mtn tn {sn VSS} $half] {Mrtn tn {srn VSS}} [list Mtn tn {VSS sn} $half]]
+    lappend e {*}{
+        {Mrn gp {tnd srn}} {Mrn gn {tnd srn}}
         {Mk1 tnd {tnd kk}}
         {Mvpb NBC {vcp VSS}} {Mvn vcn {vcn VSS}}
         {Mc12 cmt {VDD ct}} {Mc12 vref {cmg ct}} {Mct NBC {ct VSS}}
@@ -627,9 +629,11 @@ proc preamprows {ytop} {
     # NMOS cascodes next to the PMOS ones and the load resistors, to keep O1 short
     lassign [row n VSS {{Mcn vcn {O1P fp}} {Mcn vcn {O1N fn}}} $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
-    # PMOS tails, shared-current sources, cascodes and bias diodes
-    set e {
-        {Mtp tp {sp VDD}} {Mrtp tp {srp VDD}} {Ms1 PBC {tnd VDD}} {Ms2 PBP {tnd VDD}}
+    # PMOS tails with the replica between the main tail's halves, shared-current sources, cascodes and bias diodes
+    set half [expr {[lindex $size(Mtp) 2] / 2}]
+    set e [list [list Mtp tp {sp VDD} $half] {Mrtp tp {srp VDD}} [list Mtp tp {VDD sp} $half]]
+    lappend e {*}{
+        {Ms1 PBC {tnd VDD}} {Ms2 PBP {tnd VDD}}
         {Mvp vcp {vcp VDD}} {Mvnb PBC {vcn VDD}} {Mc3 cmg {cmg VDD}}
         {Mcf cmg {up VDD}} {Mcf cmg {un VDD}} {Mcp vcp {O1P up}} {Mcp vcp {O1N un}}
     }
