@@ -5,7 +5,7 @@ Comparator trip point while the receiver listens, slow differential line ramp
 .param low=0.02
 .param high=0.03
 .param hold=300n
-.param ramp=500n
+.param ramp=300n
 .param step=200p
 .csparam max_step={step}
 .csparam run_end={hold + 2*ramp}

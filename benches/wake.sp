@@ -12,7 +12,7 @@ Wake receiver and controller, 25 MHz burst on the line
 * XSPICE devices; both were held against halved steps (doc/benches.rst)
 .param tmax=400p
 .param truncation=7
-.param tburst={800n + shift}
+.param tburst={650n + shift}
 .param trapezoid={vppd/4*(1-shape)}
 .param sine={vppd/4*shape}
 .csparam run_end={tburst + (vppd >= 0.07 ? 450n : 2u)}
@@ -56,7 +56,7 @@ Vith ith_feed ITH 0
 * RSTN rises just after a clock edge, the slowest phase for the synchronizer.
 Vclk clk_src 0 PULSE(0 {vdd} 0 100p 100p 4.9n 10n)
 Rclk clk_src CLK 50
-Vrstn rstn_src 0 PULSE(0 {vdd} 200n 1n 1n 1 2)
+Vrstn rstn_src 0 PULSE(0 {vdd} 50n 1n 1n 1 2)
 Rrstn rstn_src RSTN 50
 
 * Receiver

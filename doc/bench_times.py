@@ -9,13 +9,14 @@ USED = re.compile(r"^\w+: ngspice used ([0-9.]+) s of CPU$", re.M)
 
 # Simulated time of one run in microseconds, from the decks, where a run is one transient of the receiver
 CALIBRATION_US = 0.56
+LISTEN_US = 0.9
 
 
 def wake_us(case):
     amplitude = re.search(r"_vppd_([0-9.]+)", case)
     if not amplitude:
         raise ValueError(f"{case}: no vppd")
-    return 0.8 + (0.45 if float(amplitude.group(1)) >= 0.07 else 2.0)
+    return 0.65 + (0.45 if float(amplitude.group(1)) >= 0.07 else 2.0)
 
 
 SIMULATED = {
@@ -23,7 +24,7 @@ SIMULATED = {
     "startup": lambda case: 5.21,
     "offset": lambda case: CALIBRATION_US,
     "psrr": lambda case: CALIBRATION_US,
-    "model": lambda case: CALIBRATION_US + (0 if "_transistors_0" in case else 6 * 0.62),
+    "model": lambda case: CALIBRATION_US + LISTEN_US + (0 if "_transistors_0" in case else 6 * 0.62),
 }
 
 

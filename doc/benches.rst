@@ -28,6 +28,18 @@ CPU_TABLE
 The table is written by ``python3 doc/bench_times.py build/signoff/wakerx`` from CPU_RUN. A command bench's CPU
 time is the sum of the ngspice times that it prints; a deck's is the time from the writing of its deck to the
 last line of its log, which on a machine with a core for every run is the CPU time of its one thread. Simulated
-time counts the transients of the receiver: a wake run ends 450 ns after the burst at 100 mVppd and 2 µs after it
-otherwise, and the offset, PSRR and model runs count their 560 ns calibration (and the model its six 620 ns
-threshold runs), so their time per simulated microsecond also holds their operating points and AC runs.
+time counts the transients of the receiver: a wake run starts its burst 650 ns after RSTN falls and ends 450 ns
+after it at 100 mVppd and 2 µs after it otherwise, and the offset, PSRR and model runs count their 560 ns
+calibration (and the model its 900 ns listening run and its six 620 ns threshold runs), so their time per
+simulated microsecond also holds their operating points and AC runs.
+
+Three changes took time out of runs without changing what they measure. The wake bench releases RSTN 50 ns after
+the start instead of 200 ns and starts the burst 150 ns earlier, 105 ns after CAL_DONE as before, because the
+receiver starts from its operating point and the calibration bench releases RSTN at 50 ns as well. At tt, cmsel
+0.5, the 100 and 40 mVppd runs gave the same figures as before, to 0.2 mV. The model's listening run ramps
+ENV - ENVREF over ±6 mV in 300 ns instead of ±12 mV in 600 ns, at the same 0.4 mV a decision, which still leaves
+six times the largest σ of the comparator's trip (0.76 mV at ff_hot) between the trip and the ramp's end. The
+model's common-mode sweep of A1 and A2 takes five points instead of eleven, which keeps both ends and mid-rail.
+At ss_cold, cmsel 0 without mismatch, the model's thresholds moved by 0.1 %, within the trip's 0.4 mV step, and
+its listening and block runs took 13.4 and 17.9 s of CPU against 20.3 and 20.4 s. ``make step-check`` was run
+with the wake bench's earlier timing.

@@ -14,7 +14,7 @@ TRACE = "listen_offset.txt"
 
 # Ramp of the deck: held at the low level, up to the high level and back down
 HOLD = 300e-9
-RAMP = 600e-9
+RAMP = 300e-9
 RUN_END = HOLD + 2 * RAMP
 
 # The clocked level must be steady over the end of the hold

@@ -22,7 +22,7 @@ RIPPLE_HALF = receiver.RIPPLE_VPP / 2
 
 # The listening run ramps the line between the levels where the static ENV - ENVREF is this far either side of
 # zero, which leaves room for the comparator's trip and its kick
-LISTEN_SPAN_V = 12e-3
+LISTEN_SPAN_V = 6e-3
 
 
 def report(name, value, source, words):

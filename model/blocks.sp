@@ -156,7 +156,7 @@ let noise_env_out_total = onoise_total
 print noise_env_out_total
 
 * A1 and A2 against line common mode, and the residual output there
-foreach share 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1
+foreach share 0 0.25 0.5 0.75 1
   let level = 0.1 + $share*($vddv - 0.2)
   set cms = "$&level"
   alter vcm dc = $cms

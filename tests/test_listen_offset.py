@@ -14,8 +14,8 @@ CASES = Path(__file__).parent / "cases" / "listen_offset"
 RESET_OUTPUT = -1.2345e-4
 LIMIT = 20e-6
 
-# ENV - ENVREF of the synthetic ramp: held at -12 mV, up to +12 mV and back, 0.4 mV a decision
-LOW_V, HIGH_V = -12e-3, 12e-3
+# ENV - ENVREF of the synthetic ramp: held at -6 mV, up to +6 mV and back, 0.4 mV a decision
+LOW_V, HIGH_V = -6e-3, 6e-3
 
 
 def traces(rising, falling=None, kick=0.0, drift=0.0, invert=False, chatter=None, d_level=None):
@@ -52,7 +52,7 @@ def measure(**options):
     return trip_from_traces(*traces(**options), 1.8)
 
 
-@pytest.mark.parametrize("trip", [1.3e-3, -2.1e-3, 4.9e-3])
+@pytest.mark.parametrize("trip", [1.3e-3, -2.1e-3, 3.9e-3])
 def test_known_trip(trip):
     print(f"listen_offset: a comparator tripping at {trip*1e3:+.1f} mV is read within half a decision's step")
     found = measure(rising=trip)
@@ -91,8 +91,8 @@ def test_kick(kick):
     assert found.unclocked == pytest.approx(found.rising - kick, abs=1e-12)
 
 
-@pytest.mark.parametrize("trip, words", [(15e-3, "never change.*all low"), (-15e-3, "never change.*all high"),
-                                         (11.5e-3, "too near"), (-11.6e-3, "too near")])
+@pytest.mark.parametrize("trip, words", [(8e-3, "never change.*all low"), (-8e-3, "never change.*all high"),
+                                         (5.5e-3, "too near"), (-5.6e-3, "too near")])
 def test_no_crossing_fails(trip, words):
     print(f"listen_offset: a trip at {trip*1e3:+.1f} mV, outside the ramp or at its end, must fail")
     with pytest.raises(MeasureError, match=words):

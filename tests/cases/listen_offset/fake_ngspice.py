@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # Stand-in for ngspice in the listening tests
-# It writes the trace of the deck's line ramp, with ENV - ENVREF moving 24 mV from the low to the high line level,
+# It writes the trace of the deck's line ramp, with ENV - ENVREF moving 12 mV from the low to the high line level,
 # a comparator that decides high above FAKE_TRIP, and the clocked level FAKE_KICK above the unclocked start,
 # then prints a log with the supply, the reset state and the code.
 import os
@@ -26,7 +26,7 @@ kick = float(os.environ.get("FAKE_KICK", "0.2e-3"))
 # Line ramp and the detector's level
 times = np.arange(0, hold + 2 * ramp + 25e-12, 50e-12)
 line = np.interp(times, [0, hold, hold + ramp, hold + 2 * ramp], [low, low, high, low])
-level = (line - (low + high) / 2) * 24e-3 / (high - low)
+level = (line - (low + high) / 2) * 12e-3 / (high - low)
 level = np.where(times < 20e-9, level - kick, level)
 
 # Clock with 100 ps edges, and D from the level at each rising edge, valid 1 ns later
