@@ -58,7 +58,8 @@ heading, with ``--corner C -j 1`` added for the corner C of the row:
 - start-up: ``signoff sim benches/crossings.toml startup --samples 0``
 - wake: ``signoff sim benches/crossings.toml wake --samples 0 --at cmsel=0.5 --at vppd=0.1 --at shape=0 --at
   shift=0 --at ripple=0 --at cmstep=0``, and the same with ``--at vppd=0.04`` for no-wake
-- offset: ``signoff sim benches/crossings.toml offset --samples 0 --at cmsel=0``
+- offset: ``signoff sim benches/crossings.toml offset --samples 0 --at cmsel=0``, run again at commit 9c0137b
+  for every corner (the trimmed-offset column)
 - balance: ``signoff sim benches/crossings.toml balance --at cmsel=0.5``
 
 .. list-table::
@@ -78,7 +79,7 @@ heading, with ``--corner C -j 1`` added for the corner C of the row:
      - 84.4, 5.0
      - 926, 0
      - 90.4, 0
-     - 0.91, −1
+     - 0.95, 0
      - 51.6
    * - ff_cold_high
      - 7.25
@@ -86,7 +87,7 @@ heading, with ``--corner C -j 1`` added for the corner C of the row:
      - 12.8, 4.2
      - 905, 0
      - 100.3, 0
-     - 0.79, 0
+     - 0.76, 0
      - 53.2
    * - ff_hot_low
      - 5.46
@@ -94,7 +95,7 @@ heading, with ``--corner C -j 1`` added for the corner C of the row:
      - 76.5, 4.7
      - 854, 0
      - 100.3, 0
-     - 0.90, −1
+     - 0.94, 0
      - 51.0
    * - sf
      - 6.41
@@ -102,7 +103,7 @@ heading, with ``--corner C -j 1`` added for the corner C of the row:
      - 72.4, 4.3
      - 928, 0
      - 100.4, 0
-     - 0.84, −1
+     - 0.83, 0
      - 56.4
    * - fs
      - 5.60
@@ -110,7 +111,7 @@ heading, with ``--corner C -j 1`` added for the corner C of the row:
      - 13.3, 4.9
      - 918, 0
      - 100.4, 0
-     - no figure (see below)
+     - 0.80, 0
      - 50.9
    * - ss_passives_low
      - 7.49
@@ -118,7 +119,7 @@ heading, with ``--corner C -j 1`` added for the corner C of the row:
      - 10.4, 2.9
      - 1066, 0
      - 70.3, 0
-     - 0.79, −1
+     - 0.81, 0
      - 59.6
    * - ff_passives_high
      - 8.26
@@ -126,12 +127,11 @@ heading, with ``--corner C -j 1`` added for the corner C of the row:
      - 74.6, 4.5
      - 838, 0
      - 140.4, 0
-     - 0.96, 0
+     - 0.95, 0
      - 51.1
 
 Every figure meets its row's limit. CAL_FAIL stayed low in every start-up run.
 
-At fs the offset bench gave no figure: its two runs of the same part disagreed by 2.2 µV at the reset state,
-more than the 1 µV that the bench allows before it decides that they hold different mismatch samples. The run had
-no mismatch, so the difference comes from the two operating points themselves. It is listed in
-``signoff/pending`` as ``crossing_offset_fs``.
+The offset column comes from commit 9c0137b, with the bench's same-sample limit at 20 µV. At commit 3a589cb the
+bench gave no figure at fs, because its two runs of the same part disagreed there by 2.2 µV at the reset state,
+above the limit of 1 µV that it then had.

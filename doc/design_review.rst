@@ -250,10 +250,13 @@ fixed yet; its line names the run that will cover it, and ``signoff/pending`` li
      - The input stage's shared current is four fifths flat and one fifth PTAT, so A1 follows the resistor
        corner as ITH·R_T does, and the gain stage has a flat share and its pair's bodies tied to their sources.
        Each shape's spread over corners and common mode is under 1.2:1. The detector's mismatch terms are
-       smaller (next line), and ITH is centred on the extreme cases (datasheet).
+       smaller (next line), and the P tails are long, so the path gain matches better. ITH = 6.8 µA lies within
+       0.3 % of the current that centres the lowest trapezoid and the highest sine threshold at mean ± 3σ.
      - Project rows ``model_threshold_sine_mismatch`` and ``model_threshold_sine_3sigma`` (ss_cold, cmsel 0),
        ``model_threshold_trapezoid_mismatch`` and ``model_threshold_trapezoid_3sigma`` (ff_hot, cmsel 1),
-       ``nowake_40mvppd_mismatch_high_cm`` and ``wake_sine_mismatch``, ten samples each.
+       ``nowake_40mvppd_mismatch_high_cm`` and ``wake_sine_mismatch``, ten samples each. The trapezoid at tt,
+       cmsel 1, whose mean - 3σ is lower than at ff_hot, was run outside CI (design notes, "Threshold reference
+       current").
    * - R30
      - The calibration's residual budget did not close at 3σ: one code of error and the other half's offset
        could reach about 5.5 mV.
@@ -298,8 +301,9 @@ fixed yet; its line names the run that will cover it, and ``signoff/pending`` li
    * - R36
      - The 10:1 tail ratio devices sat side by side and the hand-over sinks interleaved ABAB.
      - Minor, *open*
-     - Common centroid for the ratio devices and ABBA for the sinks.
-     - *planned*: ``preamp.toml`` LVS and the offset rows after the redraw.
+     - Common centroid for the ratio devices and ABBA for the sinks. Each replica tail is now drawn between the
+       two halves of its main tail; the sinks are not redrawn yet.
+     - ``preamp.toml`` LVS and the offset rows for the tails; *planned*: the same after the sinks' redraw.
    * - R37
      - ``cmstep_settle`` jumped between two modes because it read the last exit from a 2 mV band.
      - Minor, *open*

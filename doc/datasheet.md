@@ -98,22 +98,35 @@ The table gives the threshold at three common modes. *Transistors* is the amplit
 comparator's four decisions over one burst period turns positive, measured on the whole receiver at its
 calibrated code with steady bursts and interpolated between three amplitudes. *Model* is the Python model
 (`model/receiver.py`), which passes the burst through the path's large-signal transfer curves, its frequency
-response and the envelope filter, and samples the result at the four clock phases. Both come from
+response and the envelope filter, and samples the result at the four clock phases. Both figures include the
+comparator's offset while listening: the transistors decide through the comparator itself, and the model solves
+at the trip point that a slow line ramp finds from the comparator's decisions on the same part. Both come from
 `signoff sim signoff/wakerx.toml model --corner tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1` at commit
-1292e9e, without mismatch. The model agrees with the transistors within 1.9 % everywhere, against the 10 %
-limit. The CI run of commit f736c94 repeats the cmsel 0 rows of this table with the same figures.
+9c0137b, without mismatch. The model agrees with the transistors within 2.0 % everywhere, against the 10 %
+limit. Over corners and common mode the transistor thresholds spread by 1.18:1 (trapezoid) and 1.16:1 (sine).
 
 | Corner | cmsel | Trapezoid, transistors | Trapezoid, model | Sine, transistors | Sine, model |
 |---|---|---|---|---|---|
-| tt | 0 | 61.1 mVppd | 60.4 mVppd | 83.5 mVppd | 83.3 mVppd |
-| tt | 0.5 | 58.3 mVppd | 57.8 mVppd | 81.9 mVppd | 81.1 mVppd |
-| tt | 1 | 54.6 mVppd | 54.2 mVppd | 76.6 mVppd | 76.0 mVppd |
-| ss_cold | 0 | 68.1 mVppd | 67.6 mVppd | 93.3 mVppd | 94.2 mVppd |
-| ss_cold | 0.5 | 63.0 mVppd | 62.8 mVppd | 88.5 mVppd | 88.7 mVppd |
-| ss_cold | 1 | 58.6 mVppd | 58.7 mVppd | 83.1 mVppd | 83.4 mVppd |
-| ff_hot | 0 | 52.7 mVppd | 51.8 mVppd | 70.9 mVppd | 70.0 mVppd |
-| ff_hot | 0.5 | 53.0 mVppd | 52.5 mVppd | 73.4 mVppd | 72.6 mVppd |
-| ff_hot | 1 | 49.0 mVppd | 48.6 mVppd | 67.7 mVppd | 67.1 mVppd |
+| tt | 0 | 54.4 mVppd | 54.5 mVppd | 73.5 mVppd | 74.0 mVppd |
+| tt | 0.5 | 51.5 mVppd | 51.8 mVppd | 71.3 mVppd | 71.4 mVppd |
+| tt | 1 | 48.2 mVppd | 48.4 mVppd | 66.6 mVppd | 66.7 mVppd |
+| ss_cold | 0 | 57.1 mVppd | 57.9 mVppd | 77.4 mVppd | 78.9 mVppd |
+| ss_cold | 0.5 | 52.1 mVppd | 52.7 mVppd | 71.7 mVppd | 72.5 mVppd |
+| ss_cold | 1 | 48.9 mVppd | 49.8 mVppd | 67.8 mVppd | 68.8 mVppd |
+| ff_hot | 0 | 54.9 mVppd | 54.5 mVppd | 73.5 mVppd | 73.4 mVppd |
+| ff_hot | 0.5 | 54.7 mVppd | 54.6 mVppd | 75.0 mVppd | 74.8 mVppd |
+| ff_hot | 1 | 50.3 mVppd | 50.1 mVppd | 68.8 mVppd | 68.6 mVppd |
+
+Mismatch spreads the threshold by about 3.3 to 3.9 % (σ over ten samples, model with the comparator's listening
+offset of each sample). The extreme cases at mean ± 3σ come from `signoff sim signoff/wakerx.toml model
+--samples 10 --at transistors=0` at the corner and cmsel given, at commits b49206d (ss_cold) and
+9c0137b (tt and ff_hot):
+
+| Corner | cmsel | Shape | Mean | σ | Mean - 3σ | Mean + 3σ | Limit |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 0 | sine | 80.8 mVppd | 3.16 mVppd | | 90.3 mVppd | ≤ 100 mVppd |
+| tt | 1 | trapezoid | 49.5 mVppd | 1.61 mVppd | 44.6 mVppd | | ≥ 40 mVppd |
+| ff_hot | 1 | trapezoid | 51.0 mVppd | 1.67 mVppd | 45.9 mVppd | | ≥ 40 mVppd |
 
 ![Threshold against common mode](threshold_common_mode.png)
 
@@ -125,21 +138,21 @@ WAKE, so the delay grows as the amplitude approaches the threshold.
 
 ## Model figures
 
-These come from the same model bench runs (`signoff sim signoff/wakerx.toml model`, commit 1292e9e), at cmsel 0.5
+These come from the same model bench runs (`signoff sim signoff/wakerx.toml model`, commit 9c0137b), at cmsel 0.5
 unless stated. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its
 devices are silent in a transient.
 
 | Quantity | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| A1 (preamplifier) | 3.82 | 3.92 | 3.61 | block runs at 25 MHz |
-| A2 (gain stage) | 1.81 | 1.80 | 1.86 | block runs |
+| A1 (preamplifier) | 3.87 | 4.27 | 3.25 | block runs at 25 MHz |
+| A2 (gain stage) | 2.01 | 2.04 | 2.00 | block runs |
 | ITH·R_T (replica) | 171 mV | 189 mV | 154 mV | block runs |
-| Envelope filter time constant | 61 ns | 74 ns | 51 ns | block runs |
-| Input-referred noise, 1 kHz to 10 GHz | 185 µV rms | 180 µV rms | 209 µV rms | `.noise` estimate |
-| Idle margin of ENV below ENVREF, less noise and 50 mVpp ripple | 50.9 mV | 56.9 mV | 38.4 mV | model |
-| Residual offset at the calibrated code | 0.82 mV | 0.87 mV | 0.81 mV | block runs, no mismatch |
-| Trim step referred to the input | 1.64 mV | 1.73 mV | 1.62 mV | block runs |
-| PSRR at 10 MHz, nominal | 54.3 dB | 57.1 dB | 54.5 dB | block runs |
+| Envelope filter time constant | 63 ns | 75 ns | 53 ns | block runs |
+| Input-referred noise, 1 kHz to 10 GHz | 153 µV rms | 140 µV rms | 186 µV rms | `.noise` estimate |
+| Idle margin of ENV below the comparator's trip, less noise and 50 mVpp ripple | 51.7 mV | 62.4 mV | 38.4 mV | model |
+| Residual offset at the calibrated code | 0.81 mV | 0.80 mV | 0.90 mV | block runs, no mismatch |
+| Trim step referred to the input | 1.62 mV | 1.59 mV | 1.79 mV | block runs |
+| PSRR at 10 MHz, nominal | 54.3 dB | 55.1 dB | 56.2 dB | block runs |
 
 ## False wake
 
@@ -147,8 +160,8 @@ The model estimates the probability of a false wake over one second of listening
 from the idle distance between ENV and ENVREF, the detector's noise from `.noise`, the residual offset and the
 sampled 50 mVpp supply ripple. Four consecutive decisions are needed, and the model counts them as one decision
 (fully correlated), which overstates the probability. The idle margin is about 100 times the noise at ENV, so the
-estimate underflows to 0 at every corner: its base-10 logarithm is -5034 at tt, -3526 at ss_cold and -2009 at
-ff_hot (cmsel 0.5), and -1973 at worst (ff_hot, cmsel 0). The estimate leaves out the clocked comparator's own
+estimate underflows to 0 at every corner: its base-10 logarithm is -7039 at tt, -12398 at ss_cold and -2786 at
+ff_hot (cmsel 0.5), which is also the worst of the three common modes. The estimate leaves out the clocked comparator's own
 noise, which `.noise` cannot give, and mismatch, so it covers only the detector's share. Supply ripple and idle
 common-mode steps are the practical false-wake risks, and the ripple rows and the common-mode step row above
 show how far they have been tested.
@@ -159,11 +172,12 @@ IBIAS sets every tail current in the receiver. Feed it 10 µA into the pin from 
 temperature; the PTAT share that keeps gm1 flat is made inside the macro. Only 10 µA has been simulated. The
 threshold falls as IBIAS rises, because gm1 and the gain stage's transconductance both grow with it.
 
-ITH sets the threshold through the replica: Vth is proportional to ITH to first order. Feed 6.8 µA into the pin.
-Only 6.8 µA has been simulated. At that current the trapezoid threshold stays between 49 and 68 mVppd and the
-sine threshold below 94 mVppd over corners and common mode (transistors, table above). ITH may therefore be at
-most about 7 % high before the sine threshold at ss_cold reaches 100 mVppd, and about 18 % low before the
-trapezoid threshold at ff_hot falls to 40 mVppd, before mismatch is counted.
+ITH sets the threshold through the replica: the threshold grows as ITH to the power 1.15 to 1.18, slightly
+faster than ITH because the squarers leave their square-law range. Feed 6.8 µA ± 9 % into the pin. At 6.8 µA the
+lowest trapezoid threshold at mean - 3σ (44.6 mVppd, tt, cmsel 1) and the highest sine threshold at mean + 3σ
+(90.3 mVppd, ss_cold, cmsel 0) lie 11.6 % and 10.8 % inside 40 and 100 mVppd, and the current that would put
+both equally far inside is 6.78 µA. ITH may rise by 9 % before that sine threshold reaches 100 mVppd, or fall by
+9 % before that trapezoid threshold reaches 40 mVppd. Only 6.8 µA is simulated in the sign-off runs.
 
 ## Reset and calibration
 
