@@ -5,7 +5,7 @@ CORNER ?= tt
 
 JOBS ?= 2
 
-.PHONY: all rtl layout test wake-tt logic flow signoff plots step-check clean
+.PHONY: all rtl layout test wake-tt logic flow signoff plots step-check low-threshold-tt clean
 
 all: rtl layout
 
@@ -74,6 +74,21 @@ step-check: all
 	$(call step_case,startup,startup,tt,3,,100p)
 	$(call step_case,calibration,offset,ss_cold,4,--at cmsel=0,100p)
 	$(PYTHON) -m measure.step_compare $(STEP_RUN)/*/
+
+# The trapezoid threshold's mismatch rows at tt as well as ff_hot: at the highest common mode the two corners lie
+# within 5 % of each other, and CI runs ff_hot only, within its CPU time. signoff sim judges every row of the
+# bench at these settings, so only the rows named here are printed, and the target fails where one of them was
+# not measured. About ten core-minutes.
+LOW_RUN = build/low-threshold-tt
+low-threshold-tt: all
+	mkdir -p $(LOW_RUN)
+	-signoff sim signoff/wakerx.toml model --corner tt --samples 10 --at cmsel=1 --at transistors=0 \
+		-j $(JOBS) --out $(LOW_RUN)/model > $(LOW_RUN)/model.log 2>&1
+	-signoff sim signoff/wakerx.toml wake --corner tt --samples 10 --at cmsel=1 --at vppd=0.04 $(IDLE) \
+		-j $(JOBS) --out $(LOW_RUN)/wake > $(LOW_RUN)/wake.log 2>&1
+	grep -E '^row model_threshold_trapezoid_mismatch, (met|missed) ' $(LOW_RUN)/model.log
+	grep -E '^row model_threshold_trapezoid_3sigma, (met|missed) ' $(LOW_RUN)/model.log
+	grep -E '^row nowake_40mvppd_mismatch_high_cm, (met|missed) ' $(LOW_RUN)/wake.log
 
 # Datasheet plots: simulations in build/plots, the offset plot from the last signoff run
 plots: rtl

@@ -1600,7 +1600,9 @@ offset samples at ss_cold with the new shares and gain stage, gave 44.54 to 59.1
 57.79 dB and the same code errors. With the schematic, where the samples keep their draws, the new shares raise the PSRR of nine of the ten
 samples at ff_hot by 1.8 to 4.4 dB (``signoff sim signoff/wakerx.toml psrr --schematic --corner ff_hot
 --samples 10 --at cmsel=0 -j 2``). Over 30 samples at ff_hot, cmsel 0 (the default draw and ``--seed 2`` and
-``--seed 3``) the worst PSRR is 39.43 dB with the new layout and 44.44 dB with the old one. Not yet fixed.
+``--seed 3``) the worst PSRR is 39.43 dB with the new layout and 44.44 dB with the old one. Both rows were
+met once the P tail was made long (entry "Preamplifier P tail: supply rejection and path gain under mismatch"): the
+CI run of commit 5dbd446 gave ``psrr_10mhz`` 48.0 dB at worst and code errors of -1 to 1 over its 90 samples.
 
 *Attempts not kept.* The P share raised by 4 % (XMk3, XMbb1/2 at w=2.68), with the gain stage's tails above and
 the pair's body at VSS, gave the model a trapezoid spread of 1.166 on the schematic, no better, because both
@@ -1637,3 +1639,32 @@ m = 10 %, ±7 % at m = 15 % and ±3 % at m = 20 %. At 7.28 µA the wake bench wa
 mismatch (``signoff sim signoff/wakerx.toml wake --samples 0 -j 2 --at ripple=0 --at cmstep=0 --at shift=0 --at
 ith=7.28e-6`` with the corner, cmsel, vppd and shape of each case). The sine threshold at O2 then reaches 61 to
 63 % of the gain stage's full scale at ss_cold.
+
+7.28 µA was not kept. The long P tail (entry "Preamplifier P tail: supply rejection and path gain under
+mismatch") then lowered the path's gain mismatch and moved the thresholds, and with it the current that centres
+the lowest trapezoid threshold at mean - 3σ and the highest sine threshold at mean + 3σ is 6.78 µA (datasheet,
+"Setting ITH and IBIAS", from the model bench at commits b49206d and 9c0137b). ITH stays at 6.8 µA.
+
+At tt, cmsel 1, outside CI, ``make low-threshold-tt`` at commit RUNCOMMIT (preamplifier and trim DAC extracted,
+ten mismatch samples) gave a lowest trapezoid threshold of 46.67 mVppd (sample 5), a mean of 49.47 and σ of 1.61
+mVppd, so mean - 3σ is 44.63 mVppd, and no wake on 40 mVppd in any of ten samples. The CI rows at ff_hot, cmsel 1
+give LOWFF.
+
+CI's CPU time on the CI's own machine
+-------------------------------------
+
+*Failure.* The CI run of commit 91010cf on the CI's own machine printed 150.3 core-minutes, at the limit of 150,
+while the same commit's CI run here (``bash .ci/run`` on a clean clone with an empty HOME, 8 cores) printed 121.9
+core-minutes. The CI's machine is therefore about 1.23 times slower per run than this one, and the limit holds only
+where the CPU time printed here is below about 120 core-minutes.
+
+*Cause.* Each CI run printed its own time, but the benches had been timed only here. The wake, offset, PSRR and
+model benches took the most time (``doc/benches.rst``, "CPU time").
+
+*Fix.* Commit 2e21a69 runs the PSRR curves only for the plots, and commit 9c0137b releases RSTN at 50 ns in the
+wake bench, ramps the model's listening run over ±6 mV and sweeps the model's common mode at five points
+(``doc/benches.rst`` gives the evidence that the figures hold). The CI run of commit 5dbd446 here printed 113.9
+core-minutes, about 140 on the CI's machine at the ratio above. The trapezoid threshold's mismatch rows and the
+40 mVppd mismatch row at tt, cmsel 1, which lie within 5 % of those at ff_hot, would have added about 10
+core-minutes here, so they are not CI rows: ``make low-threshold-tt`` runs them, and its result is recorded in
+the entry "Threshold reference current".

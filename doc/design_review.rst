@@ -253,10 +253,11 @@ fixed yet; its line names the run that will cover it, and ``signoff/pending`` li
        smaller (next line), and the P tails are long, so the path gain matches better. ITH = 6.8 µA lies within
        0.3 % of the current that centres the lowest trapezoid and the highest sine threshold at mean ± 3σ.
      - Project rows ``model_threshold_sine_mismatch`` and ``model_threshold_sine_3sigma`` (ss_cold, cmsel 0),
-       ``model_threshold_trapezoid_mismatch`` and ``model_threshold_trapezoid_3sigma`` (ff_hot, cmsel 1),
-       ``nowake_40mvppd_mismatch_high_cm`` and ``wake_sine_mismatch``, ten samples each. The trapezoid at tt,
-       cmsel 1, whose mean - 3σ is lower than at ff_hot, was run outside CI (design notes, "Threshold reference
-       current").
+       ``model_threshold_trapezoid_mismatch``, ``model_threshold_trapezoid_3sigma`` and
+       ``nowake_40mvppd_mismatch_high_cm`` (ff_hot, cmsel 1) and
+       ``wake_sine_mismatch``, ten samples each. The same three trapezoid rows at tt, cmsel 1, whose mean - 3σ
+       is lower than at ff_hot, are run by ``make low-threshold-tt`` outside CI (design notes, "Threshold
+       reference current").
    * - R30
      - The calibration's residual budget did not close at 3σ: one code of error and the other half's offset
        could reach about 5.5 mV.

@@ -22,7 +22,7 @@ over temperature. The detect threshold follows 1/gm, so this is what holds the t
 ## Results
 
 The figures below come from the CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25) of
-commit f736c94, whose circuits and benches are the ones described here. The preamplifier and its trim DAC are
+commit RUNCOMMIT, whose circuits and benches are the ones described here. The preamplifier and its trim DAC are
 simulated from their extracted layout, and the bias cell, gain stage, envelope detector and comparator from their
 schematics with estimated wire loads. Rows with samples run ten mismatch samples (three for the start-up code) at
 each corner and common mode. Both sign-off runs ended with `SIGNOFF OPEN`: every row that failed is listed in
@@ -30,34 +30,38 @@ each corner and common mode. Both sign-off runs ended with `SIGNOFF OPEN`: every
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| WAKE delay, 100 mVppd, mid-rail, tt | ≤ 400 ns | 100.3 ns | tt | met |
-| WAKE delay, 100 mVppd trapezoid, 0.1 V to VDD - 0.1 V | ≤ 400 ns | 120.4 ns | ss_cold, cmsel 0 | met |
-| WAKE delay, trapezoid, ten mismatch samples | ≤ 400 ns | 170.4 ns | ss_cold, cmsel 0, sample 7 | met |
-| WAKE delay, 100 mVppd sine (project row) | ≤ 400 ns | 200.4 ns | ss_cold, cmsel 0 | met |
-| WAKE delay, sine, start shifted 0 to 7.5 ns (project row) | ≤ 400 ns | 225.4 ns | ss_cold, cmsel 0, 5 ns | met |
-| WAKE delay, sine, ten mismatch samples (project row) | ≤ 400 ns | no wake in 450 ns | ss_cold, cmsel 0, samples 3 and 4 | **unmet**, listed in `signoff/pending` |
+| WAKE delay, 100 mVppd, mid-rail, tt | ≤ 400 ns | 90.4 ns | tt | met |
+| WAKE delay, 100 mVppd trapezoid, 0.1 V to VDD - 0.1 V | ≤ 400 ns | 110.4 ns | ss_cold, cmsel 0 | met |
+| WAKE delay, trapezoid, ten mismatch samples | ≤ 400 ns | 120.4 ns | ss_cold, cmsel 0, sample 3 | met |
+| WAKE delay, 100 mVppd sine (project row) | ≤ 400 ns | 150.4 ns | ss_cold, cmsel 0 | met |
+| WAKE delay, sine, start shifted 2.5 to 7.5 ns (project row) | ≤ 400 ns | 162.9 ns | ss_cold, cmsel 0, 7.5 ns | met |
+| WAKE delay, sine, ten mismatch samples (project row) | ≤ 400 ns | 170.4 ns | ss_cold, cmsel 0, sample 3 | met |
 | WAKE assertions, 40 mVppd | 0 | 0 | every corner and common mode | met |
 | WAKE assertions, 40 mVppd, ten mismatch samples | 0 | 0 | ff_hot, cmsel 0.5 | met |
+| WAKE assertions, 40 mVppd, ten mismatch samples, highest common mode (project row) | 0 | 0 | ff_hot, cmsel 1 | met |
 | WAKE assertions, 50 mVpp 10 MHz supply ripple | 0 | 0 | every corner and common mode | met |
 | WAKE assertions, ripple shifted 2.5 to 7.5 ns (project row) | 0 | 0 | every corner, cmsel 0 | met |
 | WAKE assertions, 200 mV idle common-mode step (project row) | 0 | 2 | tt and ss_cold, cmsel 0.25 | **unmet**, listed in `signoff/pending` |
-| gm deviation from mid-rail, 0.15 V to VDD - 0.15 V | ≤ 20% (10% stretch) | 7.69% | ff_hot | met |
-| Trimmed offset, calibrated by the receiver | ≤ 4 mV | 3.10 mV | ss_cold, cmsel 0.5, sample 4 | met |
-| Untrimmed offset (reported) | | 2.10 mV | | |
-| Calibration code against an ideal search (project row) | ±1 code | ±1 | every corner | met |
+| gm deviation from mid-rail, 0.15 V to VDD - 0.15 V | ≤ 20% (10% stretch) | 8.29% | ff_hot | met |
+| Trimmed offset, calibrated by the receiver | ≤ 4 mV | 2.43 mV | tt, cmsel 0.5, sample 4 | met |
+| Untrimmed offset (reported, largest) | | 3.34 mV | | |
+| Calibration code against an ideal search (project row) | ±1 code | -1 to 1 | every corner | met |
 | Calibration cycles | ≤ 64 | 49.0 | every corner | met |
-| PSRR at 10 MHz | ≥ 40 dB (50 dB stretch) | 44.4 dB | ff_hot, cmsel 0, sample 10 | met (stretch missed by 16 of 90 samples) |
-| Listening current of the transistors, tt | ≤ 900 µA | 362 µA | tt | met |
-| CMFB phase margin | ≥ 45° | 58.6° | ff_hot | met |
-| FDP phase margin | ≥ 45° | 82.8° | ss_cold | met |
-| Preamplifier common-mode step, settling and peak (project rows) | ≤ 200 ns, ≤ 25 mV | 13.1 ns, 4.4 mV | tt | met |
-| Threshold reference balance loop margin (project row) | ≥ 45° | 50.1° | ff_hot, cmsel 0 | met |
-| Start-up, bias within 5% after the ramp | ≤ 2000 ns | 1180 ns | ss_cold | met |
+| Path gain under mismatch against the corner without it (project row) | ≥ 0.8 | 0.940 | ss_cold, cmsel 0, sample 3 | met |
+| PSRR at 10 MHz | ≥ 40 dB (50 dB stretch) | 48.0 dB | ff_hot, cmsel 0, sample 7 | met (stretch missed by 8 of 90 samples) |
+| Listening current of the transistors, tt | ≤ 900 µA | 401 µA | tt | met |
+| CMFB phase margin | ≥ 45° | 50.8° | ff_hot, cmsel 0 | met |
+| FDP phase margin | ≥ 45° | 81.2° | ss_cold, cmsel 0.5 | met |
+| Preamplifier common-mode step, settling and peak (project rows) | ≤ 200 ns, ≤ 25 mV | 98.8 ns, 4.9 mV | ff_hot | met |
+| Threshold reference balance loop margin (project row) | ≥ 45° | 53.5° | ff_hot, cmsel 0 | met |
+| Start-up, bias within 5% after the ramp | ≤ 2000 ns | 809 ns | ss_cold | met |
 | Start-up code against a settled calibration (project row) | ≤ 1 code | 0 | tt, three samples | met |
 | CAL_FAIL after start-up (project row) | 0 | 0 | tt, three samples | met |
-
-| Model threshold against the transistors, trapezoid and sine | ≤ 10 % | 1.81 % | ff_hot, cmsel 0 | met |
-| Model threshold alone, trapezoid at cmsel 1 and sine at cmsel 0 (project rows) | ≥ 40, ≤ 100 mVppd | 48.6, 94.2 mVppd | ff_hot, ss_cold | met |
+| Model threshold against the transistors, trapezoid and sine | ≤ 10 % | 2.00 % | ss_cold, cmsel 0 | met |
+| The same on two mismatch samples a corner, comparator included (project row) | ≤ 10 % | 2.09 % | ss_cold, sample 2 | met |
+| Model threshold alone, trapezoid at cmsel 1 and sine at cmsel 0 (project rows) | ≥ 40, ≤ 100 mVppd | 48.4, 78.9 mVppd | tt, ss_cold | met |
+| Model sine threshold, ten mismatch samples, and mean + 3σ (project rows) | ≤ 100 mVppd | 84.8, 90.2 mVppd | ss_cold, cmsel 0 | met |
+| Model trapezoid threshold, ten mismatch samples, and mean - 3σ (project rows) | ≥ 40 mVppd | 48.6, 45.9 mVppd | ff_hot, cmsel 1 | met |
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | met |
 | Controller setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 4.39 ns, 0.087 ns | routed | met |
 | Controller routing and antenna violations | 0 | 0 | routed | met |
@@ -74,8 +78,8 @@ macro is `doc/datasheet.md`.
 
 The preamplifier with its trim DAC is drawn by `layout/preamp.tcl` (`make layout`) from the kit's Magic device
 generators. The input pairs are common centroid with dummies, the folding sources, hand-over sinks and DAC units
-are interdigitated, and every row has its own guard ring. The block takes 131,500 µm² and carries 6.4 pF of
-wiring (`signoff run signoff/preamp.toml`). `signoff run signoff/preamp.toml` checks its DRC, LVS and extraction, and a planted layout fault. Its
+are interdigitated, and every row has its own guard ring. The block takes 154,280 µm² and carries 6.42 pF of
+wiring (`signoff run signoff/preamp.toml` in the same CI run). `signoff run signoff/preamp.toml` checks its DRC, LVS and extraction, and a planted layout fault. Its
 gm row stays open there because the bench also uses the bias cell and the gain stage, which are not drawn. The
 receiver's benches simulate the netlist that `layout/extract.tcl` extracts with Magic and `layout/merge.py`
 folds into multi-unit devices, so that the drawn block's mismatch is that of its units. The plot is
@@ -87,18 +91,23 @@ The threshold at the input is 2k·ITH·R_T/(A1·A2) in volts peak to peak, where
 the gain from the pins to O2, and k about 1.16 for the benches' trapezoidal burst and 1.6 for a sine. The `model`
 bench measures it on the transistors (the whole receiver at its calibrated code, steady bursts at three
 amplitudes, the least of four clock-edge samples of ENV - ENVREF, interpolated) and predicts it with the Python
-model in `model/receiver.py` from block runs at the same corner. Without mismatch the transistors give 49.0 to
-68.1 mVppd for the trapezoid and 67.7 to 93.3 mVppd for the sine over the three corners and common modes, and
-the model is within 1.9 % of them. The full table and plot are in `doc/datasheet.md`.
+model in `model/receiver.py` from block runs at the same corner. Both include the comparator's offset while
+listening, taken from its decisions on the same part. Without mismatch the transistors give 48.2 to 57.1 mVppd
+for the trapezoid and 66.6 to 77.4 mVppd for the sine over the three corners and common modes, a spread of 1.18:1
+and 1.16:1, and the model is within 2.0 % of them (`signoff sim signoff/wakerx.toml model --corner
+tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1` at commit 9c0137b, extracted preamplifier). Over ten mismatch
+samples the model's highest sine threshold at mean + 3σ is 90.2 mVppd (ss_cold, cmsel 0) and its trapezoid
+threshold at mean - 3σ is 45.9 mVppd at ff_hot, cmsel 1, in the CI run above. At tt, cmsel 1, outside CI, the
+trapezoid threshold's mean - 3σ is 44.6 mVppd and 40 mVppd wakes none of ten samples (`make low-threshold-tt`
+at commit RUNCOMMIT). The full table and plot are in `doc/datasheet.md`.
 
 ## Run times
 
-The whole of `bash .ci/run` took 26 min 17 s of wall time on 8 cores in the same CI run, which runs both
-configurations at once; its CPU time was not measured. The CI run of commit 07de2a8, with the same benches less
-the full-precision traces and the threshold runs' reset-state check, took 29 min 8 s and 209 min of CPU time.
+The whole of `bash .ci/run` took CI_WALL of wall time on 8 cores in the same CI run, which runs both
+configurations at once, and printed a CPU time of CI_CPU core-minutes against the 150 that CI allows. The CI's
+own machine is slower per run: the CI run of commit 91010cf printed 150.3 core-minutes there and 121.9 here.
 The receiver's rows are run in the order in which they are written, so its configuration lists the longest
-project rows first. From the run folders' times of the run of 07de2a8, the wake bench took about 52 % of the
-CPU time, the offset and PSRR benches 29 %, the start-up bench 12 % and the model bench 4 %.
+project rows first. `doc/benches.rst` gives each bench's runs, simulated time and CPU time in that run; BENCH_SHARES
 
 ## Using it
 

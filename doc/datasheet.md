@@ -47,7 +47,7 @@ leave out are listed in `doc/crossings.rst`.
 ## Electrical characteristics
 
 The figures below are the worst over the common modes and mismatch samples that each row runs, from the CI run
-of commit f736c94 (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
+of commit RUNCOMMIT (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
 another run. In the source column, *extracted* means that the preamplifier and its trim DAC were simulated from
 their extracted layout while the bias cell, gain stage, envelope detector and comparator were simulated from
 their schematics with estimated wire loads. *Model* figures come from the Python model in `model/`, whose
@@ -55,33 +55,33 @@ parameters come from block simulations at the same corner.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| WAKE delay | 100 mVppd trapezoid, cmsel 0 to 1 | 100.3 ns | 120.4 ns | 80.3 ns | ≤ 400 ns | extracted |
-| WAKE delay | 100 mVppd sine, cmsel 0 to 1 | 140.3 ns | 200.4 ns | 100.4 ns | ≤ 400 ns | extracted |
-| WAKE delay, ten mismatch samples | 100 mVppd trapezoid, cmsel 0 | | 170.4 ns | | ≤ 400 ns | extracted |
+| WAKE delay | 100 mVppd trapezoid, cmsel 0 to 1 | 90.4 ns | 110.4 ns | 80.3 ns | ≤ 400 ns | extracted |
+| WAKE delay | 100 mVppd sine, cmsel 0 to 1 | 120.4 ns | 150.4 ns | 100.4 ns | ≤ 400 ns | extracted |
+| WAKE delay, ten mismatch samples | 100 mVppd trapezoid, cmsel 0 | | 120.4 ns | | ≤ 400 ns | extracted |
+| WAKE delay, ten mismatch samples | 100 mVppd sine, cmsel 0 | | 170.4 ns | | ≤ 400 ns | extracted |
 | WAKE assertions | 40 mVppd, 2 µs, cmsel 0 to 1 | 0 | 0 | 0 | 0 | extracted |
+| WAKE assertions, ten mismatch samples | 40 mVppd, 2 µs, cmsel 1 (ff_hot also cmsel 0.5) | 0 (`make low-threshold-tt`) | | 0 | 0 | extracted |
 | WAKE assertions | 50 mVpp 10 MHz ripple on VDD, idle line | 0 | 0 | 0 | 0 | extracted |
-| gm1 deviation from mid-rail | 0.15 V to VDD - 0.15 V, 25 MHz | 6.0 % | 5.9 % | 7.7 % | ≤ 20 % | extracted |
-| Untrimmed input offset | ten samples, cmsel 0, 0.5, 1 | 1.97 mV | 2.10 mV | 1.77 mV | | extracted |
-| Trimmed input offset | ten samples, worst of three common modes | 2.87 mV | 3.10 mV | 2.55 mV | ≤ 4 mV | extracted |
+| gm1 deviation from mid-rail | 0.15 V to VDD - 0.15 V, 25 MHz | 6.2 % | 7.4 % | 8.3 % | ≤ 20 % | extracted |
+| Untrimmed input offset | ten samples, cmsel 0, 0.5, 1 | 3.18 mV | 3.34 mV | 3.15 mV | | extracted |
+| Trimmed input offset | ten samples, worst of three common modes | 2.43 mV | 2.34 mV | 2.38 mV | ≤ 4 mV | extracted |
 | Calibration length | from RSTN release to CAL_DONE | 49 cycles | 49 cycles | 49 cycles | ≤ 64 | extracted |
-| Differential PSRR at 10 MHz | ten samples, trimmed code | 48.7 dB | 48.6 dB | 44.4 dB | ≥ 40 dB | extracted |
-| Listening current, transistors | 1.8 V, 27 C | 362 µA | | | ≤ 900 µA | extracted |
-| Listening current, controller | 100 MHz, typical library corner | 62 µA | | | ≤ 100 µA | routed netlist, `signoff sim signoff/wakerx.toml flow` at commit 1292e9e |
-| Start-up, bias within 5 % | after the supply ramp | 922 ns | 1180 ns | 725 ns | ≤ 2000 ns | extracted |
-| CMFB phase margin | cmsel 0, 0.5, 1 | 60.2° | 71.1° | 58.6° | ≥ 45° | extracted |
-| FDP phase margin | loops above 0 dB | 83.0° | 82.8° | 83.9° | ≥ 45° | extracted |
+| Path gain against the corner without mismatch | ten samples, calibrated at cmsel 0, 0.5, 1 | | 0.940 | 0.947 | ≥ 0.8 | extracted |
+| Differential PSRR at 10 MHz | ten samples, trimmed code | 49.5 dB | 48.6 dB | 48.0 dB | ≥ 40 dB | extracted |
+| Listening current, transistors | 1.8 V, 27 C | 401 µA | | | ≤ 900 µA | extracted |
+| Listening current, controller | 100 MHz, typical library corner | 62 µA | | | ≤ 100 µA | routed netlist |
+| Start-up, bias within 5 % | after the supply ramp | 748 ns | 809 ns | 630 ns | ≤ 2000 ns | extracted |
+| CMFB phase margin | cmsel 0, 0.5, 1 | 51.8° | 62.2° | 50.8° | ≥ 45° | extracted |
+| FDP phase margin | loops above 0 dB | 82.3° | 81.2° | 83.2° | ≥ 45° | extracted |
 
 The calibration, offset and PSRR figures come from the receiver's own calibration: the controller runs in Icarus
 beside the transistor comparator during a transient, and the offset or PSRR is then measured at the code it chose.
-Two rows are not met on every run, and both are listed in `signoff/pending`:
+One row is not met, and it is listed in `signoff/pending`:
 
-- With a 100 mVppd sine at ss_cold and the lowest common mode, 2 of 10 mismatch samples do not wake within
-  450 ns. The sine threshold there is 93 mVppd without mismatch (below), so the threshold reference's and the
-  comparator's mismatch can take it over 100 mVppd.
 - A 200 mV step of the idle line's common mode with 20 ns edges, starting at cmsel 0.25 (inside the band where
-  the input stage hands over between its N and P halves), wakes the receiver at every corner, and a step back
-  from cmsel 1 wakes it at ss_cold. Keep the line's common mode still while the receiver listens, or leave the
-  hand-over band (about 0.35 to 0.75 V) out of the line's idle levels.
+  the input stage hands over between its N and P halves), wakes the receiver at every corner, 70 to 90 ns after
+  the step. Keep the line's common mode still while the receiver listens, or leave the hand-over band (about
+  0.35 to 0.75 V) out of the line's idle levels.
 
 ## Wake threshold
 
@@ -118,20 +118,19 @@ limit. Over corners and common mode the transistor thresholds spread by 1.18:1 (
 | ff_hot | 1 | 50.3 mVppd | 50.1 mVppd | 68.8 mVppd | 68.6 mVppd |
 
 Mismatch spreads the threshold by about 3.3 to 3.9 % (σ over ten samples, model with the comparator's listening
-offset of each sample). The extreme cases at mean ± 3σ come from `signoff sim signoff/wakerx.toml model
---samples 10 --at transistors=0` at the corner and cmsel given, at commits b49206d (ss_cold) and
-9c0137b (tt and ff_hot):
+offset of each sample). The extreme cases at mean ± 3σ are project rows of `signoff/wakerx.toml`, from the CI run
+of commit RUNCOMMIT; the tt row, which CI does not run, is from `make low-threshold-tt` at the same commit:
 
 | Corner | cmsel | Shape | Mean | σ | Mean - 3σ | Mean + 3σ | Limit |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 0 | sine | 80.8 mVppd | 3.16 mVppd | | 90.3 mVppd | ≤ 100 mVppd |
+| ss_cold | 0 | sine | 80.8 mVppd | 3.13 mVppd | | 90.2 mVppd | ≤ 100 mVppd |
 | tt | 1 | trapezoid | 49.5 mVppd | 1.61 mVppd | 44.6 mVppd | | ≥ 40 mVppd |
 | ff_hot | 1 | trapezoid | 51.0 mVppd | 1.67 mVppd | 45.9 mVppd | | ≥ 40 mVppd |
 
 ![Threshold against common mode](threshold_common_mode.png)
 
-The threshold is highest at ss_cold and the lowest common mode, and lowest at ff_hot and the highest common
-mode. A burst must exceed the threshold of its shape for at least four consecutive decisions (40 ns) to assert
+The threshold is highest at ss_cold and the lowest common mode, and lowest at the highest common mode, where
+tt and ff_hot lie within 5 % of each other. A burst must exceed the threshold of its shape for at least four consecutive decisions (40 ns) to assert
 WAKE, so the delay grows as the amplitude approaches the threshold.
 
 ![WAKE delay against amplitude](wake_amplitude.png)
@@ -175,14 +174,15 @@ threshold falls as IBIAS rises, because gm1 and the gain stage's transconductanc
 ITH sets the threshold through the replica: the threshold grows as ITH to the power 1.15 to 1.18, slightly
 faster than ITH because the squarers leave their square-law range. Feed 6.8 µA ± 9 % into the pin. At 6.8 µA the
 lowest trapezoid threshold at mean - 3σ (44.6 mVppd, tt, cmsel 1) and the highest sine threshold at mean + 3σ
-(90.3 mVppd, ss_cold, cmsel 0) lie 11.6 % and 10.8 % inside 40 and 100 mVppd, and the current that would put
+(90.2 mVppd, ss_cold, cmsel 0), from `make low-threshold-tt` and the CI run of commit RUNCOMMIT, lie 11.6 % and 10.9 % inside 40 and
+100 mVppd, and the current that would put
 both equally far inside is 6.78 µA. ITH may rise by 9 % before that sine threshold reaches 100 mVppd, or fall by
 9 % before that trapezoid threshold reaches 40 mVppd. Only 6.8 µA is simulated in the sign-off runs.
 
 ## Reset and calibration
 
 Hold RSTN low for at least 2 µs after VDD reaches 1.62 V, so that the bias has settled before the calibration
-starts (the start-up bench measures 1.18 µs at ss_cold). RSTN passes a two-flop synchronizer. At its release the
+starts (the start-up bench measures 0.81 µs at ss_cold in the CI run of commit RUNCOMMIT). RSTN passes a two-flop synchronizer. At its release the
 controller shorts the preamplifier's inputs to the line's own common mode through a resistive divider, moves the
 comparator onto the calibration followers and searches the 5-bit trim code, most significant bit first. CAL_DONE
 rises 49 clock cycles (490 ns at 100 MHz) after RSTN rises, and from then on the receiver listens. The line may
@@ -202,9 +202,8 @@ return to their reset values at once (the reset test applies pulses as short as 
 
 The controller `wake_ctrl` (SystemVerilog, `rtl/wake_ctrl.sv`) was taken through the kit's stock OpenROAD flow on
 the sky130_fd_sc_hd library, routed, and timed at the slow and fast library corners with a 5 % derate
-(`signoff sim signoff/wakerx.toml flow` at commit 1292e9e, and the same figures in the CI run of commit
-f736c94). Its search registers are clock-gated while the
-receiver listens, so only the wake filter and the synchronizer run then.
+(the flow bench in the CI run of commit RUNCOMMIT). Its search registers are clock-gated while the receiver
+listens, so only the wake filter and the synchronizer run then.
 
 | Quantity | Figure | Limit |
 |---|---|---|
