@@ -27,6 +27,9 @@ SIMULATED = {
     "model": lambda case: CALIBRATION_US + LISTEN_US + (0 if "_transistors_0" in case else 6 * 0.62),
 }
 
+# Benches that run no circuit simulator
+NOT_SPICE = {"flow": "OpenROAD flow", "logic": "Icarus testbenches"}
+
 
 def run_seconds(folder):
     """CPU seconds of one run: the sum that a command bench prints, else the deck's ngspice time."""
@@ -54,7 +57,8 @@ def table(root):
         seconds = [run_seconds(case) for case in cases]
         total += sum(seconds) / 60
         simulated = [SIMULATED[bench.name](case.name) for case in cases] if bench.name in SIMULATED else None
-        per_us = f"{sum(seconds) / sum(simulated):.1f}" if simulated else "operating points and AC"
+        per_us = (f"{sum(seconds) / sum(simulated):.1f}" if simulated
+                  else NOT_SPICE.get(bench.name, "operating points and AC"))
         rows.append((bench.name, len(cases), f"{sum(simulated) / len(cases):.2f}" if simulated else "",
                      f"{sum(seconds) / len(cases):.1f}", per_us, f"{sum(seconds) / 60:.1f}"))
     if not rows:

@@ -23,9 +23,84 @@ times to 1 ns, voltages to 0.2 mV). The cases, their results and an 800 ps step 
 CPU time
 --------
 
-CPU_TABLE
+.. list-table::
+   :header-rows: 1
 
-The table is written by ``python3 doc/bench_times.py build/signoff/wakerx`` from CPU_RUN. A command bench's CPU
+   * - Bench
+     - Runs
+     - Simulated µs a run
+     - Core-s a run
+     - Core-s per simulated µs
+     - Core-min
+   * - balance
+     - 9
+     - 
+     - 2.0
+     - operating points and AC
+     - 0.3
+   * - flow
+     - 1
+     - 
+     - 71.2
+     - OpenROAD flow
+     - 1.2
+   * - gm
+     - 3
+     - 
+     - 10.9
+     - operating points and AC
+     - 0.5
+   * - logic
+     - 1
+     - 
+     - 0.1
+     - Icarus testbenches
+     - 0.0
+   * - model
+     - 32
+     - 2.51
+     - 45.0
+     - 18.0
+     - 24.0
+   * - offset
+     - 90
+     - 0.56
+     - 14.9
+     - 26.6
+     - 22.3
+   * - psrr
+     - 90
+     - 0.56
+     - 8.1
+     - 14.5
+     - 12.2
+   * - stability
+     - 9
+     - 
+     - 9.0
+     - operating points and AC
+     - 1.3
+   * - startup
+     - 6
+     - 5.21
+     - 71.1
+     - 13.6
+     - 7.1
+   * - wake
+     - 115
+     - 1.94
+     - 20.8
+     - 10.7
+     - 39.8
+   * - Total
+     - 356
+     - 
+     - 
+     - 
+     - 108.8
+
+The table is written by ``python3 doc/bench_times.py build/signoff/wakerx`` from the CI run of commit 61dc2c2 (``bash .ci/run`` on a clean clone with an empty HOME, 8 cores), which
+printed 113.6 core-minutes for the whole of ``.ci/run``. A command bench's CPU
 time is the sum of the ngspice times that it prints; a deck's is the time from the writing of its deck to the
 last line of its log, which on a machine with a core for every run is the CPU time of its one thread. Simulated
 time counts the transients of the receiver: a wake run starts its burst 650 ns after RSTN falls and ends 450 ns

@@ -1645,10 +1645,11 @@ mismatch") then lowered the path's gain mismatch and moved the thresholds, and w
 the lowest trapezoid threshold at mean - 3σ and the highest sine threshold at mean + 3σ is 6.78 µA (datasheet,
 "Setting ITH and IBIAS", from the model bench at commits b49206d and 9c0137b). ITH stays at 6.8 µA.
 
-At tt, cmsel 1, outside CI, ``make low-threshold-tt`` at commit RUNCOMMIT (preamplifier and trim DAC extracted,
+At tt, cmsel 1, outside CI, ``make low-threshold-tt`` at commit 61dc2c2 (preamplifier and trim DAC extracted,
 ten mismatch samples) gave a lowest trapezoid threshold of 46.67 mVppd (sample 5), a mean of 49.47 and σ of 1.61
 mVppd, so mean - 3σ is 44.63 mVppd, and no wake on 40 mVppd in any of ten samples. The CI rows at ff_hot, cmsel 1
-give LOWFF.
+give a lowest trapezoid threshold of 48.63 mVppd (sample 5) and a mean - 3σ of 45.93 mVppd, and no wake (CI run of
+commit 61dc2c2).
 
 CI's CPU time on the CI's own machine
 -------------------------------------

@@ -69,3 +69,18 @@ def test_empty_folder_fails(tmp_path):
     (tmp_path / "spec").mkdir()
     with pytest.raises(ValueError):
         bench_times.table(tmp_path)
+
+
+def test_flow_is_not_labelled_as_a_simulation(tmp_path):
+    print("bench_times: a flow run names the flow, a gm run its operating points")
+    for bench, case in (("flow", "default"), ("gm", "tt")):
+        folder = tmp_path / "spec" / bench / case
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("gm: ngspice used 3.0 s of CPU\n" if bench == "gm" else "flow: routed\n")
+        (folder / "command.log.cmd").write_text("cd .\n")
+        os.utime(folder / "command.log.cmd", (1_800_000_000, 1_800_000_000))
+        os.utime(folder / "command.log", (1_800_000_060, 1_800_000_060))
+    rows = bench_times.table(tmp_path).split("   * - ")[1:]
+    flow, gm = ([line.strip(" -") for line in row.splitlines()] for row in rows[1:3])
+    assert flow[0] == "flow" and flow[4] == "OpenROAD flow" and flow[5] == "1.0"
+    assert gm[0] == "gm" and gm[4] == "operating points and AC" and gm[5] == "0.1"

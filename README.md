@@ -22,7 +22,7 @@ over temperature. The detect threshold follows 1/gm, so this is what holds the t
 ## Results
 
 The figures below come from the CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25) of
-commit RUNCOMMIT, whose circuits and benches are the ones described here. The preamplifier and its trim DAC are
+commit 61dc2c2, whose circuits and benches are the ones described here. The preamplifier and its trim DAC are
 simulated from their extracted layout, and the bias cell, gain stage, envelope detector and comparator from their
 schematics with estimated wire loads. Rows with samples run ten mismatch samples (three for the start-up code) at
 each corner and common mode. Both sign-off runs ended with `SIGNOFF OPEN`: every row that failed is listed in
@@ -99,20 +99,21 @@ tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1` at commit 9c0137b, extracted p
 samples the model's highest sine threshold at mean + 3σ is 90.2 mVppd (ss_cold, cmsel 0) and its trapezoid
 threshold at mean - 3σ is 45.9 mVppd at ff_hot, cmsel 1, in the CI run above. At tt, cmsel 1, outside CI, the
 trapezoid threshold's mean - 3σ is 44.6 mVppd and 40 mVppd wakes none of ten samples (`make low-threshold-tt`
-at commit RUNCOMMIT). The full table and plot are in `doc/datasheet.md`.
+at commit 61dc2c2). The full table and plot are in `doc/datasheet.md`.
 
 ## Run times
 
-The whole of `bash .ci/run` took CI_WALL of wall time on 8 cores in the same CI run, which runs both
-configurations at once, and printed a CPU time of CI_CPU core-minutes against the 150 that CI allows. The CI's
+The whole of `bash .ci/run` took 15 min 56 s of wall time on 8 cores in the same CI run, which runs both
+configurations at once, and printed a CPU time of 113.6 core-minutes against the 150 that CI allows. The CI's
 own machine is slower per run: the CI run of commit 91010cf printed 150.3 core-minutes there and 121.9 here.
 The receiver's rows are run in the order in which they are written, so its configuration lists the longest
-project rows first. `doc/benches.rst` gives each bench's runs, simulated time and CPU time in that run; BENCH_SHARES
+project rows first. `doc/benches.rst` gives each bench's runs, simulated time and CPU time in that run; of the 108.8 core-minutes that the receiver's benches took, the wake bench took 37 %, the model 22 %, the offset bench 20 %, the PSRR bench 11 % and the start-up bench 7 %.
 
 ## Using it
 
 You need the tools of the `chip` machine: ngspice 45 with XSPICE code models, Icarus Verilog 13, Python 3 with
-NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`.
+NumPy and pytest (and Matplotlib for `make plots`), the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts
+under `$FLOW_HOME`, and `signoff`.
 `signoff` is required: it judges every row of the specification, and only a last line of `SIGNOFF PASS` means
 the receiver is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 

@@ -47,7 +47,7 @@ leave out are listed in `doc/crossings.rst`.
 ## Electrical characteristics
 
 The figures below are the worst over the common modes and mismatch samples that each row runs, from the CI run
-of commit RUNCOMMIT (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
+of commit 61dc2c2 (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
 another run. In the source column, *extracted* means that the preamplifier and its trim DAC were simulated from
 their extracted layout while the bias cell, gain stage, envelope detector and comparator were simulated from
 their schematics with estimated wire loads. *Model* figures come from the Python model in `model/`, whose
@@ -119,7 +119,7 @@ limit. Over corners and common mode the transistor thresholds spread by 1.18:1 (
 
 Mismatch spreads the threshold by about 3.3 to 3.9 % (σ over ten samples, model with the comparator's listening
 offset of each sample). The extreme cases at mean ± 3σ are project rows of `signoff/wakerx.toml`, from the CI run
-of commit RUNCOMMIT; the tt row, which CI does not run, is from `make low-threshold-tt` at the same commit:
+of commit 61dc2c2; the tt row, which CI does not run, is from `make low-threshold-tt` at the same commit:
 
 | Corner | cmsel | Shape | Mean | σ | Mean - 3σ | Mean + 3σ | Limit |
 |---|---|---|---|---|---|---|---|
@@ -174,7 +174,7 @@ threshold falls as IBIAS rises, because gm1 and the gain stage's transconductanc
 ITH sets the threshold through the replica: the threshold grows as ITH to the power 1.15 to 1.18, slightly
 faster than ITH because the squarers leave their square-law range. Feed 6.8 µA ± 9 % into the pin. At 6.8 µA the
 lowest trapezoid threshold at mean - 3σ (44.6 mVppd, tt, cmsel 1) and the highest sine threshold at mean + 3σ
-(90.2 mVppd, ss_cold, cmsel 0), from `make low-threshold-tt` and the CI run of commit RUNCOMMIT, lie 11.6 % and 10.9 % inside 40 and
+(90.2 mVppd, ss_cold, cmsel 0), from `make low-threshold-tt` and the CI run of commit 61dc2c2, lie 11.6 % and 10.9 % inside 40 and
 100 mVppd, and the current that would put
 both equally far inside is 6.78 µA. ITH may rise by 9 % before that sine threshold reaches 100 mVppd, or fall by
 9 % before that trapezoid threshold reaches 40 mVppd. Only 6.8 µA is simulated in the sign-off runs.
@@ -182,7 +182,7 @@ both equally far inside is 6.78 µA. ITH may rise by 9 % before that sine thresh
 ## Reset and calibration
 
 Hold RSTN low for at least 2 µs after VDD reaches 1.62 V, so that the bias has settled before the calibration
-starts (the start-up bench measures 0.81 µs at ss_cold in the CI run of commit RUNCOMMIT). RSTN passes a two-flop synchronizer. At its release the
+starts (the start-up bench measures 0.81 µs at ss_cold in the CI run of commit 61dc2c2). RSTN passes a two-flop synchronizer. At its release the
 controller shorts the preamplifier's inputs to the line's own common mode through a resistive divider, moves the
 comparator onto the calibration followers and searches the 5-bit trim code, most significant bit first. CAL_DONE
 rises 49 clock cycles (490 ns at 100 MHz) after RSTN rises, and from then on the receiver listens. The line may
@@ -202,7 +202,7 @@ return to their reset values at once (the reset test applies pulses as short as 
 
 The controller `wake_ctrl` (SystemVerilog, `rtl/wake_ctrl.sv`) was taken through the kit's stock OpenROAD flow on
 the sky130_fd_sc_hd library, routed, and timed at the slow and fast library corners with a 5 % derate
-(the flow bench in the CI run of commit RUNCOMMIT). Its search registers are clock-gated while the receiver
+(the flow bench in the CI run of commit 61dc2c2). Its search registers are clock-gated while the receiver
 listens, so only the wake filter and the synchronizer run then.
 
 | Quantity | Figure | Limit |
