@@ -103,9 +103,12 @@ meas tran vod_final avg vod from=280n to=300n
 meas tran vod_base avg vod from=80n to=100n
 let dev = abs(vod - vod_final)
 meas tran cmstep_peak_mv max dev from=100n to=300n
+* Take the last time outside the band as the settling time, zero where O1 never leaves it, so a step whose
+* peak stays inside the band gives a figure rather than a failed crossing
 let band = 2
-meas tran t_out when dev=band fall=last from=100n to=300n
-let cmstep_settle_ns = (t_out - 100n)*1e9
+let outside = (time - 100n)*(dev gt band)*(time ge 100n)*(time le 300n)
+meas tran t_last max outside from=100n to=300n
+let cmstep_settle_ns = t_last*1e9
 print cmstep_settle_ns
 meas tran ocm_min min ocm from=100n to=500n
 meas tran ocm_max max ocm from=100n to=500n

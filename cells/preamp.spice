@@ -17,22 +17,33 @@ XMtsgnp gn shi INN VDD sky130_fd_pr__pfet_01v8 w=400 l=0.15 ad=116 as=116 pd=800
 * calibration divider and shorting switches
 XRd1 INP mid VSS sky130_fd_pr__res_high_po w=1 l=30 $ about 10 kohm, light load on the line
 XRd2 mid INN VSS sky130_fd_pr__res_high_po w=1 l=30 $ matches XRd1
-XMtcgpn gp shi mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DC path only
-XMtcgpp gp shb mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DC path only
-XMtcgnn gn shi mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DC path only
-XMtcgnp gn shb mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DC path only
+* Both switches are nearly off at mid-rail at ss_cold, so they are wide enough to settle gp - gn within the first trial.
+XMtcgpn gp shi mid VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 40 ns on the input gates at ss_cold mid-rail
+XMtcgpp gp shb mid VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice the NMOS width, as the series switches
+XMtcgnn gn shi mid VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMtcgpn
+XMtcgnp gn shb mid VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XMtcgpp
 
 * NMOS input pair and its FDP
 XMn1 un gp sn VSS sky130_fd_pr__nfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.6 ps=300.6 $ 150 um2 for offset, weak inversion at 25 uA
 XMn2 up gn sn VSS sky130_fd_pr__nfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.6 ps=300.6 $ matches Mn1
-XMtn sn tn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 mult=10 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ main tail, 10 times the replica tail
+XMtn sn tn ln VSS sky130_fd_pr__nfet_01v8 w=10 l=1 mult=10 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ main tail, 10 times the replica tail
 XMrn1 tnd gp srn VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica half at the main pair's density
 XMrn2 tnd gn srn VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica half at the main pair's density
-XMrtn srn tn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica tail, same Vds as the main tail
+XMrtn srn tn lr VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica tail, same Vds as the main tail
 * The gate line resistors carry no DC; they are the break points of the stability testbench.
 XRbn tnd tn VSS sky130_fd_pr__res_high_po w=2 l=1 $ gate line resistor
 XMs1 tnd PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ flat share, four fifths, so gm1 stays near constant while R1 follows the resistor corner
 XMs2 tnd PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PTAT share, one fifth, makes up the pairs' gm/I, which falls with temperature
+
+* tail current limit
+* The limit is the shared current plus a fifth, less the share already handed over, so a common-mode rise inside
+* the band cannot make the N tail a near short before kk has fallen; in the band it leaves about 40 mV across XMln.
+XMln ln vl VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 mult=10 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ten XMld units under the main tail, weak inversion for a small drop
+XMlr lr vl VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one unit under the replica tail, so the 10:1 ratio sees the same drop
+XMld vl vl VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ limit diode
+XMlc vl PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ flat part of the limit, one unit more than XMs1
+XMlp vl PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PTAT part of the limit, as XMs2
+XMkc vl kk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the handed-over share off the limit, matches XMk2
 
 * hand-over stack
 * It conducts only once tnd rises two VGS, when the NMOS replica can no longer sink the shared current.
@@ -82,8 +93,24 @@ XMvnb vcn PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 XMvn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, sets the bottom folding nodes near 0.3 V
 
 * common-mode feedback
-XRr1 VDD vref VSS sky130_fd_pr__res_high_po w=0.5 l=150 $ about 100 kohm
-XRr2 vref VSS VSS sky130_fd_pr__res_high_po w=0.5 l=150 $ matches XRr1, vref is VDD/2
+XRr1 VDD vhi VSS sky130_fd_pr__res_high_po w=0.5 l=125 $ about 83 kohm
+XRr3 vhi vref VSS sky130_fd_pr__res_high_po w=0.5 l=25 $ vhi is 0.083 VDD over vref
+XRr4 vref vlo VSS sky130_fd_pr__res_high_po w=0.5 l=25 $ matches XRr3, vlo is 0.083 VDD under vref
+XRr2 vlo VSS VSS sky130_fd_pr__res_high_po w=0.5 l=125 $ matches XRr1, vref is VDD/2
+XCvh vhi VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, holds vhi against the catchers' gate kick
+XCvl vlo VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches XCvh
+
+* common-mode catchers on the hand-over
+* Outside the window vlo to vhi the catchers move kk, so the share handed over follows O1's common mode while a
+* line common-mode step crosses the band. Inside it their leakage is equal and opposite, about 1 uA at ff_hot.
+XMql1 VDD cmt qlt VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side, the CMFB pair's size
+XMql2 kk vlo qlt VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls kk down while O1 is under vlo
+XMqlt qlt NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA, moves kk 0.1 V in about 20 ns
+XMqh1 qc cmt qht VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side, conducts while O1 is over vhi
+XMqh2 VDD vhi qht VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMqh1
+XMqht qht NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMqlt
+XMqc qc qc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, the CMFB diode's size
+XMqc1 kk qc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pushes kk up
 XMc1 VDD cmt ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side, four units for a low VGS, so the tail keeps 0.11 V at ss_cold
 XMc2 cmg vref ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference side, matches XMc1
 XMct ct NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA CMFB tail, range for the common-mode step
