@@ -106,6 +106,8 @@ at commit 61dc2c2). The full table and plot are in `doc/datasheet.md`.
 The whole of `bash .ci/run` took 15 min 56 s of wall time on 8 cores in the same CI run, which runs both
 configurations at once, and printed a CPU time of 113.6 core-minutes against the 150 that CI allows. The CI's
 own machine is slower per run: the CI run of commit 91010cf printed 150.3 core-minutes there and 121.9 here.
+A clean-clone run of commit 7db642c, whose circuits and benches are those of 61dc2c2, gave the same figures and
+printed 144.8 core-minutes with other simulations sharing the 8 cores, so CPU time grows when the machine is loaded.
 The receiver's rows are run in the order in which they are written, so its configuration lists the longest
 project rows first. `doc/benches.rst` gives each bench's runs, simulated time and CPU time in that run; of the 108.8 core-minutes that the receiver's benches took, the wake bench took 37 %, the model 22 %, the offset bench 20 %, the PSRR bench 11 % and the start-up bench 7 %.
 
