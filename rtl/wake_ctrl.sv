@@ -15,34 +15,38 @@ module wake_ctrl (
 );
 
     // Phases
-    localparam logic [1:0] START    = 2'd0;
-    localparam logic [1:0] SEARCH   = 2'd1;
-    localparam logic [1:0] HANDOVER = 2'd2;
-    localparam logic [1:0] LISTEN   = 2'd3;
+    localparam logic [2:0] START    = 3'd0;
+    localparam logic [2:0] SEARCH   = 3'd1;
+    localparam logic [2:0] CHECK    = 3'd2;
+    localparam logic [2:0] HANDOVER = 3'd3;
+    localparam logic [2:0] LISTEN   = 3'd4;
 
-    // Cycle counts within a bit, from the edge that applies its trial code.
-    // The comparator decides at edge SAMPLE_FIRST and the controller reads
-    // that decision one edge later, so five whole cycles of settling precede
-    // every decision.
-    localparam logic [3:0] SAMPLE_FIRST = 4'd6;
-    localparam logic [3:0] UPPER_APPLY  = 4'd7;
-    localparam logic [3:0] LOWER_APPLY  = 4'd9;
+    // Cycle counts within a trial, from the edge that applies its code.
+    // The comparator decides at an edge and the controller reads that decision
+    // one edge later. Three decisions are read at counts FIRST to FIRST + 2, the
+    // last of them at the edge that applies the next code, so the first
+    // decision follows FIRST whole cycles of settling. The most significant
+    // bits settle longest, because their trials follow the SHORT edge and the
+    // largest code steps.
+    localparam logic [3:0] FIRST_4   = 4'd8;
+    localparam logic [3:0] FIRST_3   = 4'd7;
+    localparam logic [3:0] FIRST     = 4'd6;
+    localparam logic [3:0] VOTE_SPAN = 4'd2;
 
     logic [1:0] sync;
     logic       rst_sync_n;
-    logic [1:0] phase;
+    logic [2:0] phase;
     logic [2:0] bit_index;
     logic [3:0] count;
     logic [1:0] votes;
-    logic       seen_one;
-    logic       seen_zero;
     logic [1:0] high_run;
     logic [3:0] low_run;
 
-    logic       upper_bit;
+    logic [3:0] first_count;
     logic [3:0] apply_count;
-    logic       clear_bit;
+    logic       majority;
     logic       sample_now;
+    logic       range_end;
     logic [4:0] trial_mask;
     logic [4:0] next_mask;
     logic [4:0] resolved;
@@ -77,14 +81,23 @@ module wake_ctrl (
     assign search_clk = clk & search_latch;
 `endif
 
-    // Decode the bit under test
-    assign upper_bit   = (bit_index >= 3'd2);
-    assign apply_count = upper_bit ? UPPER_APPLY : LOWER_APPLY;
-    assign sample_now  = (count >= SAMPLE_FIRST) && (count < apply_count);
-    assign clear_bit   = upper_bit ? (votes != 2'd0) : (votes >= 2'd2);
+    // Decode the trial under test
+    always_comb begin
+        if (phase == SEARCH && bit_index == 3'd4)
+            first_count = FIRST_4;
+        else if (phase == SEARCH && bit_index == 3'd3)
+            first_count = FIRST_3;
+        else
+            first_count = FIRST;
+    end
+
+    assign apply_count = first_count + VOTE_SPAN;
+    assign sample_now  = (count >= first_count) && (count < apply_count);
+    assign majority    = ({1'b0, votes} + {2'b00, d}) >= 3'd2;
     assign trial_mask  = 5'b00001 << bit_index;
     assign next_mask   = (bit_index == 3'd0) ? 5'b00000 : (5'b00001 << (bit_index - 3'd1));
-    assign resolved    = (clear_bit ? (trim & ~trial_mask) : trim) | next_mask;
+    assign resolved    = (majority ? (trim & ~trial_mask) : trim) | next_mask;
+    assign range_end   = (resolved == 5'b00000) || (resolved == 5'b11111);
 
     // Calibration search
     always_ff @(posedge search_clk or negedge rst_sync_n) begin
@@ -93,8 +106,6 @@ module wake_ctrl (
             bit_index <= 3'd4;
             count     <= 4'd0;
             votes     <= 2'd0;
-            seen_one  <= 1'b0;
-            seen_zero <= 1'b0;
             trim      <= 5'b10000;
             half      <= 1'b0;
             short     <= 1'b0;
@@ -112,24 +123,42 @@ module wake_ctrl (
                 end
 
                 SEARCH: begin
-                    if (sample_now) begin
-                        votes     <= votes + {1'b0, d};
-                        seen_one  <= seen_one | d;
-                        seen_zero <= seen_zero | ~d;
-                    end
+                    if (sample_now)
+                        votes <= votes + {1'b0, d};
 
                     if (count == apply_count) begin
                         trim  <= resolved;
                         votes <= 2'd0;
                         count <= 4'd0;
-                        if (bit_index == 3'd0) begin
+                        if (bit_index != 3'd0) begin
+                            bit_index <= bit_index - 3'd1;
+                        end else if (range_end) begin
+                            // Read the residual's sign at an end code as the part will listen, with the half step off
+                            half  <= 1'b0;
+                            phase <= CHECK;
+                        end else begin
                             short  <= 1'b0;
                             calsel <= 1'b0;
                             half   <= 1'b0;
                             phase  <= HANDOVER;
-                        end else begin
-                            bit_index <= bit_index - 3'd1;
                         end
+                    end else begin
+                        count <= count + 4'd1;
+                    end
+                end
+
+                CHECK: begin
+                    if (sample_now)
+                        votes <= votes + {1'b0, d};
+
+                    // A residual still pointing out of the range needs a code beyond it
+                    if (count == apply_count) begin
+                        cal_fail <= (trim == 5'b00000) ? majority : !majority;
+                        votes    <= 2'd0;
+                        count    <= 4'd0;
+                        short    <= 1'b0;
+                        calsel   <= 1'b0;
+                        phase    <= HANDOVER;
                     end else begin
                         count <= count + 4'd1;
                     end
@@ -139,7 +168,6 @@ module wake_ctrl (
                     // Give the path two cycles to leave calibration before listening
                     if (count == 4'd1) begin
                         cal_done <= 1'b1;
-                        cal_fail <= !(seen_one && seen_zero) && (trim == 5'b00000 || trim == 5'b11111);
                         phase    <= LISTEN;
                     end
                     count <= count + 4'd1;

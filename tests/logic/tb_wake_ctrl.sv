@@ -7,6 +7,12 @@ module tb_wake_ctrl;
     localparam real SETTLE = 50.0;
     localparam real PATH_DELAY = 1.0;
     localparam real COMPARE_DELAY = 1.5;
+    localparam int  CAL_CYCLES = 53;
+    localparam int  END_CYCLES = 62;
+
+    // Edges after the reset's start whose decisions are the middle vote of each trial: bits 4 to 0, then the
+    // end check
+    int vote_edges[6] = '{15, 25, 34, 43, 52, 61};
 
     // Comparator modes
     localparam int MODEL  = 0;
@@ -111,21 +117,19 @@ module tb_wake_ctrl;
     endtask
 
     // Reference search in the controller's order
+    // An end code fails when its residual, with the half step off, still points out of the range.
     task automatic reference(input real offset, output logic [4:0] code, output bit fail);
-        bit seen_one = 0;
-        bit seen_zero = 0;
         bit decision;
         code = 5'b10000;
         for (int bit_index = 4; bit_index >= 0; bit_index--) begin
             decision = residual(offset, code, 1'b1) > 0.0;
-            seen_one |= decision;
-            seen_zero |= !decision;
             if (decision)
                 code[bit_index] = 1'b0;
             if (bit_index > 0)
                 code[bit_index - 1] = 1'b1;
         end
-        fail = !(seen_one && seen_zero) && (code == 5'b00000 || code == 5'b11111);
+        fail = (code == 5'b00000 && residual(offset, code, 1'b0) > 0.0) ||
+               (code == 5'b11111 && residual(offset, code, 1'b0) < 0.0);
     endtask
 
     task automatic check_reset_values(input string where);
@@ -160,7 +164,7 @@ module tb_wake_ctrl;
     real        worst_residual;
     real        offset;
     string      text;
-    real        beyond[2] = '{17.2, -17.2};
+    real        ends[6] = '{15.2, 15.8, 17.2, -15.2, -15.8, -17.2};
 
     initial begin
         // Reset from time zero
@@ -174,7 +178,7 @@ module tb_wake_ctrl;
         $display("calibration count");
         offset_lsb = 0.3;
         calibrate(cycles);
-        check(cycles == 49, $sformatf("calibration took %0d cycles, not 49", cycles));
+        check(cycles == CAL_CYCLES, $sformatf("calibration took %0d cycles, not %0d", cycles, CAL_CYCLES));
         check(!short && !calsel && !half, "SHORT, CALSEL and HALF still high after calibration");
         first_cycles = cycles;
 
@@ -207,38 +211,58 @@ module tb_wake_ctrl;
             reference(offset, expected_code, expected_fail);
             check(trim == expected_code, $sformatf("offset %.2f LSB gave code %0d, reference %0d", offset, trim, expected_code));
             check(cal_fail == expected_fail, $sformatf("offset %.2f LSB gave CAL_FAIL %b, reference %b", offset, cal_fail, expected_fail));
-            if ($abs(offset) <= 15.0 && $abs(residual(offset, trim, 1'b0)) > worst_residual)
+            check(cycles == ((trim == 5'b00000 || trim == 5'b11111) ? END_CYCLES : CAL_CYCLES),
+                  $sformatf("offset %.2f LSB took %0d cycles to code %0d", offset, cycles, trim));
+            if (!cal_fail && $abs(residual(offset, trim, 1'b0)) > worst_residual)
                 worst_residual = $abs(residual(offset, trim, 1'b0));
         end
-        check(worst_residual <= 0.5, $sformatf("residual %.3f LSB over half an LSB within the range", worst_residual));
-        $display("worst residual within +-15 LSB %.3f LSB", worst_residual);
+        check(worst_residual <= 0.5, $sformatf("residual %.3f LSB over half an LSB without CAL_FAIL", worst_residual));
+        $display("worst residual without CAL_FAIL %.3f LSB", worst_residual);
 
-        // Outvote one wrong decision in each lower bit
-        $display("majority vote on the lower bits");
-        for (int step = -8; step <= 8; step++) begin
-            offset = step * 0.25 + 0.04;
-            offset_lsb = offset;
-            flip_edges = {};
-            flip_edges.push_back(edge_count + 3 + 34);
-            flip_edges.push_back(edge_count + 3 + 45);
+        // Decide CAL_FAIL at the range ends on the end code's residual sign
+        $display("range ends");
+        foreach (ends[index]) begin
+            offset_lsb = ends[index];
             calibrate(cycles);
-            flip_edges = {};
-            reference(offset, expected_code, expected_fail);
-            check(trim == expected_code, $sformatf("one flipped vote at offset %.2f LSB gave code %0d, reference %0d",
-                                                   offset, trim, expected_code));
+            reference(ends[index], expected_code, expected_fail);
+            check(trim == expected_code && cal_fail == expected_fail && cycles == END_CYCLES,
+                  $sformatf("offset %.2f LSB gave code %0d, CAL_FAIL %b in %0d cycles, reference code %0d, CAL_FAIL %b",
+                            ends[index], trim, cal_fail, cycles, expected_code, expected_fail));
+            $display("offset %+.2f LSB: code %0d, residual %+.2f LSB, CAL_FAIL %b", ends[index], trim,
+                     residual(ends[index], trim, 1'b0), cal_fail);
         end
 
-        // Keep CAL_FAIL low at an end of the range once one decision disagreed
-        $display("outvoted decision beyond the range");
-        foreach (beyond[index]) begin
-            offset_lsb = beyond[index];
+        // Outvote one wrong decision in every bit
+        // Each pass flips one decision a trial, from the one before the middle vote to the one after the last,
+        // so each of the three votes is flipped in one pass and a flip outside the votes changes nothing.
+        $display("majority vote on every bit");
+        for (int shift = -1; shift <= 2; shift++) begin
+            for (int step = -8; step <= 8; step++) begin
+                offset = step * 0.25 + 0.04;
+                offset_lsb = offset;
+                flip_edges = {};
+                foreach (vote_edges[index])
+                    flip_edges.push_back(edge_count + vote_edges[index] + shift);
+                calibrate(cycles);
+                flip_edges = {};
+                reference(offset, expected_code, expected_fail);
+                check(trim == expected_code, $sformatf("one flipped vote a trial (shift %0d) at offset %.2f LSB gave code %0d, reference %0d",
+                                                       shift, offset, trim, expected_code));
+            end
+        end
+
+        // Outvote one wrong decision in the end check, at both ends and on both sides of each
+        $display("outvoted decision at the range ends");
+        foreach (ends[index]) begin
+            offset_lsb = ends[index];
             flip_edges = {};
-            flip_edges.push_back(edge_count + 3 + 45);
+            flip_edges.push_back(edge_count + vote_edges[5]);
             calibrate(cycles);
             flip_edges = {};
-            expected_code = beyond[index] > 0.0 ? 5'b00000 : 5'b11111;
-            check(trim == expected_code && !cal_fail, $sformatf("offset %.1f LSB with one outvoted decision gave code %b, CAL_FAIL %b",
-                                                               beyond[index], trim, cal_fail));
+            reference(ends[index], expected_code, expected_fail);
+            check(trim == expected_code && cal_fail == expected_fail,
+                  $sformatf("offset %.2f LSB with one outvoted check decision gave code %0d, CAL_FAIL %b",
+                            ends[index], trim, cal_fail));
         end
 
         // Filter the listening decisions
@@ -295,7 +319,7 @@ module tb_wake_ctrl;
         #3 rst_n = 1'b0;
         #1 check_reset_values("in the middle of a search");
         calibrate(cycles);
-        check(cycles == 49, $sformatf("calibration after a reset took %0d cycles", cycles));
+        check(cycles == CAL_CYCLES, $sformatf("calibration after a reset took %0d cycles", cycles));
         reference(offset_lsb, expected_code, expected_fail);
         check(trim == expected_code && !cal_fail, $sformatf("calibration after a reset gave code %0d, reference %0d",
                                                            trim, expected_code));
@@ -307,7 +331,7 @@ module tb_wake_ctrl;
         repeat (5) @(posedge clk);
         check_reset_values("held in reset");
         calibrate(cycles);
-        check(cycles == 49 && trim == expected_code, $sformatf("calibration after a reset while awake took %0d cycles to code %0d",
+        check(cycles == CAL_CYCLES && trim == expected_code, $sformatf("calibration after a reset while awake took %0d cycles to code %0d",
                                                               cycles, trim));
         listen_d = 1'b0;
         repeat (20) @(posedge clk);
