@@ -5,7 +5,7 @@ CORNER ?= tt
 
 JOBS ?= 2
 
-.PHONY: all rtl layout test wake-tt logic flow signoff plots step-check low-threshold-tt clean
+.PHONY: all rtl layout test wake-tt logic flow signoff plots step-check low-threshold-tt cal-30 clean
 
 all: rtl layout
 
@@ -89,6 +89,19 @@ low-threshold-tt: all
 	grep -E '^row model_threshold_trapezoid_mismatch, (met|missed) ' $(LOW_RUN)/model.log
 	grep -E '^row model_threshold_trapezoid_3sigma, (met|missed) ' $(LOW_RUN)/model.log
 	grep -E '^row nowake_40mvppd_mismatch_high_cm, (met|missed) ' $(LOW_RUN)/wake.log
+
+# Thirty samples of the calibration at ss_cold and mid-rail, where its code error is largest, outside CI. signoff
+# sim judges every offset row at this one setting, so only the offset and code rows are printed, and the target
+# fails where one of them was not measured. About seven minutes of two cores.
+CAL_RUN = build/cal-30
+cal-30: all
+	mkdir -p $(CAL_RUN)
+	-signoff sim signoff/wakerx.toml offset --corner ss_cold --samples 30 --at cmsel=0.5 \
+		-j $(JOBS) --out $(CAL_RUN)/offset > $(CAL_RUN)/offset.log 2>&1
+	grep -E '^row offset_trimmed, (met|missed) ' $(CAL_RUN)/offset.log
+	grep -E '^row offset_trimmed_3sigma, (met|missed) ' $(CAL_RUN)/offset.log
+	grep -E '^row offset_untrimmed, measured ' $(CAL_RUN)/offset.log
+	grep -E '^row calibration_code_error, (met|missed) ' $(CAL_RUN)/offset.log
 
 # Datasheet plots: simulations in build/plots, the offset plot from the last signoff run
 plots: rtl

@@ -146,7 +146,7 @@ Run the controller's testbenches, its OpenROAD flow, and the datasheet plots (se
 | RSTN | input | active low; hold it low for at least 2 µs after VDD reaches 1.62 V |
 | WAKE | output | asserted after 4 decisions above the threshold, released after 16 below it |
 | CAL_DONE | output | offset calibration finished |
-| CAL_FAIL | output | calibration ended at a code limit with every decision equal; WAKE is held low |
+| CAL_FAIL | output | calibration ended at code 00000 or 11111 with the residual still pointing out of the range; WAKE is held low |
 
 ## Layout of the tree
 

@@ -25,7 +25,7 @@ StrongARM comparator. A replica squarer driven by ITH sets the threshold.
 | RSTN | digital input | VDD swing | active-low reset, starts calibration at its release |
 | WAKE | digital output | VDD swing | asserted after 4 decisions above the threshold, released after 16 below it |
 | CAL_DONE | digital output | VDD swing | asserted when the offset calibration has finished |
-| CAL_FAIL | digital output | VDD swing | calibration ended at a code limit with every decision equal; WAKE is then held low |
+| CAL_FAIL | digital output | VDD swing | calibration ended at code 00000 or 11111 with the residual still pointing out of the range; WAKE is then held low |
 
 ## Operating conditions
 
@@ -184,12 +184,16 @@ both equally far inside is 6.78 µA. ITH may rise by 9 % before that sine thresh
 Hold RSTN low for at least 2 µs after VDD reaches 1.62 V, so that the bias has settled before the calibration
 starts (the start-up bench measures 0.81 µs at ss_cold in the CI run of commit 61dc2c2). RSTN passes a two-flop synchronizer. At its release the
 controller shorts the preamplifier's inputs to the line's own common mode through a resistive divider, moves the
-comparator onto the calibration followers and searches the 5-bit trim code, most significant bit first. CAL_DONE
-rises 49 clock cycles (490 ns at 100 MHz) after RSTN rises, and from then on the receiver listens. The line may
+comparator onto the calibration followers and searches the 5-bit trim code, most significant bit first. Each
+bit is decided by the majority of three comparator decisions, taken after 80 ns of settling for the most
+significant bit, 70 ns for the next and 60 ns for the others. CAL_DONE rises 53 clock cycles (530 ns at 100 MHz)
+after RSTN rises, and from then on the receiver listens. The line may
 sit at its idle common mode during the calibration; a burst that arrives then is not seen until CAL_DONE.
 
-If the comparator gave the same answer at every step and the code ended at 00000 or 11111, CAL_FAIL rises with
-CAL_DONE and WAKE is held low. Pulse RSTN low to calibrate again. RSTN may be pulsed at any time, and the outputs
+If the code ends at 00000 or 11111, the controller applies it with the half step off and takes three more
+decisions, so CAL_DONE rises after 62 cycles. If their majority says that the residual still needs a code beyond
+the range, CAL_FAIL rises with CAL_DONE and WAKE is held low. A part whose best code is an end code and whose
+residual points back into the range calibrates normally. Pulse RSTN low to calibrate again. RSTN may be pulsed at any time, and the outputs
 return to their reset values at once (the reset test applies pulses as short as 2 ns).
 
 | Output | During reset | After CAL_DONE |
