@@ -1,8 +1,8 @@
 Receiver start-up calibration by its own controller and comparator
 .param ith=6.8u
 .param release=50n
-* CAL_DONE rises 53 cycles after the release, or 62 at a range end
-.csparam run_end=700n
+* CAL_DONE rises 50 cycles after the release, or 59 at a range end
+.csparam run_end=680n
 .csparam supply={vdd}
 * Largest time step, and the truncation tolerance for the controller's XSPICE devices (doc/benches.rst)
 .param tmax=400p

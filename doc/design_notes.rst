@@ -949,18 +949,18 @@ Case                                      Check
 ========================================  =========================================================================
 Offset sweep over ±2 LSB, step 0.05 LSB   code equals a reference search, residual within 0.5 LSB, no CAL_FAIL
 Offset sweep over ±18 LSB, step 0.5 LSB   code and CAL_FAIL equal the reference, residual within 0.5 LSB wherever
-                                          CAL_FAIL is low, 62 cycles at an end code and 53 elsewhere
-Calibration length                        53 cycles from RSTN to CAL_DONE, printed as ``cal_cycles``
+                                          CAL_FAIL is low, 59 cycles at an end code and 50 elsewhere
+Calibration length                        50 cycles from RSTN to CAL_DONE, printed as ``cal_cycles``
 Range ends                                offsets of ±15.2, ±15.8 and ±17.2 LSB: code 00000 or 11111, CAL_FAIL
                                           low where the residual points back into the range (±15.2 LSB) and
-                                          high where it points out, in 62 cycles
+                                          high where it points out, in 59 cycles
 One wrong vote in every trial             in four passes the decision one before the middle vote, the middle,
                                           the last and the one after it is flipped in every bit: code equals
                                           the reference
 One wrong vote in the end check           code and CAL_FAIL equal the reference at all six range-end offsets
 Comparator stuck at 0 and at 1            code 11111 or 00000 with CAL_FAIL, WAKE held low
 Wake filter                               WAKE rises on the fourth high decision and falls on the sixteenth low one
-Reset in a search and while awake         reset values at once, then a new 53-cycle calibration to the same code
+Reset in a search and while awake         reset values at once, then a new 50-cycle calibration to the same code
 Every cycle                               code, SHORT, CALSEL and HALF still while listening, WAKE low until
                                           CAL_DONE, no unknown output
 ========================================  =========================================================================

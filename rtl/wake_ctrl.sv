@@ -23,13 +23,9 @@ module wake_ctrl (
 
     // Cycle counts within a trial, from the edge that applies its code.
     // The comparator decides at an edge and the controller reads that decision
-    // one edge later. Three decisions are read at counts FIRST to FIRST + 2, the
-    // last of them at the edge that applies the next code, so the first
-    // decision follows FIRST whole cycles of settling. The most significant
-    // bits settle longest, because their trials follow the SHORT edge and the
-    // largest code steps.
-    localparam logic [3:0] FIRST_4   = 4'd8;
-    localparam logic [3:0] FIRST_3   = 4'd7;
+    // one edge later. Three decisions are read at counts FIRST to FIRST + 2,
+    // the last of them at the edge that applies the next code, so the first
+    // decision follows six whole cycles of settling.
     localparam logic [3:0] FIRST     = 4'd6;
     localparam logic [3:0] VOTE_SPAN = 4'd2;
 
@@ -82,15 +78,7 @@ module wake_ctrl (
 `endif
 
     // Decode the trial under test
-    always_comb begin
-        if (phase == SEARCH && bit_index == 3'd4)
-            first_count = FIRST_4;
-        else if (phase == SEARCH && bit_index == 3'd3)
-            first_count = FIRST_3;
-        else
-            first_count = FIRST;
-    end
-
+    assign first_count = FIRST;
     assign apply_count = first_count + VOTE_SPAN;
     assign sample_now  = (count >= first_count) && (count < apply_count);
     assign majority    = ({1'b0, votes} + {2'b00, d}) >= 3'd2;

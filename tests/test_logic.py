@@ -55,7 +55,7 @@ def test_controller_passes(tmp_path):
     print("logic: the controller as it stands")
     done = bench(tree(tmp_path / "project"), tmp_path / "run")
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == {"cal_cycles": "53", "failures": "0", "unknown_outputs": "0"}
+    assert figures(done.stdout) == {"cal_cycles": "50", "failures": "0", "unknown_outputs": "0"}
 
 
 def test_planted_fault_fails(tmp_path):

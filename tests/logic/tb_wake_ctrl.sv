@@ -7,12 +7,12 @@ module tb_wake_ctrl;
     localparam real SETTLE = 50.0;
     localparam real PATH_DELAY = 1.0;
     localparam real COMPARE_DELAY = 1.5;
-    localparam int  CAL_CYCLES = 53;
-    localparam int  END_CYCLES = 62;
+    localparam int  CAL_CYCLES = 50;
+    localparam int  END_CYCLES = 59;
 
     // Edges after the reset's start whose decisions are the middle vote of each trial: bits 4 to 0, then the
     // end check
-    int vote_edges[6] = '{15, 25, 34, 43, 52, 61};
+    int vote_edges[6] = '{13, 22, 31, 40, 49, 58};
 
     // Comparator modes
     localparam int MODEL  = 0;

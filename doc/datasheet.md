@@ -185,13 +185,12 @@ Hold RSTN low for at least 2 µs after VDD reaches 1.62 V, so that the bias has 
 starts (the start-up bench measures 0.81 µs at ss_cold in the CI run of commit 61dc2c2). RSTN passes a two-flop synchronizer. At its release the
 controller shorts the preamplifier's inputs to the line's own common mode through a resistive divider, moves the
 comparator onto the calibration followers and searches the 5-bit trim code, most significant bit first. Each
-bit is decided by the majority of three comparator decisions, taken after 80 ns of settling for the most
-significant bit, 70 ns for the next and 60 ns for the others. CAL_DONE rises 53 clock cycles (530 ns at 100 MHz)
-after RSTN rises, and from then on the receiver listens. The line may
+bit is decided by the majority of three comparator decisions, the first taken 60 ns after the trial code is
+applied. CAL_DONE rises 50 clock cycles (500 ns at 100 MHz) after RSTN rises, and from then on the receiver listens. The line may
 sit at its idle common mode during the calibration; a burst that arrives then is not seen until CAL_DONE.
 
 If the code ends at 00000 or 11111, the controller applies it with the half step off and takes three more
-decisions, so CAL_DONE rises after 62 cycles. If their majority says that the residual still needs a code beyond
+decisions, so CAL_DONE rises after 59 cycles. If their majority says that the residual still needs a code beyond
 the range, CAL_FAIL rises with CAL_DONE and WAKE is held low. A part whose best code is an end code and whose
 residual points back into the range calibrates normally. Pulse RSTN low to calibrate again. RSTN may be pulsed at any time, and the outputs
 return to their reset values at once (the reset test applies pulses as short as 2 ns).
