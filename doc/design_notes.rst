@@ -178,6 +178,64 @@ XMbb1/2. Both reach the output as a differential current, so the input sees 0.20
 A1 = 3.9 from ``signoff sim signoff/wakerx.toml gm --corner tt`` and R1 = 7.34 kΩ from an op of XR1p at tt, which
 gives 0.53 mS and 0.38 mV σ. The same deck gave 1.16 mV σ for the first cut's sinks.
 
+Offset budget at measured sigma
+-------------------------------
+
+The table gives each term of the trimmed offset at ss_cold and mid-rail, where the calibration's code error is
+largest, from the thirty samples of ``make cal-30`` at commit c965015 (``signoff sim signoff/wakerx.toml offset
+--corner ss_cold --samples 30 --at cmsel=0.5 -j 2``). The trim step is 1.6 mV at the input there, from the
+operating points at the trial codes of samples 3 and 7. The terms are not independent, so the total is the
+row's own figure, not a sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Budget line (mV)
+     - Measured σ (mV)
+     - 3σ (mV)
+     - Source
+   * - Half a trim step (uniform, LSB/√12)
+     - 1.0
+     - 0.46
+     - 0.8 (bound)
+     - trim step of the trial operating points
+   * - Code error against the ideal search
+     - 0.5
+     - 0.82
+     - 2.5
+     - ``code_diff`` σ of 0.51 codes, values -1 to 1
+   * - Offset at the calibration common mode (the two above together)
+     -
+     - 0.82
+     - 2.5
+     - offset at 0.81 V after trim
+   * - The other half's offset after a move of common mode
+     - 0.6
+     - 0.60
+     - 1.8
+     - offset at 0.1 V and 1.52 V less that at 0.81 V, largest 2.20 mV
+   * - Hand-over balance sinks
+     - 0.5
+     - within the line above
+     -
+     - estimate 0.38 mV σ (section above); the sinks act in one half only
+   * - Settling at the last decision
+     - 0.5
+     - 0.5 and -2.0 in two samples
+     -
+     - input gates' transient after SHORT (see "Input gates settle slowly after SHORT")
+   * - Trimmed offset, worst of three common modes
+     - 4.0
+     - 0.65 (mean 1.12)
+     - 3.07 (mean + 3σ)
+     - ``offset_trimmed_3sigma``, largest 2.34 mV
+
+The code error is three times its line and the settling at the last decision four times its line in sample 7,
+so the row is met by the margin of the other terms. The code error and the settling error are one effect, the
+input gates' transient after SHORT (below); the trim step's own settling within a trial adds less than 0.05 mV
+at the last decision.
+
 Hand-over sinks: mismatch that calibration cannot remove
 --------------------------------------------------------
 
@@ -714,7 +772,72 @@ comparator's: sample 10 with the comparator's mismatch removed still chose code 
 Its calibration traces show O1's differential output still moving by 2 to 12 mV through each 90 ns trial, so
 the comparator decides on a preamplifier output that has not settled after the trim step. The comparator's own
 threshold in that run was about -4 mV at C2P - C2N, half a code. The fix belongs to the preamplifier's settling in
-the hand-over band at ss_cold, or to the controller's settling time per trial.
+the hand-over band at ss_cold, or to the controller's settling time per trial. The movement was traced later to the input gates' transient after SHORT
+(see "Input gates settle slowly after SHORT").
+
+Votes on every bit
+------------------
+
+The search takes three decisions on every bit and keeps the majority. Each trial's decisions come from the
+edges six, seven and eight cycles after its code is applied, and the last is read at the edge that applies the
+next code, so a trial lasts nine cycles and CAL_DONE rises 50 cycles after RSTN. The upper bits were decided on
+one decision six cycles after their code, so the first vote sits where that decision was. An end code (00000 or
+11111) gets one more trial with the half step off, and CAL_FAIL follows its majority (see "CAL_FAIL rule not
+held by the testbench"), which makes that calibration 59 cycles long. The wake bench's burst starts 650 ns after
+time zero and its idle current is averaged from 50 ns after CAL_DONE, so a calibration of more than 54 cycles
+would leave that bench no idle window. ``signoff sim signoff/wakerx.toml offset --corner ss_cold --samples 10
+-j 2 --at cmsel=0.5`` gave the same ten code errors and trimmed offsets as the single-vote controller in the CI run of commit 7db642c.
+
+Longer trials for the upper bits (not kept)
+-------------------------------------------
+
+*Failure.* A 53-cycle search that read the most significant bit's votes two cycles later and the next bit's one
+cycle later (commit 2335eec) gave ``code_diff`` of 2 at ss_cold, cmsel 0.5, sample 7: code 16 against 14 from
+the ideal search, where the single-vote controller chose 15 (``signoff sim signoff/wakerx.toml offset --corner
+ss_cold,ff_hot --samples 10 -j 2 --at cmsel=0.5``).
+
+*Cause.* The error at the decisions grows for the first 200 ns after SHORT rises (next entry), so a later
+decision of the most significant bit sees more of it. Sample 7 kept the bit at code 16.
+
+*Fix.* Every trial reads its first vote six cycles after its code, as above.
+
+Input gates settle slowly after SHORT (open)
+---------------------------------------------
+
+*Failure.* At ss_cold and mid-rail, the calibration decides with up to 2 mV of error at the input. Sample 7 of
+``make cal-30`` (commit c965015) was run again with the same header, controller and cells from a deck in
+``build/``, and the comparator input C2P - C2N at each decision was compared with operating points of the same
+trial codes with SHORT, CALSEL and HALF set. The difference, referred to the input, was -0.86 to -1.15 mV in
+the first trial, -2.12 mV in the fourth and -2.02 mV at the last decision. Sample 3 gave +0.01 to +0.50 mV.
+In both samples it equals the differential voltage between the preamplifier's input gates gp and gn at the same
+instants within 0.12 mV. From the third trial on it moves by less than 0.05 mV between the first and the last
+vote, so the trim step's own settling is not the cause.
+
+*Cause.* When SHORT rises, the wide series switches XMtsg* turn off and the gates keep their charge. gp and gn
+then return to the divider's midpoint through XMtcg* (nfet w=1, pfet w=2), which are both nearly off at 0.81 V
+and ss_cold, with the input pairs' gate capacitance on each side. A deck in ``build/`` holding code 16 for
+2.5 µs after SHORT on sample 1 of the same corner showed gp - gn rising from -1.4 mV to +2.46 mV in the first
+200 ns and then falling with a time constant of about 400 ns (0.49 mV after 900 ns, 0.02 mV after 1.9 µs). No
+calibration of 64 cycles or fewer can wait for it.
+
+*Attempt.* In a copy of that sample's extracted preamplifier with XMtcg* ten times wider (w=10 and w=20), the
+same deck gave gp - gn of 0.10 mV 60 ns after SHORT and 0.015 mV after 100 ns. That change belongs to the
+preamplifier and is not made here.
+
+Half-size trim step (not kept)
+------------------------------
+
+*Failure.* With the trim DAC's unit sources at l=8 (0.25 µA units, half the step) and the drawing to match,
+``signoff sim signoff/wakerx.toml offset --corner ss_cold --samples 10 -j 1 --at cmsel=0.5`` on the working
+tree of branch helper-a with the 53-cycle search gave a largest trimmed offset of 2.29 mV, against 2.34 mV with
+the full step, but ``code_diff`` of -3 to 2 with three samples outside ±1 code.
+
+*Cause.* The same comparison on sample 1 of that run gave an error of 1.1 to 1.9 mV at the decisions, which is
+up to two half-size steps. The range would still cover the worst untrimmed offset: 15.5 half-size steps are about 12 mV,
+and the largest untrimmed offset of the CI run of commit 7db642c was 3.34 mV (ss_cold, cmsel 0, sample 6, of
+90 figures).
+
+*Fix.* The unit sources stay at l=4. The half-size step can return once the input gates settle within a trial.
 
 Balance loop phase margin
 -------------------------
@@ -937,8 +1060,15 @@ testbench or the reset test.
 *Cause.* The offsets beyond the trim range gave only runs in which every decision agreed, so both rules gave the
 same CAL_FAIL.
 
-*Fix.* The testbench now calibrates at 17.2 and −17.2 LSB with one lower-bit decision flipped. The code still ends
-at 00000 or 11111, and CAL_FAIL must stay low. The last copy, without a reset of ``low_run``, passes both
+*Fix.* The testbench calibrated at 17.2 and −17.2 LSB with one lower-bit decision flipped, so the code still ended
+at 00000 or 11111 and CAL_FAIL had to stay low.
+
+That rule was wrong at both ends. A part whose best code was 00000 or 11111 saw every decision agree and raised
+CAL_FAIL, and a part far beyond the range cleared it on one minority vote. The controller now applies an end
+code with the half step off and takes three more decisions. CAL_FAIL rises when their majority says that the
+residual still points out of the range (above zero at 00000, below zero at 11111). The testbench calibrates at
+±15.2 LSB (end code, residual back into the range, CAL_FAIL low), ±15.8 and ±17.2 LSB (CAL_FAIL high), also with
+one decision of the end check flipped. The last copy, without a reset of ``low_run``, passes both
 benches, because an unknown count is cleared by the first high decision and never reaches an output.
 
 Testbench coverage

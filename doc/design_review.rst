@@ -262,9 +262,12 @@ fixed yet; its line names the run that will cover it, and ``signoff/pending`` li
      - The calibration's residual budget did not close at 3σ: one code of error and the other half's offset
        could reach about 5.5 mV.
      - Serious, *open*
-     - Votes on every bit, more settling and a smaller step within the 64 cycles, and a budget at measured σ.
-     - *planned*: a project row on the trimmed offset with statistic 3sigma, and a 30-sample make target run
-       outside CI.
+     - Three votes on every bit, a budget at measured σ (design notes, "Offset budget at measured sigma"), and
+       CAL_FAIL from an end check. The decisions carry up to 2 mV of the input gates' transient after SHORT,
+       which longer trials make worse and which a half-size step turns into code errors of 2 and 3, so neither
+       is kept (design notes, "Input gates settle slowly after SHORT").
+     - Project row ``offset_trimmed_3sigma`` on the runs of ``offset_trimmed``; ``make cal-30`` gave 3.07 mV at
+       ss_cold, cmsel 0.5, over thirty samples (commit c965015).
    * - R31
      - A mismatch sample lost its path gain wherever the P half carried the signal at ss_cold: its CMFB share
        was out of the loop's reach, O1's common mode fell and the gain stage cut off. The operating points and a
@@ -296,9 +299,11 @@ fixed yet; its line names the run that will cover it, and ``signoff/pending`` li
      - ``make step-check`` (design notes, "Wake bench results depend on the time step").
    * - R35
      - CAL_FAIL was raised for an in-range part whose best code is 0 or 31, and cleared by one minority vote.
-     - Minor, *open*
-     - Decide CAL_FAIL on the final code's residual sign.
-     - *planned*: logic bench cases at codes 0 and 31.
+     - Minor
+     - An end code is applied with the half step off for three more decisions, and CAL_FAIL follows their
+       majority: high only when the residual still points out of the range.
+     - Logic bench cases at ±15.2 LSB (CAL_FAIL low), ±15.8 and ±17.2 LSB (high), with and without a flipped
+       decision in the end check (design notes, "Testbench coverage").
    * - R36
      - The 10:1 tail ratio devices sat side by side and the hand-over sinks interleaved ABAB.
      - Minor, *open*
