@@ -38,7 +38,6 @@ module wake_ctrl (
     logic [1:0] high_run;
     logic [3:0] low_run;
 
-    logic [3:0] first_count;
     logic [3:0] apply_count;
     logic       majority;
     logic       sample_now;
@@ -78,9 +77,8 @@ module wake_ctrl (
 `endif
 
     // Decode the trial under test
-    assign first_count = FIRST;
-    assign apply_count = first_count + VOTE_SPAN;
-    assign sample_now  = (count >= first_count) && (count < apply_count);
+    assign apply_count = FIRST + VOTE_SPAN;
+    assign sample_now  = (count >= FIRST) && (count < apply_count);
     assign majority    = ({1'b0, votes} + {2'b00, d}) >= 3'd2;
     assign trial_mask  = 5'b00001 << bit_index;
     assign next_mask   = (bit_index == 3'd0) ? 5'b00000 : (5'b00001 << (bit_index - 3'd1));
