@@ -236,6 +236,29 @@ so the row is met by the margin of the other terms. The code error and the settl
 input gates' transient after SHORT (below); the trim step's own settling within a trial adds less than 0.05 mV
 at the last decision.
 
+Every corner and calibration common mode of ``offset_trimmed`` holds the 3σ row, from ``signoff sim
+signoff/wakerx.toml offset --samples 10 -j 2 --corner tt,ss_cold,ff_hot --at cmsel=0,0.5,1`` at commit c965015.
+The row shares these 90 runs with ``offset_trimmed``, ``calibration_code_error`` and ``path_gain_mismatch``, so it
+costs no CPU time. The 680 ns calibration transient raised the bench's CPU time from 1531 s to 1619 s over the 90
+runs (the CI run of commit 7db642c against this run, on a loaded machine).
+
+=========  =====  ==============  ===================  ==============  ===========
+Corner     cmsel  Mean (mV)       Mean + 3σ (mV)       Largest (mV)    Code error
+=========  =====  ==============  ===================  ==============  ===========
+tt         0      0.87            2.14                 1.89            0
+tt         0.5    1.24            3.37                 2.39            -1 to 1
+tt         1      1.08            2.88                 2.28            0 to 1
+ss_cold    0      0.89            2.05                 1.74            0
+ss_cold    0.5    1.18            3.32                 2.34            -1 to 1
+ss_cold    1      1.15            3.30                 2.34            0 to 1
+ff_hot     0      1.19            3.72                 2.38            0
+ff_hot     0.5    0.83            1.93                 1.52            0
+ff_hot     1      0.83            1.93                 1.52            0
+=========  =====  ==============  ===================  ==============  ===========
+
+The largest untrimmed offset of these runs is 3.34 mV (ss_cold, cmsel 0, sample 6), and the trim range is 15.5
+steps, about 25 mV, on either side.
+
 Hand-over sinks: mismatch that calibration cannot remove
 --------------------------------------------------------
 
