@@ -92,7 +92,7 @@ low-threshold-tt: all
 
 # Thirty samples of the calibration at ss_cold and mid-rail, where its code error is largest, outside CI. signoff
 # sim judges every offset row at this one setting, so only the offset and code rows are printed, and the target
-# fails where one of them was not measured. About seven minutes of two cores.
+# fails where one of them was not measured. About ten core-minutes.
 CAL_RUN = build/cal-30
 cal-30: all
 	mkdir -p $(CAL_RUN)

@@ -232,8 +232,7 @@ row's own figure, not a sum.
      - ``offset_trimmed_3sigma``, largest 2.34 mV
 
 ``make cal-30`` printed every row as met: ``offset_trimmed`` 2.34 mV at most (sample 23), ``offset_trimmed_3sigma``
-3.07 mV, ``calibration_code_error`` -1 to 1, and an untrimmed offset of 0.001 to 3.25 mV. It took about seven
-minutes of two cores on a loaded machine.
+3.07 mV, ``calibration_code_error`` -1 to 1, and an untrimmed offset of 0.001 to 3.25 mV.
 
 The code error is three times its line and the settling at the last decision four times its line in sample 7,
 so the row is met by the margin of the other terms. The code error and the settling error are one effect, the
