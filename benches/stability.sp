@@ -11,7 +11,7 @@ Ibias vdd ibias 10u
 Xbias vdd 0 ibias nbc nbp pbc pbp bias
 
 * line through 50 ohm per side, common-mode step for the transient
-Vcm line 0 dc {0.1 + cmsel*(vdd - 0.2)} pwl(0 0.25 100n 0.25 105n 0.85 300n 0.85 305n 0.25)
+Vcm line 0 dc {0.1 + cmsel*(vdd - 0.2)} pwl(0 0.25 100n 0.25 105n 0.85 600n 0.85 605n 0.25)
 Rsp line inp 50
 Rsn line inn 50
 
@@ -96,21 +96,23 @@ foreach point 0 40 45 50 55 60 65 70
 end
 
 * common-mode step 0.25 V to 0.85 V and back, through the hand-over band
-tran 0.2n 500n 0 0.2n
+tran 0.2n 800n 0 0.2n
 let vod = (v(o1p) - v(o1n))*1000
 let ocm = (v(o1p) + v(o1n))/2*1000
-meas tran vod_final avg vod from=280n to=300n
+meas tran vod_final avg vod from=580n to=600n
 meas tran vod_base avg vod from=80n to=100n
 let dev = abs(vod - vod_final)
-meas tran cmstep_peak_mv max dev from=100n to=300n
-* Take the last time outside the band as the settling time, zero where O1 never leaves it, so a step whose
-* peak stays inside the band gives a figure rather than a failed crossing
-let band = 2
-let outside = (time - 100n)*(dev gt band)*(time ge 100n)*(time le 300n)
-meas tran t_last max outside from=100n to=300n
+meas tran cmstep_peak_mv max dev from=100n to=600n
+* O1 is settled once its differential output is within 2 mV and its common mode within 50 mV of their final
+* values. The last time outside either band is the settling time, zero where O1 never leaves them, so a
+* common-mode collapse counts however small the differential error.
+meas tran ocm_final avg ocm from=580n to=600n
+let cmdev = abs(ocm - ocm_final)
+let outside = (time - 100n)*((dev gt 2) + (cmdev gt 50) gt 0)*(time ge 100n)*(time le 600n)
+meas tran t_last max outside from=100n to=600n
 let cmstep_settle_ns = t_last*1e9
 print cmstep_settle_ns
-meas tran ocm_min min ocm from=100n to=500n
-meas tran ocm_max max ocm from=100n to=500n
+meas tran ocm_min min ocm from=100n to=800n
+meas tran ocm_max max ocm from=100n to=800n
 .endc
 .end

@@ -93,24 +93,8 @@ XMvnb vcn PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 XMvn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, sets the bottom folding nodes near 0.3 V
 
 * common-mode feedback
-XRr1 VDD vhi VSS sky130_fd_pr__res_high_po w=0.5 l=125 $ about 83 kohm
-XRr3 vhi vref VSS sky130_fd_pr__res_high_po w=0.5 l=25 $ vhi is 0.083 VDD over vref
-XRr4 vref vlo VSS sky130_fd_pr__res_high_po w=0.5 l=25 $ matches XRr3, vlo is 0.083 VDD under vref
-XRr2 vlo VSS VSS sky130_fd_pr__res_high_po w=0.5 l=125 $ matches XRr1, vref is VDD/2
-XCvh vhi VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, holds vhi against the catchers' gate kick
-XCvl vlo VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches XCvh
-
-* common-mode catchers on the hand-over
-* Outside the window vlo to vhi the catchers move kk, so the share handed over follows O1's common mode while a
-* line common-mode step crosses the band. Inside it their leakage is equal and opposite, about 1 uA at ff_hot.
-XMql1 VDD cmt qlt VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side, the CMFB pair's size
-XMql2 kk vlo qlt VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls kk down while O1 is under vlo
-XMqlt qlt NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA, moves kk 0.1 V in about 20 ns
-XMqh1 qc cmt qht VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side, conducts while O1 is over vhi
-XMqh2 VDD vhi qht VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMqh1
-XMqht qht NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMqlt
-XMqc qc qc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, the CMFB diode's size
-XMqc1 kk qc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pushes kk up
+XRr1 VDD vref VSS sky130_fd_pr__res_high_po w=0.5 l=150 $ about 100 kohm
+XRr2 vref VSS VSS sky130_fd_pr__res_high_po w=0.5 l=150 $ matches XRr1, vref is VDD/2
 XMc1 VDD cmt ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side, four units for a low VGS, so the tail keeps 0.11 V at ss_cold
 XMc2 cmg vref ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference side, matches XMc1
 XMct ct NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA CMFB tail, range for the common-mode step
