@@ -429,10 +429,43 @@ moved up onto 0.545 V. A shorter XMk1 (w=20 l=0.5, w=10 l=0.25) to lighten tnd g
 CMFB tail without the tail change gave 0.61 V at ff_hot with O1's idle common mode raised to 1.07 V. None was
 kept.
 
-*Still open.* Inside the band the N tail's gate sits at two VGS while its drain is at VSS, so any common-mode rise
-meets a near short until tnd has fallen by 0.8 V. A fix must limit the N tail's current in the band (a lower
-clamp of tnd, or a current limit in series with the tail and its replica), which is a change of the hand-over
-stack and was not attempted.
+The attempts below used the same deck in ``build/`` (schematic, code 16, no mismatch) at tt, ss_cold and ff_hot,
+cmsel 0.25, and ``signoff sim signoff/wakerx.toml wake --schematic --corner tt,ss_cold,ff_hot --samples 0 --at
+cmsel=0,0.25,0.5,0.65,1 --at vppd=0 --at cmstep=0.2 --at shape=0 --at shift=0 --at ripple=0`` for the wake count
+(15 runs).
+
+*Attempt 4, kept.* A current limit under the N tail and under its replica (XMln and XMlr on the gate vl). The limit's
+diode XMld carries the shared current plus a fifth (XMlc and XMlp) less the share already handed over (XMkc, a copy
+of XMk2), so on a common-mode rise the N tail can exceed its share by at most a fifth of the shared current before kk
+has fallen. At tt the N tail now peaks at 22.6 µA on the edge against 213 µA, and O1's common mode falls to 0.24 V
+instead of 0.07 V. ff_hot no longer wakes, but tt and ss_cold still do at cmsel 0.25 (2 of 15 runs). At tt the
+N half still draws up to 10 µA a side more while kk holds the P share, which is as much as the CMFB can return, and
+O1's common mode integrates the rest on about 0.25 pF. At ss_cold the P half drops out at the top of the band (its
+tail falls from 53 µA to 25 µA) while the limit holds the N half back, so fp is pulled down and O1 follows. The limit
+leaves the CMFB margin on the schematic as it was (25.6° to 28.3° against 25.7°, ``stability --schematic``) and
+raises the FDP margin to 88.7°.
+
+*Attempt 5.* With attempt 4, two catchers, NMOS pairs that compare the centre tap cmt with vref ± 0.083 VDD
+(taps of the CMFB divider) and source or sink up to 20 µA at up and un outside that window. tt and ff_hot passed
+14 of 15 runs; ss_cold at cmsel 0.25 still woke, with O1 at 0.13 V, because fp collapses with the P half and a
+source at up cannot lift it. Outputs at fp and fn as well, at twice the gain, made the two catchers oscillate
+against each other at tt (O1 between 0.41 V and 1.52 V).
+
+*Attempt 6.* The same catchers acting on kk, so that O1's common mode speeds up the hand-over itself: the low one
+sinks from kk, the high one sources into it. With a window of ± 0.055 VDD all 15 runs passed, but the catchers leak
+about 1.5 µA each way inside the window, which makes a second common-mode loop through kk's 3.5 pF, and the CMFB
+margin on the schematic fell to 4.5° to 12.6°. At ± 0.07 VDD and ± 0.083 VDD the margin was 14.5° to 22.3° and
+21.5° to 29.8°, and ss_cold at cmsel 0.25 woke again. A threshold of 3 µA in the catchers' outputs stopped the leak,
+but the outputs then started from zero current and came too late (O1 at 0.12 V to 0.15 V at ss_cold). A second
+CMFB output into fp and fn (a 30 µA tail) left ss_cold waking and drove the CMFB margin to −23°. After the 0.6 V
+step of the stability bench the catchers of ± 0.083 VDD held O1's common mode in an oscillation between 0.74 V and
+1.38 V at ff_hot for the whole 500 ns, so no catcher was kept.
+
+*Still open.* With the limit, the tail can no longer become a near short, but the hand-over of kk and tp still takes
+several hundred nanoseconds, and O1's common mode follows the current imbalance of that time. tt and ss_cold at
+cmsel 0.25 still wake. A fix needs the P share to leave as fast as the N half arrives, and the N half to be allowed
+in as fast as the P half drops out at ss_cold, which the replica's one-way hand-over cannot do; a current switch
+that moves one tail current between the pairs is the change still to try.
 
 Preamplifier CMFB out of range in the P half at ss_cold
 -------------------------------------------------------
