@@ -898,6 +898,13 @@ and the largest untrimmed offset of the CI run of commit 7db642c was 3.34 mV (ss
 
 *Fix.* The unit sources stay at l=4. The half-size step can return once the input gates settle within a trial.
 
+*Second try.* With the shorting switches XMtcg* ten times wider in the preamplifier, the same change (unit sources
+at l=8, schematic) ran ``signoff sim signoff/wakerx.toml offset --schematic --corner ss_cold,ff_hot --samples 10
+-j 3 --at cmsel=0.5`` on the working tree of branch stack. Sample 4 at ss_cold calibrated to code 31 and its path
+gain at mid-rail fell to 1.8e-5, so the bench gave no offset; the other 19 runs were not read. The full step on
+the same tree gave a code error of 0 in all 20 runs and a largest trimmed offset of 1.94 mV. The cause of the run
+to the range end was not found, and the unit sources stay at l=4.
+
 Balance loop phase margin
 -------------------------
 
