@@ -5,7 +5,7 @@ CORNER ?= tt
 
 JOBS ?= 2
 
-.PHONY: all rtl layout test wake-tt logic flow signoff plots step-check low-threshold-tt clean
+.PHONY: all rtl layout test wake-tt logic flow signoff plots step-check low-threshold-tt aggressors clean
 
 all: rtl layout
 
@@ -89,6 +89,13 @@ low-threshold-tt: all
 	grep -E '^row model_threshold_trapezoid_mismatch, (met|missed) ' $(LOW_RUN)/model.log
 	grep -E '^row model_threshold_trapezoid_3sigma, (met|missed) ' $(LOW_RUN)/model.log
 	grep -E '^row nowake_40mvppd_mismatch_high_cm, (met|missed) ' $(LOW_RUN)/wake.log
+
+# Smallest 10 MHz supply ripple and idle common-mode step that wake the part, at every corner of the limits
+# file: four spaced levels, then four bisection steps below the first that wakes. 48 wake runs, each about a
+# core-minute; the summary is in build/aggressors/summary.txt.
+AGGRESSOR_RUN = build/aggressors
+aggressors: all
+	$(PYTHON) -m measure.aggressors -j $(JOBS) --out $(AGGRESSOR_RUN)
 
 # Datasheet plots: simulations in build/plots, the offset plot from the last signoff run
 plots: rtl
