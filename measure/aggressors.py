@@ -148,8 +148,8 @@ def wake_command(aggressor, corner, level, folder):
 
 def run_wake(aggressor, corner, level, out):
     """One wake run at the level; signoff sim judges every wake row here, so its exit status is not read."""
-    folder = out / f"{corner}-{aggressor.name}-{level*1e3:07.2f}mv"
-    log = folder.with_suffix(".log")
+    folder = out / f"{corner}-{aggressor.name}-{level*1e3:.2f}mv"
+    log = out / f"{folder.name}.log"
     started = time.monotonic()
     try:
         with open(log, "w") as output:
