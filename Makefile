@@ -91,8 +91,9 @@ low-threshold-tt: all
 	grep -E '^row nowake_40mvppd_mismatch_high_cm, (met|missed) ' $(LOW_RUN)/wake.log
 
 # Smallest 10 MHz supply ripple and idle common-mode step that wake the part, at every corner of the limits
-# file: four spaced levels, then four bisection steps below the first that wakes. 48 wake runs, each about a
-# core-minute; the summary is in build/aggressors/summary.txt.
+# file: four spaced levels, then four bisection steps below the first that wakes; at each level the step runs
+# at eight idle common modes, two at a time, until one wakes. Each wake run takes about two thirds of a core-minute;
+# the summary is in build/aggressors/summary.txt.
 AGGRESSOR_RUN = build/aggressors
 aggressors: all
 	$(PYTHON) -m measure.aggressors -j $(JOBS) --out $(AGGRESSOR_RUN)

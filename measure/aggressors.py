@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -29,17 +30,18 @@ OUTCOME_NAMES = ("wake_count", "false_wake_count", "cal_fail")
 class Aggressor:
     name: str
     setting: str
-    cmsel: float
+    common_modes: tuple
     high: float
     words: str
 
 
-# The ripple runs at the lowest common mode, where the supply rejection is lowest (psrr_10mhz). The step runs at
-# cmsel 0.25, inside the preamplifier's hand-over band, where every waking step of cmstep_nowake lay; it goes
-# towards mid-rail, and 0.4 V from there stays inside the line's range at every corner.
+# The ripple runs at the lowest common mode, where the supply rejection is lowest (psrr_10mhz). The step goes
+# towards mid-rail from idle common modes below and inside the preamplifier's hand-over band (about 0.35 to
+# 0.75 V), where the band lies at another cmsel at each corner; a step from above mid-rail never reaches it.
 AGGRESSORS = (
-    Aggressor("ripple", "ripple", 0.0, 0.8, "10 MHz square supply ripple, peak to peak, clock-aligned, cmsel 0"),
-    Aggressor("cmstep", "cmstep", 0.25, 0.4, "idle common-mode step towards mid-rail, 20 ns edges, cmsel 0.25"),
+    Aggressor("ripple", "ripple", (0.0,), 0.8, "10 MHz square supply ripple, peak to peak, clock-aligned, cmsel 0"),
+    Aggressor("cmstep", "cmstep", (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45), 0.4,
+              "idle common-mode step towards mid-rail, 20 ns edges, the cmsel that wakes at the least step"),
 )
 
 
@@ -137,8 +139,8 @@ def corners(path=LIMITS):
     return names
 
 
-def wake_command(aggressor, corner, level, folder):
-    settings = {"cmsel": aggressor.cmsel, "vppd": 0, "shape": 0, "shift": 0, "ripple": 0, "cmstep": 0,
+def wake_command(aggressor, corner, level, cmsel, folder):
+    settings = {"cmsel": cmsel, "vppd": 0, "shape": 0, "shift": 0, "ripple": 0, "cmstep": 0,
                 aggressor.setting: round(level, 6)}
     command = ["signoff", "sim", CONFIG, "wake", "--corner", corner, "--samples", "0", "-j", "1", "--out", str(folder)]
     for name, value in settings.items():
@@ -146,42 +148,65 @@ def wake_command(aggressor, corner, level, folder):
     return command
 
 
-def run_wake(aggressor, corner, level, out):
+def run_wake(aggressor, corner, level, cmsel, out):
     """One wake run at the level; signoff sim judges every wake row here, so its exit status is not read."""
-    folder = out / f"{corner}-{aggressor.name}-{level*1e3:.2f}mv"
+    folder = out / f"{corner}-{aggressor.name}-{level*1e3:.2f}mv-cmsel{cmsel:g}"
     log = out / f"{folder.name}.log"
     started = time.monotonic()
     try:
         with open(log, "w") as output:
-            subprocess.run(wake_command(aggressor, corner, level, folder), cwd=ROOT, stdout=output,
+            subprocess.run(wake_command(aggressor, corner, level, cmsel, folder), cwd=ROOT, stdout=output,
                            stderr=subprocess.STDOUT, timeout=MINUTES * 60)
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{log}: no end within {MINUTES} minutes")
     outcome = read_outcome(folder)
-    print(f"aggressors: {corner} {aggressor.name} {level*1e3:.2f} mV: {outcome.describe()} "
+    print(f"aggressors: {corner} {aggressor.name} {level*1e3:.2f} mV cmsel {cmsel:g}: {outcome.describe()} "
           f"({time.monotonic() - started:.0f} s)", flush=True)
     return outcome
 
 
-def find(aggressor, corner, out):
+def any_common_mode(run, common_modes, level, jobs, outcomes):
+    """Whether any common mode upsets the part at the level, run `jobs` at a time until one does.
+
+    Common modes that upset at the least level so far go first, so a waking level mostly costs one batch."""
+    def least(cmsel):
+        upsetting = [key[0] for key, outcome in outcomes.items() if key[1] == cmsel and outcome.upset]
+        return (min(upsetting) if upsetting else float("inf"), common_modes.index(cmsel))
+
+    order = sorted(common_modes, key=least)
+    for start in range(0, len(order), jobs):
+        batch = order[start:start + jobs]
+        with ThreadPoolExecutor(max_workers=len(batch)) as pool:
+            found = list(pool.map(lambda cmsel: run(level, cmsel), batch))
+        outcomes.update({(level, cmsel): outcome for cmsel, outcome in zip(batch, found)})
+        if any(outcome.upset for outcome in found):
+            return True
+    return False
+
+
+def find(aggressor, corner, out, jobs=1, slots=None):
+    """The search of one aggressor at one corner; slots caps the wake runs under way across every search."""
+    slots = slots or threading.Semaphore(jobs)
     outcomes = {}
 
-    def probe(levels):
-        for level in levels:
-            outcomes[level] = run_wake(aggressor, corner, level, out)
-        return [outcomes[level].upset for level in levels]
+    def run(level, cmsel):
+        with slots:
+            return run_wake(aggressor, corner, level, cmsel, out)
 
-    found = search(probe, 0.0, aggressor.high)
-    return found, outcomes
+    def probe(levels):
+        return [any_common_mode(run, aggressor.common_modes, level, jobs, outcomes) for level in levels]
+
+    return search(probe, 0.0, aggressor.high), outcomes
 
 
 def summary(aggressor, corner, found, outcomes):
-    """One line of the result: the edge, or the largest level run where none upset the part."""
+    """One line of the result: the edge and the common modes that set it, or the top level where none upset."""
     if found.wakes is None:
         text = f"no upset up to {found.quiet*1e3:.1f} mV"
     else:
-        text = (f"upset at {found.wakes*1e3:.1f} mV ({outcomes[found.wakes].describe()}), "
-                f"quiet at {found.quiet*1e3:.1f} mV")
+        setting = [f"cmsel {cmsel:g} ({outcome.describe()})" for (level, cmsel), outcome in sorted(outcomes.items())
+                   if level == found.wakes and outcome.upset]
+        text = f"upset at {found.wakes*1e3:.1f} mV at {', '.join(setting)}; quiet at {found.quiet*1e3:.1f} mV"
         if not found.monotone:
             above = [f"{level*1e3:.1f}" for level in sorted(found.runs) if level > found.wakes and not found.runs[level]]
             text += f"; not monotone, quiet again at {', '.join(above)} mV"
@@ -202,10 +227,12 @@ def main(argv=None):
         print(f"aggressors: {', '.join(names)}; {GRID} levels then {STEPS} bisection steps each, "
               f"{options.jobs} at a time, runs in {out}", flush=True)
 
-        # every corner and aggressor is one search of its own
+        # every corner and aggressor is one search of its own, and all share the cores
+        jobs = max(1, options.jobs)
+        slots = threading.Semaphore(jobs)
         cases = [(aggressor, corner) for corner in names for aggressor in AGGRESSORS]
-        with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
-            results = list(pool.map(lambda case: find(*case, out), cases))
+        with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+            results = list(pool.map(lambda case: find(*case, out, jobs, slots), cases))
     except MeasureError as error:
         print(f"aggressors: {error}", file=sys.stderr)
         return 1
@@ -215,7 +242,7 @@ def main(argv=None):
     for aggressor in AGGRESSORS:
         lines.append(f"{aggressor.name}: {aggressor.words}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    lines.append(f"{sum(len(found.runs) for found, _ in results)} wake runs, {used.ru_utime + used.ru_stime:.0f} s "
+    lines.append(f"{sum(len(outcomes) for _, outcomes in results)} wake runs, {used.ru_utime + used.ru_stime:.0f} s "
                  f"of CPU, {time.monotonic() - started:.0f} s of wall time")
     (out / "summary.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

@@ -61,7 +61,7 @@ def test_not_monotone():
     assert not found.monotone
     assert found.quiet < 0.3 <= found.wakes < 0.32
     line = aggressors.summary(aggressors.AGGRESSORS[0], "tt", found,
-                              {level: aggressors.Outcome(int(woke), 0, 0) for level, woke in found.runs.items()})
+                              {(level, 0.0): aggressors.Outcome(int(woke), 0, 0) for level, woke in found.runs.items()})
     assert "not monotone, quiet again at 600.0 mV" in line
 
 
@@ -78,6 +78,41 @@ def test_bad_probe_or_range_fails():
         aggressors.search(lambda levels: [1] * len(levels), 0.0, 0.8)
     with pytest.raises(MeasureError):
         aggressors.search(edge_probe(lambda level: True), 0.8, 0.8)
+
+
+# Common modes
+
+def fake_runs(edges, calls):
+    """A run of (level, cmsel) that upsets the part from each common mode's own edge, as wake runs would."""
+    def run(level, cmsel):
+        calls.append((level, cmsel))
+        return aggressors.Outcome(int(level >= edges[cmsel]), 0, 0)
+    return run
+
+
+def test_any_common_mode_stops_at_the_first_upset():
+    print("aggressors: a level that upsets cmsel 0.3 runs no batch after the one that holds it")
+    calls, outcomes = [], {}
+    edges = {0.1: 0.3, 0.2: 0.3, 0.3: 0.05, 0.4: 0.3}
+    assert aggressors.any_common_mode(fake_runs(edges, calls), (0.1, 0.2, 0.3, 0.4), 0.1, 2, outcomes)
+    assert [cmsel for _, cmsel in calls] == [0.1, 0.2, 0.3, 0.4]
+    calls.clear()
+    assert not aggressors.any_common_mode(fake_runs(edges, calls), (0.1, 0.2, 0.3, 0.4), 0.04, 2, outcomes)
+    assert [cmsel for _, cmsel in calls][:2] == [0.3, 0.1]
+    assert len(calls) == 4
+
+
+def test_search_takes_the_least_edge_over_common_modes(monkeypatch):
+    print("aggressors: edges of 130, 47 and 210 mV at three common modes give 47 mV at cmsel 0.3")
+    edges = {0.1: 0.13, 0.2: 0.21, 0.25: 0.21, 0.3: 0.047, 0.35: 0.21, 0.4: 0.21, 0.45: 0.21, 0.15: 0.21}
+    calls = []
+    run = fake_runs(edges, calls)
+    monkeypatch.setattr(aggressors, "run_wake", lambda aggressor, corner, level, cmsel, out: run(level, cmsel))
+    found, outcomes = aggressors.find(aggressors.AGGRESSORS[1], "tt", Path("out"), jobs=2)
+    assert found.quiet < 0.047 <= found.wakes and found.wakes - found.quiet == pytest.approx(0.1 / 16)
+    line = aggressors.summary(aggressors.AGGRESSORS[1], "tt", found, outcomes)
+    assert f"upset at {found.wakes*1e3:.1f} mV at cmsel 0.3 (wakes" in line
+    assert len(calls) < len(edges) * 8
 
 
 # Wake runs
@@ -123,11 +158,11 @@ def test_run_without_figures_fails(tmp_path, monkeypatch):
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(MeasureError):
-        aggressors.run_wake(aggressors.AGGRESSORS[1], "tt", 0.1, tmp_path)
+        aggressors.run_wake(aggressors.AGGRESSORS[1], "tt", 0.1, 0.25, tmp_path)
 
 
 def test_command_sets_the_aggressor_alone():
-    command = " ".join(aggressors.wake_command(aggressors.AGGRESSORS[1], "ss_cold", 0.0375, Path("out")))
+    command = " ".join(aggressors.wake_command(aggressors.AGGRESSORS[1], "ss_cold", 0.0375, 0.25, Path("out")))
     assert "--corner ss_cold" in command and "--samples 0" in command
     assert "--at cmstep=0.0375" in command and "--at ripple=0 " in command and "--at cmsel=0.25" in command
     assert "--at vppd=0 " in command
