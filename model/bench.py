@@ -17,9 +17,6 @@ DEFAULT_CMSEL = "0"
 # Amplitudes of the transistor runs about the model's threshold, then the wider set of the one retry
 SPANS = ((0.85, 1.0, 1.15), (0.6, 1.0, 1.4))
 
-# Peak of the ripple rows' square supply ripple
-RIPPLE_HALF = receiver.RIPPLE_VPP / 2
-
 # The listening run ramps the line between the levels where the static ENV - ENVREF is this far either side of
 # zero, which leaves room for the comparator's trip and its kick
 LISTEN_SPAN_V = 6e-3
@@ -82,6 +79,8 @@ def main():
         # calibrate, then run the blocks at that code
         code, calibration = calibrate(setting)
         print(f"model: calibrated code {code}", flush=True)
+        noise_path = setting.folder / receiver.NOISE_FILE
+        noise_path.unlink(missing_ok=True)
         text = run_spice(compose(BLOCKS, setting, {"code": code}), "blocks", setting.folder)
         blocks = receiver.parse_blocks(text, setting.folder / "model_sweep.txt")
         shift = same_sample(calibration["reset_output"], blocks.figures["reset_output"], SAME_SAMPLE_V)
@@ -106,13 +105,15 @@ def main():
         detector = chain.detector_offset(figures["replica_vd"])
         squarers = detector + balance
 
-        # noise and idle decisions
+        # noise and idle margin
         noise_env = figures["noise_env_out_total"]
         noise_in = figures["noise_o2_out_total"] / abs(figures["gain_dc"])
+        comparator_noise, comparator_gain = receiver.comparator_noise(receiver.noise_totals(noise_path), noise_env)
+        decision_noise = math.hypot(noise_env, comparator_noise)
         rectified = 0.5 * chain.curvature() * figures["noise_o2_out_total"] ** 2
-        ripple_peak = figures["supply_env"] * RIPPLE_HALF
-        margin = level - (figures["env_idle"] - figures["envref_idle"] + rectified + ripple_peak)
-        probability, log10 = receiver.false_wake(margin, noise_env)
+        margin = level - (figures["env_idle"] - figures["envref_idle"] + rectified)
+        margin_line = chain.square_line(margin)
+        margin_sigma = receiver.margin_sigma(margin, noise_env, comparator_noise)
 
         # offset
         residual = receiver.input_offset(figures["o2_offset"], figures["gain_dc"])
@@ -189,18 +190,23 @@ def main():
     report("tau_ns", tau * 1e9, "block runs",
            f"envelope filter, one pole from 1 to 8 MHz, spread {tau_spread*100:.1f} %")
 
-    # noise and false wake
+    # noise and idle margin
     report("noise_in_uv", noise_in * 1e6, "block runs",
            ".noise estimate: O2 noise from 1 kHz to 10 GHz over the low-frequency gain, input-referred rms")
     report("noise_env_uv", noise_env * 1e6, "block runs",
-           ".noise estimate: ENV - ENVREF rms, 1 kHz to 10 GHz, without the clocked comparator's own noise")
+           ".noise estimate: ENV - ENVREF rms, 1 kHz to 10 GHz, without the comparator's own devices")
+    report("comparator_gain", comparator_gain, "block runs",
+           "comparator preamplifier, ENV - ENVREF to its output, from the other devices' noise there")
+    report("comparator_noise_uv", comparator_noise * 1e6, "block runs",
+           ".noise estimate: the comparator's own devices at its preamplifier output over that gain, rms, "
+           "StrongARM in reset")
+    report("decision_noise_uv", decision_noise * 1e6, "block runs",
+           "rms sum of the two, the noise of one decision referred to ENV - ENVREF")
     report("idle_margin_mv", margin * 1e3, "model",
-           "the trip less ENV - ENVREF while idle, the rectified O2 noise and the peak of a 50 mVpp supply ripple")
-    print(f"model: {receiver.WATCH_S:g} s of {receiver.DECISION_HZ/1e6:g} MHz decisions; a wake needs "
-          f"{receiver.RUN_TO_WAKE} in a row, counted as fully correlated (tau {tau*1e9:.0f} ns), "
-          "so each run costs the chance of one decision")
-    report("false_wake_probability", probability, "model", "idle line, noise, residual offset and ripple")
-    report("false_wake_log10", log10, "model", "log10 of the same, where it underflows")
+           "the trip less ENV - ENVREF while idle and the O2 noise rectified by the detector")
+    report("idle_margin_mvppd", margin_line * 1e3, "model",
+           "steady square line differential that lifts the static ENV - ENVREF by the idle margin")
+    report("idle_margin_sigma", margin_sigma, "model", "idle margin over the decision noise")
 
     # offset
     report("vos_residual_mv", residual * 1e3, "block runs",

@@ -155,6 +155,13 @@ noise v(xdut.env, xdut.envref) vdp dec 10 1k 10g
 let noise_env_out_total = onoise_total
 print noise_env_out_total
 
+* noise at the comparator's preamplifier output, device by device
+* The clock is parked low, so the StrongARM is in reset and only the preamplifier ahead of it makes noise
+* here. The bench refers the comparator's own devices to ENV - ENVREF through the share of the others.
+* The totals go to a file, because ngspice's notes on stderr break into long printed runs.
+noise v(xdut.xcomp.pa, xdut.xcomp.pb) vdp dec 10 1k 10g 1
+print all > comparator_noise.txt
+
 * A1 and A2 against line common mode, and the residual output there
 foreach share 0 0.25 0.5 0.75 1
   let level = 0.1 + $share*($vddv - 0.2)

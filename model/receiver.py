@@ -19,11 +19,10 @@ CLOCK = 10e-9
 PHASES = (0.0, 10e-9, 20e-9, 30e-9)
 SHAPES = {0: "trapezoid", 1: "sine"}
 
-# Idle line decisions
-DECISION_HZ = 100e6
-WATCH_S = 1.0
-RUN_TO_WAKE = 4
-RIPPLE_VPP = 0.05
+# Per-device noise run at the comparator's preamplifier output, and the comparator's devices in it
+NOISE_FILE = "comparator_noise.txt"
+COMPARATOR = ".xdut.xcomp."
+NOISE_SUM_TOLERANCE = 0.01
 
 # Points of one burst period, and the odd harmonics at which the path's response is taken
 STEPS = 2000
@@ -274,6 +273,29 @@ class Chain:
             raise MeasureError(f"replica differential {vd*1e3:.1f} mV outside the swept O2 range")
         return float((self.at_detector(vd) + self.at_detector(-vd)) / 2)
 
+    def square_line(self, rise, tolerance=1e-7):
+        """Peak-to-peak line differential of a steady square wave that lifts the static ENV - ENVREF by `rise`.
+
+        Both polarities of the square are averaged, as the envelope filter does. No rise needs no line."""
+        if rise <= 0:
+            return 0.0
+
+        def lift(vppd):
+            both = self.at_detector(self.at_o2(np.array([vppd / 2, -vppd / 2])))
+            return float(np.mean(both) - self.at_detector(self.o2_rest))
+
+        low, high = 0.0, 2 * min(-self.line[0], self.line[-1]) * 0.999
+        if lift(high) < rise:
+            raise MeasureError(f"the static ENV - ENVREF rises by less than {rise*1e3:.3f} mV up to "
+                               f"{high*1e3:.1f} mVppd")
+        while high - low > tolerance:
+            middle = (low + high) / 2
+            if lift(middle) >= rise:
+                high = middle
+            else:
+                low = middle
+        return (low + high) / 2
+
     def ripple(self, vppd, shape):
         """Peak-to-peak of the filtered ENV - ENVREF over a period, in volts."""
         level = self.envelope(vppd, shape)[1]
@@ -349,22 +371,54 @@ def farthest(common_modes, line_cm):
 
 # Idle line
 
-def normal_tail(z):
-    """Probability that a unit normal exceeds z, and its log10 where it underflows."""
-    if z < 30:
-        value = 0.5 * math.erfc(z / math.sqrt(2))
-        return value, math.log10(value) if value > 0 else -math.inf
-    log10 = -z * z / 2 / math.log(10) - math.log10(z * math.sqrt(2 * math.pi))
-    return 0.0, log10
+def noise_totals(path):
+    """Integrated output noise of each device from the per-device noise run's table.
+
+    ngspice prints each device's total and then one total for each of its noise generators, whose names extend
+    the device's name by a dot (MOS) or an underscore (resistors); a name that others extend so is a device."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    overall, totals = None, {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.startswith("onoise_total"):
+            continue
+        hit = re.fullmatch(rf"onoise_total(?:[._](\S+))?\s*=\s*({NUMBER})\s*", line)
+        if not hit or not math.isfinite(float(hit.group(2))) or float(hit.group(2)) < 0:
+            raise MeasureError(f"garbled noise line: {line.strip()}")
+        if hit.group(1) is None:
+            overall = float(hit.group(2))
+        elif hit.group(1) in totals:
+            raise MeasureError(f"{path}: {hit.group(1)} twice")
+        else:
+            totals[hit.group(1)] = float(hit.group(2))
+    devices = {name[:index]: totals[name[:index]] for name in totals
+               for index, letter in enumerate(name) if letter in "._" and name[:index] in totals}
+    if overall is None or not devices:
+        raise MeasureError(f"{path}: no total or no devices")
+    summed = math.sqrt(sum(value**2 for value in devices.values()))
+    if abs(summed / overall - 1) > NOISE_SUM_TOLERANCE:
+        raise MeasureError(f"the devices' noise adds up to {summed:.4g} V rms, the run's total is {overall:.4g}")
+    return devices
 
 
-def false_wake(margin, sigma, decisions=DECISION_HZ * WATCH_S):
-    """Chance of a false wake while idle, with `margin` volts from the mean to the decision level.
+def comparator_noise(devices, env_noise):
+    """The comparator's own noise referred to ENV - ENVREF, and its gain from there to its preamplifier output.
 
-    The envelope filter's time constant spans several clock periods, so the decisions of a run
-    are counted as fully correlated: a run of 4 costs the chance of one decision, and the chance
-    in the window is at most that times the decisions."""
-    if sigma <= 0:
-        raise MeasureError(f"no noise figure ({sigma})")
-    per_decision, log10 = normal_tail(margin / sigma)
-    return min(1.0, decisions * per_decision), min(0.0, log10 + math.log10(decisions))
+    Every other device reaches the preamplifier's output through ENV - ENVREF, whose noise is env_noise, so
+    their share there over env_noise is the gain."""
+    own = [value for name, value in devices.items() if COMPARATOR in "." + name]
+    rest = [value for name, value in devices.items() if COMPARATOR not in "." + name]
+    if not own or not rest:
+        raise MeasureError(f"{len(own)} comparator devices and {len(rest)} others in the noise run")
+    if not env_noise > 0:
+        raise MeasureError(f"no noise at ENV - ENVREF ({env_noise})")
+    gain = math.sqrt(sum(value**2 for value in rest)) / env_noise
+    return math.sqrt(sum(value**2 for value in own)) / gain, gain
+
+
+def margin_sigma(margin, *noises):
+    """Idle margin in units of the rms sum of the given noises."""
+    if not noises or not all(noise > 0 for noise in noises):
+        raise MeasureError(f"a noise figure is missing or not positive ({noises})")
+    return margin / math.sqrt(sum(noise**2 for noise in noises))

@@ -36,8 +36,9 @@ here = Path(__file__).parent
 if deck.stem == "listen_offset":
     os.execv(sys.executable, [sys.executable, "{LISTEN_SPICE}", str(deck)])
 print((here / (deck.stem + ".log")).read_text(), end="")
-if (here / "model_sweep.txt").exists() and deck.stem == "blocks":
-    shutil.copy(here / "model_sweep.txt", "model_sweep.txt")
+for name in ("model_sweep.txt", "comparator_noise.txt"):
+    if (here / name).exists() and deck.stem == "blocks":
+        shutil.copy(here / name, name)
 """
 
 
@@ -255,23 +256,99 @@ def test_device_size():
         receiver.device_size(text, "XMp1")
 
 
-def test_false_wake():
-    print("model: 6 sigma of margin is 9.87e-10 a decision, 0.0987 over 1e8 decisions")
-    probability, log10 = receiver.false_wake(6e-3, 1e-3)
-    assert probability == pytest.approx(1e8 * 9.8659e-10, rel=1e-3)
-    assert log10 == pytest.approx(math.log10(probability), abs=1e-6)
-    assert receiver.false_wake(0.0, 1e-3)[0] == 1.0
-    assert receiver.false_wake(-6e-3, 1e-3)[0] == 1.0
-    tiny, tiny_log = receiver.false_wake(0.1, 1e-3)
-    assert tiny == 0.0 and tiny_log < -2000
+NOISE_RUN = """inoise_total = 4.0e-03
+onoise_total = 2.3345235e-03
+onoise_total.m.xdut.xenv.xm1.msky130_fd_pr__nfet_01v8 = 1.8e-03
+onoise_total.m.xdut.xenv.xm1.msky130_fd_pr__nfet_01v8.id = 1.7e-03
+onoise_total.m.xdut.xenv.xm1.msky130_fd_pr__nfet_01v8.1overf = 0.59161e-03
+onoise_total.r.xdut.xenv.xrfs.rbody = 1.35e-03
+onoise_total.r.xdut.xenv.xrfs.rbody_thermal = 1.35e-03
+onoise_total.m.xdut.xcomp.xma1.msky130_fd_pr__nfet_01v8 = 0.6e-03
+onoise_total.m.xdut.xcomp.xma1.msky130_fd_pr__nfet_01v8.id = 0.6e-03
+onoise_total_rsup = 0.0e+00
+onoise_total_rsup_thermal = 0.0e+00
+"""
+
+
+def noise_file(folder, text=NOISE_RUN):
+    path = folder / receiver.NOISE_FILE
+    path.write_text(text)
+    return path
+
+
+def test_noise_totals_keep_devices(tmp_path):
+    print("model: three devices of 1.8, 1.35 and 0.6 mV, not their generators, add up to 2.33 mV")
+    devices = receiver.noise_totals(noise_file(tmp_path))
+    assert len(devices) == 4
+    assert devices["r.xdut.xenv.xrfs.rbody"] == pytest.approx(1.35e-3)
+    assert devices["rsup"] == 0.0
+    assert not any(name.endswith((".id", "_thermal", ".1overf")) for name in devices)
+
+
+@pytest.mark.parametrize("edit", ["no file", "twice", "garbled", "negative", "no total", "wrong sum", "no devices"])
+def test_noise_totals_fail(tmp_path, edit):
+    print(f"model: a per-device noise run with {edit} must fail")
+    text = NOISE_RUN
+    if edit == "no file":
+        with pytest.raises(MeasureError):
+            receiver.noise_totals(tmp_path / receiver.NOISE_FILE)
+        return
+    elif edit == "twice":
+        text = text + text
+    elif edit == "garbled":
+        text = text.replace("rbody = 1.35e-03", "rbody = 1.35e-0x")
+    elif edit == "negative":
+        text = text.replace("rsup = 0.0e+00", "rsup = -1.0e-03")
+    elif edit == "no total":
+        text = text.replace("onoise_total = 2.3345235e-03\n", "")
+    elif edit == "wrong sum":
+        text = text.replace("onoise_total = 2.3345235e-03", "onoise_total = 4.67e-03")
+    elif edit == "no devices":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("onoise_total") or " = 2.33" in line)
     with pytest.raises(MeasureError):
-        receiver.false_wake(6e-3, 0.0)
+        receiver.noise_totals(noise_file(tmp_path, text))
 
 
-def test_normal_tail_joins():
-    print("model: the asymptotic tail meets erfc at 30 sigma")
-    exact = math.log10(0.5 * math.erfc(29.999 / math.sqrt(2)))
-    assert receiver.normal_tail(30.001)[1] == pytest.approx(exact, abs=0.05)
+def test_comparator_noise_referred_to_its_input():
+    print("model: 2.25 mV from the others over 300 uV at ENV is a gain of 7.5, so 0.6 mV of its own is 80 uV")
+    devices = {"m.xdut.xenv.xm1.m": 1.8e-3, "r.xdut.xenv.xr.r0": 1.35e-3, "m.xdut.xcomp.xma1.m": 0.6e-3,
+               "r.xdut.xcomp.xra.r0": 0.0}
+    own, gain = receiver.comparator_noise(devices, 300e-6)
+    assert gain == pytest.approx(7.5)
+    assert own == pytest.approx(80e-6)
+    with pytest.raises(MeasureError):
+        receiver.comparator_noise({name: value for name, value in devices.items() if "xcomp" not in name}, 300e-6)
+    with pytest.raises(MeasureError):
+        receiver.comparator_noise({name: value for name, value in devices.items() if "xcomp" in name}, 300e-6)
+    with pytest.raises(MeasureError):
+        receiver.comparator_noise(devices, 0.0)
+
+
+def test_margin_sigma():
+    print("model: 40 mV over 300 and 80 uV rms is 129 sigma, and a negative margin stays negative")
+    assert receiver.margin_sigma(40e-3, 300e-6, 80e-6) == pytest.approx(40e-3 / math.hypot(300e-6, 80e-6))
+    assert receiver.margin_sigma(40e-3, 300e-6, 80e-6) < receiver.margin_sigma(40e-3, 300e-6) < 134
+    assert receiver.margin_sigma(-3e-3, 1e-3) == pytest.approx(-3)
+    with pytest.raises(MeasureError):
+        receiver.margin_sigma(40e-3, 300e-6, 0.0)
+    with pytest.raises(MeasureError):
+        receiver.margin_sigma(40e-3)
+
+
+def test_square_line_of_a_square_law():
+    print("model: a square law of gain 10 needs a 20 mVppd square to rise by 10 mV, and 40 mVppd for 40 mV")
+    chain = receiver.Chain(synthetic(lambda o2: o2**2 - 0.25**2))
+    assert chain.square_line(0.01) == pytest.approx(0.020, abs=1e-6)
+    assert chain.square_line(0.04) == pytest.approx(0.040, abs=1e-6)
+    assert chain.square_line(-0.01) == 0.0
+    with pytest.raises(MeasureError):
+        chain.square_line(100.0)
+
+
+def test_square_line_averages_polarities():
+    print("model: a detector that only sees positive O2 needs the square's half that it sees twice as high")
+    chain = receiver.Chain(synthetic(lambda o2: np.where(o2 > 0, o2, 0.0)))
+    assert chain.square_line(0.01) == pytest.approx(2 * 2 * 0.01 / 10, abs=1e-6)
 
 
 # Block log
@@ -397,7 +474,7 @@ def test_error_pct_both_ways():
 
 # Whole bench on canned logs
 
-def run_bench(tmp_path, calibration=CALIBRATION_LOG, blocks=None, sweep=True, environment=None):
+def run_bench(tmp_path, calibration=CALIBRATION_LOG, blocks=None, sweep=True, environment=None, noise=True):
     tools = tmp_path / "tools"
     tools.mkdir()
     spice = tools / "ngspice"
@@ -407,6 +484,8 @@ def run_bench(tmp_path, calibration=CALIBRATION_LOG, blocks=None, sweep=True, en
     (tools / "blocks.log").write_text((CASES / "blocks.log").read_text() if blocks is None else blocks)
     if sweep:
         shutil.copy(CASES / "model_sweep.txt", tools / "model_sweep.txt")
+    if noise:
+        shutil.copy(CASES / "comparator_noise.txt", tools / "comparator_noise.txt")
     folder = tmp_path / "run"
     folder.mkdir()
     for name in ("header.spice", "cells.spice"):
@@ -459,12 +538,24 @@ def test_model_alone(tmp_path, controller):
     assert values["squarer_offset_mv"][0] == pytest.approx(values["detector_offset_mv"][0] - 0.67247512452,
                                                            abs=1e-5)
 
+    # the comparator's own 1.557 mV at its preamplifier output against the others' 2.146 mV, over 334.2 uV at ENV
+    gain = 2.1457866e-3 / 334.19958925e-6
+    assert values["comparator_gain"][0] == pytest.approx(gain, rel=1e-5)
+    assert values["comparator_noise_uv"][0] == pytest.approx(1.5565289e-3 / gain * 1e6, rel=1e-5)
+    noise = math.hypot(334.19958925, 1.5565289e-3 / gain * 1e6)
+    assert values["decision_noise_uv"][0] == pytest.approx(noise, rel=1e-5)
+    assert values["idle_margin_sigma"][0] == pytest.approx(values["idle_margin_mv"][0] * 1e3 / noise, rel=1e-5)
+    assert 30 < values["idle_margin_mv"][0] < 80
+    assert values["idle_margin_mvppd"][0] == pytest.approx(chain.square_line(values["idle_margin_mv"][0] * 1e-3) * 1e3,
+                                                           rel=1e-5)
+    assert "false_wake_probability" not in values
+
 
 @pytest.mark.parametrize("case", ["other sample", "no sweep", "garbled", "transistors", "listening sample",
-                                  "no trip"])
+                                  "no trip", "no noise table"])
 def test_bench_failures(tmp_path, controller, case):
     print(f"model: {case} must fail")
-    calibration, blocks, sweep, environment = CALIBRATION_LOG, None, True, {}
+    calibration, blocks, sweep, environment, noise = CALIBRATION_LOG, None, True, {}, True
     if case == "other sample":
         calibration = CALIBRATION_LOG.replace("-1.787682767e-01", "-1.797682767e-01")
     elif case == "listening sample":
@@ -473,10 +564,12 @@ def test_bench_failures(tmp_path, controller, case):
         environment = {"FAKE_TRIP": "0.05"}
     elif case == "no sweep":
         sweep = False
+    elif case == "no noise table":
+        noise = False
     elif case == "garbled":
         blocks = (CASES / "blocks.log").read_text().replace("replica_vd = 1.7144", "replica_vd = x1.7144")
     elif case == "transistors":
         environment = {"SIGNOFF_TRANSISTORS": "yes"}
-    result = run_bench(tmp_path, calibration, blocks, sweep, environment)
+    result = run_bench(tmp_path, calibration, blocks, sweep, environment, noise)
     assert result.returncode != 0
     assert "model_threshold_mvppd" not in result.stdout
