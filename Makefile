@@ -76,9 +76,9 @@ step-check: all
 	$(PYTHON) -m measure.step_compare $(STEP_RUN)/*/
 
 # The trapezoid threshold's mismatch rows at tt as well as ff_hot: at the highest common mode the two corners lie
-# within 5 % of each other, and CI runs ff_hot only, within its CPU time. signoff sim judges every row of the
-# bench at these settings, so only the rows named here are printed, and the target fails where one of them was
-# not measured. About ten core-minutes.
+# within 5 % of each other, and CI runs ff_hot only, within its CPU time. The model's runs also give the idle
+# margin at tt. signoff sim judges every row of the bench at these settings, so only the rows named here are
+# printed, and the target fails where one of them was not measured. About ten core-minutes.
 LOW_RUN = build/low-threshold-tt
 low-threshold-tt: all
 	mkdir -p $(LOW_RUN)
@@ -88,6 +88,7 @@ low-threshold-tt: all
 		-j $(JOBS) --out $(LOW_RUN)/wake > $(LOW_RUN)/wake.log 2>&1
 	grep -E '^row model_threshold_trapezoid_mismatch, (met|missed) ' $(LOW_RUN)/model.log
 	grep -E '^row model_threshold_trapezoid_3sigma, (met|missed) ' $(LOW_RUN)/model.log
+	grep -E '^row idle_margin_sigma, (met|missed) ' $(LOW_RUN)/model.log
 	grep -E '^row nowake_40mvppd_mismatch_high_cm, (met|missed) ' $(LOW_RUN)/wake.log
 
 # Smallest 10 MHz supply ripple and idle common-mode step that wake the part, at every corner of the limits
