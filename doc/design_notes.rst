@@ -1097,10 +1097,9 @@ ff_hot     0.75   50.47      69.79
 ff_hot     1      48.56      67.10
 =========  =====  =========  =====
 
-These runs print the other figures as well. At cmsel 0 the ``.noise`` estimate of ENV - ENVREF is 333 to 399 µV
-rms, the idle margin (38 to 57 mV) is more than 95 times that, and ``false_wake_probability`` underflows to 0 at
-every corner (``false_wake_log10`` -1973 at ff_hot). That estimate leaves out the clocked comparator's own noise and its
-offset, which no ``.noise`` run can give, so it bounds only the detector's share.
+These runs print the other figures as well. At cmsel 0 the ``.noise`` estimate of ENV - ENVREF was 333 to 399 µV
+rms and the idle margin 38 to 57 mV. The false-wake probability that the bench printed then is replaced by the
+idle margin in σ (entry "False-wake probability underflowed" below).
 
 With mismatch the bench runs as it does without. Two samples at tt, cmsel 0.5 calibrated to codes 15 and 16 and
 gave 55.52 to 55.92 mVppd (trapezoid) and 77.73 to 78.27 mVppd (sine), a residual offset of -1.37 to +0.13 mV
@@ -1238,6 +1237,76 @@ signoff/wakerx.toml wake --corner ff_hot --samples 2 --at cmsel=0.5 --at vppd=0.
 of before: no wake, ENV 1.0653 V and ENVREF 1.1011 V.
 The CI run of commit f736c94, which also holds the transistor threshold runs to the calibration's sample, passed
 here in 26 min 17 s of wall time with the figures of the run of 07de2a8.
+
+False-wake probability underflowed
+----------------------------------
+
+*Failure.* The model bench printed a false-wake probability over one second of listening. The idle margin was
+about 100 times the ``.noise`` estimate of ENV - ENVREF, so the probability underflowed to 0 at every corner, with
+base-10 logarithms of -2786 to -12398 in the runs of commit 9c0137b. It left out mismatch, the comparator's own
+noise and the aggressors that do wake the part: a 200 mV idle common-mode step woke it in 3 of the 15 runs of
+``cmstep_nowake`` (``signoff run signoff/wakerx.toml`` of commit 5dbd446).
+
+*Cause.* A Gaussian tail 100 σ out says nothing about a real part. What sets the false-wake rate is how far the
+margin is from the noise that the estimate covers, and which disturbances close it.
+
+*Fix.* The bench now prints the idle margin in mV at ENV - ENVREF (``idle_margin_mv``), as the slow square line
+differential that lifts ENV - ENVREF by as much (``idle_margin_mvppd``, through the static curves), and over the
+decision noise (``idle_margin_sigma``). The decision noise adds the comparator's own noise to the detector's.
+``model/blocks.sp`` runs a third ``.noise`` analysis with its output at the comparator's preamplifier (pa - pb)
+and a summary of every device's share, written to ``comparator_noise.txt``. ``model/receiver.py`` sums the
+comparator's devices there, and takes the preamplifier's gain as the other devices' noise at pa - pb over the
+noise at ENV - ENVREF, which they all reach through. Both ``.noise`` runs see the StrongARM in reset, because the
+clock is parked low. The table went to a file because ngspice's notes on stderr broke into the printed lines.
+Without mismatch the gain is 7.48 at tt, 6.60 at ss_cold and 8.22 at ff_hot, and the comparator adds 208 µV
+rms to the detector's 287 µV at tt (``signoff sim signoff/wakerx.toml model --corner tt,ss_cold,ff_hot --samples
+0 --at cmsel=0,0.5,1 --at transistors=0 -j 2``, commit b6ab417). The gain is that of the idle point, where ENV -
+ENVREF sits about 60 mV below the trip and the pair is partly steered. Operating points of a copy of the ss_cold
+block deck with the line moved by 0, 4 and 8 mV, run outside the configuration and not kept, gave chords of 5.6
+and 6.7 about that point. The StrongARM's own noise is not in the estimate. Were it as large as 1 mV rms at its
+input, it would add 125 µV at ENV - ENVREF through the least gain at ff_hot (7.98) and lower the worst margin
+below from 88.4 to about 85 σ. The block runs took 15.5 to 19.0 s of CPU in those nine runs, against 17.9 s at
+ss_cold, cmsel 0 before the per-device run was added.
+
+The worst of ten mismatch samples has 88.4 σ (37.0 mV, sample 10) at ff_hot, cmsel 1, 138.7 σ at tt, cmsel 1,
+and 182.7 σ at ss_cold, cmsel 0 (``signoff sim signoff/wakerx.toml model --corner C --samples 10 --at cmsel=X
+--at transistors=0 -j 2`` at commit b6ab417). Without mismatch the figure moves by less than 0.6 % over cmsel 0,
+0.5 and 1 at each corner (95.2 to 95.3 σ at ff_hot). The project row ``idle_margin_sigma`` holds ff_hot, cmsel 1
+on the runs of ``model_threshold_trapezoid_mismatch`` to at least 9 σ, and ``make low-threshold-tt`` prints it
+at tt. The aggressors are the next entry.
+
+Idle common-mode steps of 12.5 to 44 mV wake the part (open)
+-------------------------------------------------------------
+
+*Failure.* ``make aggressors`` (``measure/aggressors.py``) searches, at each corner, the smallest 10 MHz square
+supply ripple and the smallest idle common-mode step that wake the receiver, by four spaced levels and four
+bisection steps over wake runs. Its first version ran the step from cmsel 0.25 alone, where every waking run of
+``cmstep_nowake`` had started, and found 56.2 mV at tt, 87.5 mV at ss_cold and 168.8 mV at ff_hot (commit
+77f967c, 36 runs). Spot runs at the largest quiet level of each corner from cmsel 0.15, 0.2, 0.3 and 0.35 then
+woke the part at tt from 0.3, at ss_cold from 0.3 and 0.35 and at ff_hot from 0.15 and 0.2 (``signoff sim
+signoff/wakerx.toml wake --corner C --samples 0 --at vppd=0 --at shape=0 --at shift=0 --at ripple=0 --at
+cmstep=S --at cmsel=0.15,0.2,0.3,0.35 -j 2``), so cmsel 0.25 was not where the part wakes most easily.
+
+*Fix of the search.* At each level the step now starts from eight common modes, cmsel 0.1 to 0.45, two runs at a
+time, and the level wakes as soon as one of them does. The common modes that woke at the least level so far run
+first. ``make aggressors`` at commit ff9d1d6 gave:
+
+=========  ======================  =============  ===========  ================================
+Corner     Ripple                  Waking step    Quiet step   Idle common mode that wakes
+=========  ======================  =============  ===========  ================================
+tt         no wake up to 800 mVpp  31.3 mV        25.0 mV      0.58 V (cmsel 0.3)
+ss_cold    no wake up to 800 mVpp  12.5 mV        6.3 mV       0.60 V (cmsel 0.35)
+ff_hot     no wake up to 800 mVpp  43.8 mV        37.5 mV      0.46 V (cmsel 0.2)
+=========  ======================  =============  ===========  ================================
+
+The run made 98 wake runs in 3931 s of CPU and 33 minutes on two cores. The ripple at 800 mVpp also stayed
+quiet when it started 2.5, 5 and 7.5 ns after a clock edge, at every corner (the ripple command of the datasheet's
+section "Aggressors that wake the part", commit 80dc162). At ss_cold a 12.5 mV step from 0.60 V lifts ENV to a peak of 1.019 V,
+against an idle ENVREF of 0.822 V, and wakes the part 110 ns after the step, while a 6.25 mV step lifts ENV by
+22 mV only. Such a threshold fits the collapse of O1's common mode inside the hand-over band (entry "O1 common
+mode lost on a line common-mode step inside the hand-over band"), although these runs save O2 and ENV but not
+O1, so it was not checked. Its fix belongs to the hand-over stack, and ``cmstep_nowake`` stays open. The step figures hold for the
+hand-over stack of that commit only, and ``make aggressors`` must be run again after it changes.
 
 Comparator trip and detector offsets while listening
 ====================================================

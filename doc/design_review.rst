@@ -285,9 +285,14 @@ fixed yet; its line names the run that will cover it, and ``signoff/pending`` li
        notes).
    * - R33
      - The false-wake probability underflowed and left out mismatch and the aggressors that do wake the part.
-     - Serious, *open*
-     - Report the worst sample's idle margin and the smallest ripple and common-mode step that wake it.
-     - *planned*: the model bench's idle figures and a make target for the smallest waking aggressors.
+     - Serious
+     - The model bench reports the idle margin in mV, as a slow square line differential in mVppd and in σ of
+       the detector's and the comparator's ``.noise`` estimates. ``make aggressors`` finds the smallest 10 MHz
+       supply ripple and idle common-mode step that wake the part at each corner.
+     - Project row ``idle_margin_sigma`` (ff_hot, ten samples, at least 9 σ), run with ``signoff sim`` at
+       ff_hot and at tt and ss_cold (ten samples each, commit b6ab417); ``make aggressors`` at commit ff9d1d6
+       (design notes, "False-wake probability underflowed" and the entry after it);
+       ``tests/test_model.py`` and ``tests/test_aggressors.py``.
    * - R34
      - ``wake_time_step`` was open although a halved step changed no figure.
      - Minor

@@ -125,6 +125,11 @@ Run the project's tests:
 
     make test
 
+Find the smallest 10 MHz supply ripple and idle common-mode step that wake the receiver at every corner (about
+66 core-minutes, results in `build/aggressors/summary.txt`):
+
+    make aggressors
+
 Run the controller's testbenches, its OpenROAD flow, and the datasheet plots (several minutes of simulation):
 
     make logic

@@ -80,8 +80,9 @@ One row is not met, and it is listed in `signoff/pending`:
 
 - A 200 mV step of the idle line's common mode with 20 ns edges, starting at cmsel 0.25 (inside the band where
   the input stage hands over between its N and P halves), wakes the receiver at every corner, 70 to 90 ns after
-  the step. Keep the line's common mode still while the receiver listens, or leave the hand-over band (about
-  0.35 to 0.75 V) out of the line's idle levels.
+  the step. Inside that band far smaller steps wake it too, down to 12.5 mV at ss_cold (see "Aggressors that
+  wake the part"). Keep the line's common mode still while the receiver listens, or leave the hand-over band
+  (about 0.35 to 0.75 V) out of the line's idle levels.
 
 ## Wake threshold
 
@@ -148,22 +149,74 @@ devices are silent in a transient.
 | ITH·R_T (replica) | 171 mV | 189 mV | 154 mV | block runs |
 | Envelope filter time constant | 63 ns | 75 ns | 53 ns | block runs |
 | Input-referred noise, 1 kHz to 10 GHz | 153 µV rms | 140 µV rms | 186 µV rms | `.noise` estimate |
-| Idle margin of ENV below the comparator's trip, less noise and 50 mVpp ripple | 51.7 mV | 62.4 mV | 38.4 mV | model |
 | Residual offset at the calibrated code | 0.81 mV | 0.80 mV | 0.90 mV | block runs, no mismatch |
 | Trim step referred to the input | 1.62 mV | 1.59 mV | 1.79 mV | block runs |
 | PSRR at 10 MHz, nominal | 54.3 dB | 55.1 dB | 56.2 dB | block runs |
 
-## False wake
+## Idle margin
 
-The model estimates the probability of a false wake over one second of listening (10^8 comparator decisions)
-from the idle distance between ENV and ENVREF, the detector's noise from `.noise`, the residual offset and the
-sampled 50 mVpp supply ripple. Four consecutive decisions are needed, and the model counts them as one decision
-(fully correlated), which overstates the probability. The idle margin is about 100 times the noise at ENV, so the
-estimate underflows to 0 at every corner: its base-10 logarithm is -7039 at tt, -12398 at ss_cold and -2786 at
-ff_hot (cmsel 0.5), which is also the worst of the three common modes. The estimate leaves out the clocked comparator's own
-noise, which `.noise` cannot give, and mismatch, so it covers only the detector's share. Supply ripple and idle
-common-mode steps are the practical false-wake risks, and the ripple rows and the common-mode step row above
-show how far they have been tested.
+While the line is quiet, ENV - ENVREF sits below the comparator's trip by the idle margin. The model bench prints
+it for each sample in three forms. In millivolts it is the trip less ENV - ENVREF at rest, less the small rise
+that the detector's square law makes of the noise at O2. As a line amplitude it is the slow square line
+differential that lifts ENV - ENVREF by the margin through the path's static gain and the squarers' law. A
+25 MHz burst needs more than that, because the path loses gain at 25 MHz and the comparator samples the
+envelope's ripple (compare the thresholds above). In units of σ it is the margin over the decision noise, the rms
+sum of two `.noise` estimates referred to ENV - ENVREF: the detector's noise from 1 kHz to 10 GHz, and the
+comparator's own noise.
+
+The comparator's noise comes from a `.noise` run of the whole receiver that reports each device's share at the
+output of the comparator's preamplifier (the resistively loaded pair ahead of the StrongARM). The comparator's
+own devices are summed there and referred to ENV - ENVREF through the preamplifier's gain, which is the other
+devices' noise at that output over their noise at ENV - ENVREF. The clock is parked low in that run, so the
+StrongARM sits in reset and its own noise during a decision is not included. That noise reaches the input
+divided by the preamplifier's gain.
+
+Each row below is the worst of ten mismatch samples, which need not all be the same sample (`signoff sim
+signoff/wakerx.toml model --corner CORNER --samples 10 --at cmsel=CMSEL --at transistors=0 -j 2` at commit
+b6ab417, preamplifier and trim DAC extracted). Without mismatch the margin in σ changes by less than 0.6 % over
+cmsel 0, 0.5 and 1 at each corner (the same command with `--samples 0 --at cmsel=0,0.5,1`).
+
+| Quantity | tt, cmsel 1 | ss_cold, cmsel 0 | ff_hot, cmsel 1 |
+|---|---|---|---|
+| ENV - ENVREF noise, 1 kHz to 10 GHz | 302 µV rms | 272 µV rms | 351 µV rms |
+| Comparator noise referred to ENV - ENVREF | 214 µV rms | 209 µV rms | 238 µV rms |
+| Comparator preamplifier gain, least | 7.12 | 6.28 | 7.98 |
+| Idle margin | 50.1 mV | 61.0 mV | 37.0 mV |
+| Idle margin as a slow square line differential | 38.6 mVppd | 44.6 mVppd | 40.8 mVppd |
+| Idle margin over the decision noise | 139 σ | 183 σ | 88 σ |
+
+The project row `idle_margin_sigma` requires at least 9 σ on every sample at ff_hot, cmsel 1, where the margin
+is least. The bar is the project's own, not the specification's. At 10^8 decisions a second, with every decision
+counted as a chance of a false wake (a wake needs four in a row, so this overstates the rate), 9 σ of Gaussian
+noise gives about one false wake in 2800 years of listening. The estimates leave out noise below 1 kHz, the
+StrongARM during its decision and every disturbance that is not noise, so the false wakes that matter come from
+the aggressors in the next section, not from the receiver's own noise.
+
+## Aggressors that wake the part
+
+`make aggressors` finds, at each corner, the smallest 10 MHz square ripple on VDD and the smallest step of the
+idle line's common mode that wake the receiver. The ripple has 1 ns edges and is aligned to the clock, with the
+idle line at cmsel 0, where the supply rejection is lowest. The step has 20 ns edges, goes towards mid-rail and
+returns 1 µs later. The target runs the wake bench at four evenly spaced levels and then four bisection steps
+below the first level that wakes, so each figure lies within 1/64 of its range (12.5 mV of ripple, 6.25 mV of
+step). At each level the step starts from eight idle common modes, cmsel 0.1 to 0.45, and the level wakes when
+any of them does, so its figure is that of the common mode that wakes most easily. A run whose CAL_FAIL rises
+also counts as waking; none did.
+
+| Corner | Supply ripple | Smallest waking step | Largest quiet step | Idle common mode that wakes |
+|---|---|---|---|---|
+| tt | no wake up to 800 mVpp | 31.3 mV | 25.0 mV | 0.58 V (cmsel 0.3) |
+| ss_cold | no wake up to 800 mVpp | 12.5 mV | 6.3 mV | 0.60 V (cmsel 0.35) |
+| ff_hot | no wake up to 800 mVpp | 43.8 mV | 37.5 mV | 0.46 V (cmsel 0.2) |
+
+These come from `make aggressors` at commit ff9d1d6, whose circuits are those of the CI run of commit 61dc2c2
+(98 wake runs, 66 core-minutes, 33 minutes on two cores). An 800 mVpp ripple takes VDD well outside its
+operating range, and it did not wake the part either when it started 2.5, 5 or 7.5 ns after a clock edge
+(`signoff sim signoff/wakerx.toml wake --corner tt,ss_cold,ff_hot --samples 0 --at vppd=0 --at shape=0 --at
+cmstep=0 --at cmsel=0 --at ripple=0.8 --at shift=2.5n,5n,7.5n` at commit 80dc162). The step figures are set
+by the preamplifier's hand-over between its N and P halves and change with it, so run `make aggressors` again
+after any change to the preamplifier. While the receiver listens, keep the line's idle common mode outside the hand-over band (about
+0.35 to 0.75 V), because inside it a step of a few tens of millivolts wakes the part.
 
 ## Setting ITH and IBIAS
 
