@@ -1276,12 +1276,12 @@ on the runs of ``model_threshold_trapezoid_mismatch`` to at least 9 σ, and ``ma
 at tt. The aggressors are the next entry.
 
 Idle common-mode steps of 12.5 to 44 mV wake the part (open)
--------------------------------------------------------------
+------------------------------------------------------------
 
 *Failure.* ``make aggressors`` (``measure/aggressors.py``) searches, at each corner, the smallest 10 MHz square
 supply ripple and the smallest idle common-mode step that wake the receiver, by four spaced levels and four
 bisection steps over wake runs. Its first version ran the step from cmsel 0.25 alone, where every waking run of
-``cmstep_nowake`` had started, and found 56.2 mV at tt, 87.5 mV at ss_cold and 168.8 mV at ff_hot (commit
+``cmstep_nowake`` had started, and found 56.25 mV at tt, 87.5 mV at ss_cold and 168.75 mV at ff_hot (commit
 77f967c, 36 runs). Spot runs at the largest quiet level of each corner from cmsel 0.15, 0.2, 0.3 and 0.35 then
 woke the part at tt from 0.3, at ss_cold from 0.3 and 0.35 and at ff_hot from 0.15 and 0.2 (``signoff sim
 signoff/wakerx.toml wake --corner C --samples 0 --at vppd=0 --at shape=0 --at shift=0 --at ripple=0 --at
@@ -1294,9 +1294,9 @@ first. ``make aggressors`` at commit ff9d1d6 gave:
 =========  ======================  =============  ===========  ================================
 Corner     Ripple                  Waking step    Quiet step   Idle common mode that wakes
 =========  ======================  =============  ===========  ================================
-tt         no wake up to 800 mVpp  31.3 mV        25.0 mV      0.58 V (cmsel 0.3)
-ss_cold    no wake up to 800 mVpp  12.5 mV        6.3 mV       0.60 V (cmsel 0.35)
-ff_hot     no wake up to 800 mVpp  43.8 mV        37.5 mV      0.46 V (cmsel 0.2)
+tt         no wake up to 800 mVpp  31.25 mV       25.0 mV       0.58 V (cmsel 0.3)
+ss_cold    no wake up to 800 mVpp  12.5 mV        6.25 mV      0.60 V (cmsel 0.35)
+ff_hot     no wake up to 800 mVpp  43.75 mV       37.5 mV       0.46 V (cmsel 0.2)
 =========  ======================  =============  ===========  ================================
 
 The run made 98 wake runs in 3931 s of CPU and 33 minutes on two cores. The ripple at 800 mVpp also stayed

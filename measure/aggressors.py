@@ -202,13 +202,14 @@ def find(aggressor, corner, out, jobs=1, slots=None):
 def summary(aggressor, corner, found, outcomes):
     """One line of the result: the edge and the common modes that set it, or the top level where none upset."""
     if found.wakes is None:
-        text = f"no upset up to {found.quiet*1e3:.1f} mV"
+        text = f"no upset up to {found.quiet*1e3:.2f} mV"
     else:
         setting = [f"cmsel {cmsel:g} ({outcome.describe()})" for (level, cmsel), outcome in sorted(outcomes.items())
                    if level == found.wakes and outcome.upset]
-        text = f"upset at {found.wakes*1e3:.1f} mV at {', '.join(setting)}; quiet at {found.quiet*1e3:.1f} mV"
+        text = f"upset at {found.wakes*1e3:.2f} mV at {', '.join(setting)}; quiet at {found.quiet*1e3:.2f} mV"
         if not found.monotone:
-            above = [f"{level*1e3:.1f}" for level in sorted(found.runs) if level > found.wakes and not found.runs[level]]
+            above = [f"{level*1e3:.2f}" for level in sorted(found.runs)
+                     if level > found.wakes and not found.runs[level]]
             text += f"; not monotone, quiet again at {', '.join(above)} mV"
     return f"{corner:8} {aggressor.name:7} {text}"
 

@@ -62,7 +62,7 @@ def test_not_monotone():
     assert found.quiet < 0.3 <= found.wakes < 0.32
     line = aggressors.summary(aggressors.AGGRESSORS[0], "tt", found,
                               {(level, 0.0): aggressors.Outcome(int(woke), 0, 0) for level, woke in found.runs.items()})
-    assert "not monotone, quiet again at 600.0 mV" in line
+    assert "not monotone, quiet again at 600.00 mV" in line
 
 
 def test_upper_edge_is_not_taken():
@@ -111,7 +111,7 @@ def test_search_takes_the_least_edge_over_common_modes(monkeypatch):
     found, outcomes = aggressors.find(aggressors.AGGRESSORS[1], "tt", Path("out"), jobs=2)
     assert found.quiet < 0.047 <= found.wakes and found.wakes - found.quiet == pytest.approx(0.1 / 16)
     line = aggressors.summary(aggressors.AGGRESSORS[1], "tt", found, outcomes)
-    assert f"upset at {found.wakes*1e3:.1f} mV at cmsel 0.3 (wakes" in line
+    assert f"upset at {found.wakes*1e3:.2f} mV at cmsel 0.3 (wakes" in line
     assert len(calls) < len(edges) * 8
 
 

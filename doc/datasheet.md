@@ -205,9 +205,9 @@ also counts as waking; none did.
 
 | Corner | Supply ripple | Smallest waking step | Largest quiet step | Idle common mode that wakes |
 |---|---|---|---|---|
-| tt | no wake up to 800 mVpp | 31.3 mV | 25.0 mV | 0.58 V (cmsel 0.3) |
-| ss_cold | no wake up to 800 mVpp | 12.5 mV | 6.3 mV | 0.60 V (cmsel 0.35) |
-| ff_hot | no wake up to 800 mVpp | 43.8 mV | 37.5 mV | 0.46 V (cmsel 0.2) |
+| tt | no wake up to 800 mVpp | 31.25 mV | 25.0 mV | 0.58 V (cmsel 0.3) |
+| ss_cold | no wake up to 800 mVpp | 12.5 mV | 6.25 mV | 0.60 V (cmsel 0.35) |
+| ff_hot | no wake up to 800 mVpp | 43.75 mV | 37.5 mV | 0.46 V (cmsel 0.2) |
 
 These come from `make aggressors` at commit ff9d1d6, whose circuits are those of the CI run of commit 61dc2c2
 (98 wake runs, 66 core-minutes, 33 minutes on two cores). An 800 mVpp ripple takes VDD well outside its
