@@ -394,7 +394,7 @@ def noise_totals(path):
             totals[hit.group(1)] = float(hit.group(2))
     devices = {name[:index]: totals[name[:index]] for name in totals
                for index, letter in enumerate(name) if letter in "._" and name[:index] in totals}
-    if overall is None or not devices:
+    if overall is None or not overall > 0 or not devices:
         raise MeasureError(f"{path}: no total or no devices")
     summed = math.sqrt(sum(value**2 for value in devices.values()))
     if abs(summed / overall - 1) > NOISE_SUM_TOLERANCE:

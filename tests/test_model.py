@@ -285,7 +285,8 @@ def test_noise_totals_keep_devices(tmp_path):
     assert not any(name.endswith((".id", "_thermal", ".1overf")) for name in devices)
 
 
-@pytest.mark.parametrize("edit", ["no file", "twice", "garbled", "negative", "no total", "wrong sum", "no devices"])
+@pytest.mark.parametrize("edit", ["no file", "twice", "garbled", "negative", "no total", "zero total", "wrong sum",
+                                  "no devices"])
 def test_noise_totals_fail(tmp_path, edit):
     print(f"model: a per-device noise run with {edit} must fail")
     text = NOISE_RUN
@@ -301,6 +302,8 @@ def test_noise_totals_fail(tmp_path, edit):
         text = text.replace("rsup = 0.0e+00", "rsup = -1.0e-03")
     elif edit == "no total":
         text = text.replace("onoise_total = 2.3345235e-03\n", "")
+    elif edit == "zero total":
+        text = text.replace("onoise_total = 2.3345235e-03", "onoise_total = 0.0")
     elif edit == "wrong sum":
         text = text.replace("onoise_total = 2.3345235e-03", "onoise_total = 4.67e-03")
     elif edit == "no devices":
