@@ -1273,7 +1273,7 @@ and 182.7 σ at ss_cold, cmsel 0 (``signoff sim signoff/wakerx.toml model --corn
 --at transistors=0 -j 2`` at commit b6ab417). Without mismatch the figure moves by less than 0.6 % over cmsel 0,
 0.5 and 1 at each corner (95.2 to 95.3 σ at ff_hot). The project row ``idle_margin_sigma`` holds ff_hot, cmsel 1
 on the runs of ``model_threshold_trapezoid_mismatch`` to at least 9 σ, and ``make low-threshold-tt`` prints it
-at tt. The aggressors are the next entry.
+at tt (138.7 σ at commit 6eaf1ad, the same draws as above). The aggressors are the next entry.
 
 Idle common-mode steps of 12.5 to 44 mV wake the part (open)
 ------------------------------------------------------------
