@@ -5,7 +5,7 @@ CORNER ?= tt
 
 JOBS ?= 2
 
-.PHONY: all rtl layout test wake-tt logic flow signoff plots step-check low-threshold-tt cal-30 clean
+.PHONY: all rtl layout test wake-tt logic flow signoff plots step-check low-threshold-tt cal-30 aggressors clean
 
 all: rtl layout
 
@@ -76,9 +76,9 @@ step-check: all
 	$(PYTHON) -m measure.step_compare $(STEP_RUN)/*/
 
 # The trapezoid threshold's mismatch rows at tt as well as ff_hot: at the highest common mode the two corners lie
-# within 5 % of each other, and CI runs ff_hot only, within its CPU time. signoff sim judges every row of the
-# bench at these settings, so only the rows named here are printed, and the target fails where one of them was
-# not measured. About ten core-minutes.
+# within 5 % of each other, and CI runs ff_hot only, within its CPU time. The model's runs also give the idle
+# margin at tt. signoff sim judges every row of the bench at these settings, so only the rows named here are
+# printed, and the target fails where one of them was not measured. About ten core-minutes.
 LOW_RUN = build/low-threshold-tt
 low-threshold-tt: all
 	mkdir -p $(LOW_RUN)
@@ -88,6 +88,7 @@ low-threshold-tt: all
 		-j $(JOBS) --out $(LOW_RUN)/wake > $(LOW_RUN)/wake.log 2>&1
 	grep -E '^row model_threshold_trapezoid_mismatch, (met|missed) ' $(LOW_RUN)/model.log
 	grep -E '^row model_threshold_trapezoid_3sigma, (met|missed) ' $(LOW_RUN)/model.log
+	grep -E '^row idle_margin_sigma, (met|missed) ' $(LOW_RUN)/model.log
 	grep -E '^row nowake_40mvppd_mismatch_high_cm, (met|missed) ' $(LOW_RUN)/wake.log
 
 # Thirty samples of the calibration at ss_cold and mid-rail, where its code error is largest, outside CI. signoff
@@ -102,6 +103,14 @@ cal-30: all
 	grep -E '^row offset_trimmed_3sigma, (met|missed) ' $(CAL_RUN)/offset.log
 	grep -E '^row offset_untrimmed, measured ' $(CAL_RUN)/offset.log
 	grep -E '^row calibration_code_error, (met|missed) ' $(CAL_RUN)/offset.log
+
+# Smallest 10 MHz supply ripple and idle common-mode step that wake the part, at every corner of the limits
+# file: four spaced levels, then four bisection steps below the first that wakes; at each level the step runs
+# at eight idle common modes, two at a time, until one wakes. The run of commit ff9d1d6 made 98 wake runs in 66
+# core-minutes (33 minutes with JOBS=2); the summary is in build/aggressors/summary.txt.
+AGGRESSOR_RUN = build/aggressors
+aggressors: all
+	$(PYTHON) -m measure.aggressors -j $(JOBS) --out $(AGGRESSOR_RUN)
 
 # Datasheet plots: simulations in build/plots, the offset plot from the last signoff run
 plots: rtl
