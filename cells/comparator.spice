@@ -22,9 +22,9 @@ XMcnp C2N csb inn VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=1
 
 * preamplifier
 * A resistively loaded pair ahead of the StrongARM holds the latch's kick off ENV and ENVREF (and C2P/C2N)
-* and divides the latch's offset by its gain, about 6.6 at ss_cold at the idle point, where the pair is partly steered. Calibration does not trim the listen
-* path, so this pair's area sets the listening offset. Its gain is the load's drop over n*kT/q, which the
-* PTAT tail keeps flat over temperature.
+* and divides the latch's offset by its gain, about 6.6 at ss_cold at the idle point, where the pair is partly
+* steered. Calibration does not trim the listen path, so this pair's area sets the listening offset. Its gain
+* is the load's drop over n*kT/q, which the PTAT tail keeps flat over temperature.
 XMa1 pa inp ptail VSS sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 96 um2 for 0.5 mV offset sigma, weak inversion, tail at 0.12 V with ENV at 0.76 V at ss_cold
 XMa2 pb inn ptail VSS sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches XMa1
 XMat ptail NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=30 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 uA PTAT tail, 1 uA a unit as in the envelope detector
