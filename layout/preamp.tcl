@@ -4,6 +4,7 @@
 # and unit count of the MIM capacitor, and width, segment length, segment count and kit generator
 # of every resistor
 # For the interdigitated mirrors (Mf, Mg, Mh, Mbt, Mbb, Mb) the count is the units of each side.
+# A snake's extracted length is not the sum of its segments, so the segments of Rr and Rw were set from extraction.
 array set size {
     dac.Min  {0.42 0.15 1}   dac.Mip  {0.84 0.15 1}
     dac.Mb1  {2 2 1}         dac.Mb2  {1 8 1}
@@ -13,9 +14,11 @@ array set size {
     Mi1n     {0.42 0.15 1}   Mi1p     {0.84 0.15 1}
     Mi2n     {2 0.15 1}      Mi2p     {4 0.15 1}
     Mtsgn    {10 0.15 20}    Mtsgp    {10 0.15 40}
-    Mtcgn    {1 0.15 1}      Mtcgp    {2 0.15 1}
+    Mtcgn    {10 0.15 1}     Mtcgp    {10 0.15 2}
     Mn       {9.375 1 4}     Mp       {10 0.5 10}
     Mtn      {10 1 10}       Mrn      {7.5 1 2}     Mrtn     {10 1 1}
+    Mln      {10 0.5 10}     Mlr      {10 0.5 1}    Mld      {10 0.5 1}
+    Mlc      {4 2 5}         Mlp      {4 2 1}       Mkc      {2 4 2}
     Mrp      {10 0.25 2}     Mtp      {10 4 10}     Mrtp     {10 4 1}
     Ms1      {4 2 4}         Ms2      {4 2 1}
     Mk1      {10 1 4}        Mk2      {2 4 2}       Mk3      {2.58 4 2}
@@ -26,13 +29,15 @@ array set size {
     Mvpb     {2 2 1}         Mvp      {0.42 4 1}
     Mvnb     {4 2 1}         Mvn      {0.42 10 1}
     Mc12     {4 0.5 4}       Mct      {2 2 20}      Mc3      {2 0.5 1}
+    Mq12     {4 0.5 4}       Mqt      {2 2 20}      Mqc      {2 0.5 1}
 
-    Ctp      {30 30 2}
+    Ctp      {30 30 2}       Cv       {22 22 1}
 
     Rd       {1 14.66 2 0p69}
     Rb       {2 1 1 1p41}
     R1       {2 22.16 2 1p41}
-    Rr       {0.5 15.434 10 0p35}
+    Rr       {0.5 12.93 10 0p35}
+    Rw       {0.5 14.59 2 0p35}
 }
 
 # Wiring: channel track pitch, spine pitch, and the differential pairs whose halves
@@ -70,7 +75,7 @@ proc pitch {l nf} {
 # Place one transistor piece with its gate bar at x, and record its terminals
 # Every stripe and the gate bar get a metal2 drop to the channel below the row.
 proc piece {kind w l nf gate stripes x y} {
-    global drops
+    global drops fingers
     set p [pitch $l $nf]
     set x0 [expr {$x + 0.5}]
     set cell [string map {. p} ${kind}fet_w${w}_l${l}_f$nf]
@@ -114,7 +119,44 @@ proc piece {kind w l nf gate stripes x y} {
         rect via1 [expr {$xs - 0.13}] [expr {$y - $w / 2.0 + 0.03}] [expr {$xs + 0.13}] [expr {$y + $w / 2.0 - 0.03}]
         lappend drops [list [lindex $nets $i] $xs [expr {$y + $w / 2.0}]]
     }
+
+    # record each finger's device and centre for the centroid check
+    for {set i 0} {$i < $nf} {incr i} {
+        set device [concat $gate [lsort [lrange $nets $i [expr {$i + 1}]]]]
+        lappend fingers [list $device [expr {$x0 + ($i + 0.5) * $p}] $y]
+    }
     return [list [expr {$x0 + $nf * $p}] [expr {$yt + 0.115}] [expr {$yb - 0.16}]]
+}
+
+# Check that the devices of each matched group share one centroid, and print it
+# A device is named by its gate and its two diffusion nets in sorted order.
+proc centroids {groups} {
+    global fingers
+    foreach group $groups {
+        set found {}
+        foreach device $group {
+            set xs 0.0
+            set ys 0.0
+            set n 0
+            foreach f $fingers {
+                lassign $f name x y
+                if {$name ne $device} continue
+                set xs [expr {$xs + $x}]
+                set ys [expr {$ys + $y}]
+                incr n
+            }
+            if {$n == 0} { error "centroid: no fingers of device {$device}" }
+            lappend found [list $device $n [expr {$xs / $n}] [expr {$ys / $n}]]
+        }
+        lassign [lindex $found 0] first n0 x0 y0
+        foreach c $found {
+            lassign $c device n x y
+            puts [format "layout: centroid of {%s} (%d units) at %.3f, %.3f um" $device $n $x $y]
+            if {abs($x - $x0) > 0.01 || abs($y - $y0) > 0.01} {
+                error "centroid of {$device} is [format %.3f [expr {$x - $x0}]], [format %.3f [expr {$y - $y0}]] um from that of {$first}"
+            }
+        }
+    }
 }
 
 # Draw one poly resistor in a cell of its own, and find its two contact heads
@@ -339,51 +381,68 @@ proc channel {body yr} {
     return [expr {$yt + $track_pitch - 1.0}]
 }
 
-# Draw one MIM capacitor from the kit's generator at the right of its own row, with its channel below
-# The top plate is taken out on a metal4 tab, so that its via3 lands 1.75 um clear of the bottom plate (capm.11).
-proc mimrow {w l top bot ytop} {
+# Draw a row of MIM capacitors from the kit's generator, from the right end leftwards, with their channel below
+# Each caps entry is {w l top bottom}. The capacitors' bottom edges line up, and each top plate is taken out on a
+# metal4 tab, so that its via3 lands 1.75 um clear of the bottom plate (capm.11).
+proc mimrow {caps ytop} {
     global align drops
-    set cell [string map {. p} mim_w${w}_l$l]
-    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
-        set here [cellname list self]
-        cellname create $cell
-        load $cell
-        box 0 0 0 0
-        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l nx 1 ny 1]]
-        save $cell
-        load $here
+
+    # bottom plate extents about each cell's origin, and the row's width and height
+    set gap 2.0
+    set width 0.9
+    set height 0
+    foreach c $caps {
+        lassign $c w l
+        set width [expr {$width + $w + 1.88 + $gap}]
+        set height [expr {max($height, $l + 0.4)}]
     }
-
-    # bottom plate and top plate extents, about the cell's origin
-    set bx [expr {$w / 2.0 + 0.94}]
-    set by [expr {$l / 2.0 + 0.2}]
-    set tx1 [expr {-$w / 2.0 - 0.53}]
-    set ty [expr {$l / 2.0 - 0.2}]
-    if {$align eq "measure"} { return [list $ytop [expr {0.9 + 2 * $bx}]] }
+    set width [expr {$width - $gap}]
+    if {$align eq "measure"} { return [list $ytop $width] }
     set drops {}
+    set ybottom [expr {$ytop - 1.0 - $height}]
 
-    # place it under the row above
-    set xc [q [expr {$align - 0.3 - $bx}]]
-    set yc [q [expr {$ytop - 1.0 - $by}]]
-    box ${xc}um ${yc}um ${xc}um ${yc}um
-    getcell $cell child 0 0
+    set xright [expr {$align - 0.3}]
+    foreach c $caps {
+        lassign $c w l top bot
+        set cell [string map {. p} mim_w${w}_l$l]
+        if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+            set here [cellname list self]
+            cellname create $cell
+            load $cell
+            box 0 0 0 0
+            sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l nx 1 ny 1]]
+            save $cell
+            load $here
+        }
+        set bx [expr {$w / 2.0 + 0.94}]
+        set by [expr {$l / 2.0 + 0.2}]
+        set tx1 [expr {-$w / 2.0 - 0.53}]
+        set ty [expr {$l / 2.0 - 0.2}]
 
-    # bottom plate: a metal3 tab below it, down to metal2
-    set x [expr {$xc + $bx - 2.0}]
-    set y [expr {$yc - $by - 0.6}]
-    rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$yc - $by + 0.1}]
-    via2 $x $y
-    lappend drops [list $bot $x [expr {$y - 0.185}]]
+        # place it left of the one before, under the row above
+        set xc [q [expr {$xright - $bx}]]
+        set yc [q [expr {$ybottom + $by}]]
+        box ${xc}um ${yc}um ${xc}um ${yc}um
+        getcell $cell child 0 0
+        set xright [expr {$xc - $bx - $gap}]
 
-    # top plate: a metal4 tab past the bottom plate, then via3 and via2
-    set x [expr {$xc + $tx1 + 2.0}]
-    set y [expr {$yc - $by - 2.0}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$yc - $ty + 0.1}]
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 1.1}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    via2 $x [expr {$y - 0.8}]
-    lappend drops [list $top $x [expr {$y - 0.985}]]
-    return [list [channel $bot [expr {$y - 1.2}]] $align]
+        # bottom plate: a metal3 tab below it, down to metal2
+        set x [expr {$xc + $bx - 2.0}]
+        set y [expr {$yc - $by - 0.6}]
+        rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$yc - $by + 0.1}]
+        via2 $x $y
+        lappend drops [list $bot $x [expr {$y - 0.185}]]
+
+        # top plate: a metal4 tab past the bottom plate, then via3 and via2
+        set x [expr {$xc + $tx1 + 2.0}]
+        set y [expr {$yc - $by - 2.0}]
+        rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$yc - $ty + 0.1}]
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 1.1}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        via2 $x [expr {$y - 0.8}]
+        lappend drops [list $top $x [expr {$y - 0.985}]]
+    }
+    return [list [channel [lindex $caps 0 3] [expr {$ybottom - 2.0 - 1.2}]] $align]
 }
 
 # Join the rows' tracks of each net on a metal2 spine to the right, and label the ports
@@ -593,10 +652,14 @@ proc preamprows {ytop} {
     set d {Mrp srp {srp srp} 2}
     lassign [row p srp [list $d $a $b $b $a $d] $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
-    # NMOS tails with the replica between the main tail's halves, upper hand-over diode, cascode bias and CMFB pair
+    # NMOS tails and their current limit, each ratio pair common centroid (A A B A A, the replica between the
+    # main device's halves), then the limit diode, upper hand-over diode, cascode bias and CMFB pair
     set half [expr {[lindex $size(Mtn) 2] / 2}]
-    set e [list [list Mtn tn {sn VSS} $half] {Mrtn tn {srn VSS}} [list Mtn tn {VSS sn} $half]]
+    set e [list [list Mtn tn {sn ln} $half] {Mrtn tn {srn lr}} [list Mtn tn {ln sn} $half]]
+    set half [expr {[lindex $size(Mln) 2] / 2}]
+    lappend e [list Mln vl {ln VSS} $half] {Mlr vl {lr VSS}} [list Mln vl {VSS ln} $half]
     lappend e {*}{
+        {Mld vl {vl VSS}}
         {Mrn gp {tnd srn}} {Mrn gn {tnd srn}}
         {Mk1 tnd {tnd kk}}
         {Mvpb NBC {vcp VSS}} {Mvn vcn {vcn VSS}}
@@ -604,12 +667,31 @@ proc preamprows {ytop} {
     }
     lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
-    # hand-over balance sinks interdigitated, each row with one device of the kk mirror
-    set n [lindex $size(Mbt) 2]
-    set e [list [list Mbt kk [inter up un $n VSS] [expr {2 * $n}]] {Mk2 kk {VSS kk}}]
+    # common-mode catchers under the CMFB pair, each pair between its tails
+    # The sense devices come first in the row, so the cmt track sits between VSS and VDD rather than next to kk.
+    set e {
+        {Mqt NBC {qlt VSS}} {Mq12 cmt {VDD qlt}} {Mq12 vlo {kk qlt}}
+        {Mq12 cmt {qc qht}} {Mq12 vhi {VDD qht}} {Mqt NBC {qht VSS}}
+    }
     lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
-    set n [lindex $size(Mbb) 2]
-    set e [list [list Mbb kk [inter fp fn $n VSS] [expr {2 * $n}]] {Mk3 kk {VSS tpd}}]
+
+    # current limit sources and the upper catcher's mirror, between the catchers and the kk sinks
+    set e {
+        {Mlc PBC {vl VDD}} {Mlp PBP {vl VDD}}
+        {Mqc qc {qc VDD}} {Mqc qc {kk VDD}}
+    }
+    lassign [row p VDD $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
+
+    # hand-over balance sinks common centroid: two mirrored pieces a row, A BB AA BB AA B | B AA BB AA BB A
+    # by finger, each row with the kk mirror devices
+    set n [expr {[lindex $size(Mbt) 2] / 2}]
+    set s [inter up un $n VSS]
+    set e [list [list Mbt kk $s [expr {2 * $n}]] [list Mbt kk [lreverse $s] [expr {2 * $n}]]]
+    lappend e {Mk2 kk {VSS kk}} {Mkc kk {VSS vl}}
+    lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    set n [expr {[lindex $size(Mbb) 2] / 2}]
+    set s [inter fp fn $n VSS]
+    set e [list [list Mbb kk $s [expr {2 * $n}]] [list Mbb kk [lreverse $s] [expr {2 * $n}]] {Mk3 kk {VSS tpd}}]
     lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
     # bottom folding sources, interdigitated over two rows
@@ -629,7 +711,7 @@ proc preamprows {ytop} {
     # NMOS cascodes next to the PMOS ones and the load resistors, to keep O1 short
     lassign [row n VSS {{Mcn vcn {O1P fp}} {Mcn vcn {O1N fn}}} $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
-    # PMOS tails with the replica between the main tail's halves, shared-current sources, cascodes and bias diodes
+    # PMOS tails common centroid (A A B A A), shared-current sources, cascodes and bias diodes
     set half [expr {[lindex $size(Mtp) 2] / 2}]
     set e [list [list Mtp tp {sp VDD} $half] {Mrtp tp {srp VDD}} [list Mtp tp {VDD sp} $half]]
     lappend e {*}{
@@ -639,17 +721,19 @@ proc preamprows {ytop} {
     }
     lassign [row p VDD $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
-    # resistors
+    # resistors, the CMFB divider symmetric about vref
     set e {
-        {Rb {tnd tn}} {Rb {tpd tp}} {Rr {VDD vref}} {Rr {vref VSS}}
+        {Rb {tnd tn}} {Rb {tpd tp}} {Rr {VDD vhi}} {Rw {vhi vref}} {Rw {vref vlo}} {Rr {vlo VSS}}
         {Rd {INP mid}} {Rd {mid INN}} {R1 {O1P cmt}} {R1 {O1N cmt}}
     }
     lassign [row r VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
-    # P tail gate capacitor, one row per unit
+    # P tail gate capacitor, one row per unit, with a window capacitor beside each
     lassign $size(Ctp) w l n
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [mimrow $w $l tp VDD $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    lassign $size(Cv) wv lv
+    if {$n != 2} { error "Ctp needs two units, one beside each window capacitor" }
+    foreach net {vhi vlo} {
+        lassign [mimrow [list [list $w $l tp VDD] [list $wv $lv $net VSS]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
     }
     return [list $ytop $xr]
 }
@@ -695,7 +779,15 @@ if {[catch {
     cellname create preamp
     load preamp
     set tracks {}
+    set fingers {}
     lassign [preamprows 0] ybottom xr1
+    centroids {
+        {{tn ln sn} {tn lr srn}}
+        {{vl VSS ln} {vl VSS lr}}
+        {{tp VDD sp} {tp VDD srp}}
+        {{kk VSS up} {kk VSS un}}
+        {{kk VSS fp} {kk VSS fn}}
+    }
     lassign [dacrows dac_ fp fn VDD VSS $ybottom] ybottom xr2
     finish preamp [concat $ports INP INN SHORT O1P O1N] [expr {max($xr1, $xr2)}]
 } msg]} {
