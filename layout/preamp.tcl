@@ -4,7 +4,7 @@
 # and unit count of the MIM capacitor, and width, segment length, segment count and kit generator
 # of every resistor
 # For the interdigitated mirrors (Mf, Mg, Mh, Mbt, Mbb, Mb) the count is the units of each side.
-# A snake's extracted length is not the sum of its segments, so the segments of Rr and Rw were set from extraction.
+# A snake's extracted length is not the sum of its segments, so the segments of Rr were set from extraction.
 array set size {
     dac.Min  {0.42 0.15 1}   dac.Mip  {0.84 0.15 1}
     dac.Mb1  {2 2 1}         dac.Mb2  {1 8 1}
@@ -29,15 +29,13 @@ array set size {
     Mvpb     {2 2 1}         Mvp      {0.42 4 1}
     Mvnb     {4 2 1}         Mvn      {0.42 10 1}
     Mc12     {4 0.5 4}       Mct      {2 2 20}      Mc3      {2 0.5 1}
-    Mq12     {4 0.5 4}       Mqt      {2 2 20}      Mqc      {2 0.5 1}
 
-    Ctp      {30 30 2}       Cv       {22 22 1}
+    Ctp      {30 30 2}
 
     Rd       {1 14.66 2 0p69}
     Rb       {2 1 1 1p41}
     R1       {2 22.16 2 1p41}
-    Rr       {0.5 12.93 10 0p35}
-    Rw       {0.5 14.59 2 0p35}
+    Rr       {0.5 15.434 10 0p35}
 }
 
 # Wiring: channel track pitch, spine pitch, and the differential pairs whose halves
@@ -667,18 +665,9 @@ proc preamprows {ytop} {
     }
     lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
-    # common-mode catchers under the CMFB pair, each pair between its tails
-    # The sense devices come first in the row, so the cmt track sits between VSS and VDD rather than next to kk.
-    set e {
-        {Mqt NBC {qlt VSS}} {Mq12 cmt {VDD qlt}} {Mq12 vlo {kk qlt}}
-        {Mq12 cmt {qc qht}} {Mq12 vhi {VDD qht}} {Mqt NBC {qht VSS}}
-    }
-    lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
-
-    # current limit sources and the upper catcher's mirror, between the catchers and the kk sinks
+    # current limit sources, next to the kk sinks
     set e {
         {Mlc PBC {vl VDD}} {Mlp PBP {vl VDD}}
-        {Mqc qc {qc VDD}} {Mqc qc {kk VDD}}
     }
     lassign [row p VDD $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
@@ -721,19 +710,17 @@ proc preamprows {ytop} {
     }
     lassign [row p VDD $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
-    # resistors, the CMFB divider symmetric about vref
+    # resistors
     set e {
-        {Rb {tnd tn}} {Rb {tpd tp}} {Rr {VDD vhi}} {Rw {vhi vref}} {Rw {vref vlo}} {Rr {vlo VSS}}
+        {Rb {tnd tn}} {Rb {tpd tp}} {Rr {VDD vref}} {Rr {vref VSS}}
         {Rd {INP mid}} {Rd {mid INN}} {R1 {O1P cmt}} {R1 {O1N cmt}}
     }
     lassign [row r VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
-    # P tail gate capacitor, one row per unit, with a window capacitor beside each
+    # P tail gate capacitor, one row per unit
     lassign $size(Ctp) w l n
-    lassign $size(Cv) wv lv
-    if {$n != 2} { error "Ctp needs two units, one beside each window capacitor" }
-    foreach net {vhi vlo} {
-        lassign [mimrow [list [list $w $l tp VDD] [list $wv $lv $net VSS]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [mimrow [list [list $w $l tp VDD]] $ytop] ytop x; set xr [expr {max($xr, $x)}]
     }
     return [list $ytop $xr]
 }
