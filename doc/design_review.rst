@@ -318,9 +318,14 @@ fixed yet; its line names the run that will cover it, and ``signoff/pending`` li
      - ``preamp.toml`` LVS and the offset rows for the tails; *planned*: the same after the sinks' redraw.
    * - R37
      - ``cmstep_settle`` jumped between two modes because it read the last exit from a 2 mV band.
-     - Minor, *open*
-     - Report the time from the step to the last exit and name the corner that sets it.
-     - *planned*: the row's figure at every corner.
+     - Minor
+     - The two modes were whether O1's differential output, stuck while O1's common mode lay collapsed after the
+       0.6 V step, happened to sit outside 2 mV. The figure is now the last time O1 lies outside 2 mV
+       differential or 50 mV common mode of its final values, zero where it never leaves them, with the step
+       held 500 ns, so it reads O1's common-mode recovery at every corner. The row now fails and is listed in
+       ``signoff/pending`` with its corner.
+     - ``tests/test_step_settle.py`` (known waveforms, both orders, never outside) and the row's figure at
+       every corner in the stability bench.
    * - R38
      - CI used about 209 core-minutes, over 100 minutes on a machine with two cores.
      - Minor
