@@ -490,8 +490,11 @@ The preamplifier and its trim DAC are drawn by ``layout/preamp.tcl`` (``make lay
 from the kit's Magic device generators. Every row of devices sits in its own guard ring with a channel of metal3
 tracks below it. The rows are right-aligned, and each net's tracks are joined on a metal2 spine to the right of
 them. The sizes and unit counts are in the table at the top of the script. The input pairs are common centroid
-over two rows with dummies at the ends, and the folding sources, hand-over sinks and DAC unit sources are
-interdigitated. The plot in ``doc/preamp_layout.png`` is written by ``layout/plot.py build/layout/preamp.gds
+over two rows with dummies at the ends. In each 10:1 pair (the N and P tails and their replicas, and the current
+limit XMln and XMlr) the one-unit device sits between the two halves of the ten-unit one, and the hand-over sinks
+are ABBA, in two mirrored pieces a row. ``make layout`` prints the centroid of each of these groups and stops if
+two centroids of a group lie more than 10 nm apart. The folding sources and DAC unit sources are interdigitated.
+The plot in ``doc/preamp_layout.png`` is written by ``layout/plot.py build/layout/preamp.gds
 doc/preamp_layout.png``.
 
 DRC, LVS and wiring figures come from ``signoff run signoff/preamp.toml --only drc,lvs,pex``. The gm and PSRR
@@ -657,6 +660,58 @@ startup, three corners, 3 samples             settled by 809 ns, code change 0
 ============================================  =================================================================
 
 ``signoff run signoff/preamp.toml --only drc,lvs,pex`` is clean; the block is 154,280 µm².
+
+Preamplifier layout: CMFB margin with the common-mode catchers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+*Failure.* The layout of commit e885a09 draws the tail current limit, the two common-mode catchers, the
+four-resistor CMFB divider with XCvh and XCvl, and the wider shorting switches. ``signoff run
+signoff/preamp.toml`` passes DRC, LVS, extraction and the planted pair fault, and the block grew from 154,280 to
+169,670 µm² and from 6.42 to 7.17 pF of wiring. On this extracted preamplifier, ``signoff sim
+signoff/wakerx.toml stability --corner tt,ss_cold,ff_hot -j 2`` gives a CMFB margin of 42.22°, 44.85° and
+41.19° (worst at cmsel 0), under the 45° limit, where the layout before the change gave 51.8°, 62.2° and 50.8°.
+The schematic (the same command with ``--schematic``) gives 26.59°, 21.54° and 29.36°, against 28.5° at ff_hot
+before the change.
+
+*Cause.* Inside the window both catchers leak, and each adds transconductance from cmt to kk in the same sense: a
+rise of cmt takes current off XMql2, which then pulls kk down less, and gives XMqh1 more, which XMqc1 mirrors into
+kk. kk carries about 420 µm² of sink and mirror gates, so this path adds a slow pole to the CMFB loop. At ff_hot,
+cmsel 0, the loop gain solved from the bench's own files is 7 dB higher at 150 kHz than before, and its phase lags
+by up to 30° more between 2 and 60 MHz. The extracted loop crosses 0 dB near 30 MHz, where the lag remains. Copies
+of the tt, ss_cold and ff_hot decks that ``signoff sim`` wrote, run in ngspice with the gates of the catchers'
+tails XMqlt and XMqht on VSS, gave 51.85°, 58.50° and 53.21°, so the new layout keeps the margin of the old one
+once the catchers are off.
+
+*Attempt 1.* In the catcher row the sense devices come first, so that the cmt track runs between VSS and VDD
+rather than next to kk. The 7.7 fF from cmt to kk went away. Kept, though the margin was not measured without it.
+
+*Attempt 2.* XMc3, XMcf1 and XMcf2 were moved into the new PMOS row two rows under the CMFB pair, which cut cmg's
+wiring from 77 to 58 fF and its coupling to vref from 17.3 to 12.2 fF. The margin at ff_hot, cmsel 0, fell to
+40.2°. Not kept.
+
+Copies of the extracted netlist with the wiring capacitance of one net or one pair of nets removed, each run in
+place of ``build/layout/preamp.spice`` with ``signoff sim signoff/wakerx.toml stability --corner ff_hot --at
+cmsel=0``, showed how much the margin rests on parasitic couplings. The 13.9 fF from cmt to vcn is worth about 10°, while the
+capacitance of cmg to the supplies and to vref costs about 5° and 4°. Such a coupling was not drawn on purpose
+as compensation, because it would be an element that the schematic does not hold.
+
+*Still open.* ``cmfb_phase_margin`` is missed on the extracted preamplifier at every corner but ss_cold, cmsel 0.5
+and 1. The catchers' transconductance inside the window must come down (or kk be filtered) in the schematic, which
+is outside the layout. The other figures of these runs are listed below, each from the commands above and
+``signoff sim signoff/wakerx.toml gm --corner tt,ss_cold,ff_hot -j 2`` on the extracted preamplifier.
+
+========================================  ====================================================================
+Bench, corner and options                 Result
+========================================  ====================================================================
+stability, tt, ss_cold and ff_hot         FDP margin at least 85.59°, ``cmstep_settle`` 27.1, 110.1 and
+                                          178.7 ns, ``cmstep_peak`` at most 8.09 mV
+gm, tt, ss_cold and ff_hot                ``gm_dev_pct`` 4.18, 9.96 and 5.12 %, A1 at mid-rail 3.84, 4.15 and
+                                          3.30, O1 bandwidth 81.9, 69.8 and 84.5 MHz
+offset, tt, 10 samples, three cmsel       trimmed offset at most 1.70 mV, code error at most 1,
+                                          ``path_gain_mismatch`` at least 0.9346
+========================================  ====================================================================
+
+The offset row comes from ``signoff sim signoff/wakerx.toml offset --corner tt -j 2``.
 
 Calibration path and detector
 =============================

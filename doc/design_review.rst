@@ -301,10 +301,13 @@ fixed yet; its line names the run that will cover it, and ``signoff/pending`` li
      - *planned*: logic bench cases at codes 0 and 31.
    * - R36
      - The 10:1 tail ratio devices sat side by side and the hand-over sinks interleaved ABAB.
-     - Minor, *open*
-     - Common centroid for the ratio devices and ABBA for the sinks. Each replica tail is now drawn between the
-       two halves of its main tail; the sinks are not redrawn yet.
-     - ``preamp.toml`` LVS and the offset rows for the tails; *planned*: the same after the sinks' redraw.
+     - Minor
+     - Common centroid for the ratio devices and ABBA for the sinks. Each replica tail, and XMlr of the current
+       limit, is drawn between the two halves of its ten-unit device, and each sink row holds two mirrored
+       pieces (A BB AA BB AA B and its mirror). ``make layout`` prints each group's centroids and stops where
+       they differ.
+     - ``preamp.toml`` LVS at commit e885a09, and the offset rows at tt on that layout (design notes, "CMFB
+       margin with the common-mode catchers"); ss_cold and ff_hot are not rerun.
    * - R37
      - ``cmstep_settle`` jumped between two modes because it read the last exit from a 2 mV band.
      - Minor, *open*

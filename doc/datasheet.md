@@ -232,7 +232,8 @@ Differential PSRR of the preamplifier at its trimmed code against frequency, mis
 
 ![PSRR against frequency](psrr_frequency.png)
 
-Layout of the preamplifier and its trim DAC (`layout/plot.py`):
+Layout of the preamplifier and its trim DAC, drawn from commit e885a09 (`make layout`, then
+`python3 layout/plot.py build/layout/preamp.gds doc/preamp_layout.png`):
 
 ![Preamplifier layout](preamp_layout.png)
 
