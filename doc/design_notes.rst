@@ -812,9 +812,11 @@ cmsel=0``, showed how much the margin rests on parasitic couplings. The 13.9 fF 
 capacitance of cmg to the supplies and to vref costs about 5° and 4°. Such a coupling was not drawn on purpose
 as compensation, because it would be an element that the schematic does not hold.
 
-*Still open.* ``cmfb_phase_margin`` is missed on the extracted preamplifier at every corner but ss_cold, cmsel 0.5
-and 1. The catchers' transconductance inside the window must come down (or kk be filtered) in the schematic, which
-is outside the layout. The other figures of these runs are listed below, each from the commands above and
+*Fix.* The catchers, the window divider and its capacitors were taken out of the schematic and the drawing (the
+hand-over attempts above record why no catcher was kept), and the drawing of commit 1a42ae1 keeps the limit and
+the wider switches. On it ``signoff sim signoff/wakerx.toml stability gm --corner tt,ss_cold,ff_hot -j 2`` gives a
+CMFB margin of 50.43° to 63.14°, an FDP margin of at least 88.37° and ``gm_dev_pct`` of 4.19 to 8.35 %. The
+figures of the catcher layout are listed below, each from the commands above and
 ``signoff sim signoff/wakerx.toml gm --corner tt,ss_cold,ff_hot -j 2`` on the extracted preamplifier.
 
 ========================================  ====================================================================

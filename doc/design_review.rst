@@ -317,8 +317,8 @@ fixed yet; its line names the run that will cover it, and ``signoff/pending`` li
        limit, is drawn between the two halves of its ten-unit device, and each sink row holds two mirrored
        pieces (A BB AA BB AA B and its mirror). ``make layout`` prints each group's centroids and stops where
        they differ.
-     - ``preamp.toml`` LVS at commit e885a09, and the offset rows at tt on that layout (design notes, "CMFB
-       margin with the common-mode catchers"); ss_cold and ff_hot are not rerun.
+     - ``preamp.toml`` LVS, and the offset rows on the drawing of commit 1a42ae1 in the CI run that the README
+       names.
    * - R37
      - ``cmstep_settle`` jumped between two modes because it read the last exit from a 2 mV band.
      - Minor

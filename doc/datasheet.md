@@ -288,7 +288,7 @@ Differential PSRR of the preamplifier at its trimmed code against frequency, mis
 
 ![PSRR against frequency](psrr_frequency.png)
 
-Layout of the preamplifier and its trim DAC, drawn from commit e885a09 (`make layout`, then
+Layout of the preamplifier and its trim DAC, drawn from commit 1a42ae1 (`make layout`, then
 `python3 layout/plot.py build/layout/preamp.gds doc/preamp_layout.png`):
 
 ![Preamplifier layout](preamp_layout.png)
