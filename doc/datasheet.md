@@ -8,7 +8,9 @@ and a digital wake filter.
 
 The input stage is a complementary rail-to-rail pair in weak inversion. Feedback differential pairs steer one
 bias current to whichever half the line's common mode allows, so the transconductance gm1, and with it the
-threshold, stays nearly flat over common mode, and a PTAT share of the bias holds it flat over temperature. The
+threshold, stays nearly flat over common mode, and a PTAT share of the bias holds it flat over temperature. A
+current limit under the N tail holds it to the shared current plus a fifth, less the share already handed to the P
+half, so a common-mode step inside the hand-over band cannot turn the tail into a near short. The
 preamplifier drives a resistively loaded gain stage, a squaring envelope detector with an RC filter, and a
 StrongARM comparator. A replica squarer driven by ITH sets the threshold.
 
