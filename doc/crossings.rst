@@ -49,9 +49,11 @@ crossing corners defined in ``benches/crossings.toml``:
      - 100
      - high
 
-The runs used commit 3a589cb with the drawn preamplifier and trim DAC extracted (``make all`` first) and every
-other block from its schematic, without mismatch. Each line of the table below was made by the command in its
-heading, with ``--corner C -j 1`` added for the corner C of the row:
+The runs used the drawn preamplifier and trim DAC extracted (``make all`` first) and every other block from its
+schematic, without mismatch. The gm, margin and step columns come from the preamplifier with the N tail's current
+limit, drawn at commit 1a42ae1, from ``signoff sim benches/crossings.toml gm stability --corner C -j 2`` with the
+seven corners C in one run. The other columns are from commit 3a589cb, before the limit, each made by the command
+in its heading with ``--corner C -j 1`` added for the corner C of the row:
 
 - gm: ``signoff sim benches/crossings.toml gm``
 - stability: ``signoff sim benches/crossings.toml stability``
@@ -74,63 +76,67 @@ heading, with ``--corner C -j 1`` added for the corner C of the row:
      - Trimmed offset (mV), code error
      - Balance loop margin (°)
    * - ss_hot_low
-     - 6.27
-     - 63.8, 83.2
-     - 84.4, 5.0
+     - 6.52
+     - 56.8, 88.9
+     - 471.1, 7.5
      - 926, 0
      - 90.4, 0
      - 0.95, 0
      - 51.6
    * - ff_cold_high
-     - 7.25
-     - 60.6, 83.0
-     - 12.8, 4.2
+     - 4.57
+     - 52.4, 88.2
+     - 218.3, 7.6
      - 905, 0
      - 100.3, 0
      - 0.76, 0
      - 53.2
    * - ff_hot_low
-     - 5.46
-     - 63.1, 83.2
-     - 76.5, 4.7
+     - 5.44
+     - 56.6, 88.6
+     - 476.9, 7.3
      - 854, 0
      - 100.3, 0
      - 0.94, 0
      - 51.0
    * - sf
-     - 6.41
-     - 60.4, 83.2
-     - 72.4, 4.3
+     - 5.28
+     - 52.1, 88.5
+     - 500 or more, 7.6
      - 928, 0
      - 100.4, 0
      - 0.83, 0
      - 56.4
    * - fs
-     - 5.60
-     - 60.4, 82.8
-     - 13.3, 4.9
+     - 3.45
+     - 51.9, 88.5
+     - 320.3, 7.7
      - 918, 0
      - 100.4, 0
      - 0.80, 0
      - 50.9
    * - ss_passives_low
-     - 7.49
-     - 68.7, 83.4
-     - 10.4, 2.9
+     - 9.86
+     - 61.5, 88.7
+     - 25.3, 5.0
      - 1066, 0
      - 70.3, 0
      - 0.81, 0
      - 59.6
    * - ff_passives_high
-     - 8.26
-     - 58.0, 83.5
-     - 74.6, 4.5
+     - 6.14
+     - 51.8, 88.5
+     - 202.9, 8.1
      - 838, 0
      - 140.4, 0
      - 0.95, 0
      - 51.1
 
-Every figure meets its row's limit. CAL_FAIL stayed low in every start-up run.
+Every figure meets its row's limit but the step settling. Since commit 1a42ae1 the settling counts O1's common
+mode as well as its differential output (design notes, "O1 common mode on a line common-mode step inside the
+hand-over band"), and after the 0.6 V step O1's common mode takes longer than 200 ns to return at every crossing
+corner but ss_passives_low, as it does at tt in the sign-off run; at sf it has not returned within 500 ns. CAL_FAIL
+stayed low in every start-up run.
 
 The offset column comes from commit 9c0137b, with the bench's same-sample limit at 20 µV. At commit 3a589cb the
 bench gave no figure at fs, because its two runs of the same part disagreed there by 2.2 µV at the reset state,
