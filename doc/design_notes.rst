@@ -234,8 +234,15 @@ row's own figure, not a sum.
 ``make cal-30`` printed every row as met: ``offset_trimmed`` 2.34 mV at most (sample 23), ``offset_trimmed_3sigma``
 3.07 mV, ``calibration_code_error`` -1 to 1, and an untrimmed offset of 0.001 to 3.25 mV.
 
-The code error is three times its line and the settling at the last decision four times its line in sample 7,
-so the row is met by the margin of the other terms. The code error and the settling error are one effect, the
+With the shorting switches XMtcg* ten times wider (the drawing of commit 1a42ae1, "Input gates settle slowly
+after SHORT" below), the same target gave ``calibration_code_error`` 0 on all thirty samples,
+``offset_trimmed`` 1.80 mV at most (sample 22), ``offset_trimmed_3sigma`` 1.85 mV and an untrimmed offset of
+0.026 to 2.06 mV. The code error line is then met; the settling at the last decision was not measured again, but
+it no longer turns a decision in any of the thirty samples. The figures of the table above are those of commit
+c965015, before the wider switches.
+
+At commit c965015 the code error was three times its line and the settling at the last decision four times its
+line in sample 7, so the row was met by the margin of the other terms. The code error and the settling error are one effect, the
 input gates' transient after SHORT (below); the trim step's own settling within a trial adds less than 0.05 mV
 at the last decision.
 
@@ -950,8 +957,10 @@ and ss_cold, with the input pairs' gate capacitance on each side. A deck in ``bu
 calibration of 64 cycles or fewer can wait for it.
 
 *Attempt.* In a copy of that sample's extracted preamplifier with XMtcg* ten times wider (w=10 and w=20), the
-same deck gave gp - gn of 0.10 mV 60 ns after SHORT and 0.015 mV after 100 ns. That change belongs to the
-preamplifier and is not made here.
+same deck gave gp - gn of 0.10 mV 60 ns after SHORT and 0.015 mV after 100 ns.
+
+*Fix.* The preamplifier's shorting switches are w=10 (NMOS) and w=20 (PMOS), drawn at commit 1a42ae1. ``make
+cal-30`` then gives a code error of 0 on all thirty samples (see "Offset budget at measured sigma").
 
 Half-size trim step (not kept)
 ------------------------------

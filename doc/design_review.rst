@@ -261,13 +261,15 @@ fixed yet; its line names the run that will cover it, and ``signoff/pending`` li
    * - R30
      - The calibration's residual budget did not close at 3σ: one code of error and the other half's offset
        could reach about 5.5 mV.
-     - Serious, *open*
+     - Serious
      - Three votes on every bit, a budget at measured σ (design notes, "Offset budget at measured sigma"), and
-       CAL_FAIL from an end check. The decisions carry up to 2 mV of the input gates' transient after SHORT,
-       which longer trials make worse and which a half-size step turns into code errors of 2 and 3, so neither
-       is kept (design notes, "Input gates settle slowly after SHORT").
-     - Project row ``offset_trimmed_3sigma`` on the runs of ``offset_trimmed``; ``make cal-30`` gave 3.07 mV at
-       ss_cold, cmsel 0.5, over thirty samples (commit c965015).
+       CAL_FAIL from an end check. The decisions carried up to 2 mV of the input gates' transient after SHORT,
+       which the ten times wider shorting switches XMtcg* remove. A half-size step was tried twice and is not
+       kept: before the switch change it gave code errors of 2 and 3, after it one sample ran to code 31 (design
+       notes, "Half-size trim step").
+     - Project row ``offset_trimmed_3sigma`` on the runs of ``offset_trimmed``; ``make cal-30`` on the drawing of
+       commit 1a42ae1 gave 1.85 mV at ss_cold, cmsel 0.5, over thirty samples, with a code error of 0 in every
+       one.
    * - R31
      - A mismatch sample lost its path gain wherever the P half carried the signal at ss_cold: its CMFB share
        was out of the loop's reach, O1's common mode fell and the gain stage cut off. The operating points and a
