@@ -1588,6 +1588,10 @@ mode lost on a line common-mode step inside the hand-over band"), although these
 O1, so it was not checked. Its fix belongs to the hand-over stack, and ``cmstep_nowake`` stays open. The step figures hold for the
 hand-over stack of that commit only, and ``make aggressors`` must be run again after it changes.
 
+With the N tail's current limit (drawing of commit 1a42ae1), ``make aggressors JOBS=5`` gave a smallest waking
+step of 143.75 mV at tt (cmsel 0.25), 31.25 mV at ss_cold (cmsel 0.35) and 181.25 mV at ff_hot (cmsel 0.2), with
+137.5, 25.0 and 175.0 mV quiet, and again no wake from the ripple up to 800 mVpp (156 wake runs, 6746 s of CPU).
+
 Comparator trip and detector offsets while listening
 ====================================================
 

@@ -82,7 +82,7 @@ One row is not met, and it is listed in `signoff/pending`:
 
 - A 200 mV step of the idle line's common mode with 20 ns edges, starting at cmsel 0.25 (inside the band where
   the input stage hands over between its N and P halves), wakes the receiver at every corner, 70 to 90 ns after
-  the step. Inside that band far smaller steps wake it too, down to 12.5 mV at ss_cold (see "Aggressors that
+  the step. Inside that band far smaller steps wake it too, down to 31.25 mV at ss_cold (see "Aggressors that
   wake the part"). Keep the line's common mode still while the receiver listens, or leave the hand-over band
   (about 0.35 to 0.75 V) out of the line's idle levels.
 
@@ -207,18 +207,19 @@ also counts as waking; none did.
 
 | Corner | Supply ripple | Smallest waking step | Largest quiet step | Idle common mode that wakes |
 |---|---|---|---|---|
-| tt | no wake up to 800 mVpp | 31.25 mV | 25.0 mV | 0.58 V (cmsel 0.3) |
-| ss_cold | no wake up to 800 mVpp | 12.5 mV | 6.25 mV | 0.60 V (cmsel 0.35) |
-| ff_hot | no wake up to 800 mVpp | 43.75 mV | 37.5 mV | 0.46 V (cmsel 0.2) |
+| tt | no wake up to 800 mVpp | 143.75 mV | 137.5 mV | 0.50 V (cmsel 0.25) |
+| ss_cold | no wake up to 800 mVpp | 31.25 mV | 25.0 mV | 0.60 V (cmsel 0.35) |
+| ff_hot | no wake up to 800 mVpp | 181.25 mV | 175.0 mV | 0.46 V (cmsel 0.2) |
 
-These come from `make aggressors` at commit ff9d1d6, whose circuits are those of the CI run of commit 61dc2c2
-(98 wake runs, 66 core-minutes, 33 minutes on two cores). An 800 mVpp ripple takes VDD well outside its
+These come from `make aggressors JOBS=5` on the drawing of commit 1a42ae1, with the N tail's current limit (156
+wake runs, 112 core-minutes, 23 minutes on five cores). Before the limit, at commit ff9d1d6 with the circuits of
+the CI run of commit 61dc2c2, the smallest waking steps were 31.25, 12.5 and 43.75 mV. An 800 mVpp ripple takes VDD well outside its
 operating range, and it did not wake the part either when it started 2.5, 5 or 7.5 ns after a clock edge
 (`signoff sim signoff/wakerx.toml wake --corner tt,ss_cold,ff_hot --samples 0 --at vppd=0 --at shape=0 --at
 cmstep=0 --at cmsel=0 --at ripple=0.8 --at shift=2.5n,5n,7.5n` at commit 80dc162). The step figures are set
 by the preamplifier's hand-over between its N and P halves and change with it, so run `make aggressors` again
 after any change to the preamplifier. While the receiver listens, keep the line's idle common mode outside the hand-over band (about
-0.35 to 0.75 V), because inside it a step of a few tens of millivolts wakes the part.
+0.35 to 0.75 V), because inside it a step of 31.25 mV wakes the part at ss_cold.
 
 ## Setting ITH and IBIAS
 
