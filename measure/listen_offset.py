@@ -27,6 +27,10 @@ SIDE_DECISIONS = 3
 RESOLUTION_V = 1e-3
 
 
+class OutsideRamp(MeasureError):
+    """The decisions did not change well inside a ramp, so a wider ramp may find the trip."""
+
+
 @dataclass
 class Trip:
     """Where the decisions change, in V of ENV - ENVREF sampled at the rising clock edges.
@@ -61,8 +65,8 @@ def change(levels, states, upward):
     shown = f"ENV - ENVREF from {levels[0]*1e3:+.3f} to {levels[-1]*1e3:+.3f} mV"
     index = [k for k in range(1, len(states)) if states[k] != states[k - 1]]
     if not index:
-        raise MeasureError(f"the decisions never change on the {name} ramp, all {'high' if states[0] else 'low'} "
-                           f"({shown})")
+        raise OutsideRamp(f"the decisions never change on the {name} ramp, all {'high' if states[0] else 'low'} "
+                          f"({shown})")
     if len(index) > 1:
         places = ", ".join(f"{levels[k]*1e3:+.3f}" for k in index)
         raise MeasureError(f"the decisions chatter on the {name} ramp: {len(index)} changes, at {places} mV")
@@ -71,8 +75,8 @@ def change(levels, states, upward):
         raise MeasureError(f"the decisions turn {'high' if states[k] else 'low'} as the {name} ramp "
                            f"{'lowers' if not upward else 'raises'} ENV - ENVREF, so D has the wrong sense ({shown})")
     if k < SIDE_DECISIONS or len(states) - k < SIDE_DECISIONS:
-        raise MeasureError(f"the decisions change {k} of {len(states)} decisions into the {name} ramp, "
-                           f"too near its end ({shown})")
+        raise OutsideRamp(f"the decisions change {k} of {len(states)} decisions into the {name} ramp, "
+                          f"too near its end ({shown})")
     before, after = levels[k - 1], levels[k]
     if (after - before) * (1 if upward else -1) <= 0:
         raise MeasureError(f"ENV - ENVREF goes from {before*1e3:+.3f} to {after*1e3:+.3f} mV at the change, "

@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from measure.calibrated import ROOT, SAME_SAMPLE_V, Setting, calibrate, compose, run_spice, same_sample
-from measure.listen_offset import listen_offset
+from measure.listen_offset import OutsideRamp, listen_offset
 from measure.tables import MeasureError
 from measure.threshold import transistor_thresholds
 from model import receiver
@@ -18,8 +18,24 @@ DEFAULT_CMSEL = "0"
 SPANS = ((0.85, 1.0, 1.15), (0.6, 1.0, 1.4))
 
 # The listening run ramps the line between the levels where the static ENV - ENVREF is this far either side of
-# zero, which leaves room for the comparator's trip and its kick
-LISTEN_SPAN_V = 6e-3
+# zero, which leaves room for the comparator's trip and its kick; a trip outside the first span gets one retry
+# at the wider one
+LISTEN_SPANS_V = (6e-3, 12e-3)
+
+
+def listening_trip(run, line_at, spans=LISTEN_SPANS_V):
+    """Trip of the listening run on the first span whose ramp holds it.
+
+    run(low, high) makes one run between two line levels; line_at(level, from_rest) gives the line level at which the
+    static ENV - ENVREF reaches level."""
+    for number, span in enumerate(spans):
+        low, high = line_at(-span, from_rest=True), line_at(span)
+        try:
+            return run(low, high)
+        except OutsideRamp as error:
+            if number == len(spans) - 1:
+                raise
+            print(f"model: {error}; again with the ramp at {spans[number + 1]*1e3:g} mV", flush=True)
 
 
 def report(name, value, source, words):
@@ -87,8 +103,8 @@ def main():
         chain = receiver.Chain(blocks)
 
         # comparator trip while listening, on a line ramp across the static curve's zero
-        low, high = chain.line_at(-LISTEN_SPAN_V, from_rest=True), chain.line_at(LISTEN_SPAN_V)
-        trip = listen_offset(setting, code, low, high, calibration["reset_output"], SAME_SAMPLE_V)
+        trip = listening_trip(lambda low, high: listen_offset(setting, code, low, high, calibration["reset_output"],
+                                                              SAME_SAMPLE_V), chain.line_at)
 
         # model thresholds at the trip, in the static curve's terms
         figures = blocks.figures

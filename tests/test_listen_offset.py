@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure.calibrated import Setting
-from measure.listen_offset import HOLD, RAMP, RUN_END, Trip, change, listen_offset, trip_from_traces
+from measure.listen_offset import HOLD, RAMP, RUN_END, OutsideRamp, Trip, change, listen_offset, trip_from_traces
 from measure.tables import MeasureError
 
 CASES = Path(__file__).parent / "cases" / "listen_offset"
@@ -95,7 +95,7 @@ def test_kick(kick):
                                          (5.5e-3, "too near"), (-5.6e-3, "too near")])
 def test_no_crossing_fails(trip, words):
     print(f"listen_offset: a trip at {trip*1e3:+.1f} mV, outside the ramp or at its end, must fail")
-    with pytest.raises(MeasureError, match=words):
+    with pytest.raises(OutsideRamp, match=words):
         measure(rising=trip)
 
 

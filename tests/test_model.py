@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.listen_offset import Trip
+from measure.listen_offset import OutsideRamp, Trip
 from measure.tables import MeasureError
 from model import bench, receiver
 
@@ -576,3 +576,40 @@ def test_bench_failures(tmp_path, controller, case):
     result = run_bench(tmp_path, calibration, blocks, sweep, environment, noise)
     assert result.returncode != 0
     assert "model_threshold_mvppd" not in result.stdout
+
+
+def test_listening_trip_retries_once_on_a_wider_ramp():
+    print("model bench: a trip outside the first ramp is found on the wider one, and only that one retry is made")
+    asked = []
+
+    def line_at(level, from_rest=False):
+        return 0.01 + level
+
+    def run(low, high):
+        asked.append(round(high - low, 6))
+        if len(asked) == 1:
+            raise OutsideRamp("too near its end")
+        return "trip"
+
+    assert bench.listening_trip(run, line_at) == "trip"
+    assert asked == [0.012, 0.024]
+
+
+def test_listening_trip_fails_outside_every_ramp():
+    def run(low, high):
+        raise OutsideRamp("never change")
+
+    with pytest.raises(OutsideRamp):
+        bench.listening_trip(run, lambda level, from_rest=False: 0.01 + level)
+
+
+def test_listening_trip_does_not_retry_other_failures():
+    calls = []
+
+    def run(low, high):
+        calls.append(1)
+        raise MeasureError("chatter")
+
+    with pytest.raises(MeasureError, match="chatter"):
+        bench.listening_trip(run, lambda level, from_rest=False: 0.01 + level)
+    assert len(calls) == 1
