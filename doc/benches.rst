@@ -35,76 +35,77 @@ CPU time
    * - balance
      - 9
      - 
-     - 2.0
+     - 3.0
      - operating points and AC
-     - 0.3
+     - 0.4
    * - flow
      - 1
      - 
-     - 71.2
+     - 196.8
      - OpenROAD flow
-     - 1.2
+     - 3.3
    * - gm
      - 3
      - 
-     - 10.9
+     - 14.2
      - operating points and AC
-     - 0.5
+     - 0.7
    * - logic
      - 1
      - 
-     - 0.1
+     - 0.4
      - Icarus testbenches
      - 0.0
    * - model
      - 32
-     - 2.51
-     - 45.0
-     - 18.0
-     - 24.0
+     - 2.63
+     - 54.6
+     - 20.8
+     - 29.1
    * - offset
      - 90
-     - 0.56
-     - 14.9
-     - 26.6
-     - 22.3
+     - 0.68
+     - 18.0
+     - 26.4
+     - 26.9
    * - psrr
      - 90
-     - 0.56
-     - 8.1
-     - 14.5
-     - 12.2
+     - 0.68
+     - 10.3
+     - 15.2
+     - 15.5
    * - stability
      - 9
      - 
-     - 9.0
+     - 14.0
      - operating points and AC
-     - 1.3
+     - 2.1
    * - startup
      - 6
      - 5.21
-     - 71.1
-     - 13.6
-     - 7.1
+     - 106.5
+     - 20.4
+     - 10.7
    * - wake
      - 115
      - 1.94
-     - 20.8
-     - 10.7
-     - 39.8
+     - 25.6
+     - 13.2
+     - 49.1
    * - Total
      - 356
      - 
      - 
      - 
-     - 108.8
+     - 137.8
 
-The table is written by ``python3 doc/bench_times.py build/signoff/wakerx`` from the CI run of commit 61dc2c2 (``bash .ci/run`` on a clean clone with an empty HOME, 8 cores), which
-printed 113.6 core-minutes for the whole of ``.ci/run``. A command bench's CPU
+The table is written by ``python3 doc/bench_times.py build/signoff/wakerx`` from the CI run of commit b54e8ad
+(``bash .ci/run`` on a clean clone with an empty HOME, 8 cores), which printed 145.1 core-minutes for the whole of
+``.ci/run``. A command bench's CPU
 time is the sum of the ngspice times that it prints; a deck's is the time from the writing of its deck to the
 last line of its log, which on a machine with a core for every run is the CPU time of its one thread. Simulated
 time counts the transients of the receiver: a wake run starts its burst 650 ns after RSTN falls and ends 450 ns
-after it at 100 mVppd and 2 µs after it otherwise, and the offset, PSRR and model runs count their 560 ns
+after it at 100 mVppd and 2 µs after it otherwise, and the offset, PSRR and model runs count their 680 ns
 calibration (and the model its 900 ns listening run and its six 620 ns threshold runs), so their time per
 simulated microsecond also holds their operating points and AC runs.
 

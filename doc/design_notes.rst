@@ -479,13 +479,13 @@ PSRR stretch goal at ff_hot, cmsel 0 (not kept)
 
 *Failure.* The 50 dB stretch goal of ``psrr_10mhz`` is missed at ff_hot, cmsel 0, where the P half carries the
 signal and the P tail's VSG sees the ripple (worst 48.0 dB on the extracted layout in the CI run of commit
-7db642c, 8 of 90 samples under 50 dB).
+7db642c, 8 of 90 samples under 50 dB). With the N tail's limit and the new drawing the CI run of commit b54e8ad gives 49.97 dB,
+with 1 of 90 samples under 50 dB.
 
 *Attempt.* XCtp at four units instead of two (7.2 pF on tp). ``signoff sim signoff/wakerx.toml psrr --schematic
 --corner ff_hot --samples 10 -j 2 --at cmsel=0`` on the working tree of branch stack gave a worst of 57.07 dB
-against 56.52 dB with two units. Half a decibel on the schematic does not close a 2 dB gap on the extracted
-layout, where the wiring couples the supply into the folding nodes, and two more units add 1,800 µm², so the
-change was not kept and the extracted run was not made.
+against 56.52 dB with two units. Half a decibel on the schematic would not close the 2 dB gap of that layout's extracted netlist,
+and two more units add 1,800 µm², so the change was not kept and the extracted run was not made.
 
 Preamplifier CMFB out of range in the P half at ss_cold
 -------------------------------------------------------

@@ -296,7 +296,8 @@ fixed yet; its line names the run that will cover it, and ``signoff/pending`` li
        supply ripple and idle common-mode step that wake the part at each corner.
      - Project row ``idle_margin_sigma`` (ff_hot, ten samples, at least 9 σ), run with ``signoff sim`` at
        ff_hot and at tt and ss_cold (ten samples each, commit b6ab417) and by ``make low-threshold-tt`` at tt
-       (commit 6eaf1ad); ``make aggressors`` at commit ff9d1d6
+       (commit 6eaf1ad); ``make aggressors`` at commit ff9d1d6 and again on the drawing of commit 1a42ae1;
+       the row in the CI run of commit b54e8ad (83.2 σ)
        (design notes, "False-wake probability underflowed" and the entry after it);
        ``tests/test_model.py`` and ``tests/test_aggressors.py``.
    * - R34

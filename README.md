@@ -21,8 +21,8 @@ over temperature. The detect threshold follows 1/gm, so this is what holds the t
 
 ## Results
 
-The figures below come from the CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25) of
-commit 61dc2c2, whose circuits and benches are the ones described here. The preamplifier and its trim DAC are
+The figures below come from the CI run (`bash .ci/run` on a clean clone with `../shared` beside it and an empty
+HOME, 2026-12-26) of commit b54e8ad, whose circuits and benches are the ones described here. The preamplifier and its trim DAC are
 simulated from their extracted layout, and the bias cell, gain stage, envelope detector and comparator from their
 schematics with estimated wire loads. Rows with samples run ten mismatch samples (three for the start-up code) at
 each corner and common mode. Both sign-off runs ended with `SIGNOFF OPEN`: every row that failed is listed in
@@ -32,40 +32,43 @@ each corner and common mode. Both sign-off runs ended with `SIGNOFF OPEN`: every
 |---|---|---|---|---|
 | WAKE delay, 100 mVppd, mid-rail, tt | ≤ 400 ns | 90.4 ns | tt | met |
 | WAKE delay, 100 mVppd trapezoid, 0.1 V to VDD - 0.1 V | ≤ 400 ns | 110.4 ns | ss_cold, cmsel 0 | met |
-| WAKE delay, trapezoid, ten mismatch samples | ≤ 400 ns | 120.4 ns | ss_cold, cmsel 0, sample 3 | met |
+| WAKE delay, trapezoid, ten mismatch samples | ≤ 400 ns | 120.4 ns | ss_cold, cmsel 0, sample 8 | met |
 | WAKE delay, 100 mVppd sine (project row) | ≤ 400 ns | 150.4 ns | ss_cold, cmsel 0 | met |
-| WAKE delay, sine, start shifted 2.5 to 7.5 ns (project row) | ≤ 400 ns | 162.9 ns | ss_cold, cmsel 0, 7.5 ns | met |
-| WAKE delay, sine, ten mismatch samples (project row) | ≤ 400 ns | 170.4 ns | ss_cold, cmsel 0, sample 3 | met |
+| WAKE delay, sine, start shifted 2.5 to 7.5 ns (project row) | ≤ 400 ns | 147.9 ns | ss_cold, cmsel 0, 2.5 ns | met |
+| WAKE delay, sine, ten mismatch samples (project row) | ≤ 400 ns | 180.4 ns | ss_cold, cmsel 0, sample 8 | met |
 | WAKE assertions, 40 mVppd | 0 | 0 | every corner and common mode | met |
 | WAKE assertions, 40 mVppd, ten mismatch samples | 0 | 0 | ff_hot, cmsel 0.5 | met |
 | WAKE assertions, 40 mVppd, ten mismatch samples, highest common mode (project row) | 0 | 0 | ff_hot, cmsel 1 | met |
 | WAKE assertions, 50 mVpp 10 MHz supply ripple | 0 | 0 | every corner and common mode | met |
 | WAKE assertions, ripple shifted 2.5 to 7.5 ns (project row) | 0 | 0 | every corner, cmsel 0 | met |
-| WAKE assertions, 200 mV idle common-mode step (project row) | 0 | 2 | tt and ss_cold, cmsel 0.25 | **unmet**, listed in `signoff/pending` |
-| gm deviation from mid-rail, 0.15 V to VDD - 0.15 V | ≤ 20% (10% stretch) | 8.29% | ff_hot | met |
-| Trimmed offset, calibrated by the receiver | ≤ 4 mV | 2.43 mV | tt, cmsel 0.5, sample 4 | met |
-| Untrimmed offset (reported, largest) | | 3.34 mV | | |
+| WAKE assertions, 200 mV idle common-mode step (project row) | 0 | 1 in 3 of 15 runs | every corner, cmsel 0.25 | **unmet**, listed in `signoff/pending` |
+| gm deviation from mid-rail, 0.15 V to VDD - 0.15 V | ≤ 20% (10% stretch) | 8.35% | ss_cold | met |
+| Trimmed offset, calibrated by the receiver | ≤ 4 mV | 1.59 mV | ff_hot, cmsel 1, sample 1 | met |
+| Trimmed offset, mean + 3σ of ten samples (project row) | ≤ 4 mV | 2.09 mV | tt, cmsel 0 | met |
+| Untrimmed offset (reported, largest) | | 1.89 mV | ff_hot, cmsel 0, sample 4 | |
 | Calibration code against an ideal search (project row) | ±1 code | -1 to 1 | every corner | met |
-| Calibration cycles | ≤ 64 | 49.0 | every corner | met |
-| Path gain under mismatch against the corner without it (project row) | ≥ 0.8 | 0.940 | ss_cold, cmsel 0, sample 3 | met |
-| PSRR at 10 MHz | ≥ 40 dB (50 dB stretch) | 48.0 dB | ff_hot, cmsel 0, sample 7 | met (stretch missed by 8 of 90 samples) |
-| Listening current of the transistors, tt | ≤ 900 µA | 401 µA | tt | met |
-| CMFB phase margin | ≥ 45° | 50.8° | ff_hot, cmsel 0 | met |
-| FDP phase margin | ≥ 45° | 81.2° | ss_cold, cmsel 0.5 | met |
-| Preamplifier common-mode step, settling and peak (project rows) | ≤ 200 ns, ≤ 25 mV | 98.8 ns, 4.9 mV | ff_hot | met |
+| Calibration cycles | ≤ 64 | 50.0 | every corner | met |
+| Path gain under mismatch against the corner without it (project row) | ≥ 0.8 | 0.936 | ss_cold, cmsel 0, sample 8 | met |
+| PSRR at 10 MHz | ≥ 40 dB (50 dB stretch) | 49.97 dB | ff_hot, cmsel 0, sample 5 | met (stretch missed by 1 of 90 samples) |
+| Listening current of the transistors, tt | ≤ 900 µA | 406 µA | tt | met |
+| CMFB phase margin | ≥ 45° | 50.4° | ff_hot, cmsel 0 | met |
+| FDP phase margin | ≥ 45° | 88.4° | ff_hot, cmsel 0 | met |
+| Preamplifier common-mode step, settling of O1 to 2 mV differential and 50 mV common mode (project row) | ≤ 200 ns | 417.9 ns | tt | **unmet**, listed in `signoff/pending` |
+| Preamplifier common-mode step, peak differential excursion (project row) | ≤ 25 mV | 7.7 mV | tt | met |
 | Threshold reference balance loop margin (project row) | ≥ 45° | 53.5° | ff_hot, cmsel 0 | met |
-| Start-up, bias within 5% after the ramp | ≤ 2000 ns | 809 ns | ss_cold | met |
+| Start-up, bias within 5% after the ramp | ≤ 2000 ns | 848 ns | ss_cold | met |
 | Start-up code against a settled calibration (project row) | ≤ 1 code | 0 | tt, three samples | met |
 | CAL_FAIL after start-up (project row) | 0 | 0 | tt, three samples | met |
-| Model threshold against the transistors, trapezoid and sine | ≤ 10 % | 2.00 % | ss_cold, cmsel 0 | met |
-| The same on two mismatch samples a corner, comparator included (project row) | ≤ 10 % | 2.09 % | ss_cold, sample 2 | met |
-| Model threshold alone, trapezoid at cmsel 1 and sine at cmsel 0 (project rows) | ≥ 40, ≤ 100 mVppd | 48.4, 78.9 mVppd | tt, ss_cold | met |
-| Model sine threshold, ten mismatch samples, and mean + 3σ (project rows) | ≤ 100 mVppd | 84.8, 90.2 mVppd | ss_cold, cmsel 0 | met |
-| Model trapezoid threshold, ten mismatch samples, and mean - 3σ (project rows) | ≥ 40 mVppd | 48.6, 45.9 mVppd | ff_hot, cmsel 1 | met |
+| Model threshold against the transistors, trapezoid and sine | ≤ 10 % | 1.99 % | ss_cold, cmsel 0 | met |
+| The same on two mismatch samples a corner, comparator included (project row) | ≤ 10 % | 2.03 % | ss_cold, sample 1 | met |
+| Model threshold alone, trapezoid at cmsel 1 and sine at cmsel 0 (project rows) | ≥ 40, ≤ 100 mVppd | 50.1, 79.0 mVppd | tt, ss_cold | met |
+| Model sine threshold, ten mismatch samples, and mean + 3σ (project rows) | ≤ 100 mVppd | 87.7, 92.8 mVppd | ss_cold, cmsel 0 | met |
+| Model trapezoid threshold, ten mismatch samples, and mean - 3σ (project rows) | ≥ 40 mVppd | 48.1, 44.1 mVppd | ff_hot, cmsel 1 | met |
+| Idle margin over the decision noise, worst of ten mismatch samples (project row) | ≥ 9σ | 83.2σ | ff_hot, cmsel 1, sample 10 | met |
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | met |
-| Controller setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 4.39 ns, 0.087 ns | routed | met |
+| Controller setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 4.20 ns, 0.095 ns | routed | met |
 | Controller routing and antenna violations | 0 | 0 | routed | met |
-| Controller listening current, 100 MHz | ≤ 100 µA | 62.0 µA | routed | met |
+| Controller listening current, 100 MHz | ≤ 100 µA | 60.3 µA | routed | met |
 
 The model rows compare the model with the transistors at cmsel 0, where the bench runs when a row gives no
 common mode; `doc/datasheet.md` gives both at cmsel 0, 0.5 and 1. The three planted faults of this
@@ -96,20 +99,22 @@ listening, taken from its decisions on the same part. Without mismatch the trans
 for the trapezoid and 66.6 to 77.4 mVppd for the sine over the three corners and common modes, a spread of 1.18:1
 and 1.16:1, and the model is within 2.0 % of them (`signoff sim signoff/wakerx.toml model --corner
 tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1` at commit 9c0137b, extracted preamplifier). Over ten mismatch
-samples the model's highest sine threshold at mean + 3σ is 90.2 mVppd (ss_cold, cmsel 0) and its trapezoid
-threshold at mean - 3σ is 45.9 mVppd at ff_hot, cmsel 1, in the CI run above. At tt, cmsel 1, outside CI, the
-trapezoid threshold's mean - 3σ is 44.6 mVppd and 40 mVppd wakes none of ten samples (`make low-threshold-tt`
-at commit 61dc2c2). The full table and plot are in `doc/datasheet.md`.
+samples the model's highest sine threshold at mean + 3σ is 92.8 mVppd (ss_cold, cmsel 0) and its trapezoid
+threshold at mean - 3σ is 44.1 mVppd at ff_hot, cmsel 1, in the CI run above. At tt, cmsel 1, outside CI, the
+trapezoid threshold's mean - 3σ is 41.7 mVppd and 40 mVppd wakes none of ten samples (`make low-threshold-tt`
+on the circuits of commit b54e8ad). The full table and plot are in `doc/datasheet.md`.
 
 ## Run times
 
-The whole of `bash .ci/run` took 15 min 56 s of wall time on 8 cores in the same CI run, which runs both
-configurations at once, and printed a CPU time of 113.6 core-minutes against the 150 that CI allows. The CI's
-own machine is slower per run: the CI run of commit 91010cf printed 150.3 core-minutes there and 121.9 here.
-A clean-clone run of commit 7db642c, whose circuits and benches are those of 61dc2c2, gave the same figures and
-printed 144.8 core-minutes with other simulations sharing the 8 cores, so CPU time grows when the machine is loaded.
+The whole of `bash .ci/run` took 20 min 22 s of wall time on 8 cores in the same CI run, which runs both
+configurations at once, and printed a CPU time of 145.1 core-minutes against the 150 that CI allows. CPU time
+varies from machine to machine and with load: the CI run of commit 61dc2c2 printed 113.6 core-minutes here on
+another day, a clean-clone run of commit 7db642c with the same circuits printed 144.8 with other simulations
+sharing the cores, and the CI's own machine printed 150.3 for commit 91010cf where this machine printed 121.9.
 The receiver's rows are run in the order in which they are written, so its configuration lists the longest
-project rows first. `doc/benches.rst` gives each bench's runs, simulated time and CPU time in that run; of the 108.8 core-minutes that the receiver's benches took, the wake bench took 37 %, the model 22 %, the offset bench 20 %, the PSRR bench 11 % and the start-up bench 7 %.
+project rows first. `doc/benches.rst` gives each bench's runs, simulated time and CPU time in that run; of the
+137.8 core-minutes that the receiver's benches took, the wake bench took 36 %, the model 21 %, the offset bench
+20 %, the PSRR bench 11 % and the start-up bench 8 %.
 
 ## Using it
 

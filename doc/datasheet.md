@@ -49,7 +49,7 @@ leave out are listed in `doc/crossings.rst`.
 ## Electrical characteristics
 
 The figures below are the worst over the common modes and mismatch samples that each row runs, from the CI run
-of commit 61dc2c2 (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
+of commit b54e8ad (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
 another run. In the source column, *extracted* means that the preamplifier and its trim DAC were simulated from
 their extracted layout while the bias cell, gain stage, envelope detector and comparator were simulated from
 their schematics with estimated wire loads. *Model* figures come from the Python model in `model/`, whose
@@ -60,31 +60,34 @@ parameters come from block simulations at the same corner.
 | WAKE delay | 100 mVppd trapezoid, cmsel 0 to 1 | 90.4 ns | 110.4 ns | 80.3 ns | ≤ 400 ns | extracted |
 | WAKE delay | 100 mVppd sine, cmsel 0 to 1 | 120.4 ns | 150.4 ns | 100.4 ns | ≤ 400 ns | extracted |
 | WAKE delay, ten mismatch samples | 100 mVppd trapezoid, cmsel 0 | | 120.4 ns | | ≤ 400 ns | extracted |
-| WAKE delay, ten mismatch samples | 100 mVppd sine, cmsel 0 | | 170.4 ns | | ≤ 400 ns | extracted |
+| WAKE delay, ten mismatch samples | 100 mVppd sine, cmsel 0 | | 180.4 ns | | ≤ 400 ns | extracted |
 | WAKE assertions | 40 mVppd, 2 µs, cmsel 0 to 1 | 0 | 0 | 0 | 0 | extracted |
 | WAKE assertions, ten mismatch samples | 40 mVppd, 2 µs, cmsel 1 (ff_hot also cmsel 0.5) | 0 (`make low-threshold-tt`) | | 0 | 0 | extracted |
 | WAKE assertions | 50 mVpp 10 MHz ripple on VDD, idle line | 0 | 0 | 0 | 0 | extracted |
-| gm1 deviation from mid-rail | 0.15 V to VDD - 0.15 V, 25 MHz | 6.2 % | 7.4 % | 8.3 % | ≤ 20 % | extracted |
-| Untrimmed input offset | ten samples, cmsel 0, 0.5, 1 | 3.18 mV | 3.34 mV | 3.15 mV | | extracted |
-| Trimmed input offset | ten samples, worst of three common modes | 2.43 mV | 2.34 mV | 2.38 mV | ≤ 4 mV | extracted |
-| Calibration length | from RSTN release to CAL_DONE | 49 cycles | 49 cycles | 49 cycles | ≤ 64 | extracted |
-| Path gain against the corner without mismatch | ten samples, calibrated at cmsel 0, 0.5, 1 | | 0.940 | 0.947 | ≥ 0.8 | extracted |
-| Differential PSRR at 10 MHz | ten samples, trimmed code | 49.5 dB | 48.6 dB | 48.0 dB | ≥ 40 dB | extracted |
-| Listening current, transistors | 1.8 V, 27 C | 401 µA | | | ≤ 900 µA | extracted |
-| Listening current, controller | 100 MHz, typical library corner | 62 µA | | | ≤ 100 µA | routed netlist |
-| Start-up, bias within 5 % | after the supply ramp | 748 ns | 809 ns | 630 ns | ≤ 2000 ns | extracted |
-| CMFB phase margin | cmsel 0, 0.5, 1 | 51.8° | 62.2° | 50.8° | ≥ 45° | extracted |
-| FDP phase margin | loops above 0 dB | 82.3° | 81.2° | 83.2° | ≥ 45° | extracted |
+| gm1 deviation from mid-rail | 0.15 V to VDD - 0.15 V, 25 MHz | 4.2 % | 8.3 % | 5.9 % | ≤ 20 % | extracted |
+| Untrimmed input offset | ten samples, cmsel 0, 0.5, 1 | 1.70 mV | 1.55 mV | 1.89 mV | | extracted |
+| Trimmed input offset | ten samples, worst of three common modes | 1.52 mV | 1.48 mV | 1.59 mV | ≤ 4 mV | extracted |
+| Calibration length | from RSTN release to CAL_DONE | 50 cycles | 50 cycles | 50 cycles | ≤ 64 | extracted |
+| Path gain against the corner without mismatch | ten samples, calibrated at cmsel 0, 0.5, 1 | | 0.936 | 0.941 | ≥ 0.8 | extracted |
+| Differential PSRR at 10 MHz | ten samples, trimmed code | 50.8 dB | 51.9 dB | 50.0 dB | ≥ 40 dB | extracted |
+| Listening current, transistors | 1.8 V, 27 C | 406 µA | | | ≤ 900 µA | extracted |
+| Listening current, controller | 100 MHz, typical library corner | 60 µA | | | ≤ 100 µA | routed netlist |
+| Start-up, bias within 5 % | after the supply ramp | 814 ns | 848 ns | 666 ns | ≤ 2000 ns | extracted |
+| CMFB phase margin | cmsel 0, 0.5, 1 | 51.7° | 62.6° | 50.4° | ≥ 45° | extracted |
+| FDP phase margin | loops above 0 dB | 88.5° | 88.9° | 88.4° | ≥ 45° | extracted |
 
 The calibration, offset and PSRR figures come from the receiver's own calibration: the controller runs in Icarus
 beside the transistor comparator during a transient, and the offset or PSRR is then measured at the code it chose.
-One row is not met, and it is listed in `signoff/pending`:
+Two rows are not met, and they are listed in `signoff/pending`:
 
 - A 200 mV step of the idle line's common mode with 20 ns edges, starting at cmsel 0.25 (inside the band where
-  the input stage hands over between its N and P halves), wakes the receiver at every corner, 70 to 90 ns after
+  the input stage hands over between its N and P halves), wakes the receiver at every corner, 80 to 90 ns after
   the step. Inside that band far smaller steps wake it too, down to 31.25 mV at ss_cold (see "Aggressors that
   wake the part"). Keep the line's common mode still while the receiver listens, or leave the hand-over band
   (about 0.35 to 0.75 V) out of the line's idle levels.
+- After a 0.6 V step of the line's common mode with 5 ns edges through the hand-over band, O1's common mode takes
+  417.9 ns at tt to return within 50 mV of its final value, against the project's 200 ns (27.3 ns at ss_cold,
+  194.5 ns at ff_hot).
 
 ## Wake threshold
 
@@ -120,15 +123,17 @@ limit. Over corners and common mode the transistor thresholds spread by 1.18:1 (
 | ff_hot | 0.5 | 54.7 mVppd | 54.6 mVppd | 75.0 mVppd | 74.8 mVppd |
 | ff_hot | 1 | 50.3 mVppd | 50.1 mVppd | 68.8 mVppd | 68.6 mVppd |
 
-Mismatch spreads the threshold by about 3.3 to 3.9 % (σ over ten samples, model with the comparator's listening
+Mismatch spreads the threshold by about 5.2 to 5.6 % (σ over ten samples, model with the comparator's listening
 offset of each sample). The extreme cases at mean ± 3σ are project rows of `signoff/wakerx.toml`, from the CI run
-of commit 61dc2c2; the tt row, which CI does not run, is from `make low-threshold-tt` at the same commit:
+of commit b54e8ad; the tt row, which CI does not run, is from `make low-threshold-tt` on the same circuits. Ten
+samples give σ to about ±25 %: the same rows gave 3.3 to 3.9 % on the draws of commit 61dc2c2, before the
+preamplifier's device list changed, and sample 10 is the lowest trapezoid case in both rows here.
 
 | Corner | cmsel | Shape | Mean | σ | Mean - 3σ | Mean + 3σ | Limit |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 0 | sine | 80.8 mVppd | 3.13 mVppd | | 90.2 mVppd | ≤ 100 mVppd |
-| tt | 1 | trapezoid | 49.5 mVppd | 1.61 mVppd | 44.6 mVppd | | ≥ 40 mVppd |
-| ff_hot | 1 | trapezoid | 51.0 mVppd | 1.67 mVppd | 45.9 mVppd | | ≥ 40 mVppd |
+| ss_cold | 0 | sine | 79.4 mVppd | 4.45 mVppd | | 92.8 mVppd | ≤ 100 mVppd |
+| tt | 1 | trapezoid | 49.7 mVppd | 2.64 mVppd | 41.7 mVppd | | ≥ 40 mVppd |
+| ff_hot | 1 | trapezoid | 52.2 mVppd | 2.70 mVppd | 44.1 mVppd | | ≥ 40 mVppd |
 
 ![Threshold against common mode](threshold_common_mode.png)
 
@@ -173,19 +178,19 @@ devices' noise at that output over their noise at ENV - ENVREF. The clock is par
 StrongARM sits in reset and its own noise during a decision is not included. That noise reaches the input
 divided by the preamplifier's gain.
 
-Each row below is the worst of ten mismatch samples, which need not all be the same sample (`signoff sim
-signoff/wakerx.toml model --corner CORNER --samples 10 --at cmsel=CMSEL --at transistors=0 -j 2` at commit
-b6ab417, preamplifier and trim DAC extracted). Without mismatch the margin in σ changes by less than 0.6 % over
+Each row below is the worst of ten mismatch samples, which need not all be the same sample: ss_cold and ff_hot
+from the CI run of commit b54e8ad, tt from `make low-threshold-tt` on the same circuits (both run the model bench
+with `--samples 10 --at transistors=0`, preamplifier and trim DAC extracted). Without mismatch the margin in σ changes by less than 0.6 % over
 cmsel 0, 0.5 and 1 at each corner (the same command with `--samples 0 --at cmsel=0,0.5,1`).
 
 | Quantity | tt, cmsel 1 | ss_cold, cmsel 0 | ff_hot, cmsel 1 |
 |---|---|---|---|
-| ENV - ENVREF noise, 1 kHz to 10 GHz | 302 µV rms | 272 µV rms | 351 µV rms |
-| Comparator noise referred to ENV - ENVREF | 214 µV rms | 209 µV rms | 238 µV rms |
-| Comparator preamplifier gain, least | 7.12 | 6.28 | 7.98 |
-| Idle margin | 50.1 mV | 61.0 mV | 37.0 mV |
-| Idle margin as a slow square line differential | 38.6 mVppd | 44.6 mVppd | 40.8 mVppd |
-| Idle margin over the decision noise | 139 σ | 183 σ | 88 σ |
+| ENV - ENVREF noise, 1 kHz to 10 GHz | 302 µV rms | 274 µV rms | 352 µV rms |
+| Comparator noise referred to ENV - ENVREF | 214 µV rms | 208 µV rms | 239 µV rms |
+| Comparator preamplifier gain, least | 7.10 | 6.27 | 7.94 |
+| Idle margin | 48.1 mV | 58.7 mV | 34.9 mV |
+| Idle margin as a slow square line differential | 38.4 mVppd | 41.7 mVppd | 40.5 mVppd |
+| Idle margin over the decision noise | 133 σ | 174 σ | 83 σ |
 
 The project row `idle_margin_sigma` requires at least 9 σ on every sample at ff_hot, cmsel 1, where the margin
 is least. The bar is the project's own, not the specification's. At 10^8 decisions a second, with every decision
@@ -228,17 +233,17 @@ temperature; the PTAT share that keeps gm1 flat is made inside the macro. Only 1
 threshold falls as IBIAS rises, because gm1 and the gain stage's transconductance both grow with it.
 
 ITH sets the threshold through the replica: the threshold grows as ITH to the power 1.15 to 1.18, slightly
-faster than ITH because the squarers leave their square-law range. Feed 6.8 µA ± 9 % into the pin. At 6.8 µA the
-lowest trapezoid threshold at mean - 3σ (44.6 mVppd, tt, cmsel 1) and the highest sine threshold at mean + 3σ
-(90.2 mVppd, ss_cold, cmsel 0), from `make low-threshold-tt` and the CI run of commit 61dc2c2, lie 11.6 % and 10.9 % inside 40 and
-100 mVppd, and the current that would put
-both equally far inside is 6.78 µA. ITH may rise by 9 % before that sine threshold reaches 100 mVppd, or fall by
-9 % before that trapezoid threshold reaches 40 mVppd. Only 6.8 µA is simulated in the sign-off runs.
+faster than ITH because the squarers leave their square-law range. Feed 6.8 µA, +6 % and -3 %, into the pin. At
+6.8 µA the lowest trapezoid threshold at mean - 3σ (41.7 mVppd, tt, cmsel 1) and the highest sine threshold at
+mean + 3σ (92.8 mVppd, ss_cold, cmsel 0), from `make low-threshold-tt` and the CI run of commit b54e8ad, lie
+4.4 % and 7.2 % inside 40 and 100 mVppd. ITH may rise by 6.6 % before that sine threshold reaches 100 mVppd, or
+fall by 3.6 % before that trapezoid threshold reaches 40 mVppd (with the power 1.165). The current that puts both
+equally far inside is 6.88 µA, with ±5 % either way; only 6.8 µA is simulated in the sign-off runs.
 
 ## Reset and calibration
 
 Hold RSTN low for at least 2 µs after VDD reaches 1.62 V, so that the bias has settled before the calibration
-starts (the start-up bench measures 0.81 µs at ss_cold in the CI run of commit 61dc2c2). RSTN passes a two-flop synchronizer. At its release the
+starts (the start-up bench measures 0.85 µs at ss_cold in the CI run of commit b54e8ad). RSTN passes a two-flop synchronizer. At its release the
 controller shorts the preamplifier's inputs to the line's own common mode through a resistive divider, moves the
 comparator onto the calibration followers and searches the 5-bit trim code, most significant bit first. Each
 bit is decided by the majority of three comparator decisions, the first taken 60 ns after the trial code is
@@ -261,15 +266,15 @@ return to their reset values at once (the reset test applies pulses as short as 
 
 The controller `wake_ctrl` (SystemVerilog, `rtl/wake_ctrl.sv`) was taken through the kit's stock OpenROAD flow on
 the sky130_fd_sc_hd library, routed, and timed at the slow and fast library corners with a 5 % derate
-(the flow bench in the CI run of commit 61dc2c2). Its search registers are clock-gated while the receiver
+(the flow bench in the CI run of commit b54e8ad). Its search registers are clock-gated while the receiver
 listens, so only the wake filter and the synchronizer run then.
 
 | Quantity | Figure | Limit |
 |---|---|---|
-| Worst setup slack, slow and fast corners, 100 MHz | 4.39 ns | ≥ 0 |
-| Worst hold slack, slow and fast corners | 0.087 ns | ≥ 0 |
+| Worst setup slack, slow and fast corners, 100 MHz | 4.20 ns | ≥ 0 |
+| Worst hold slack, slow and fast corners | 0.095 ns | ≥ 0 |
 | Routing DRC and antenna violations | 0 | 0 |
-| Listening current at the typical library corner, 100 MHz | 62.0 µA | ≤ 100 µA |
+| Listening current at the typical library corner, 100 MHz | 60.3 µA | ≤ 100 µA |
 | Failed checks of the testbenches on the routed netlist | 0 | 0 |
 
 ## Curves
