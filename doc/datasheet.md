@@ -285,7 +285,7 @@ extracted):
 ![gm against common mode](gm_common_mode.png)
 
 Input offset before and after the receiver's own calibration, ten mismatch samples at each corner and calibration
-common mode (the CI run of commit 7db642c). The untrimmed figure is taken at the calibration's common mode, the
+common mode (the CI run of commit b54e8ad). The untrimmed figure is taken at the calibration's common mode, the
 trimmed one is the largest of the three common modes 0.1 V, mid-rail and VDD - 0.1 V, so it includes the offset of
 the half that the calibration did not see and up to one trim step from the search:
 
@@ -302,4 +302,4 @@ Layout of the preamplifier and its trim DAC, drawn from commit 1a42ae1 (`make la
 ![Preamplifier layout](preamp_layout.png)
 
 Every plot but the layout is made by `doc/plots.py` (`make plots`), which runs the benches through `signoff sim`
-into `build/plots` and writes the PNGs here. The offset plot reads the `values.csv` of a `signoff run`. The plots shown were made on a clean clone of commit 7db642c, the offset plot from that clone's CI run.
+into `build/plots` and writes the PNGs here. The offset plot reads the `values.csv` of a `signoff run`. The plots shown were made on a clean clone of commit b54e8ad, the offset plot from that clone's CI run.
