@@ -95,10 +95,11 @@ the gain from the pins to O2, and k about 1.16 for the benches' trapezoidal burs
 bench measures it on the transistors (the whole receiver at its calibrated code, steady bursts at three
 amplitudes, the least of four clock-edge samples of ENV - ENVREF, interpolated) and predicts it with the Python
 model in `model/receiver.py` from block runs at the same corner. Both include the comparator's offset while
-listening, taken from its decisions on the same part. Without mismatch the transistors give 48.2 to 57.1 mVppd
-for the trapezoid and 66.6 to 77.4 mVppd for the sine over the three corners and common modes, a spread of 1.18:1
-and 1.16:1, and the model is within 2.0 % of them (`signoff sim signoff/wakerx.toml model --corner
-tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1` at commit 9c0137b, extracted preamplifier). Over ten mismatch
+listening, taken from its decisions on the same part. Without mismatch the transistors give 49.9 to 57.1 mVppd
+for the trapezoid and 69.0 to 77.5 mVppd for the sine over the three corners and common modes, a spread of 1.15:1
+and 1.12:1, and the model is within 2.0 % of them (`signoff sim signoff/wakerx.toml model --corner
+tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1`, run by `make plots` on a clean clone of commit b54e8ad,
+extracted preamplifier). Over ten mismatch
 samples the model's highest sine threshold at mean + 3σ is 92.8 mVppd (ss_cold, cmsel 0) and its trapezoid
 threshold at mean - 3σ is 44.1 mVppd at ff_hot, cmsel 1, in the CI run above. At tt, cmsel 1, outside CI, the
 trapezoid threshold's mean - 3σ is 41.7 mVppd and 40 mVppd wakes none of ten samples (`make low-threshold-tt`

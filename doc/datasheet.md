@@ -107,21 +107,22 @@ calibrated code with steady bursts and interpolated between three amplitudes. *M
 response and the envelope filter, and samples the result at the four clock phases. Both figures include the
 comparator's offset while listening: the transistors decide through the comparator itself, and the model solves
 at the trip point that a slow line ramp finds from the comparator's decisions on the same part. Both come from
-`signoff sim signoff/wakerx.toml model --corner tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1` at commit
-9c0137b, without mismatch. The model agrees with the transistors within 2.0 % everywhere, against the 10 %
-limit. Over corners and common mode the transistor thresholds spread by 1.18:1 (trapezoid) and 1.16:1 (sine).
+`signoff sim signoff/wakerx.toml model --corner tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1`, run by
+`make plots` on a clean clone of commit b54e8ad, without mismatch. The model agrees with the transistors within
+2.0 % everywhere, against the 10 % limit. Over corners and common mode the transistor thresholds spread by 1.15:1
+(trapezoid) and 1.12:1 (sine).
 
 | Corner | cmsel | Trapezoid, transistors | Trapezoid, model | Sine, transistors | Sine, model |
 |---|---|---|---|---|---|
-| tt | 0 | 54.4 mVppd | 54.5 mVppd | 73.5 mVppd | 74.0 mVppd |
-| tt | 0.5 | 51.5 mVppd | 51.8 mVppd | 71.3 mVppd | 71.4 mVppd |
-| tt | 1 | 48.2 mVppd | 48.4 mVppd | 66.6 mVppd | 66.7 mVppd |
-| ss_cold | 0 | 57.1 mVppd | 57.9 mVppd | 77.4 mVppd | 78.9 mVppd |
-| ss_cold | 0.5 | 52.1 mVppd | 52.7 mVppd | 71.7 mVppd | 72.5 mVppd |
-| ss_cold | 1 | 48.9 mVppd | 49.8 mVppd | 67.8 mVppd | 68.8 mVppd |
-| ff_hot | 0 | 54.9 mVppd | 54.5 mVppd | 73.5 mVppd | 73.4 mVppd |
-| ff_hot | 0.5 | 54.7 mVppd | 54.6 mVppd | 75.0 mVppd | 74.8 mVppd |
-| ff_hot | 1 | 50.3 mVppd | 50.1 mVppd | 68.8 mVppd | 68.6 mVppd |
+| tt | 0 | 54.4 mVppd | 54.5 mVppd | 73.6 mVppd | 74.1 mVppd |
+| tt | 0.5 | 51.7 mVppd | 51.9 mVppd | 71.4 mVppd | 71.6 mVppd |
+| tt | 1 | 49.9 mVppd | 50.1 mVppd | 69.0 mVppd | 69.0 mVppd |
+| ss_cold | 0 | 57.1 mVppd | 57.9 mVppd | 77.5 mVppd | 79.0 mVppd |
+| ss_cold | 0.5 | 52.3 mVppd | 52.9 mVppd | 71.9 mVppd | 72.8 mVppd |
+| ss_cold | 1 | 49.9 mVppd | 50.7 mVppd | 69.1 mVppd | 70.0 mVppd |
+| ff_hot | 0 | 54.9 mVppd | 54.5 mVppd | 73.6 mVppd | 73.4 mVppd |
+| ff_hot | 0.5 | 54.8 mVppd | 54.6 mVppd | 75.0 mVppd | 74.8 mVppd |
+| ff_hot | 1 | 52.9 mVppd | 52.7 mVppd | 72.5 mVppd | 72.2 mVppd |
 
 Mismatch spreads the threshold by about 5.2 to 5.6 % (σ over ten samples, model with the comparator's listening
 offset of each sample). The extreme cases at mean ± 3σ are project rows of `signoff/wakerx.toml`, from the CI run
@@ -145,20 +146,20 @@ WAKE, so the delay grows as the amplitude approaches the threshold.
 
 ## Model figures
 
-These come from the same model bench runs (`signoff sim signoff/wakerx.toml model`, commit 9c0137b), at cmsel 0.5
+These come from the same model bench runs (`make plots` on a clean clone of commit b54e8ad), at cmsel 0.5
 unless stated. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its
 devices are silent in a transient.
 
 | Quantity | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| A1 (preamplifier) | 3.87 | 4.27 | 3.25 | block runs at 25 MHz |
+| A1 (preamplifier) | 3.86 | 4.25 | 3.25 | block runs at 25 MHz |
 | A2 (gain stage) | 2.01 | 2.04 | 2.00 | block runs |
 | ITH·R_T (replica) | 171 mV | 189 mV | 154 mV | block runs |
 | Envelope filter time constant | 63 ns | 75 ns | 53 ns | block runs |
 | Input-referred noise, 1 kHz to 10 GHz | 153 µV rms | 140 µV rms | 186 µV rms | `.noise` estimate |
 | Residual offset at the calibrated code | 0.81 mV | 0.80 mV | 0.90 mV | block runs, no mismatch |
 | Trim step referred to the input | 1.62 mV | 1.59 mV | 1.79 mV | block runs |
-| PSRR at 10 MHz, nominal | 54.3 dB | 55.1 dB | 56.2 dB | block runs |
+| PSRR at 10 MHz, nominal | 56.2 dB | 55.0 dB | 56.1 dB | block runs |
 
 ## Idle margin
 
