@@ -156,7 +156,7 @@ devices are silent in a transient.
 | A2 (gain stage) | 2.01 | 2.04 | 2.00 | block runs |
 | ITH·R_T (replica) | 171 mV | 189 mV | 154 mV | block runs |
 | Envelope filter time constant | 63 ns | 75 ns | 53 ns | block runs |
-| Input-referred noise, 1 kHz to 10 GHz | 153 µV rms | 140 µV rms | 186 µV rms | `.noise` estimate |
+| Input-referred noise, 1 kHz to 10 GHz | 153 µV rms | 141 µV rms | 186 µV rms | `.noise` estimate |
 | Residual offset at the calibrated code | 0.81 mV | 0.80 mV | 0.90 mV | block runs, no mismatch |
 | Trim step referred to the input | 1.62 mV | 1.59 mV | 1.79 mV | block runs |
 | PSRR at 10 MHz, nominal | 56.2 dB | 55.0 dB | 56.1 dB | block runs |
