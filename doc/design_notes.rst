@@ -445,7 +445,10 @@ cmsel=0,0.25,0.5,0.65,1 --at vppd=0 --at cmstep=0.2 --at shape=0 --at shift=0 --
 diode XMld carries the shared current plus a fifth (XMlc and XMlp) less the share already handed over (XMkc, a copy
 of XMk2), so on a common-mode rise the N tail can exceed its share by at most a fifth of the shared current before kk
 has fallen. At tt the N tail now peaks at 22.6 µA on the edge against 213 µA, and O1's common mode falls to 0.24 V
-instead of 0.07 V. ff_hot no longer wakes, but tt and ss_cold still do at cmsel 0.25 (2 of 15 runs). At tt the
+instead of 0.07 V. On the schematic ff_hot no longer wakes, but tt and ss_cold still do at cmsel 0.25 (2 of 15
+runs); with the preamplifier drawn and extracted all three corners still wake there (3 of 15, the CI run of commit
+b54e8ad). The smallest waking idle step grows from 31.25, 12.5 and 43.75 mV to 143.75, 31.25 and 181.25 mV at tt,
+ss_cold and ff_hot (``make aggressors``, design notes on the aggressor search). At tt the
 N half still draws up to 10 µA a side more while kk holds the P share, which is as much as the CMFB can return, and
 O1's common mode integrates the rest on about 0.25 pF. At ss_cold the P half drops out at the top of the band (its
 tail falls from 53 µA to 25 µA) while the limit holds the N half back, so fp is pulled down and O1 follows. The limit
