@@ -106,8 +106,8 @@ cal-30: all
 
 # Smallest 10 MHz supply ripple and idle common-mode step that wake the part, at every corner of the limits
 # file: four spaced levels, then four bisection steps below the first that wakes; at each level the step runs
-# at eight idle common modes, two at a time, until one wakes. The run of commit ff9d1d6 made 98 wake runs in 66
-# core-minutes (33 minutes with JOBS=2); the summary is in build/aggressors/summary.txt.
+# at eight idle common modes, two at a time, until one wakes. On the drawing of commit 1a42ae1 it made 156 wake
+# runs in 112 core-minutes (23 minutes with JOBS=5); the summary is in build/aggressors/summary.txt.
 AGGRESSOR_RUN = build/aggressors
 aggressors: all
 	$(PYTHON) -m measure.aggressors -j $(JOBS) --out $(AGGRESSOR_RUN)

@@ -134,9 +134,15 @@ Run the project's tests:
     make test
 
 Find the smallest 10 MHz supply ripple and idle common-mode step that wake the receiver at every corner (about
-66 core-minutes, results in `build/aggressors/summary.txt`):
+112 core-minutes, results in `build/aggressors/summary.txt`):
 
     make aggressors
+
+Run thirty calibration samples at ss_cold and mid-rail, and the trapezoid threshold's mismatch rows at tt, both
+outside CI (about ten core-minutes each):
+
+    make cal-30
+    make low-threshold-tt
 
 Run the controller's testbenches, its OpenROAD flow, and the datasheet plots (several minutes of simulation):
 
