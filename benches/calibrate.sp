@@ -4,6 +4,7 @@ Receiver start-up calibration by its own controller and comparator
 * CAL_DONE rises 50 cycles after the release, or 59 at a range end
 .csparam run_end=680n
 .csparam supply={vdd}
+.csparam half_supply={vdd/2}
 * Largest time step, and the truncation tolerance for the controller's XSPICE devices (doc/benches.rst)
 .param tmax=400p
 .param truncation=7
@@ -57,10 +58,17 @@ Cdone CAL_DONE 0 10f
 Rfail fail_o CAL_FAIL 1k
 Cfail CAL_FAIL 0 10f
 
+* delayed copy of CAL_DONE that ends the transient a few nanoseconds after it, once code and CAL_FAIL are final
+Rdone_late CAL_DONE done_late 1k
+Cdone_late done_late 0 5p
+
 .control
 set num_threads=1
 set xtrtol=$&truncation_value
-save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done) v(cal_fail) v(xdut.c2p) v(xdut.c2n)
+save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done) v(cal_fail) v(xdut.c2p) v(xdut.c2n) v(done_late)
+* Stop at CAL_DONE, which comes 50 cycles after the release or 59 at a range end; run_end holds the longest case
+* and a calibration that never ends. quit keeps batch mode from resuming the stopped transient.
+stop when v(done_late) > $&half_supply
 tran $&max_step $&run_end 0 $&max_step
 let last = length(v(trim0)) - 1
 let level = $&supply/2
@@ -72,5 +80,6 @@ let cal_fail = v(cal_fail)[last] gt level
 * output at reset, all logic lines low, to tie the later runs to this sample
 let reset_output = v(xdut.c2p)[0] - v(xdut.c2n)[0]
 print trim_code cal_done cal_fail reset_output
+quit
 .endc
 .end

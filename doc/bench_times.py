@@ -8,7 +8,7 @@ from pathlib import Path
 USED = re.compile(r"^\w+: ngspice used ([0-9.]+) s of CPU$", re.M)
 
 # Simulated time of one run in microseconds, from the decks, where a run is one transient of the receiver
-CALIBRATION_US = 0.68
+CALIBRATION_US = 0.56
 LISTEN_US = 0.9
 
 

@@ -105,9 +105,10 @@ The table is written by ``python3 doc/bench_times.py build/signoff/wakerx`` from
 time is the sum of the ngspice times that it prints; a deck's is the time from the writing of its deck to the
 last line of its log, which on a machine with a core for every run is the CPU time of its one thread. Simulated
 time counts the transients of the receiver: a wake run starts its burst 650 ns after RSTN falls and ends 450 ns
-after it at 100 mVppd and 2 µs after it otherwise, and the offset, PSRR and model runs count their 680 ns
-calibration (and the model its 900 ns listening run and its six 620 ns threshold runs), so their time per
-simulated microsecond also holds their operating points and AC runs.
+after it at 100 mVppd and 2 µs after it otherwise, and the offset, PSRR and model runs count their
+calibration, which stops a few nanoseconds after CAL_DONE at about 560 ns (650 ns at a range end), and the model
+its 900 ns listening run and its six 620 ns threshold runs, so their time per simulated microsecond also holds
+their operating points and AC runs.
 
 Three changes took time out of runs without changing what they measure. The wake bench releases RSTN 50 ns after
 the start instead of 200 ns and starts the burst 150 ns earlier, 105 ns after CAL_DONE as before, because the
@@ -119,3 +120,10 @@ model's common-mode sweep of A1 and A2 takes five points instead of eleven, whic
 At ss_cold, cmsel 0 without mismatch, the model's thresholds moved by 0.1 %, within the trip's 0.4 mV step, and
 its listening and block runs took 13.4 and 17.9 s of CPU against 20.3 and 20.4 s. ``make step-check`` was run
 with the wake bench's earlier timing.
+
+The listening run's ±6 mV ramp left two trips at ss_cold too near its end once the preamplifier's mismatch draws
+changed, so a trip outside the ramp now gets one retry at ±12 mV (``tests/test_model.py``). The calibration deck
+stops its transient 7 ns after CAL_DONE instead of running to 680 ns, the end of the longest, 59-cycle search.
+``signoff sim signoff/wakerx.toml offset --corner tt,ss_cold --samples 2 --at cmsel=0.5`` gave the same codes and
+offsets to the last printed digit as the CI run of commit b54e8ad, with the calibration taking 7.5 to 7.8 s of CPU
+against 8.5 to 10.1 s.

@@ -37,7 +37,7 @@ def test_known_table(tmp_path):
     text = bench_times.table(tmp_path)
     rows = text.split("   * - ")[1:]
     offset, wake, total = ([line.strip(" -") for line in row.splitlines()] for row in rows[1:])
-    assert offset == ["offset", "1", "0.68", "10.0", "14.7", "0.2"]
+    assert offset == ["offset", "1", "0.56", "10.0", "17.9", "0.2"]
     # 1.1 and 2.65 us of simulated time, 81 s in all
     assert wake == ["wake", "2", "1.88", "40.5", "21.6", "1.4"]
     assert total[0] == "Total" and total[-1] == "1.5"
