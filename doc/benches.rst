@@ -101,7 +101,8 @@ CPU time
 
 The table is written by ``python3 doc/bench_times.py build/signoff/wakerx`` from the CI run of commit b54e8ad
 (``bash .ci/run`` on a clean clone with an empty HOME, 8 cores), which printed 145.1 core-minutes for the whole of
-``.ci/run``. A command bench's CPU
+``.ci/run``. The CI run of commit 8e8dbd7 gave the same figures with its benches at 143.0 core-minutes in this
+table's terms and printed 151.1 core-minutes. A command bench's CPU
 time is the sum of the ngspice times that it prints; a deck's is the time from the writing of its deck to the
 last line of its log, which on a machine with a core for every run is the CPU time of its one thread. Simulated
 time counts the transients of the receiver: a wake run starts its burst 650 ns after RSTN falls and ends 450 ns
