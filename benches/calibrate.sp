@@ -4,7 +4,6 @@ Receiver start-up calibration by its own controller and comparator
 * CAL_DONE rises 50 cycles after the release, or 59 at a range end
 .csparam run_end=680n
 .csparam supply={vdd}
-.csparam half_supply={vdd/2}
 * Largest time step, and the truncation tolerance for the controller's XSPICE devices (doc/benches.rst)
 .param tmax=400p
 .param truncation=7
@@ -66,12 +65,12 @@ Cdone_late done_late 0 5p
 set num_threads=1
 set xtrtol=$&truncation_value
 save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done) v(cal_fail) v(xdut.c2p) v(xdut.c2n) v(done_late)
-* Stop at CAL_DONE, which comes 50 cycles after the release or 59 at a range end; run_end holds the longest case
-* and a calibration that never ends. quit keeps batch mode from resuming the stopped transient.
-stop when v(done_late) > $&half_supply
+* Stop just after CAL_DONE; run_end holds the longest search and a calibration that never ends. quit keeps batch
+* mode from resuming the stopped transient.
+let level = $&supply/2
+stop when v(done_late) > $&level
 tran $&max_step $&run_end 0 $&max_step
 let last = length(v(trim0)) - 1
-let level = $&supply/2
 let trim_code = 16*(v(trim4)[last] gt level) + 8*(v(trim3)[last] gt level)
 + + 4*(v(trim2)[last] gt level) + 2*(v(trim1)[last] gt level) + (v(trim0)[last] gt level)
 let cal_done = v(cal_done)[last] gt level

@@ -108,7 +108,7 @@ meas tran cmstep_peak_mv max dev from=100n to=600n
 * common-mode collapse counts however small the differential error.
 meas tran ocm_final avg ocm from=580n to=600n
 let cmdev = abs(ocm - ocm_final)
-let outside = (time - 100n)*((dev gt 2) + (cmdev gt 50) gt 0)*(time ge 100n)*(time le 600n)
+let outside = (time - 100n)*((dev gt 2) + (cmdev gt 50) gt 0)
 meas tran t_last max outside from=100n to=600n
 let cmstep_settle_ns = t_last*1e9
 print cmstep_settle_ns
