@@ -110,7 +110,7 @@ on the circuits of commit b54e8ad). The full table and plot are in `doc/datashee
 The whole of `bash .ci/run` took 20 min 22 s of wall time on 8 cores in the same CI run, which runs both
 configurations at once, and printed a CPU time of 145.1 core-minutes against the 150 that CI allows. Three later
 clean-clone runs gave every figure the same and printed 150.1 core-minutes (commit e160c88, documents changed
-only) 151.1 core-minutes (commit 8e8dbd7, whose calibration deck stops at CAL_DONE) and 153.6 core-minutes
+only), 151.1 core-minutes (commit 8e8dbd7, whose calibration deck stops at CAL_DONE) and 153.6 core-minutes
 (commit 300497d), so the receiver sits at
 the edge of that budget here, and over it on a slower machine. CPU time varies from machine to machine, from run
 to run and with load: the CI run of commit 61dc2c2 printed 113.6 core-minutes here on
