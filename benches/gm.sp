@@ -1,6 +1,7 @@
 Preamplifier gm against input common mode at 25 MHz
 * Points 0 to 15 span 0.15 V to VDD - 0.15 V and point 16 is the cmsel 0.65 common mode.
 * Points 17 to 32 step 25 mV from 0.35 V to 0.725 V, through the hand-over band of every corner.
+* Point 33 is VDD/2, the mid-rail reference of the deviation.
 * The line source is stepped with alter, because alterparam and reset reload the models at every point.
 .param vcm={vdd/2}
 
@@ -39,7 +40,7 @@ set wr_singlescale
 op
 let vddv = v(vdd)
 set vddstr = "$&vddv"
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33
   let point = $k
   let vddv = $vddstr
   if point lt 16
@@ -48,7 +49,11 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     if point eq 16
       let cmset = 0.1 + 0.65*(vddv - 0.2)
     else
-      let cmset = 0.35 + (point - 17)*0.025
+      if point eq 33
+        let cmset = vddv/2
+      else
+        let cmset = 0.35 + (point - 17)*0.025
+      end
     end
   end
   alter vcm = $&cmset

@@ -6,6 +6,7 @@ import sys
 
 TABLE = "gm_table.txt"
 MIN_POINTS = 15
+MID_TOLERANCE = 0.5e-3
 
 
 def fail(message):
@@ -36,13 +37,13 @@ def read_table(path):
     return rows
 
 
-def interpolate(points, x):
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if x0 <= x <= x1:
-            if x1 == x0:
-                return y0
-            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-    fail(f"mid-rail {x:.3f} V lies outside the swept common modes")
+def mid_rail_gain(points, vdd):
+    # Take the swept point at VDD/2 itself, because A1 bends between the points either side of it
+    mid = vdd / 2
+    cm, gain = min(points, key=lambda point: abs(point[0] - mid))
+    if abs(cm - mid) > MID_TOLERANCE:
+        fail(f"no swept common mode at mid-rail {mid:.4f} V (nearest {cm:.4f} V)")
+    return gain
 
 
 def gm_deviation(rows, vdd):
@@ -54,7 +55,7 @@ def gm_deviation(rows, vdd):
         fail(f"sweep {points[0][0]:.3f} to {points[-1][0]:.3f} V does not span 0.15 V to VDD - 0.15 V")
     if any(gain <= 0 for _, gain in points):
         fail("gain is zero or negative")
-    mid = interpolate(points, vdd / 2)
+    mid = mid_rail_gain(points, vdd)
     worst_cm, worst = max(((cm, abs(gain / mid - 1)) for cm, gain in points), key=lambda item: item[1])
     return worst * 100, worst_cm, mid
 
