@@ -50,12 +50,13 @@ crossing corners defined in ``benches/crossings.toml``:
      - high
 
 The runs used the drawn preamplifier and trim DAC extracted (``make all`` first) and every other block from its
-schematic, without mismatch. The gm, margin and step columns come from the preamplifier with the N tail's current
+schematic, without mismatch. The margin and step columns come from the preamplifier with the N tail's current
 limit, drawn at commit 1a42ae1, from ``signoff sim benches/crossings.toml gm stability --corner C -j 2`` with the
-seven corners C in one run. The other columns are from commit 3a589cb, before the limit, each made by the command
-in its heading with ``--corner C -j 1`` added for the corner C of the row:
+seven corners C in one run. The gm column comes from ``signoff sim benches/crossings.toml gm --corner C -j 4``
+with the seven corners in one run at commit 8b8e8be, on the same circuits, whose gm bench takes the deviation
+against A1 measured at VDD/2. The other columns are from commit 3a589cb, before the limit, each made by the
+command in its heading with ``--corner C -j 1`` added for the corner C of the row:
 
-- gm: ``signoff sim benches/crossings.toml gm``
 - stability: ``signoff sim benches/crossings.toml stability``
 - start-up: ``signoff sim benches/crossings.toml startup --samples 0``
 - wake: ``signoff sim benches/crossings.toml wake --samples 0 --at cmsel=0.5 --at vppd=0.1 --at shape=0 --at
@@ -76,7 +77,7 @@ in its heading with ``--corner C -j 1`` added for the corner C of the row:
      - Trimmed offset (mV), code error
      - Balance loop margin (°)
    * - ss_hot_low
-     - 6.52
+     - 6.54
      - 56.8, 88.9
      - 471.1, 7.5
      - 926, 0
@@ -100,7 +101,7 @@ in its heading with ``--corner C -j 1`` added for the corner C of the row:
      - 0.94, 0
      - 51.0
    * - sf
-     - 5.28
+     - 5.29
      - 52.1, 88.5
      - 500 or more, 7.6
      - 928, 0
@@ -116,7 +117,7 @@ in its heading with ``--corner C -j 1`` added for the corner C of the row:
      - 0.80, 0
      - 50.9
    * - ss_passives_low
-     - 9.86
+     - 10.87
      - 61.5, 88.7
      - 25.3, 5.0
      - 1066, 0
@@ -132,9 +133,10 @@ in its heading with ``--corner C -j 1`` added for the corner C of the row:
      - 0.95, 0
      - 51.1
 
-Every figure meets its row's limit but the step settling. Since commit 1a42ae1 the settling counts O1's common
-mode as well as its differential output (design notes, "O1 common mode on a line common-mode step inside the
-hand-over band"), and after the 0.6 V step O1's common mode takes longer than 200 ns to return at every crossing
+Every figure meets its row's limit but the step settling. The gm deviation at ss_passives_low, 10.87 % at
+0.55 V, also misses the 10 % stretch goal, which holds at the three sign-off corners. Since commit 1a42ae1 the
+settling counts O1's common mode as well as its differential output (design notes, "O1 common mode on a line
+common-mode step inside the hand-over band"), and after the 0.6 V step O1's common mode takes longer than 200 ns to return at every crossing
 corner but ss_passives_low, as it does at tt in the sign-off run; at sf it has not returned within 500 ns. CAL_FAIL
 stayed low in every start-up run.
 

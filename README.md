@@ -26,7 +26,9 @@ HOME, 2026-12-26) of commit b54e8ad, whose circuits and benches are the ones des
 simulated from their extracted layout, and the bias cell, gain stage, envelope detector and comparator from their
 schematics with estimated wire loads. Rows with samples run ten mismatch samples (three for the start-up code) at
 each corner and common mode. Both sign-off runs ended with `SIGNOFF OPEN`: every row that failed is listed in
-`signoff/pending`.
+`signoff/pending`. The gm row alone comes from `signoff sim signoff/wakerx.toml gm --corner
+tt,ss_cold,ff_hot` at commit 8b8e8be, on the same circuits, whose gm bench sweeps the point VDD/2 and takes the
+deviation against A1 measured there.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -42,7 +44,7 @@ each corner and common mode. Both sign-off runs ended with `SIGNOFF OPEN`: every
 | WAKE assertions, 50 mVpp 10 MHz supply ripple | 0 | 0 | every corner and common mode | met |
 | WAKE assertions, ripple shifted 2.5 to 7.5 ns (project row) | 0 | 0 | every corner, cmsel 0 | met |
 | WAKE assertions, 200 mV idle common-mode step (project row) | 0 | 1 in 3 of 15 runs | every corner, cmsel 0.25 | **unmet**, listed in `signoff/pending` |
-| gm deviation from mid-rail, 0.15 V to VDD - 0.15 V | ≤ 20% (10% stretch) | 8.35% | ss_cold | met |
+| gm deviation from A1 at VDD/2, 0.15 V to VDD - 0.15 V | ≤ 20% (10% stretch) | 9.36% | ss_cold, 0.55 V | met |
 | Trimmed offset, calibrated by the receiver | ≤ 4 mV | 1.59 mV | ff_hot, cmsel 1, sample 1 | met |
 | Trimmed offset, mean + 3σ of ten samples (project row) | ≤ 4 mV | 2.09 mV | tt, cmsel 0 | met |
 | Untrimmed offset (reported, largest) | | 1.89 mV | ff_hot, cmsel 0, sample 4 | |

@@ -64,7 +64,7 @@ parameters come from block simulations at the same corner.
 | WAKE assertions | 40 mVppd, 2 µs, cmsel 0 to 1 | 0 | 0 | 0 | 0 | extracted |
 | WAKE assertions, ten mismatch samples | 40 mVppd, 2 µs, cmsel 1 (ff_hot also cmsel 0.5) | 0 (`make low-threshold-tt`) | | 0 | 0 | extracted |
 | WAKE assertions | 50 mVpp 10 MHz ripple on VDD, idle line | 0 | 0 | 0 | 0 | extracted |
-| gm1 deviation from mid-rail | 0.15 V to VDD - 0.15 V, 25 MHz | 4.2 % | 8.3 % | 5.9 % | ≤ 20 % | extracted |
+| gm1 deviation from its value at VDD/2 | 0.15 V to VDD - 0.15 V, 25 MHz (`signoff sim signoff/wakerx.toml gm` at commit 8b8e8be) | 4.20 % | 9.36 % | 5.87 % | ≤ 20 % | extracted |
 | Untrimmed input offset | ten samples, cmsel 0, 0.5, 1 | 1.70 mV | 1.55 mV | 1.89 mV | | extracted |
 | Trimmed input offset | ten samples, worst of three common modes | 1.52 mV | 1.48 mV | 1.59 mV | ≤ 4 mV | extracted |
 | Calibration length | from RSTN release to CAL_DONE | 50 cycles | 50 cycles | 50 cycles | ≤ 64 | extracted |
