@@ -61,6 +61,50 @@ def settle_time(time, current, start, reference_time):
     return last_outside - start
 
 
+def rising_edges(time, value, level):
+    """Times at which `value` rises through `level`, interpolated."""
+    edges = []
+    for index in range(1, len(time)):
+        before, after = value[index - 1], value[index]
+        if before <= level < after:
+            fraction = (level - before) / (after - before)
+            edges.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return edges
+
+
+def value_at(time, value, moment):
+    """`value` interpolated at `moment`, which must lie inside the record."""
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment*1e9:.1f} ns lies outside the record")
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            span = time[index] - time[index - 1]
+            fraction = (moment - time[index - 1]) / span if span > 0 else 1.0
+            return value[index - 1] + fraction * (value[index] - value[index - 1])
+    return value[-1]
+
+
+def wake_assertions(time, wake, level, start):
+    """WAKE rises from `start` to the end, counting a WAKE already high at `start` as one."""
+    high_at_start = value_at(time, wake, start) > level
+    return int(high_at_start) + sum(1 for moment in rising_edges(time, wake, level) if moment > start)
+
+
+def idle_wake(folder, release):
+    """WAKE's assertions on the idle line after the reset release, and ENV - ENVREF at CAL_DONE and at the end."""
+    # wrdata pairs: time and value of the supply, CAL_DONE, WAKE and ENV - ENVREF
+    columns = read_columns(folder / "startup_wake.txt", 8)
+    time, supply, done, wake, difference = columns[0], columns[1], columns[3], columns[5], columns[7]
+    level = supply[-1] / 2
+    if level <= 0:
+        raise MeasureError("the supply never rose")
+    done_edges = [moment for moment in rising_edges(time, done, level) if moment > release]
+    if not done_edges:
+        raise MeasureError("CAL_DONE never rises after the reset release")
+    count = wake_assertions(time, wake, level, release)
+    return count, value_at(time, difference, done_edges[0]), difference[-1]
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -81,10 +125,15 @@ def main():
             settle = settle_time(averaged_time, averaged, ramp_end, release)
             print(f"bias line {name} settles {settle*1e9:.1f} ns after the ramp")
             worst = max(worst, settle)
+        count, at_done, at_end = idle_wake(folder, release)
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
+    print(f"WAKE asserted {count} times on the idle line from the reset release to the end")
     print(f"settle_ns = {worst*1e9:.2f}")
+    print(f"env_diff_done_mv = {at_done*1e3:.2f}")
+    print(f"env_diff_end_mv = {at_end*1e3:.2f}")
+    print(f"wake_count = {count}")
     return 0
 
 

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from measure.startup import clock_average, settle_time
+from measure.startup import clock_average, settle_time, wake_assertions
 from measure.tables import MeasureError
 
 
@@ -47,6 +47,7 @@ def write_case(folder, taus):
     for index, moment in enumerate(time):
         rows.append(" ".join(f"{moment:.6e} {current[index]:.6e}" for current in currents))
     (folder / "startup_bias.txt").write_text("\n".join(rows) + "\n")
+    write_wake_record(folder)
 
 
 def run_post(folder):
@@ -60,7 +61,7 @@ def test_slowest_line_in_any_order(tmp_path, taus):
     write_case(tmp_path, taus)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    value = float(result.stdout.split("settle_ns = ")[1])
+    value = printed(result.stdout, "settle_ns")
     # the clock-period average lags the record by about half a period
     assert value == pytest.approx(200 * math.log(20) + 5, abs=2)
 
@@ -113,3 +114,72 @@ def test_average_rejects_short_or_backward_records():
         clock_average([0.0, 5e-9], [1.0, 1.0])
     with pytest.raises(MeasureError):
         clock_average([0.0, 20e-9, 10e-9, 30e-9], [1.0, 1.0, 1.0, 1.0])
+
+
+def write_wake_record(folder, wake_edges=(), done_at=3.5e-6, supply=1.8, stop=6e-6, step=1e-9):
+    # WAKE toggles at each given time, starting low; CAL_DONE rises at done_at; ENV - ENVREF ramps 1 mV per 10 ns
+    rows = []
+    for moment in grid(stop, step):
+        wake = supply * (sum(1 for edge in wake_edges if moment >= edge) % 2)
+        done = supply if moment >= done_at else 0.0
+        difference = moment * 1e5
+        rows.append(f"{moment:.6e} {supply} {moment:.6e} {done} {moment:.6e} {wake} {moment:.6e} {difference:.6e}")
+    (folder / "startup_wake.txt").write_text("\n".join(rows) + "\n")
+
+
+def write_wake_case(folder, wake_edges, done_at=3.5e-6):
+    write_case(folder, (50e-9,) * 4)
+    write_wake_record(folder, wake_edges, done_at)
+
+
+def printed(stdout, name):
+    values = dict(line.split(" = ") for line in stdout.splitlines() if " = " in line)
+    return float(values[name])
+
+
+@pytest.mark.parametrize("edges, expected", [
+    ([], 0),
+    ([3.55e-6, 4.0e-6], 1),
+    ([3.55e-6, 4.0e-6, 5.2e-6, 5.3e-6], 2),
+    ([2.0e-6, 2.5e-6, 3.55e-6, 3.6e-6], 1),
+    ([2.0e-6, 3.2e-6], 1),
+    ([5.9e-6], 1),
+])
+def test_wake_assertions_after_release(tmp_path, edges, expected):
+    print(f"startup: WAKE edges {edges}, release at 3 us, {expected} assertions")
+    write_wake_case(tmp_path, edges)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout, "wake_count") == expected
+
+
+def test_wake_high_at_release_counts():
+    print("startup: WAKE high through the release counts once, its fall counts nothing")
+    time = grid(6e-6)
+    wake = [1.8 if moment < 3.4e-6 else 0.0 for moment in time]
+    assert wake_assertions(time, wake, 0.9, 3e-6) == 1
+    assert wake_assertions(time, wake, 0.9, 3.5e-6) == 0
+
+
+def test_env_difference_at_cal_done_and_end(tmp_path):
+    print("startup: ENV - ENVREF ramps 1 mV per 10 ns, read 350 mV at CAL_DONE and 600 mV at the end")
+    write_wake_case(tmp_path, [])
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout, "env_diff_done_mv") == pytest.approx(350.0, abs=0.2)
+    assert printed(result.stdout, "env_diff_end_mv") == pytest.approx(600.0, abs=0.2)
+
+
+def test_wake_record_missing_garbled_or_without_cal_done_fails(tmp_path):
+    write_wake_case(tmp_path, [])
+    (tmp_path / "startup_wake.txt").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "wake_count" not in result.stdout
+    write_wake_case(tmp_path, [])
+    (tmp_path / "startup_wake.txt").write_text("0 1.8 0 0 0 0 0 0\n1e-9 1.8 1e-9 0 1e-9 x 1e-9 0\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "wake_count" not in result.stdout
+    write_wake_case(tmp_path, [], done_at=7e-6)
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "wake_count" not in result.stdout
+    assert "CAL_DONE" in result.stderr
