@@ -2,7 +2,7 @@ Threshold reference balance loop, step of the threshold current while listening
 .param ith=6.8u
 .param code=16
 .param tstep=500n
-.csparam run_end=2u
+.csparam run_end=3u
 
 * supply with its source impedance
 Vsup vsup 0 {vdd}

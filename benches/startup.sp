@@ -100,7 +100,7 @@ set num_threads=1
 set numdgt=16
 set xtrtol=$&truncation_value
 save v(vsup) v(rstn) v(cal_done) v(cal_fail) v(wake) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-+ v(xdut.env) v(xdut.envref) i(vpr_nbc) i(vpr_nbp) i(vpr_pbc) i(vpr_pbp)
++ v(xdut.env) v(xdut.envref) v(xdut.xenv.rmid) v(xdut.xenv.cmid) i(vpr_nbc) i(vpr_nbp) i(vpr_pbc) i(vpr_pbp)
 tran $&max_step $&run_end 0 $&max_step
 
 * Find both reset releases and the ends of both calibrations
@@ -139,10 +139,12 @@ if cal_done_rose and settled_done_rose
   print code_change cal_fail
 end
 
-* Write the probe currents, WAKE and the detector's difference, then the events in a plot of their own
+* Write the probe currents, WAKE, the detector's difference and the reference's balance error, then the events
+* in a plot of their own
 wrdata startup_bias.txt i(vpr_nbc) i(vpr_nbp) i(vpr_pbc) i(vpr_pbp)
 let env_diff = v(xdut.env) - v(xdut.envref)
-wrdata startup_wake.txt v(vsup) v(cal_done) v(wake) env_diff
+let balance = v(xdut.xenv.rmid) - v(xdut.xenv.cmid)
+wrdata startup_wake.txt v(vsup) v(cal_done) v(wake) env_diff balance
 set release_time = "$&reset_release"
 setplot new
 let index = vector(2)

@@ -55,6 +55,25 @@ XMla la la VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 
 XMlb pg la VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches XMla
 XCc pg refp sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF Miller capacitor, splits the pg and rmid poles against XMps's gate load
 
+* start-up slew aid
+* After a fast supply ramp the replica starts near ground, and the loop above raises it only at ITH/12
+* into XCc. While rmid sits more than about 14 mV under cmid, the excess of the sense pair's sc side over
+* 1.5 times its sr side pulls pg, la and cmid down and pushes refp up. At balance the excess is zero, so
+* the aid adds no offset.
+XMaa ae sc ax ax sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sense pair on the followers' outputs, body tied like them for headroom at ss_cold
+XMab ab sr ax ax sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMaa
+XMat ax qg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 uA, the largest excess; on qg so the aid starts with the followers and the PTAT-fed gain stage, once cmid has its level
+XMbd ab ab VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sr side diode
+XMbk ab NBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=2.08 ps=2.08 $ 60 nA holds ab near its level while XMab is off, so the aid stops without a 1 V swing of ab
+XMbm ae ab VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 mult=3 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3:2 sets the dead band by ratio, nkT/q ln1.5, not by two bias lines
+XMad ae ae VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ excess diode, small so that the aid stops within a few ns
+XMau refp ae VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 times the pg pull into refp, the string's share beside XCc's, so XMps stays near ITH and stops with the aid
+XMam an ae VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ excess into the pull mirror
+XMan an an VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull diode
+XMap pg an VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 mult=6 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the excess out of pg, up to 6 uA or about 2 V/us on XCc
+XMal la an VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of the excess brings la down from VDD, where it sits while XMba is starved
+XMac cmid an VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of the excess cancels what XCrm couples into cmid while rmid slews
+
 * calibration followers
 XMfp VDD O2P C2P C2P sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ copy of XMsp
 XMfn VDD O2N C2N C2N sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ copy of XMsn
@@ -79,4 +98,8 @@ Cw_la la VSS 3f $ wire estimate
 Cw_sr sr VSS 3f $ wire estimate
 Cw_sc sc VSS 3f $ wire estimate
 Cw_qg qg VSS 2f $ wire estimate
+Cw_ax ax VSS 2f $ wire estimate
+Cw_ae ae VSS 2f $ wire estimate
+Cw_ab ab VSS 2f $ wire estimate
+Cw_an an VSS 2f $ wire estimate
 .ends

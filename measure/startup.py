@@ -91,10 +91,12 @@ def wake_assertions(time, wake, level, start):
 
 
 def idle_wake(folder, release):
-    """WAKE's assertions on the idle line after the reset release, and ENV - ENVREF at CAL_DONE and at the end."""
-    # wrdata pairs: time and value of the supply, CAL_DONE, WAKE and ENV - ENVREF
-    columns = read_columns(folder / "startup_wake.txt", 8)
-    time, supply, done, wake, difference = columns[0], columns[1], columns[3], columns[5], columns[7]
+    """WAKE's assertions on the idle line after the reset release, with ENV - ENVREF and the threshold
+    reference's balance error (rmid - cmid) at the first CAL_DONE and at the end of the run."""
+    # wrdata pairs: time and value of the supply, CAL_DONE, WAKE, ENV - ENVREF and rmid - cmid
+    columns = read_columns(folder / "startup_wake.txt", 10)
+    time, supply, done, wake = columns[0], columns[1], columns[3], columns[5]
+    difference, balance = columns[7], columns[9]
     level = supply[-1] / 2
     if level <= 0:
         raise MeasureError("the supply never rose")
@@ -102,7 +104,8 @@ def idle_wake(folder, release):
     if not done_edges:
         raise MeasureError("CAL_DONE never rises after the reset release")
     count = wake_assertions(time, wake, level, release)
-    return count, value_at(time, difference, done_edges[0]), difference[-1]
+    at_done = (value_at(time, difference, done_edges[0]), value_at(time, balance, done_edges[0]))
+    return count, at_done, (difference[-1], balance[-1])
 
 
 def main():
@@ -131,8 +134,11 @@ def main():
         return 1
     print(f"WAKE asserted {count} times on the idle line from the reset release to the end")
     print(f"settle_ns = {worst*1e9:.2f}")
-    print(f"env_diff_done_mv = {at_done*1e3:.2f}")
-    print(f"env_diff_end_mv = {at_end*1e3:.2f}")
+    print(f"env_diff_done_mv = {at_done[0]*1e3:.2f}")
+    print(f"env_diff_end_mv = {at_end[0]*1e3:.2f}")
+    print(f"balance_done_mv = {at_done[1]*1e3:.2f}")
+    print(f"balance_end_mv = {at_end[1]*1e3:.2f}")
+    print(f"balance_change_mv = {(at_done[1] - at_end[1])*1e3:.2f}")
     print(f"wake_count = {count}")
     return 0
 

@@ -117,13 +117,16 @@ def test_average_rejects_short_or_backward_records():
 
 
 def write_wake_record(folder, wake_edges=(), done_at=3.5e-6, supply=1.8, stop=6e-6, step=1e-9):
-    # WAKE toggles at each given time, starting low; CAL_DONE rises at done_at; ENV - ENVREF ramps 1 mV per 10 ns
+    # WAKE toggles at each given time, starting low; CAL_DONE rises at done_at; ENV - ENVREF ramps 1 mV per
+    # 10 ns; rmid - cmid falls 2 mV per 100 ns until 4 us and then holds
     rows = []
     for moment in grid(stop, step):
         wake = supply * (sum(1 for edge in wake_edges if moment >= edge) % 2)
         done = supply if moment >= done_at else 0.0
         difference = moment * 1e5
-        rows.append(f"{moment:.6e} {supply} {moment:.6e} {done} {moment:.6e} {wake} {moment:.6e} {difference:.6e}")
+        balance = -2e4 * min(moment, 4e-6)
+        rows.append(f"{moment:.6e} {supply} {moment:.6e} {done} {moment:.6e} {wake} {moment:.6e} {difference:.6e}"
+                    f" {moment:.6e} {balance:.6e}")
     (folder / "startup_wake.txt").write_text("\n".join(rows) + "\n")
 
 
@@ -170,13 +173,23 @@ def test_env_difference_at_cal_done_and_end(tmp_path):
     assert printed(result.stdout, "env_diff_end_mv") == pytest.approx(600.0, abs=0.2)
 
 
+def test_balance_change_from_cal_done_to_the_end(tmp_path):
+    print("startup: rmid - cmid is -70 mV at CAL_DONE and -80 mV at the end, a change of +10 mV")
+    write_wake_case(tmp_path, [])
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout, "balance_done_mv") == pytest.approx(-70.0, abs=0.05)
+    assert printed(result.stdout, "balance_end_mv") == pytest.approx(-80.0, abs=0.05)
+    assert printed(result.stdout, "balance_change_mv") == pytest.approx(10.0, abs=0.05)
+
+
 def test_wake_record_missing_garbled_or_without_cal_done_fails(tmp_path):
     write_wake_case(tmp_path, [])
     (tmp_path / "startup_wake.txt").unlink()
     result = run_post(tmp_path)
     assert result.returncode != 0 and "wake_count" not in result.stdout
     write_wake_case(tmp_path, [])
-    (tmp_path / "startup_wake.txt").write_text("0 1.8 0 0 0 0 0 0\n1e-9 1.8 1e-9 0 1e-9 x 1e-9 0\n")
+    (tmp_path / "startup_wake.txt").write_text("0 1.8 0 0 0 0 0 0 0 0\n1e-9 1.8 1e-9 0 1e-9 x 1e-9 0 1e-9 0\n")
     result = run_post(tmp_path)
     assert result.returncode != 0 and "wake_count" not in result.stdout
     write_wake_case(tmp_path, [], done_at=7e-6)
