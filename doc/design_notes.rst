@@ -1100,6 +1100,61 @@ ss_cold --samples 10 -j 8 --at cmsel=0`` on the merged circuit then gives a figu
 ``code_diff`` -1 to +1). The cause was found later with another draw, see "Preamplifier CMFB out of range in the P
 half at ss_cold".
 
+Threshold reference after a fast power-up
+-----------------------------------------
+
+*Failure.* After the start-up bench's 1 µs supply ramp, with RSTN released 2 µs after it, WAKE rose on the idle
+line 40 ns after CAL_DONE at every corner and stayed high, and rose again after the second calibration. ENV -
+ENVREF at CAL_DONE was +579 to +595 mV at tt, +477 to +503 mV at ss_cold and +402 to +406 mV at ff_hot
+(``signoff sim signoff/wakerx.toml startup --corner tt,ss_cold,ff_hot --samples 3`` at commit 63b763d, row
+``startup_nowake``, two assertions on each of the nine sample runs).
+
+*Cause.* While VDD ramps, XMps is off and the replica's top (refp) and ENVREF start near 0 V. The balance loop is
+Miller compensated, so with its pair saturated it raises refp only at its tail current into XCc, ITH/12 over
+3 pF or about 0.15 V/µs, and ENV fell below ENVREF 9.6 µs after the ramp began at tt. The mirror node la rides up
+with VDD and stays there while XMba is starved, and needs about 1 pC to return. The calibration decides on C2P
+and C2N and cannot see the reference, and every other bench starts from an operating point, where the loop is
+balanced.
+
+*Attempts.* Each ran the start-up deck that ``signoff sim`` wrote, again with ngspice outside the configuration,
+at the three corners without mismatch unless stated; the first three ran without the start-up settings that
+``signoff sim`` gives ngspice, so their figures are a guide only.
+
+1. A switched 8 µA pull on pg, set by a comparator of the followers' outputs. refp rose at about 3 V/µs, but pg
+   had been pulled below its point and la sat at VDD, so nothing pulled pg back when the pull stopped, and rmid
+   overshot cmid by 170 mV and was still 134 mV above it at CAL_DONE (tt).
+2. A pull on pg proportional to a sense pair's excess over a fixed reference, with and without a push into refp,
+   and with matched 70 to 140 nA keepers on la and pg. The push held pg within a few millivolts of its point, but
+   the keepers could not hold la down while the ramp carries it up with VDD, and rmid overshot by 50 to 90 mV
+   while la recovered.
+3. A boost of the balance pair's tail outside a ±25 mV dead band. With the boost on both sides the loop went into
+   a limit cycle of several hundred millivolts; on one side only, pg ended 117 mV below its point and rmid
+   overshot by about 200 mV.
+4. The excess against a reference from PBP, pulling pg and la and pushing refp. At tt and ff_hot rmid - cmid at
+   CAL_DONE lay within 1.2 mV of its settled value, but at ss_cold sample 1 rmid was still 93 mV low and WAKE
+   rose once (``signoff sim signoff/wakerx.toml startup --corner tt,ss_cold,ff_hot --samples 3``). The dead band
+   was set by the ratio of two bias lines, and the sense tail's drain sat at about 0.2 V at ss_cold.
+5. The sense tail on NBC. The aid then started before the PTAT-fed gain stage had set cmid and chased cmid near
+   VDD at ff_hot, leaving rmid 18 to 39 mV high at CAL_DONE (same command).
+
+*Fix.* The slew aid in ``cells/envdet.spice`` compares the sense pair's cmid side with 1.5 times its rmid side, so
+its dead band is nkT/q ln1.5, about 14 mV, whatever the bias lines do. Its tail hangs on qg, so it starts with
+the followers and the gain stage. The excess pulls twice itself out of pg, a third of itself out of la and out of
+cmid, and pushes three times itself into refp. The push is 1.5 times the pull, the share of the string's own
+capacitance beside XCc's, so XMps stays near ITH and the string stops when the aid does. The pull on cmid
+cancels what XCrm couples into cmid while rmid slews, which had made rmid overshoot by 35 to 50 mV at ss_cold,
+and a 60 nA bleed keeps the sr side's diode near its level, which had delayed the stop by about 100 ns. At
+balance the excess is zero and the aid draws 3 µA. The start-up bench's figures are in the README and the
+datasheet.
+
+The bias lines now settle later after the ramp (the ``startup`` row), because the string slews within about
+0.7 µs and the replica squarer's tail on NBP follows it. With the sense tail on NBP the figure was 1146 ns at
+ss_cold against 848 ns before the aid.
+
+The balance bench now records 3 µs instead of 2 µs. At ss_cold, cmsel 0 its PMOS gate creeps by 0.1 mV over the
+last 0.3 µs of a 2 µs record, with or without the aid, and with the aid the measure's 2 % settling bar failed
+there (``signoff sim signoff/wakerx.toml balance --corner tt,ss_cold,ff_hot``, 2.02 % of the step against 2.00 % before).
+
 Benches
 =======
 

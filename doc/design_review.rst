@@ -338,3 +338,8 @@ fixed yet; its line names the run that will cover it, and ``signoff/pending`` li
      - The controller's benches keep their truncation tolerance, the model takes its AC points in one sweep each,
        and ``.ci/run`` prints its CPU time.
      - ``.ci/run``'s last line; ``doc/benches.rst`` gives each bench's runs and core-seconds per simulated µs.
+   * - R49
+     - After a 1 µs supply ramp ENVREF slewed at ITH/12 into XCc, so WAKE rose on the idle line after CAL_DONE.
+     - Serious
+     - A slew aid acts while rmid lies more than 14 mV under cmid.
+     - ``startup_nowake``.
