@@ -16,8 +16,6 @@ CORNERS = {
     "typical": "sky130_fd_sc_hd__tt_025C_1v80.lib",
 }
 TYPICAL_VOLTS = 1.8
-FLOW_SECONDS = 300
-TOOL_SECONDS = 120
 
 # The cell models give flip-flops this delay and gates none. It is kept far
 # below the testbenches' 0.1 ns strobes, so that outputs read as in the RTL.
@@ -75,13 +73,10 @@ def summarize(by_corner, drc_count, netlist):
     }
 
 
-def run(command, log, seconds, **options):
-    """Run a tool with its output in a log; a failure or a time-out raises."""
-    try:
-        with open(log, "w") as handle:
-            done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, timeout=seconds, **options)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"{command[0]} ran over {seconds} s, see {log}") from None
+def run(command, log, **options):
+    """Run a tool with its output in a log; a failure raises. The bench's own time limit in signoff stops a hang."""
+    with open(log, "w") as handle:
+        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, **options)
     if done.returncode != 0:
         raise FlowError(f"{command[0]} exited with {done.returncode}, see {log}")
     return log.read_text(errors="replace")
@@ -95,8 +90,8 @@ def simulate_netlist(netlist, work):
         print(f"flow: {name} testbench on the routed netlist", flush=True)
         program = work / f"{name}.vvp"
         run(["iverilog", "-g2012", *NETLIST_DEFINES, "-o", str(program), *models, str(netlist), str(bench)],
-            work / f"{name}_compile.log", TOOL_SECONDS)
-        text = run(["vvp", "-n", str(program)], work / f"{name}.log", TOOL_SECONDS, cwd=work)
+            work / f"{name}_compile.log")
+        text = run(["vvp", "-n", str(program)], work / f"{name}.log", cwd=work)
         if "$finish called" not in text:
             raise FlowError(f"the {name} testbench did not reach its end")
         if name == "bench":
@@ -126,7 +121,7 @@ def main():
         # Place and route with the stock flow
         print(f"flow: place and route of wake_ctrl on {cores} cores", flush=True)
         run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={ROOT}/flow/config.mk", f"NUM_CORES={cores}"],
-            work / "flow.log", FLOW_SECONDS, env=environment, cwd=work)
+            work / "flow.log", env=environment, cwd=work)
         print(f"flow: routed after {time.monotonic() - start:.0f} s", flush=True)
         for name in ("6_final.odb", "6_final.sdc", "6_final.spef", "6_final.v"):
             if not (results / name).is_file():
@@ -145,7 +140,7 @@ def main():
                 settings |= {"ACTIVITY": str(activity), "ACTIVITY_SCOPE": "tb_listen/dut"}
                 names += ["unannotated_pins", "power_w", "antenna_nets"]
             text = run(["openroad", "-exit", "-no_init", str(ROOT / "flow/timing.tcl")],
-                       work / f"timing_{corner}.log", TOOL_SECONDS, env=settings, cwd=work)
+                       work / f"timing_{corner}.log", env=settings, cwd=work)
             by_corner[corner] = read_figures(text, names)
             print(f"flow: {corner}: setup {by_corner[corner]['setup_slack_ns']:.3f} ns, "
                   f"hold {by_corner[corner]['hold_slack_ns']:.3f} ns", flush=True)
