@@ -3,7 +3,7 @@ Benches
 
 Every row of ``signoff/wakerx.toml`` is judged on a run of one of the benches below. Each run is one ngspice
 process on one thread, so the CPU time of CI is the sum of its runs, and a machine with two cores must finish
-``.ci/run`` in 120 minutes. The whole of ``.ci/run`` is held to 150 core-minutes, which it prints at its end.
+``.ci/run`` in 120 minutes, so ``.ci/run`` may use at most 180 core-minutes, which it prints at its end.
 
 Time step
 ---------
@@ -35,21 +35,21 @@ CPU time
    * - balance
      - 9
      - 
-     - 3.0
+     - 6.1
      - operating points and AC
-     - 0.4
+     - 0.9
    * - flow
      - 1
      - 
-     - 196.8
+     - 347.8
      - OpenROAD flow
-     - 3.3
+     - 5.8
    * - gm
      - 3
      - 
-     - 14.2
+     - 22.5
      - operating points and AC
-     - 0.7
+     - 1.1
    * - logic
      - 1
      - 
@@ -58,51 +58,54 @@ CPU time
      - 0.0
    * - model
      - 32
-     - 2.63
-     - 54.6
-     - 20.8
-     - 29.1
+     - 2.51
+     - 84.0
+     - 33.5
+     - 44.8
    * - offset
      - 90
-     - 0.68
-     - 18.0
-     - 26.4
-     - 26.9
+     - 0.56
+     - 24.8
+     - 44.4
+     - 37.3
    * - psrr
      - 90
-     - 0.68
-     - 10.3
-     - 15.2
-     - 15.5
+     - 0.56
+     - 15.0
+     - 26.8
+     - 22.5
    * - stability
      - 9
      - 
-     - 14.0
+     - 25.8
      - operating points and AC
-     - 2.1
+     - 3.9
    * - startup
-     - 6
+     - 12
      - 5.21
-     - 106.5
-     - 20.4
-     - 10.7
+     - 178.5
+     - 34.3
+     - 35.7
    * - wake
      - 115
      - 1.94
-     - 25.6
-     - 13.2
-     - 49.1
+     - 42.1
+     - 21.7
+     - 80.6
    * - Total
-     - 356
+     - 362
      - 
      - 
      - 
-     - 137.8
+     - 232.6
 
-The table is written by ``python3 doc/bench_times.py build/signoff/wakerx`` from the CI run of commit b54e8ad
-(``bash .ci/run`` on a clean clone with an empty HOME, 8 cores), which printed 145.1 core-minutes for the whole of
-``.ci/run``. The CI run of commit 8e8dbd7 gave the same figures with its benches at 143.0 core-minutes in this
-table's terms and printed 151.1 core-minutes. A command bench's CPU
+The table is written by ``python3 doc/bench_times.py build/signoff/wakerx`` from the CI run of commit 3b261be
+(``bash .ci/run`` on a clean clone with an empty HOME, 8 cores), which printed 243.6 core-minutes for the whole of
+``.ci/run``, over the 180 allowed. That machine was slower than the one of the CI run of commit b54e8ad, which
+printed 145.1 core-minutes with the benches at 137.8 in this table's terms: the gm and stability benches, whose
+circuits are the same in both runs (the gm bench now sweeps 34 common modes against 33), took 22.5 and 25.8
+core-seconds a run against 14.2 and 14.0. The start-up
+bench runs twelve times instead of six since the row ``startup_nowake``. A command bench's CPU
 time is the sum of the ngspice times that it prints; a deck's is the time from the writing of its deck to the
 last line of its log, which on a machine with a core for every run is the CPU time of its one thread. Simulated
 time counts the transients of the receiver: a wake run starts its burst 650 ns after RSTN falls and ends 450 ns

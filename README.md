@@ -22,20 +22,18 @@ over temperature. The detect threshold follows 1/gm, so this is what holds the t
 ## Results
 
 The figures below come from the CI run (`bash .ci/run` on a clean clone with `../shared` beside it and an empty
-HOME, 2026-12-26) of commit b54e8ad, whose circuits and benches are the ones described here. The preamplifier and its trim DAC are
+HOME, 2026-12-26) of commit 3b261be, whose circuits and benches are the ones described here. The preamplifier and its trim DAC are
 simulated from their extracted layout, and the bias cell, gain stage, envelope detector and comparator from their
-schematics with estimated wire loads. Rows with samples run ten mismatch samples (three for the start-up code) at
+schematics with estimated wire loads. Rows with samples run ten mismatch samples (three for the start-up rows) at
 each corner and common mode. Both sign-off runs ended with `SIGNOFF OPEN`: every row that failed is listed in
-`signoff/pending`. The gm row alone comes from `signoff sim signoff/wakerx.toml gm --corner
-tt,ss_cold,ff_hot` at commit 8b8e8be, on the same circuits, whose gm bench sweeps the point VDD/2 and takes the
-deviation against A1 measured there.
+`signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | WAKE delay, 100 mVppd, mid-rail, tt | ≤ 400 ns | 90.4 ns | tt | met |
-| WAKE delay, 100 mVppd trapezoid, 0.1 V to VDD - 0.1 V | ≤ 400 ns | 110.4 ns | ss_cold, cmsel 0 | met |
+| WAKE delay, 100 mVppd trapezoid, 0.1 V to VDD - 0.1 V | ≤ 400 ns | 110.4 ns | ss_cold, cmsel 0 to 0.5 | met |
 | WAKE delay, trapezoid, ten mismatch samples | ≤ 400 ns | 120.4 ns | ss_cold, cmsel 0, sample 8 | met |
-| WAKE delay, 100 mVppd sine (project row) | ≤ 400 ns | 150.4 ns | ss_cold, cmsel 0 | met |
+| WAKE delay, 100 mVppd sine (project row) | ≤ 400 ns | 150.4 ns | ss_cold, cmsel 0 and 0.25 | met |
 | WAKE delay, sine, start shifted 2.5 to 7.5 ns (project row) | ≤ 400 ns | 147.9 ns | ss_cold, cmsel 0, 2.5 ns | met |
 | WAKE delay, sine, ten mismatch samples (project row) | ≤ 400 ns | 180.4 ns | ss_cold, cmsel 0, sample 8 | met |
 | WAKE assertions, 40 mVppd | 0 | 0 | every corner and common mode | met |
@@ -45,32 +43,39 @@ deviation against A1 measured there.
 | WAKE assertions, ripple shifted 2.5 to 7.5 ns (project row) | 0 | 0 | every corner, cmsel 0 | met |
 | WAKE assertions, 200 mV idle common-mode step (project row) | 0 | 1 in 3 of 15 runs | every corner, cmsel 0.25 | **unmet**, listed in `signoff/pending` |
 | gm deviation from A1 at VDD/2, 0.15 V to VDD - 0.15 V | ≤ 20% (10% stretch) | 9.36% | ss_cold, 0.55 V | met |
-| Trimmed offset, calibrated by the receiver | ≤ 4 mV | 1.59 mV | ff_hot, cmsel 1, sample 1 | met |
-| Trimmed offset, mean + 3σ of ten samples (project row) | ≤ 4 mV | 2.09 mV | tt, cmsel 0 | met |
-| Untrimmed offset (reported, largest) | | 1.89 mV | ff_hot, cmsel 0, sample 4 | |
+| Trimmed offset, calibrated by the receiver | ≤ 4 mV | 1.50 mV | ff_hot, cmsel 0, sample 1 | met |
+| Trimmed offset, mean + 3σ of ten samples (project row) | ≤ 4 mV | 2.21 mV | ff_hot, cmsel 0 | met |
+| Untrimmed offset (reported, largest) | | 1.84 mV | ff_hot, cmsel 0, sample 4 | |
 | Calibration code against an ideal search (project row) | ±1 code | -1 to 1 | every corner | met |
 | Calibration cycles | ≤ 64 | 50.0 | every corner | met |
 | Path gain under mismatch against the corner without it (project row) | ≥ 0.8 | 0.936 | ss_cold, cmsel 0, sample 8 | met |
 | PSRR at 10 MHz | ≥ 40 dB (50 dB stretch) | 49.97 dB | ff_hot, cmsel 0, sample 5 | met (stretch missed by 1 of 90 samples) |
-| Listening current of the transistors, tt | ≤ 900 µA | 406 µA | tt | met |
+| Listening current of the transistors, tt | ≤ 900 µA | 409 µA | tt | met |
 | CMFB phase margin | ≥ 45° | 50.4° | ff_hot, cmsel 0 | met |
 | FDP phase margin | ≥ 45° | 88.4° | ff_hot, cmsel 0 | met |
 | Preamplifier common-mode step, settling of O1 to 2 mV differential and 50 mV common mode (project row) | ≤ 200 ns | 417.9 ns | tt | **unmet**, listed in `signoff/pending` |
 | Preamplifier common-mode step, peak differential excursion (project row) | ≤ 25 mV | 7.7 mV | tt | met |
-| Threshold reference balance loop margin (project row) | ≥ 45° | 53.5° | ff_hot, cmsel 0 | met |
-| Start-up, bias within 5% after the ramp | ≤ 2000 ns | 848 ns | ss_cold | met |
-| Start-up code against a settled calibration (project row) | ≤ 1 code | 0 | tt, three samples | met |
+| Threshold reference balance loop margin (project row) | ≥ 45° | 53.2° | ff_hot, cmsel 0 | met |
+| Start-up, bias within 5% after the ramp | ≤ 2000 ns | 910 ns | ss_cold | met |
+| WAKE assertions on the idle line after power-up and calibration (project row) | 0 | 0 | every corner, three samples | met |
+| Start-up code against a settled calibration (project row) | ≤ 1 code | 1 | tt, sample 1 | met |
 | CAL_FAIL after start-up (project row) | 0 | 0 | tt, three samples | met |
-| Model threshold against the transistors, trapezoid and sine | ≤ 10 % | 1.99 % | ss_cold, cmsel 0 | met |
-| The same on two mismatch samples a corner, comparator included (project row) | ≤ 10 % | 2.03 % | ss_cold, sample 1 | met |
+| Model threshold against the transistors, trapezoid and sine | ≤ 10 % | 1.98 % | ss_cold, cmsel 0 | met |
+| The same on two mismatch samples a corner, comparator included (project row) | ≤ 10 % | 1.97 % | ss_cold, sample 2 | met |
 | Model threshold alone, trapezoid at cmsel 1 and sine at cmsel 0 (project rows) | ≥ 40, ≤ 100 mVppd | 50.1, 79.0 mVppd | tt, ss_cold | met |
-| Model sine threshold, ten mismatch samples, and mean + 3σ (project rows) | ≤ 100 mVppd | 87.7, 92.8 mVppd | ss_cold, cmsel 0 | met |
-| Model trapezoid threshold, ten mismatch samples, and mean - 3σ (project rows) | ≥ 40 mVppd | 48.1, 44.1 mVppd | ff_hot, cmsel 1 | met |
-| Idle margin over the decision noise, worst of ten mismatch samples (project row) | ≥ 9σ | 83.2σ | ff_hot, cmsel 1, sample 10 | met |
+| Model sine threshold, ten mismatch samples, and mean + 3σ (project rows) | ≤ 100 mVppd | 87.2, 92.5 mVppd | ss_cold, cmsel 0 | met |
+| Model trapezoid threshold, ten mismatch samples, and mean - 3σ (project rows) | ≥ 40 mVppd | 48.1, 43.3 mVppd | ff_hot, cmsel 1 | met |
+| Idle margin over the decision noise, worst of ten mismatch samples (project row) | ≥ 9σ | 86.0σ | ff_hot, cmsel 1, sample 10 | met |
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | met |
 | Controller setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 4.20 ns, 0.095 ns | routed | met |
 | Controller routing and antenna violations | 0 | 0 | routed | met |
 | Controller listening current, 100 MHz | ≤ 100 µA | 60.3 µA | routed | met |
+
+After a 1 µs supply ramp with RSTN released 2 µs later, WAKE stays low on the idle line at every corner on
+three samples each, and the threshold reference's balance error at CAL_DONE lies within 0.6 mV of its settled
+value at tt and ff_hot and within 4.5 mV at ss_cold. A start-up aid in the envelope detector raises the
+reference while it lies more than about 14 mV from balance; the datasheet's "Reset and calibration" section
+gives the details.
 
 The model rows compare the model with the transistors at cmsel 0, where the bench runs when a row gives no
 common mode; `doc/datasheet.md` gives both at cmsel 0, 0.5 and 1. The three planted faults of this
@@ -83,7 +88,7 @@ macro is `doc/datasheet.md`.
 
 The preamplifier with its trim DAC is drawn by `layout/preamp.tcl` (`make layout`) from the kit's Magic device
 generators. The input pairs are common centroid with dummies, the folding sources, hand-over sinks and DAC units
-are interdigitated, and every row has its own guard ring. The block takes 154,280 µm² and carries 6.42 pF of
+are interdigitated, and every row has its own guard ring. The block takes 159,501 µm² and carries 6.67 pF of
 wiring (`signoff run signoff/preamp.toml` in the same CI run). `signoff run signoff/preamp.toml` checks its DRC, LVS and extraction, and a planted layout fault. Its
 gm row stays open there because the bench also uses the bias cell and the gain stage, which are not drawn. The
 receiver's benches simulate the netlist that `layout/extract.tcl` extracts with Magic and `layout/merge.py`
@@ -101,27 +106,26 @@ listening, taken from its decisions on the same part. Without mismatch the trans
 for the trapezoid and 69.0 to 77.5 mVppd for the sine over the three corners and common modes, a spread of 1.15:1
 and 1.12:1, and the model is within 2.0 % of them (`signoff sim signoff/wakerx.toml model --corner
 tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1`, run by `make plots` on a clean clone of commit b54e8ad,
-extracted preamplifier). Over ten mismatch
-samples the model's highest sine threshold at mean + 3σ is 92.8 mVppd (ss_cold, cmsel 0) and its trapezoid
-threshold at mean - 3σ is 44.1 mVppd at ff_hot, cmsel 1, in the CI run above. At tt, cmsel 1, outside CI, the
-trapezoid threshold's mean - 3σ is 41.7 mVppd and 40 mVppd wakes none of ten samples (`make low-threshold-tt`
-on the circuits of commit b54e8ad). The full table and plot are in `doc/datasheet.md`.
+before the envelope detector's start-up aid, which carries no current at balance, extracted preamplifier). In the
+CI run above, at cmsel 0, the model is within 1.98 % of the transistors. Over ten mismatch
+samples the model's highest sine threshold at mean + 3σ is 92.5 mVppd (ss_cold, cmsel 0) and its trapezoid
+threshold at mean - 3σ is 43.3 mVppd at ff_hot, cmsel 1, in the CI run above. At tt, cmsel 1, outside CI, the
+trapezoid threshold's mean - 3σ is 40.9 mVppd and 40 mVppd wakes none of ten samples (`make low-threshold-tt`
+on the circuits of commit 3b261be). The full table and plot are in `doc/datasheet.md`.
 
 ## Run times
 
-The whole of `bash .ci/run` took 20 min 22 s of wall time on 8 cores in the same CI run, which runs both
-configurations at once, and printed a CPU time of 145.1 core-minutes against the 150 that CI allows. Three later
-clean-clone runs gave every figure the same and printed 150.1 core-minutes (commit e160c88, documents changed
-only), 151.1 core-minutes (commit 8e8dbd7, whose calibration deck stops at CAL_DONE) and 153.6 core-minutes
-(commit 300497d), so the receiver sits at
-the edge of that budget here, and over it on a slower machine. CPU time varies from machine to machine, from run
-to run and with load: the CI run of commit 61dc2c2 printed 113.6 core-minutes here on
-another day, a clean-clone run of commit 7db642c with the same circuits printed 144.8 with other simulations
-sharing the cores, and the CI's own machine printed 150.3 for commit 91010cf where this machine printed 121.9.
-The receiver's rows are run in the order in which they are written, so its configuration lists the longest
-project rows first. `doc/benches.rst` gives each bench's runs, simulated time and CPU time in that run; of the
-137.8 core-minutes that the receiver's benches took, the wake bench took 36 %, the model 21 %, the offset bench
-20 %, the PSRR bench 11 % and the start-up bench 8 %.
+The whole of `bash .ci/run` took 33 min 45 s of wall time on 8 cores in the same CI run, which runs both
+configurations at once, and printed a CPU time of 243.6 core-minutes. That is over the 180 core-minutes that
+CI allows, so on a machine with two cores this run would not finish within CI's 120 minutes. The machine of
+this run was slower than that of the earlier runs: the gm and stability benches, whose circuits did not change,
+took 1.6 and 1.8 times the CPU time a run that they took in the CI run of commit b54e8ad, which printed 145.1
+core-minutes. The start-up bench now runs twelve times instead of six, for the row on WAKE after power-up. CPU
+time varies from machine to machine, from run to run and with load: the same circuits have printed 145.1 to
+153.6 core-minutes on one machine on one day. The receiver's rows are run in the order in which they are
+written, so its configuration lists the longest project rows first. `doc/benches.rst` gives each bench's runs,
+simulated time and CPU time in that run; of the 232.6 core-minutes that the receiver's benches took, the wake
+bench took 35 %, the model 19 %, the offset bench 16 %, the start-up bench 15 % and the PSRR bench 10 %.
 
 ## Using it
 

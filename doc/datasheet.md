@@ -49,7 +49,7 @@ leave out are listed in `doc/crossings.rst`.
 ## Electrical characteristics
 
 The figures below are the worst over the common modes and mismatch samples that each row runs, from the CI run
-of commit b54e8ad (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
+of commit 3b261be (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
 another run. In the source column, *extracted* means that the preamplifier and its trim DAC were simulated from
 their extracted layout while the bias cell, gain stage, envelope detector and comparator were simulated from
 their schematics with estimated wire loads. *Model* figures come from the Python model in `model/`, whose
@@ -64,15 +64,16 @@ parameters come from block simulations at the same corner.
 | WAKE assertions | 40 mVppd, 2 µs, cmsel 0 to 1 | 0 | 0 | 0 | 0 | extracted |
 | WAKE assertions, ten mismatch samples | 40 mVppd, 2 µs, cmsel 1 (ff_hot also cmsel 0.5) | 0 (`make low-threshold-tt`) | | 0 | 0 | extracted |
 | WAKE assertions | 50 mVpp 10 MHz ripple on VDD, idle line | 0 | 0 | 0 | 0 | extracted |
-| gm1 deviation from its value at VDD/2 | 0.15 V to VDD - 0.15 V, 25 MHz (`signoff sim signoff/wakerx.toml gm` at commit 8b8e8be) | 4.20 % | 9.36 % | 5.87 % | ≤ 20 % | extracted |
-| Untrimmed input offset | ten samples, cmsel 0, 0.5, 1 | 1.70 mV | 1.55 mV | 1.89 mV | | extracted |
-| Trimmed input offset | ten samples, worst of three common modes | 1.52 mV | 1.48 mV | 1.59 mV | ≤ 4 mV | extracted |
+| gm1 deviation from its value at VDD/2 | 0.15 V to VDD - 0.15 V, 25 MHz | 4.20 % | 9.36 % | 5.87 % | ≤ 20 % | extracted |
+| Untrimmed input offset | ten samples, cmsel 0, 0.5, 1 | 1.66 mV | 1.52 mV | 1.84 mV | | extracted |
+| Trimmed input offset | ten samples, worst of three common modes | 1.47 mV | 1.47 mV | 1.50 mV | ≤ 4 mV | extracted |
 | Calibration length | from RSTN release to CAL_DONE | 50 cycles | 50 cycles | 50 cycles | ≤ 64 | extracted |
 | Path gain against the corner without mismatch | ten samples, calibrated at cmsel 0, 0.5, 1 | | 0.936 | 0.941 | ≥ 0.8 | extracted |
 | Differential PSRR at 10 MHz | ten samples, trimmed code | 50.8 dB | 51.9 dB | 50.0 dB | ≥ 40 dB | extracted |
-| Listening current, transistors | 1.8 V, 27 C | 406 µA | | | ≤ 900 µA | extracted |
+| Listening current, transistors | 1.8 V, 27 C | 409 µA | | | ≤ 900 µA | extracted |
 | Listening current, controller | 100 MHz, typical library corner | 60 µA | | | ≤ 100 µA | routed netlist |
-| Start-up, bias within 5 % | after the supply ramp | 814 ns | 848 ns | 666 ns | ≤ 2000 ns | extracted |
+| Start-up, bias within 5 % | after the supply ramp | 876 ns | 910 ns | 666 ns | ≤ 2000 ns | extracted |
+| WAKE assertions after power-up | idle line, 1 µs ramp, RSTN released 2 µs later, three samples | 0 | 0 | 0 | 0 | extracted |
 | CMFB phase margin | cmsel 0, 0.5, 1 | 51.7° | 62.6° | 50.4° | ≥ 45° | extracted |
 | FDP phase margin | loops above 0 dB | 88.5° | 88.9° | 88.4° | ≥ 45° | extracted |
 
@@ -108,7 +109,8 @@ response and the envelope filter, and samples the result at the four clock phase
 comparator's offset while listening: the transistors decide through the comparator itself, and the model solves
 at the trip point that a slow line ramp finds from the comparator's decisions on the same part. Both come from
 `signoff sim signoff/wakerx.toml model --corner tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1`, run by
-`make plots` on a clean clone of commit b54e8ad, without mismatch. The model agrees with the transistors within
+`make plots` on a clean clone of commit b54e8ad (before the start-up aid, which carries no current at balance),
+without mismatch. The model agrees with the transistors within
 2.0 % everywhere, against the 10 % limit. Over corners and common mode the transistor thresholds spread by 1.15:1
 (trapezoid) and 1.12:1 (sine).
 
@@ -124,17 +126,18 @@ at the trip point that a slow line ramp finds from the comparator's decisions on
 | ff_hot | 0.5 | 54.8 mVppd | 54.6 mVppd | 75.0 mVppd | 74.8 mVppd |
 | ff_hot | 1 | 52.9 mVppd | 52.7 mVppd | 72.5 mVppd | 72.2 mVppd |
 
-Mismatch spreads the threshold by about 5.2 to 5.6 % (σ over ten samples, model with the comparator's listening
+Mismatch spreads the threshold by about 5.6 to 5.8 % (σ over ten samples, model with the comparator's listening
 offset of each sample). The extreme cases at mean ± 3σ are project rows of `signoff/wakerx.toml`, from the CI run
-of commit b54e8ad; the tt row, which CI does not run, is from `make low-threshold-tt` on the same circuits. Ten
-samples give σ to about ±25 %: the same rows gave 3.3 to 3.9 % on the draws of commit 61dc2c2, before the
-preamplifier's device list changed, and sample 10 is the lowest trapezoid case in both rows here.
+of commit 3b261be; the tt row, which CI does not run, is from `make low-threshold-tt` on the circuits of the same
+commit. Ten samples give σ to about ±25 %: the same rows gave 3.3 to 3.9 % on the draws of commit 61dc2c2, before
+the preamplifier's device list changed, and 5.2 to 5.6 % on those of commit b54e8ad, before the envelope
+detector's start-up aid changed the draws of the devices after it.
 
 | Corner | cmsel | Shape | Mean | σ | Mean - 3σ | Mean + 3σ | Limit |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 0 | sine | 79.4 mVppd | 4.45 mVppd | | 92.8 mVppd | ≤ 100 mVppd |
-| tt | 1 | trapezoid | 49.7 mVppd | 2.64 mVppd | 41.7 mVppd | | ≥ 40 mVppd |
-| ff_hot | 1 | trapezoid | 52.2 mVppd | 2.70 mVppd | 44.1 mVppd | | ≥ 40 mVppd |
+| ss_cold | 0 | sine | 79.1 mVppd | 4.47 mVppd | | 92.5 mVppd | ≤ 100 mVppd |
+| tt | 1 | trapezoid | 49.5 mVppd | 2.86 mVppd | 40.9 mVppd | | ≥ 40 mVppd |
+| ff_hot | 1 | trapezoid | 52.0 mVppd | 2.91 mVppd | 43.3 mVppd | | ≥ 40 mVppd |
 
 ![Threshold against common mode](threshold_common_mode.png)
 
@@ -180,18 +183,18 @@ StrongARM sits in reset and its own noise during a decision is not included. Tha
 divided by the preamplifier's gain.
 
 Each row below is the worst of ten mismatch samples, which need not all be the same sample: ss_cold and ff_hot
-from the CI run of commit b54e8ad, tt from `make low-threshold-tt` on the same circuits (both run the model bench
+from the CI run of commit 3b261be, tt from `make low-threshold-tt` on the same circuits (both run the model bench
 with `--samples 10 --at transistors=0`, preamplifier and trim DAC extracted). Without mismatch the margin in σ changes by less than 0.6 % over
 cmsel 0, 0.5 and 1 at each corner (the same command with `--samples 0 --at cmsel=0,0.5,1`).
 
 | Quantity | tt, cmsel 1 | ss_cold, cmsel 0 | ff_hot, cmsel 1 |
 |---|---|---|---|
-| ENV - ENVREF noise, 1 kHz to 10 GHz | 302 µV rms | 274 µV rms | 352 µV rms |
-| Comparator noise referred to ENV - ENVREF | 214 µV rms | 208 µV rms | 239 µV rms |
-| Comparator preamplifier gain, least | 7.10 | 6.27 | 7.94 |
-| Idle margin | 48.1 mV | 58.7 mV | 34.9 mV |
-| Idle margin as a slow square line differential | 38.4 mVppd | 41.7 mVppd | 40.5 mVppd |
-| Idle margin over the decision noise | 133 σ | 174 σ | 83 σ |
+| ENV - ENVREF noise, 1 kHz to 10 GHz | 302 µV rms | 275 µV rms | 352 µV rms |
+| Comparator noise referred to ENV - ENVREF | 214 µV rms | 207 µV rms | 239 µV rms |
+| Comparator preamplifier gain, least | 7.13 | 6.30 | 7.95 |
+| Idle margin | 48.8 mV | 59.7 mV | 36.1 mV |
+| Idle margin as a slow square line differential | 38.0 mVppd | 42.4 mVppd | 40.4 mVppd |
+| Idle margin over the decision noise | 135 σ | 178 σ | 86 σ |
 
 The project row `idle_margin_sigma` requires at least 9 σ on every sample at ff_hot, cmsel 1, where the margin
 is least. The bar is the project's own, not the specification's. At 10^8 decisions a second, with every decision
@@ -214,18 +217,19 @@ also counts as waking; none did.
 | Corner | Supply ripple | Smallest waking step | Largest quiet step | Idle common mode that wakes |
 |---|---|---|---|---|
 | tt | no wake up to 800 mVpp | 143.75 mV | 137.5 mV | 0.50 V (cmsel 0.25) |
-| ss_cold | no wake up to 800 mVpp | 31.25 mV | 25.0 mV | 0.60 V (cmsel 0.35) |
+| ss_cold | no wake up to 800 mVpp | 37.5 mV | 31.25 mV | 0.60 V (cmsel 0.35) |
 | ff_hot | no wake up to 800 mVpp | 181.25 mV | 175.0 mV | 0.46 V (cmsel 0.2) |
 
-These come from `make aggressors JOBS=5` on the drawing of commit 1a42ae1, with the N tail's current limit (156
-wake runs, 112 core-minutes, 23 minutes on five cores). Before the limit, at commit ff9d1d6 with the circuits of
-the CI run of commit 61dc2c2, the smallest waking steps were 31.25, 12.5 and 43.75 mV. An 800 mVpp ripple takes VDD well outside its
+These come from `make aggressors JOBS=8` at commit 43d2942, whose circuits are those of commit 3b261be
+(204 wake runs, 167 core-minutes, 22 minutes on eight cores). On the drawing of commit 1a42ae1, before the
+envelope detector's start-up aid, the same target gave 143.75, 31.25 and 181.25 mV, and before the N tail's
+current limit, at commit ff9d1d6, 31.25, 12.5 and 43.75 mV. An 800 mVpp ripple takes VDD well outside its
 operating range, and it did not wake the part either when it started 2.5, 5 or 7.5 ns after a clock edge
 (`signoff sim signoff/wakerx.toml wake --corner tt,ss_cold,ff_hot --samples 0 --at vppd=0 --at shape=0 --at
 cmstep=0 --at cmsel=0 --at ripple=0.8 --at shift=2.5n,5n,7.5n` at commit 80dc162). The step figures are set
 by the preamplifier's hand-over between its N and P halves and change with it, so run `make aggressors` again
 after any change to the preamplifier. While the receiver listens, keep the line's idle common mode outside the hand-over band (about
-0.35 to 0.75 V), because inside it a step of 31.25 mV wakes the part at ss_cold.
+0.35 to 0.75 V), because inside it a step of 37.5 mV wakes the part at ss_cold.
 
 ## Setting ITH and IBIAS
 
@@ -234,17 +238,17 @@ temperature; the PTAT share that keeps gm1 flat is made inside the macro. Only 1
 threshold falls as IBIAS rises, because gm1 and the gain stage's transconductance both grow with it.
 
 ITH sets the threshold through the replica: the threshold grows as ITH to the power 1.15 to 1.18, slightly
-faster than ITH because the squarers leave their square-law range. Feed 6.8 µA, +6 % and -3 %, into the pin. At
-6.8 µA the lowest trapezoid threshold at mean - 3σ (41.7 mVppd, tt, cmsel 1) and the highest sine threshold at
-mean + 3σ (92.8 mVppd, ss_cold, cmsel 0), from `make low-threshold-tt` and the CI run of commit b54e8ad, lie
-4.4 % and 7.2 % inside 40 and 100 mVppd. ITH may rise by 6.6 % before that sine threshold reaches 100 mVppd, or
-fall by 3.6 % before that trapezoid threshold reaches 40 mVppd (with the power 1.165). The current that puts both
-equally far inside is 6.88 µA, with ±5 % either way; only 6.8 µA is simulated in the sign-off runs.
+faster than ITH because the squarers leave their square-law range. Feed 6.8 µA, +6 % and -1.8 %, into the pin.
+At 6.8 µA the lowest trapezoid threshold at mean - 3σ (40.9 mVppd, tt, cmsel 1) and the highest sine threshold
+at mean + 3σ (92.5 mVppd, ss_cold, cmsel 0), from `make low-threshold-tt` and the CI run of commit 3b261be, lie
+2.2 % and 7.5 % inside 40 and 100 mVppd. ITH may rise by 6.9 % before that sine threshold reaches 100 mVppd, or
+fall by 1.9 % before that trapezoid threshold reaches 40 mVppd (with the power 1.165). The current that puts both
+equally far inside is 6.97 µA, with ±4.2 % either way; only 6.8 µA is simulated in the sign-off runs.
 
 ## Reset and calibration
 
 Hold RSTN low for at least 2 µs after VDD reaches 1.62 V, so that the bias has settled before the calibration
-starts (the start-up bench measures 0.85 µs at ss_cold in the CI run of commit b54e8ad). RSTN passes a two-flop synchronizer. At its release the
+starts (the start-up bench measures 0.91 µs at ss_cold in the CI run of commit 3b261be). RSTN passes a two-flop synchronizer. At its release the
 controller shorts the preamplifier's inputs to the line's own common mode through a resistive divider, moves the
 comparator onto the calibration followers and searches the 5-bit trim code, most significant bit first. Each
 bit is decided by the majority of three comparator decisions, the first taken 60 ns after the trial code is
@@ -257,6 +261,19 @@ the range, CAL_FAIL rises with CAL_DONE and WAKE is held low. A part whose best 
 residual points back into the range calibrates normally. Pulse RSTN low to calibrate again. RSTN may be pulsed at any time, and the outputs
 return to their reset values at once (the reset test applies pulses as short as 2 ns).
 
+After a power-up the threshold reference's replica starts near ground. A start-up aid in the envelope detector
+raises it at about 2 V/µs while its midpoint lies more than about 14 mV under the sensed common mode, and the
+reference's balance loop settles the rest, so the reference has reached its balance when the power-up
+calibration ends and WAKE stays low on an idle line. The start-up bench ramps VDD from 0 V in 1 µs through 1 Ω,
+with the line's common mode, IBIAS and ITH rising with it, and releases RSTN 2 µs after the ramp. At CAL_DONE the
+reference's balance error (rmid - cmid) lies within 0.6 mV of its settled value at tt and ff_hot and within
+4.5 mV at ss_cold, where the bias comes up last, and WAKE is not asserted from the reset release to the end of
+the run (three mismatch samples at each corner, CI run of commit 3b261be). An error of 4.4 mV lowers the trapezoid
+threshold at ss_cold by about 3 mVppd, at the model's 0.73 mVppd a millivolt there, and settles within about a
+microsecond; ss_cold has the highest threshold of the three corners.
+Slower ramps and longer resets have not been simulated, and neither has a reset released sooner than the rule
+above.
+
 | Output | During reset | After CAL_DONE |
 |---|---|---|
 | WAKE | low | high after 4 decisions above the threshold, low after 16 below |
@@ -267,7 +284,7 @@ return to their reset values at once (the reset test applies pulses as short as 
 
 The controller `wake_ctrl` (SystemVerilog, `rtl/wake_ctrl.sv`) was taken through the kit's stock OpenROAD flow on
 the sky130_fd_sc_hd library, routed, and timed at the slow and fast library corners with a 5 % derate
-(the flow bench in the CI run of commit b54e8ad). Its search registers are clock-gated while the receiver
+(the flow bench in the CI run of commit 3b261be). Its search registers are clock-gated while the receiver
 listens, so only the wake filter and the synchronizer run then.
 
 | Quantity | Figure | Limit |
@@ -286,7 +303,7 @@ extracted):
 ![gm against common mode](gm_common_mode.png)
 
 Input offset before and after the receiver's own calibration, ten mismatch samples at each corner and calibration
-common mode (the CI run of commit b54e8ad). The untrimmed figure is taken at the calibration's common mode, the
+common mode (the CI run of commit 3b261be). The untrimmed figure is taken at the calibration's common mode, the
 trimmed one is the largest of the three common modes 0.1 V, mid-rail and VDD - 0.1 V, so it includes the offset of
 the half that the calibration did not see and up to one trim step from the search:
 
@@ -303,4 +320,6 @@ Layout of the preamplifier and its trim DAC, drawn from commit 1a42ae1 (`make la
 ![Preamplifier layout](preamp_layout.png)
 
 Every plot but the layout is made by `doc/plots.py` (`make plots`), which runs the benches through `signoff sim`
-into `build/plots` and writes the PNGs here. The offset plot reads the `values.csv` of a `signoff run`. The plots shown were made on a clean clone of commit b54e8ad, the offset plot from that clone's CI run.
+into `build/plots` and writes the PNGs here. The offset plot reads the `values.csv` of a `signoff run`. The other plots were made on a clean clone of commit b54e8ad, whose circuits
+differ from those described here only by the envelope detector's start-up aid, which carries no current into
+the loop at balance; the offset plot comes from the CI run of commit 3b261be.
