@@ -220,7 +220,7 @@ also counts as waking; none did.
 | ss_cold | no wake up to 800 mVpp | 37.5 mV | 31.25 mV | 0.60 V (cmsel 0.35) |
 | ff_hot | no wake up to 800 mVpp | 181.25 mV | 175.0 mV | 0.46 V (cmsel 0.2) |
 
-These come from `make aggressors JOBS=8` at commit 43d2942, whose circuits are those of commit 3b261be
+These come from `make aggressors JOBS=8` at commit a794f9c, whose circuits are those of commit 3b261be
 (204 wake runs, 167 core-minutes, 22 minutes on eight cores). On the drawing of commit 1a42ae1, before the
 envelope detector's start-up aid, the same target gave 143.75, 31.25 and 181.25 mV, and before the N tail's
 current limit, at commit ff9d1d6, 31.25, 12.5 and 43.75 mV. An 800 mVpp ripple takes VDD well outside its
