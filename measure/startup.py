@@ -4,7 +4,10 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from measure.tables import MeasureError, read_columns
+from measure.wake_metrics import crossings, first_after, sample
 
 BAND = 0.05
 WINDOW = 100e-9
@@ -61,51 +64,28 @@ def settle_time(time, current, start, reference_time):
     return last_outside - start
 
 
-def rising_edges(time, value, level):
-    """Times at which `value` rises through `level`, interpolated."""
-    edges = []
-    for index in range(1, len(time)):
-        before, after = value[index - 1], value[index]
-        if before <= level < after:
-            fraction = (level - before) / (after - before)
-            edges.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
-    return edges
-
-
-def value_at(time, value, moment):
-    """`value` interpolated at `moment`, which must lie inside the record."""
-    if not time[0] <= moment <= time[-1]:
-        raise MeasureError(f"{moment*1e9:.1f} ns lies outside the record")
-    for index in range(1, len(time)):
-        if time[index] >= moment:
-            span = time[index] - time[index - 1]
-            fraction = (moment - time[index - 1]) / span if span > 0 else 1.0
-            return value[index - 1] + fraction * (value[index] - value[index - 1])
-    return value[-1]
-
-
 def wake_assertions(time, wake, level, start):
     """WAKE rises from `start` to the end, counting a WAKE already high at `start` as one."""
-    high_at_start = value_at(time, wake, start) > level
-    return int(high_at_start) + sum(1 for moment in rising_edges(time, wake, level) if moment > start)
+    time, wake = np.asarray(time), np.asarray(wake)
+    high_at_start = sample(time, wake, start) > level
+    return int(high_at_start) + int(np.sum(crossings(time, wake, level, True) > start))
 
 
 def idle_wake(folder, release):
     """WAKE's assertions on the idle line after the reset release, with ENV - ENVREF and the threshold
     reference's balance error (rmid - cmid) at the first CAL_DONE and at the end of the run."""
     # wrdata pairs: time and value of the supply, CAL_DONE, WAKE, ENV - ENVREF and rmid - cmid
-    columns = read_columns(folder / "startup_wake.txt", 10)
-    time, supply, done, wake = columns[0], columns[1], columns[3], columns[5]
-    difference, balance = columns[7], columns[9]
+    time, supply, _, done, _, wake, _, difference, _, balance = map(
+        np.asarray, read_columns(folder / "startup_wake.txt", 10))
     level = supply[-1] / 2
     if level <= 0:
         raise MeasureError("the supply never rose")
-    done_edges = [moment for moment in rising_edges(time, done, level) if moment > release]
-    if not done_edges:
+    done_at = first_after(crossings(time, done, level, True), release)
+    if done_at is None:
         raise MeasureError("CAL_DONE never rises after the reset release")
     count = wake_assertions(time, wake, level, release)
-    at_done = (value_at(time, difference, done_edges[0]), value_at(time, balance, done_edges[0]))
-    return count, at_done, (difference[-1], balance[-1])
+    at_done = (sample(time, difference, done_at), sample(time, balance, done_at))
+    return count, at_done, (float(difference[-1]), float(balance[-1]))
 
 
 def main():
