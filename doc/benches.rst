@@ -105,7 +105,9 @@ The table is written by ``python3 doc/bench_times.py build/signoff/wakerx`` from
 printed 145.1 core-minutes with the benches at 137.8 in this table's terms: the gm and stability benches, whose
 circuits are the same in both runs (the gm bench now sweeps 34 common modes against 33), took 22.5 and 25.8
 core-seconds a run against 14.2 and 14.0. The start-up
-bench runs twelve times instead of six since the row ``startup_nowake``. A command bench's CPU
+bench runs twelve times instead of six since the row ``startup_nowake``. A later CI run of commit bb340cf on the
+same machine gave the same figures, with the benches at 261.4 core-minutes in this table's terms, and printed
+273.9 core-minutes. A command bench's CPU
 time is the sum of the ngspice times that it prints; a deck's is the time from the writing of its deck to the
 last line of its log, which on a machine with a core for every run is the CPU time of its one thread. Simulated
 time counts the transients of the receiver: a wake run starts its burst 650 ns after RSTN falls and ends 450 ns

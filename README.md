@@ -117,10 +117,12 @@ on the circuits of commit 3b261be). The full table and plot are in `doc/datashee
 
 The whole of `bash .ci/run` took 33 min 45 s of wall time on 8 cores in the same CI run, which runs both
 configurations at once, and printed a CPU time of 243.6 core-minutes. That is over the 180 core-minutes that
-CI allows, so on a machine with two cores this run would not finish within CI's 120 minutes. The machine of
+CI allows: on a machine of this speed with two cores it would take about 122 minutes, over CI's 120. The machine of
 this run was slower than that of the earlier runs: the gm and stability benches, whose circuits did not change,
 took 1.6 and 1.8 times the CPU time a run that they took in the CI run of commit b54e8ad, which printed 145.1
-core-minutes. The start-up bench now runs twelve times instead of six, for the row on WAKE after power-up. CPU
+core-minutes. A later clean-clone CI run of commit bb340cf, which changes only how the start-up measure reads its
+edges, gave every figure the same to the printed digits and printed 273.9 core-minutes in 37 min 48 s on the
+same machine. The start-up bench now runs twelve times instead of six, for the row on WAKE after power-up. CPU
 time varies from machine to machine, from run to run and with load: the same circuits have printed 145.1 to
 153.6 core-minutes on one machine on one day. The receiver's rows are run in the order in which they are
 written, so its configuration lists the longest project rows first. `doc/benches.rst` gives each bench's runs,
