@@ -1201,6 +1201,20 @@ self-checking testbench and the reset test in Icarus on the RTL. ``signoff sim s
 routes the controller with the stock flow on sky130hd, runs the same two testbenches and a listening run on the
 routed netlist, and times and powers it with OpenROAD. Each bench works in its own run folder.
 
+Flow bench stopped by its own time limit
+----------------------------------------
+
+*Failure.* In the clean-clone CI run of commit 53e6441 every row of the flow bench gave no value: ``flow/run.py``
+stopped the stock flow's make after its limit of 300 s of wall time, when the flow had already written its final
+report. That machine ran the unchanged gm and stability benches 1.2 and 1.5 times slower a run than the machine
+of the CI run of commit b54e8ad, where the flow took 197 s, and both sign-off configurations ran at once.
+
+*Cause.* A limit in seconds of wall time depends on the machine and its load.
+
+*Fix.* ``flow/run.py`` no longer limits its tools' time. The bench's ``minutes`` in ``signoff/wakerx.toml``, which
+signoff enforces, stops a hang, and is 20 instead of 6. The CI run of commit 3b261be then gave every flow figure
+as before.
+
 Listening current of the controller over its share
 --------------------------------------------------
 
