@@ -80,6 +80,8 @@ def idle_wake(folder, release):
     level = supply[-1] / 2
     if level <= 0:
         raise MeasureError("the supply never rose")
+    if not time[0] <= release <= time[-1]:
+        raise MeasureError(f"the reset release at {release*1e9:.1f} ns lies outside the record")
     done_at = first_after(crossings(time, done, level, True), release)
     if done_at is None:
         raise MeasureError("CAL_DONE never rises after the reset release")

@@ -196,3 +196,11 @@ def test_wake_record_missing_garbled_or_without_cal_done_fails(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0 and "wake_count" not in result.stdout
     assert "CAL_DONE" in result.stderr
+
+
+def test_release_outside_the_wake_record_fails(tmp_path):
+    write_wake_case(tmp_path, [])
+    write_wake_record(tmp_path, stop=2.5e-6, done_at=2e-6)
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "wake_count" not in result.stdout
+    assert "outside the record" in result.stderr
