@@ -122,7 +122,8 @@ this run was slower than that of the earlier runs: the gm and stability benches,
 took 1.6 and 1.8 times the CPU time a run that they took in the CI run of commit b54e8ad, which printed 145.1
 core-minutes. A later clean-clone CI run of commit bb340cf, which changes only how the start-up measure reads its
 edges, gave every figure the same to the printed digits and printed 273.9 core-minutes in 37 min 48 s on the
-same machine. The start-up bench now runs twelve times instead of six, for the row on WAKE after power-up. CPU
+same machine, and one of commit d29224d, which adds a check on that measure's input, did the same with 205.3
+core-minutes in 28 min 39 s. The start-up bench now runs twelve times instead of six, for the row on WAKE after power-up. CPU
 time varies from machine to machine, from run to run and with load: the same circuits have printed 145.1 to
 153.6 core-minutes on one machine on one day. The receiver's rows are run in the order in which they are
 written, so its configuration lists the longest project rows first. `doc/benches.rst` gives each bench's runs,
