@@ -8,6 +8,13 @@ Wake receiver power-up, bias settling and calibration after reset release
 .csparam release={ramp_start + ramp_time + 2u}
 .csparam recal={ramp_start + ramp_time + 2u + 1.5u}
 .csparam run_end={ramp_start + ramp_time + 2u + 1.5u + 700n}
+* A 100 mVppd 25 MHz sine burst of 12 periods starts 0.7 us after the power-up reset release, about
+* 0.2 us after CAL_DONE, and ends 0.27 us before the second reset
+.param burst_vppd=0.1
+.param burst_start={ramp_start + ramp_time + 2u + 700n}
+.param burst_length=480n
+.csparam burst_begin={burst_start}
+.csparam burst_end={burst_start + burst_length}
 * Largest time step, and the truncation tolerance for the controller's XSPICE devices (doc/benches.rst)
 .param tmax=400p
 .param truncation=7
@@ -20,9 +27,15 @@ Rsup vsup VDD 1
 
 * Ramp the line and the reference currents with the supply
 * The host's line driver and current references sit on the same rail, so they come up with it.
+* The line idles at its common mode until the burst.
 Vcm cm 0 PWL(0 0 {ramp_start} 0 {ramp_start + ramp_time} {0.1 + cmsel*(vdd - 0.2)})
-Rline_p cm INP 50
-Rline_n cm INN 50
+* The burst is a sine and the same sine 12 periods later with the opposite sign, so it ends at a zero crossing.
+Vbon_p bon_p cm SIN(0 {burst_vppd/4} 25meg {burst_start})
+Vboff_p linep bon_p SIN(0 {-burst_vppd/4} 25meg {burst_start + burst_length})
+Vbon_n bon_n cm SIN(0 {-burst_vppd/4} 25meg {burst_start})
+Vboff_n linen bon_n SIN(0 {burst_vppd/4} 25meg {burst_start + burst_length})
+Rline_p linep INP 50
+Rline_n linen INN 50
 Iibias 0 ibias_feed PWL(0 0 {ramp_start} 0 {ramp_start + ramp_time} 10u)
 Vibias ibias_feed IBIAS 0
 Iith 0 ith_feed PWL(0 0 {ramp_start} 0 {ramp_start + ramp_time} {ith})
@@ -147,10 +160,12 @@ let balance = v(xdut.xenv.rmid) - v(xdut.xenv.cmid)
 wrdata startup_wake.txt v(vsup) v(cal_done) v(wake) env_diff balance
 set release_time = "$&reset_release"
 setplot new
-let index = vector(2)
-let events = vector(2)
+let index = vector(4)
+let events = vector(4)
 let events[0] = $&ramp_end
 let events[1] = $release_time
+let events[2] = $&burst_begin
+let events[3] = $&burst_end
 wrdata startup_events.txt events
 .endc
 .end

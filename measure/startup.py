@@ -1,4 +1,4 @@
-"""Bias settling after the supply ramp, and calibration after reset release."""
+"""Bias settling after the supply ramp, calibration after reset release, and WAKE on the first burst."""
 
 import os
 import sys
@@ -64,16 +64,49 @@ def settle_time(time, current, start, reference_time):
     return last_outside - start
 
 
-def wake_assertions(time, wake, level, start):
-    """WAKE rises from `start` to the end, counting a WAKE already high at `start` as one."""
+# A WAKE that rises up to this long after the burst ends still answers the burst
+BURST_GRACE = 100e-9
+
+
+def wake_assertions(time, wake, level, start, stop=None):
+    """WAKE rises from `start` to `stop` (the end by default), counting a WAKE already high at `start` as one."""
     time, wake = np.asarray(time), np.asarray(wake)
     high_at_start = sample(time, wake, start) > level
-    return int(high_at_start) + int(np.sum(crossings(time, wake, level, True) > start))
+    rises = crossings(time, wake, level, True)
+    inside = rises > start if stop is None else (rises > start) & (rises < stop)
+    return int(high_at_start) + int(np.sum(inside))
 
 
-def idle_wake(folder, release):
-    """WAKE's assertions on the idle line after the reset release, with ENV - ENVREF and the threshold
-    reference's balance error (rmid - cmid) at the first CAL_DONE and at the end of the run."""
+def burst_wake(time, wake, level, burst):
+    """WAKE delay from the burst start, and WAKE's assertions on the idle line outside the burst.
+
+    A rise from the burst start to BURST_GRACE after its end answers the burst; the delay is that window's
+    length when WAKE does not rise in it or is already high at the burst start. Every other rise after the
+    release, and a WAKE high at the release, is an assertion on the idle line; a WAKE still held from the burst
+    at the window's end is not.
+    """
+    release, start, end = burst
+    if not release < start < end:
+        raise MeasureError("the burst does not follow the reset release")
+    if end + BURST_GRACE > time[-1]:
+        raise MeasureError("the record ends before the burst's window")
+    window_end = end + BURST_GRACE
+    time, wake = np.asarray(time), np.asarray(wake)
+    rises = crossings(time, wake, level, True)
+    idle = wake_assertions(time, wake, level, release, start) + int(np.sum(rises >= window_end))
+    if sample(time, wake, start) > level:
+        return window_end - start, idle
+    first = first_after(rises, start)
+    if first is None or first >= window_end:
+        return window_end - start, idle
+    return first - start, idle
+
+
+def idle_wake(folder, burst):
+    """WAKE's delay after the burst start and its assertions on the idle line from the reset release to the end,
+    with ENV - ENVREF and the threshold reference's balance error (rmid - cmid) at the first CAL_DONE and at
+    the end of the run."""
+    release = burst[0]
     # wrdata pairs: time and value of the supply, CAL_DONE, WAKE, ENV - ENVREF and rmid - cmid
     time, supply, _, done, _, wake, _, difference, _, balance = map(
         np.asarray, read_columns(folder / "startup_wake.txt", 10))
@@ -85,16 +118,19 @@ def idle_wake(folder, release):
     done_at = first_after(crossings(time, done, level, True), release)
     if done_at is None:
         raise MeasureError("CAL_DONE never rises after the reset release")
-    count = wake_assertions(time, wake, level, release)
+    delay, count = burst_wake(time, wake, level, burst)
     at_done = (sample(time, difference, done_at), sample(time, balance, done_at))
-    return count, at_done, (float(difference[-1]), float(balance[-1]))
+    before = (sample(time, difference, burst[1]), sample(time, balance, burst[1]))
+    return delay, count, at_done, before, (float(difference[-1]), float(balance[-1]))
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        # wrdata of a two-element vector: ramp end, reset release
+        # wrdata of a four-element vector: ramp end, reset release, burst start and burst end
         _, events = read_columns(folder / "startup_events.txt", 2)
+        if len(events) != 4:
+            raise MeasureError(f"{len(events)} events, 4 expected")
         ramp_end, release = events[0], events[1]
         # wrdata pairs: time and one probe current per bias line
         columns = read_columns(folder / "startup_bias.txt", 8)
@@ -110,18 +146,21 @@ def main():
             settle = settle_time(averaged_time, averaged, ramp_end, release)
             print(f"bias line {name} settles {settle*1e9:.1f} ns after the ramp")
             worst = max(worst, settle)
-        count, at_done, at_end = idle_wake(folder, release)
+        delay, count, at_done, before, at_end = idle_wake(folder, events[1:])
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    print(f"WAKE asserted {count} times on the idle line from the reset release to the end")
+    print(f"WAKE asserted {count} times on the idle line from the reset release to the end, outside the burst")
     print(f"settle_ns = {worst*1e9:.2f}")
     print(f"env_diff_done_mv = {at_done[0]*1e3:.2f}")
+    print(f"env_diff_burst_mv = {before[0]*1e3:.2f}")
     print(f"env_diff_end_mv = {at_end[0]*1e3:.2f}")
     print(f"balance_done_mv = {at_done[1]*1e3:.2f}")
+    print(f"balance_burst_mv = {before[1]*1e3:.2f}")
     print(f"balance_end_mv = {at_end[1]*1e3:.2f}")
     print(f"balance_change_mv = {(at_done[1] - at_end[1])*1e3:.2f}")
     print(f"wake_count = {count}")
+    print(f"burst_wake_ns = {delay*1e9:.1f}")
     return 0
 
 

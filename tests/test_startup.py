@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from measure.startup import clock_average, settle_time, wake_assertions
+from measure.startup import burst_wake, clock_average, settle_time, wake_assertions
 from measure.tables import MeasureError
 
 
@@ -41,7 +41,8 @@ def test_never_settles_fails():
 
 def write_case(folder, taus):
     time = grid()
-    (folder / "startup_events.txt").write_text("0 1e-6\n1 3e-6\n")
+    # ramp end, reset release, burst start and burst end
+    (folder / "startup_events.txt").write_text("0 1e-6\n1 3e-6\n2 3.7e-6\n3 4.18e-6\n")
     rows = []
     currents = [exponential(time, 1e-6, tau) for tau in taus]
     for index, moment in enumerate(time):
@@ -204,3 +205,44 @@ def test_release_outside_the_wake_record_fails(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0 and "wake_count" not in result.stdout
     assert "outside the record" in result.stderr
+
+
+@pytest.mark.parametrize("edges, delay, count", [
+    ([3.82e-6, 4.4e-6], 120.0, 0),
+    ([3.82e-6, 3.9e-6], 120.0, 0),
+    ([3.95e-6, 4.6e-6, 5.0e-6, 5.2e-6], 250.0, 1),
+    ([4.25e-6, 4.5e-6], 550.0, 0),
+    ([4.35e-6, 4.5e-6], 580.0, 1),
+    ([3.65e-6, 4.5e-6], 580.0, 1),
+    ([], 580.0, 0),
+])
+def test_burst_delay_and_idle_assertions(tmp_path, edges, delay, count):
+    print(f"startup: burst 3.7 to 4.18 us, WAKE edges {edges}, delay {delay} ns, {count} idle assertions")
+    write_wake_case(tmp_path, edges)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    # the record steps WAKE between 1 ns grid points, so the crossing lies half a step early
+    assert printed(result.stdout, "burst_wake_ns") == pytest.approx(delay, abs=1.0)
+    assert printed(result.stdout, "wake_count") == count
+
+
+def test_burst_delay_scales_with_the_edge():
+    print("startup: WAKE 100 ns and 200 ns after the burst start read as 100 ns and 200 ns")
+    time = grid(6e-6)
+    for late in (100e-9, 200e-9):
+        wake = [1.8 if moment >= 3.7e-6 + late else 0.0 for moment in time]
+        delay, count = burst_wake(time, wake, 0.9, (3e-6, 3.7e-6, 4.18e-6))
+        assert delay == pytest.approx(late, abs=1e-9) and count == 0
+
+
+def test_burst_events_missing_or_out_of_order_fail(tmp_path):
+    write_wake_case(tmp_path, [])
+    (tmp_path / "startup_events.txt").write_text("0 1e-6\n1 3e-6\n2 3.7e-6\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "burst_wake_ns" not in result.stdout
+    (tmp_path / "startup_events.txt").write_text("0 1e-6\n1 3e-6\n2 2.5e-6\n3 2.98e-6\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "burst_wake_ns" not in result.stdout
+    (tmp_path / "startup_events.txt").write_text("0 1e-6\n1 3e-6\n2 5.7e-6\n3 6.18e-6\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "record ends" in result.stderr
