@@ -5,7 +5,7 @@ CORNER ?= tt
 
 JOBS ?= 2
 
-.PHONY: all rtl layout test wake-tt logic flow signoff plots step-check low-threshold-tt cal-30 aggressors clean
+.PHONY: all rtl layout test wake-tt logic flow signoff plots step-check low-threshold-tt cal-30 startup-cm aggressors clean
 
 all: rtl layout
 
@@ -103,6 +103,20 @@ cal-30: all
 	grep -E '^row offset_trimmed_3sigma, (met|missed) ' $(CAL_RUN)/offset.log
 	grep -E '^row offset_untrimmed, measured ' $(CAL_RUN)/offset.log
 	grep -E '^row calibration_code_error, (met|missed) ' $(CAL_RUN)/offset.log
+
+# The start-up bench, without mismatch, at the common modes that CI does not run, from the lowest through the
+# hand-over band to the highest, at every corner: the power-up code, the burst after CAL_DONE and the idle line.
+# signoff sim judges every start-up row at these settings, so only those rows are printed, and the target fails
+# where one of them was not measured. 21 runs, about 60 core-minutes.
+STARTUP_RUN = build/startup-cm
+startup-cm: all
+	mkdir -p $(STARTUP_RUN)
+	-signoff sim signoff/wakerx.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.1,0.2,0.3,0.4,0.65,1 \
+		-j $(JOBS) --out $(STARTUP_RUN) > $(STARTUP_RUN).log 2>&1
+	grep -E '^row startup_wake, (met|missed) ' $(STARTUP_RUN).log
+	grep -E '^row startup_code, (met|missed) ' $(STARTUP_RUN).log
+	grep -E '^row startup_nowake, (met|missed) ' $(STARTUP_RUN).log
+	grep -E '^row startup_cal_fail, (met|missed) ' $(STARTUP_RUN).log
 
 # Smallest 10 MHz supply ripple and idle common-mode step that wake the part, at every corner of the limits
 # file: four spaced levels, then four bisection steps below the first that wakes; at each level the step runs

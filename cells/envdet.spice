@@ -80,6 +80,24 @@ XMfn VDD O2N C2N C2N sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58
 XMfpt C2P NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, the squarer device current at rest
 XMfnt C2N NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
 
+* start-up slew aid, downward half
+* Its mirror image brings the replica down: while rmid sits more than about 14 mV over cmid, the excess of
+* the sr side over 1.5 times the sc side pushes pg and cmid up and pulls refp down. A collapse of O1 during
+* power-up lifts cmid to VDD and the aid above takes rmid with it; without this half, the loop alone then
+* returned rmid at about 0.06 V/us.
+XMza re sr rx rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sense pair, sr side, as XMab
+XMzb rb sc rx rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMza
+XMzt rx qg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 uA, as XMat
+XMzd rb rb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sc side diode, as XMbd
+XMzk rb NBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=2.08 ps=2.08 $ 60 nA, as XMbk
+XMzm re rb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 mult=3 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3:2, the same dead band as XMbm
+XMze re re VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ excess diode, three units so that one unit gives a third
+XMzg pg re VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=6 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the excess into pg, as XMap out of it
+XMzc cmid re VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a third of the excess, cancels what XCrm couples out of cmid while rmid slews
+XMzq rq re VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the excess into the refp pull mirror
+XMzn rq rq VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull diode
+XMzs refp rq VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.5 times the pg push out of refp, as XMau into it
+
 * wire estimates
 Cw_sqs sqs VSS 5f $ wire estimate
 Cw_rqs rqs VSS 5f $ wire estimate
@@ -102,4 +120,8 @@ Cw_ax ax VSS 2f $ wire estimate
 Cw_ae ae VSS 2f $ wire estimate
 Cw_ab ab VSS 2f $ wire estimate
 Cw_an an VSS 2f $ wire estimate
+Cw_rx rx VSS 2f $ wire estimate
+Cw_re re VSS 2f $ wire estimate
+Cw_rb rb VSS 2f $ wire estimate
+Cw_rq rq VSS 2f $ wire estimate
 .ends

@@ -103,4 +103,17 @@ XMc3 cmg cmg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 * trim DAC at the bottom folding nodes
 Xdac VDD VSS fp fn TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF NBC NBP PBC PBP trimdac
 
+* P tail start-up aid
+* After a power-up inside the hand-over band, kk comes up with the bias while XCtp still holds tp at VDD, and
+* XMk3 alone slews tp at about 1 V/us through the 0.8 V before the P tail conducts, so the kk sinks pull fp
+* and fn down with no P current into them. While half of XMk3's current exceeds a copy of the replica tail's
+* current and a 60 nA floor, the aid sinks 16 uA from tp, about 4 V/us on XCtp. In balance the copy carries
+* twice that half; above the band kk carries nothing and the floor holds td at VDD, so the aid is off.
+XMtd td tp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XMrtp at its VSG, 1.29 XMk2 currents in balance
+XMtf td PBC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=2.08 ps=2.08 $ about 60 nA floor, holds td high while kk is off
+XMte td kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 ad=0.748 as=0.748 pd=5.74 ps=5.74 $ one XMk3 unit, half XMk3's current, sets the trip at half the P tail current
+XMta tx td VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, lifts tx while td is low
+XMtb tx td VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, drops tx within a few ns once the copy lifts td, so the aid stops near its trip
+XMtc tp tx tz VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+XMtl tz NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 NBC units, a fixed current, so the aid crosses the P tail's dead band before kk's share has grown
 .ends

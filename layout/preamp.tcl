@@ -22,6 +22,9 @@ array set size {
     Mrp      {10 0.25 2}     Mtp      {10 4 10}     Mrtp     {10 4 1}
     Ms1      {4 2 4}         Ms2      {4 2 1}
     Mk1      {10 1 4}        Mk2      {2 4 2}       Mk3      {2.58 4 2}
+    Mtd      {10 4 1}        Mte      {2.58 4 1}    Mta      {1 0.5 1}
+    Mtb      {1 0.5 1}       Mtc      {2 0.5 1}     Mtl      {2 2 16}
+    Mtf      {0.5 4 1}
     Mbt      {2 4 10}        Mbb      {2.58 4 10}
     Mf       {4 2 12}        Mg       {4 2 20}      Mh       {4 2 5}
     Mcf      {2 0.5 1}       Mcp      {10 0.5 6}    Mcn      {10 0.5 1}
@@ -681,6 +684,8 @@ proc preamprows {ytop} {
     set n [expr {[lindex $size(Mbb) 2] / 2}]
     set s [inter fp fn $n VSS]
     set e [list [list Mbb kk $s [expr {2 * $n}]] [list Mbb kk [lreverse $s] [expr {2 * $n}]] {Mk3 kk {VSS tpd}}]
+    # P tail start-up aid: its demand copy on kk, its current source, inverter sink and switch
+    lappend e {Mte kk {VSS td}} {Mtl NBC {VSS tz}} {Mtb td {VSS tx}} {Mtc tx {tz tp}}
     lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
     # bottom folding sources, interdigitated over two rows
@@ -705,6 +710,7 @@ proc preamprows {ytop} {
     set e [list [list Mtp tp {sp VDD} $half] {Mrtp tp {srp VDD}} [list Mtp tp {VDD sp} $half]]
     lappend e {*}{
         {Ms1 PBC {tnd VDD}} {Ms2 PBP {tnd VDD}}
+        {Mtd tp {VDD td}} {Mtf PBC {VDD td}} {Mta td {VDD tx}}
         {Mvp vcp {vcp VDD}} {Mvnb PBC {vcn VDD}} {Mc3 cmg {cmg VDD}}
         {Mcf cmg {up VDD}} {Mcf cmg {un VDD}} {Mcp vcp {O1P up}} {Mcp vcp {O1N un}}
     }
