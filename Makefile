@@ -104,24 +104,22 @@ cal-30: all
 	grep -E '^row offset_untrimmed, measured ' $(CAL_RUN)/offset.log
 	grep -E '^row calibration_code_error, (met|missed) ' $(CAL_RUN)/offset.log
 
-# The start-up bench, without mismatch, at the common modes that CI does not run, from the lowest through the
-# hand-over band to the highest, at every corner: the power-up code, the burst after CAL_DONE and the idle line.
-# signoff sim judges every start-up row at these settings, so only those rows are printed, and the target fails
-# where one of them was not measured. 21 runs, about 60 core-minutes.
+# The start-up bench without mismatch at the common modes that CI does not run, from the lowest through the
+# hand-over band to the highest, at every corner. signoff sim judges the start-up rows on mismatch samples only,
+# so the target prints each run's figures (code_change, wake_count, burst_wake_ns, cal_fail, balance_done_mv),
+# and fails where a run printed none. 21 runs, about 60 core-minutes.
 STARTUP_RUN = build/startup-cm
 startup-cm: all
 	mkdir -p $(STARTUP_RUN)
 	-signoff sim signoff/wakerx.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.1,0.2,0.3,0.4,0.65,1 \
 		-j $(JOBS) --out $(STARTUP_RUN) > $(STARTUP_RUN).log 2>&1
-	grep -E '^row startup_wake, (met|missed) ' $(STARTUP_RUN).log
-	grep -E '^row startup_code, (met|missed) ' $(STARTUP_RUN).log
-	grep -E '^row startup_nowake, (met|missed) ' $(STARTUP_RUN).log
-	grep -E '^row startup_cal_fail, (met|missed) ' $(STARTUP_RUN).log
+	grep -E '^startup (tt|ss_cold|ff_hot) cmsel=.*burst_wake_ns=' $(STARTUP_RUN).log
+	test $$(grep -cE '^startup (tt|ss_cold|ff_hot) cmsel=.*burst_wake_ns=' $(STARTUP_RUN).log) -eq 21
 
 # Smallest 10 MHz supply ripple and idle common-mode step that wake the part, at every corner of the limits
 # file: four spaced levels, then four bisection steps below the first that wakes; at each level the step runs
-# at eight idle common modes, two at a time, until one wakes. On the drawing of commit 1a42ae1 it made 156 wake
-# runs in 112 core-minutes (23 minutes with JOBS=5); the summary is in build/aggressors/summary.txt.
+# at eight idle common modes, two at a time, until one wakes. On the circuits of commit f6c9fa2 it made 144 wake
+# runs in 156 core-minutes; the summary is in build/aggressors/summary.txt.
 AGGRESSOR_RUN = build/aggressors
 aggressors: all
 	$(PYTHON) -m measure.aggressors -j $(JOBS) --out $(AGGRESSOR_RUN)

@@ -35,79 +35,79 @@ CPU time
    * - balance
      - 9
      - 
-     - 6.1
+     - 5.9
      - operating points and AC
      - 0.9
    * - flow
      - 1
      - 
-     - 347.8
+     - 354.9
      - OpenROAD flow
-     - 5.8
+     - 5.9
    * - gm
      - 3
      - 
-     - 22.5
+     - 26.2
      - operating points and AC
-     - 1.1
+     - 1.3
    * - logic
      - 1
      - 
-     - 0.4
+     - 0.5
      - Icarus testbenches
      - 0.0
    * - model
      - 32
      - 2.51
-     - 84.0
-     - 33.5
-     - 44.8
+     - 74.7
+     - 29.8
+     - 39.8
    * - offset
      - 90
      - 0.56
-     - 24.8
-     - 44.4
-     - 37.3
+     - 25.7
+     - 45.9
+     - 38.5
    * - psrr
      - 90
      - 0.56
-     - 15.0
-     - 26.8
-     - 22.5
+     - 13.0
+     - 23.3
+     - 19.5
    * - stability
      - 9
      - 
-     - 25.8
+     - 20.1
      - operating points and AC
-     - 3.9
+     - 3.0
    * - startup
-     - 12
+     - 21
      - 5.21
-     - 178.5
-     - 34.3
-     - 35.7
+     - 181.1
+     - 34.8
+     - 63.4
    * - wake
      - 115
      - 1.94
-     - 42.1
-     - 21.7
-     - 80.6
+     - 44.3
+     - 22.9
+     - 85.0
    * - Total
-     - 362
+     - 371
      - 
      - 
      - 
-     - 232.6
+     - 257.4
 
-The table is written by ``python3 doc/bench_times.py build/signoff/wakerx`` from the CI run of commit 3b261be
-(``bash .ci/run`` on a clean clone with an empty HOME, 8 cores), which printed 243.6 core-minutes for the whole of
-``.ci/run``, over the 180 allowed. That machine was slower than the one of the CI run of commit b54e8ad, which
-printed 145.1 core-minutes with the benches at 137.8 in this table's terms: the gm and stability benches, whose
-circuits are the same in both runs (the gm bench now sweeps 34 common modes against 33), took 22.5 and 25.8
-core-seconds a run against 14.2 and 14.0. The start-up
-bench runs twelve times instead of six since the row ``startup_nowake``. A later CI run of commit bb340cf on the
-same machine gave the same figures, with the benches at 261.4 core-minutes in this table's terms, and printed
-273.9 core-minutes. A command bench's CPU
+The table is written by ``python3 doc/bench_times.py build/signoff/wakerx`` from the CI run of commit f6c9fa2
+(``bash .ci/run`` on a clean clone with an empty HOME, 8 cores), which printed 239.0 core-minutes for the whole of
+``.ci/run``, over the 180 allowed, in 38 min 43 s. Other simulations ran on the same machine during that run (the
+start-up bench at other common modes, two at a time), so the decks' times here, which are wall times, read high:
+the benches sum to 257.4 core-minutes, more than the run's own CPU time. The start-up bench runs 21 times since
+its rows run at cmsel 0.25 as well as 0.5, against twelve in the CI run of commit 3b261be, which printed 243.6
+core-minutes, and 181.1 core-seconds a run against 178.5. The CI runs of commits bb340cf and d29224d, with the
+twelve start-up runs, printed 273.9 and 205.3 core-minutes on a machine whose speed varied from run to run.
+A command bench's CPU
 time is the sum of the ngspice times that it prints; a deck's is the time from the writing of its deck to the
 last line of its log, which on a machine with a core for every run is the CPU time of its one thread. Simulated
 time counts the transients of the receiver: a wake run starts its burst 650 ns after RSTN falls and ends 450 ns

@@ -1155,6 +1155,79 @@ The balance bench now records 3 µs instead of 2 µs. At ss_cold, cmsel 0 its PM
 last 0.3 µs of a 2 µs record, with or without the aid, and with the aid the measure's 2 % settling bar failed
 there (``signoff sim signoff/wakerx.toml balance --corner tt,ss_cold,ff_hot``, 2.02 % of the step against 2.00 % before).
 
+Power-up with the idle line inside the hand-over band
+-----------------------------------------------------
+
+*Failure.* The start-up bench, run also with the idle line at cmsel 0.25 and with a 100 mVppd sine burst 0.7 µs
+after the power-up reset release, gave no WAKE for the burst on all nine sample runs at cmsel 0.25 (rows
+``startup_wake``, ``startup_code`` and ``startup_nowake``; ``signoff sim signoff/wakerx.toml startup --corner
+tt,ss_cold,ff_hot -j 8`` at commit 3fc8e27, preamplifier and trim DAC extracted). The power-up codes were 7, 24
+and 24 at tt, 1, 30 and 31 at ss_cold and 17, 31 and 31 at ff_hot against a settled code of 16, rmid - cmid at
+CAL_DONE was +20 to +224 mV at tt and ss_cold and -62 to -83 mV at ff_hot, one ff_hot sample asserted WAKE on
+the idle line, and two ended the power-up calibration with CAL_FAIL. At cmsel 0.5 every run woke in 120.4 to
+160.4 ns. Without mismatch the bench failed the same way at cmsel 0 at tt, and at cmsel 0.2 at ff_hot its bias
+lines were still moving at the release.
+
+*Cause.* At a common mode inside the band, kk rises with the bias, from about 0.4 µs after the end of the ramp
+at tt, while XCtp still holds the P tail gate tp at VDD. XMk3's current alone slewed tp at about 1 V/µs through the 0.8 V
+before the P tail conducts, so the kk sinks pulled fp and fn down with no P current into them, and O1's common
+mode lay under 0.2 V from about 2.0 to 3.2 µs after the ramp began at tt, across the reset release at 3.0 µs. The first decisions of the search were taken on a collapsed path. While O1 was down, O2 and cmid sat at
+VDD, and the envelope detector's start-up aid, which acts only upwards, carried rmid up with cmid; when O1
+returned, cmid fell by about 300 mV, and the balance loop alone brought rmid down by 27 mV in the 1.7 µs from
+CAL_DONE to the end of the run (tt, no mismatch, +225 mV at CAL_DONE).
+
+*Attempts.* The first three ran the start-up bench without mismatch at cmsel 0, 0.2, 0.25 and 0.5 at each
+corner, on the schematic unless stated.
+
+1. A start-up aid on tp alone, switched on while half of XMk3's current exceeds a copy of the replica tail's
+   current, sinking four XMk2 currents through a kk mirror. The codes came out within 1 of the settled code and
+   ss_cold woke, but tt and ff_hot did not: rmid - cmid at CAL_DONE was +181 to +251 mV. O1 still collapsed from
+   about 1.8 to 2.4 µs at tt, because the aid's current grew only with kk's, and the reference followed cmid up.
+2. Sixteen XMk2 currents, one NBC unit as the inverter's pull-down, and a downward half of the envelope
+   detector's aid. All start-up rows were met with the preamplifier extracted, but the 1 µA pull-down took about
+   27 ns to stop the aid, tp overshot to 0.37 V against 0.52 V, O1 swung up to 1.68 V before settling, and the
+   bias lines settled only 1.58 to 1.79 µs after the ramp at cmsel 0.25, close to the release.
+   ``cmstep_settle`` rose from 417.9 to 423.3 ns at tt, and gave the same with the CMOS inverter of attempt 3
+   at these sizes, whose switch gate stayed under 1 mV during that bench's step.
+3. As 2 with a CMOS inverter and the aid's kk devices at the same W/L with a sixteenth of the gate area, to
+   lighten kk. With the start-up bench's 21 runs, rmid - cmid at CAL_DONE reached -14 to -64 mV on five runs at
+   cmsel 0.25, one ff_hot sample woke on the idle line there, and two runs still had their bias lines moving at
+   the release. The short devices do not stand in the ratio of the long ones; this was not traced further.
+
+*Fix.* The aid in ``cells/preamp.spice`` switches a fixed 16 µA (sixteen NBC units) onto tp, about 4 V/µs on
+XCtp, so tp crosses the P tail's dead band before kk's share has grown. It is on while half of XMk3's current
+exceeds a copy of the replica tail's current and a 60 nA floor; in balance the copy carries twice that half,
+and above the band kk carries nothing and the floor holds the detector high, so the aid is off. A CMOS inverter
+drives the switch. The envelope detector's aid has a downward half, the mirror image of the
+upward one with the same ratio-set dead band of about 14 mV: while rmid lies over cmid, twice its excess goes
+into pg, a third into cmid, and 1.5 times it is pulled out of refp. The new devices stand at the end of their
+subcircuits, so the other schematic devices keep their mismatch draws; the drawn preamplifier's extraction
+orders its devices anew, so its samples and those of the blocks after it are new draws.
+
+With ``signoff sim signoff/wakerx.toml startup --corner tt,ss_cold,ff_hot -j 7`` at commit f6c9fa2 every run
+woke for the burst in 100.4 to 150.4 ns, the power-up code equalled the settled code, and no WAKE rose on the
+idle line. At cmsel 0.25 the bias lines settle 1.43 to 1.68 µs after the ramp, against 0.66 to 0.86 µs at
+cmsel 0.5, because the start-up of the signal path and the reference's slew couple into them; the locked
+``startup`` row runs at cmsel 0.5. rmid - cmid at CAL_DONE lies within -11.2 to +1.9 mV; the ss_cold samples are
+new draws, and -11.2 mV lowers the trapezoid threshold there, the highest of the three corners, by about
+8 mVppd at the model's 0.73 mVppd a millivolt. ``cmstep_settle`` is 421.9 ns at tt against 417.9 ns: on the
+schematic the aid moves it by 0.4 ns (384.3 to 384.7 ns), so the rest comes with the drawing, and placing the
+aid's source and switch in the NMOS tail row instead gave 424.5 ns with 6 % more area.
+
+The CI run of commit f6c9fa2 gave the same start-up figures and held every row that held before. Without
+mismatch, ``make startup-cm`` woke for the burst in 100.4 to 150.4 ns at cmsel 0, 0.1, 0.2, 0.3, 0.4, 0.65 and 1
+at every corner, with the power-up code equal to the settled one. The start-up bench at the seven crossing corners
+(``doc/crossings.rst``) did the same at cmsel 0.25 and 0.5. ``make aggressors`` gives 143.75, 37.5 and 181.25 mV
+as before, and ``cmstep_nowake`` still wakes in 3 of 15 runs, but at ss_cold, cmsel 0.25 WAKE now also rises
+330 ns after the step back. Before the downward half, the first assertion left rmid 153 mV over cmid and ENV -
+ENVREF at -216 mV at 1.6 µs, 0.95 µs after the step, against 12 mV and -102 mV now (that wake deck on the
+schematic at commits 3fc8e27 and f6c9fa2, run again with the reference's nodes saved). The reference then sat far
+over its point for the rest of the run, which hid the step back, and would have hidden a burst too (not
+simulated). On the schematic the second assertion comes with the downward half alone, without the P tail's aid. The drawn preamplifier's new
+devices reordered its extraction, so every block's mismatch samples are new draws: the threshold's σ over ten
+samples is now 2.8 to 3.6 % against 5.6 to 5.8 %, and the PSRR stretch goal is missed by 5 of 90 samples
+(``signoff/pending``).
+
 Benches
 =======
 

@@ -343,3 +343,9 @@ fixed yet; its line names the run that will cover it, and ``signoff/pending`` li
      - Serious
      - A slew aid acts while rmid lies more than 14 mV under cmid.
      - ``startup_nowake``.
+   * - R50
+     - After a power-up inside the hand-over band, O1 collapsed across the reset release: wrong code, no WAKE
+       for a burst.
+     - Serious
+     - A start-up aid pulls the P tail gate down; the reference's aid also acts downwards.
+     - ``startup_wake``, ``startup_code`` at cmsel 0.25.

@@ -49,7 +49,7 @@ leave out are listed in `doc/crossings.rst`.
 ## Electrical characteristics
 
 The figures below are the worst over the common modes and mismatch samples that each row runs, from the CI run
-of commit 3b261be (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
+of commit f6c9fa2 (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
 another run. In the source column, *extracted* means that the preamplifier and its trim DAC were simulated from
 their extracted layout while the bias cell, gain stage, envelope detector and comparator were simulated from
 their schematics with estimated wire loads. *Model* figures come from the Python model in `model/`, whose
@@ -59,23 +59,26 @@ parameters come from block simulations at the same corner.
 |---|---|---|---|---|---|---|
 | WAKE delay | 100 mVppd trapezoid, cmsel 0 to 1 | 90.4 ns | 110.4 ns | 80.3 ns | ≤ 400 ns | extracted |
 | WAKE delay | 100 mVppd sine, cmsel 0 to 1 | 120.4 ns | 150.4 ns | 100.4 ns | ≤ 400 ns | extracted |
-| WAKE delay, ten mismatch samples | 100 mVppd trapezoid, cmsel 0 | | 120.4 ns | | ≤ 400 ns | extracted |
-| WAKE delay, ten mismatch samples | 100 mVppd sine, cmsel 0 | | 180.4 ns | | ≤ 400 ns | extracted |
+| WAKE delay, ten mismatch samples | 100 mVppd trapezoid, cmsel 0 | | 110.4 ns | | ≤ 400 ns | extracted |
+| WAKE delay, ten mismatch samples | 100 mVppd sine, cmsel 0 | | 160.4 ns | | ≤ 400 ns | extracted |
 | WAKE assertions | 40 mVppd, 2 µs, cmsel 0 to 1 | 0 | 0 | 0 | 0 | extracted |
 | WAKE assertions, ten mismatch samples | 40 mVppd, 2 µs, cmsel 1 (ff_hot also cmsel 0.5) | 0 (`make low-threshold-tt`) | | 0 | 0 | extracted |
 | WAKE assertions | 50 mVpp 10 MHz ripple on VDD, idle line | 0 | 0 | 0 | 0 | extracted |
-| gm1 deviation from its value at VDD/2 | 0.15 V to VDD - 0.15 V, 25 MHz | 4.20 % | 9.36 % | 5.87 % | ≤ 20 % | extracted |
-| Untrimmed input offset | ten samples, cmsel 0, 0.5, 1 | 1.66 mV | 1.52 mV | 1.84 mV | | extracted |
-| Trimmed input offset | ten samples, worst of three common modes | 1.47 mV | 1.47 mV | 1.50 mV | ≤ 4 mV | extracted |
+| gm1 deviation from its value at VDD/2 | 0.15 V to VDD - 0.15 V, 25 MHz | 4.28 % | 9.40 % | 5.80 % | ≤ 20 % | extracted |
+| Untrimmed input offset | ten samples, cmsel 0, 0.5, 1 | 3.68 mV | 3.79 mV | 3.55 mV | | extracted |
+| Trimmed input offset | ten samples, worst of three common modes | 1.42 mV | 1.45 mV | 1.47 mV | ≤ 4 mV | extracted |
 | Calibration length | from RSTN release to CAL_DONE | 50 cycles | 50 cycles | 50 cycles | ≤ 64 | extracted |
-| Path gain against the corner without mismatch | ten samples, calibrated at cmsel 0, 0.5, 1 | | 0.936 | 0.941 | ≥ 0.8 | extracted |
-| Differential PSRR at 10 MHz | ten samples, trimmed code | 50.8 dB | 51.9 dB | 50.0 dB | ≥ 40 dB | extracted |
-| Listening current, transistors | 1.8 V, 27 C | 409 µA | | | ≤ 900 µA | extracted |
+| Path gain against the corner without mismatch | ten samples, calibrated at cmsel 0, 0.5, 1 | | 0.934 | 0.952 | ≥ 0.8 | extracted |
+| Differential PSRR at 10 MHz | ten samples, trimmed code | 50.0 dB | 48.1 dB | 48.8 dB | ≥ 40 dB | extracted |
+| Listening current, transistors | 1.8 V, 27 C | 411 µA | | | ≤ 900 µA | extracted |
 | Listening current, controller | 100 MHz, typical library corner | 60 µA | | | ≤ 100 µA | routed netlist |
-| Start-up, bias within 5 % | after the supply ramp | 876 ns | 910 ns | 666 ns | ≤ 2000 ns | extracted |
-| WAKE assertions after power-up | idle line, 1 µs ramp, RSTN released 2 µs later, three samples | 0 | 0 | 0 | 0 | extracted |
-| CMFB phase margin | cmsel 0, 0.5, 1 | 51.7° | 62.6° | 50.4° | ≥ 45° | extracted |
-| FDP phase margin | loops above 0 dB | 88.5° | 88.9° | 88.4° | ≥ 45° | extracted |
+| Start-up, bias within 5 % | after the supply ramp, cmsel 0.5 | 859 ns | 837 ns | 669 ns | ≤ 2000 ns | extracted |
+| Start-up, bias within 5 % | after the supply ramp, cmsel 0.25, three samples | 1551 ns | 1675 ns | 1619 ns | | extracted |
+| WAKE delay after power-up | 100 mVppd sine 0.7 µs after the reset release, cmsel 0.25 and 0.5, three samples | 120.4 ns | 150.4 ns | 120.4 ns | ≤ 400 ns | extracted |
+| Power-up code against a settled calibration | cmsel 0.25 and 0.5, three samples | 0 | 0 | 0 | ≤ 1 code | extracted |
+| WAKE assertions after power-up | idle line at cmsel 0.25 and 0.5, 1 µs ramp, RSTN released 2 µs later, three samples | 0 | 0 | 0 | 0 | extracted |
+| CMFB phase margin | cmsel 0, 0.5, 1 | 50.7° | 60.0° | 49.7° | ≥ 45° | extracted |
+| FDP phase margin | loops above 0 dB | 88.6° | 89.0° | 88.6° | ≥ 45° | extracted |
 
 The calibration, offset and PSRR figures come from the receiver's own calibration: the controller runs in Icarus
 beside the transistor comparator during a transient, and the offset or PSRR is then measured at the code it chose.
@@ -83,12 +86,12 @@ Two rows are not met, and they are listed in `signoff/pending`:
 
 - A 200 mV step of the idle line's common mode with 20 ns edges, starting at cmsel 0.25 (inside the band where
   the input stage hands over between its N and P halves), wakes the receiver at every corner, 80 to 90 ns after
-  the step. Inside that band far smaller steps wake it too, down to 31.25 mV at ss_cold (see "Aggressors that
+  the step, and at ss_cold again 330 ns after the step back. Inside that band far smaller steps wake it too, down to 37.5 mV at ss_cold (see "Aggressors that
   wake the part"). Keep the line's common mode still while the receiver listens, or leave the hand-over band
   (about 0.35 to 0.75 V) out of the line's idle levels.
 - After a 0.6 V step of the line's common mode with 5 ns edges through the hand-over band, O1's common mode takes
-  417.9 ns at tt to return within 50 mV of its final value, against the project's 200 ns (27.3 ns at ss_cold,
-  194.5 ns at ff_hot).
+  421.9 ns at tt to return within 50 mV of its final value, against the project's 200 ns (25.7 ns at ss_cold,
+  196.9 ns at ff_hot).
 
 ## Wake threshold
 
@@ -109,7 +112,7 @@ response and the envelope filter, and samples the result at the four clock phase
 comparator's offset while listening: the transistors decide through the comparator itself, and the model solves
 at the trip point that a slow line ramp finds from the comparator's decisions on the same part. Both come from
 `signoff sim signoff/wakerx.toml model --corner tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1`, run by
-`make plots` on a clean clone of commit b54e8ad (before the start-up aid, which carries no current at balance),
+`make plots` on a clean clone of commit b54e8ad (before the start-up aids, which carry no current at balance),
 without mismatch. The model agrees with the transistors within
 2.0 % everywhere, against the 10 % limit. Over corners and common mode the transistor thresholds spread by 1.15:1
 (trapezoid) and 1.12:1 (sine).
@@ -126,18 +129,19 @@ without mismatch. The model agrees with the transistors within
 | ff_hot | 0.5 | 54.8 mVppd | 54.6 mVppd | 75.0 mVppd | 74.8 mVppd |
 | ff_hot | 1 | 52.9 mVppd | 52.7 mVppd | 72.5 mVppd | 72.2 mVppd |
 
-Mismatch spreads the threshold by about 5.6 to 5.8 % (σ over ten samples, model with the comparator's listening
+Mismatch spreads the threshold by about 2.8 to 3.6 % (σ over ten samples, model with the comparator's listening
 offset of each sample). The extreme cases at mean ± 3σ are project rows of `signoff/wakerx.toml`, from the CI run
-of commit 3b261be; the tt row, which CI does not run, is from `make low-threshold-tt` on the circuits of the same
+of commit f6c9fa2; the tt row, which CI does not run, is from `make low-threshold-tt` on the circuits of the same
 commit. Ten samples give σ to about ±25 %: the same rows gave 3.3 to 3.9 % on the draws of commit 61dc2c2, before
-the preamplifier's device list changed, and 5.2 to 5.6 % on those of commit b54e8ad, before the envelope
-detector's start-up aid changed the draws of the devices after it.
+the preamplifier's device list changed, 5.2 to 5.6 % on those of commit b54e8ad, and 5.6 to 5.8 % on those of
+commit 3b261be, before the drawn preamplifier's start-up aid changed the order of its extracted devices and so the
+draws of every block.
 
 | Corner | cmsel | Shape | Mean | σ | Mean - 3σ | Mean + 3σ | Limit |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 0 | sine | 79.1 mVppd | 4.47 mVppd | | 92.5 mVppd | ≤ 100 mVppd |
-| tt | 1 | trapezoid | 49.5 mVppd | 2.86 mVppd | 40.9 mVppd | | ≥ 40 mVppd |
-| ff_hot | 1 | trapezoid | 52.0 mVppd | 2.91 mVppd | 43.3 mVppd | | ≥ 40 mVppd |
+| ss_cold | 0 | sine | 77.8 mVppd | 2.47 mVppd | | 85.2 mVppd | ≤ 100 mVppd |
+| tt | 1 | trapezoid | 49.4 mVppd | 1.78 mVppd | 44.0 mVppd | | ≥ 40 mVppd |
+| ff_hot | 1 | trapezoid | 51.7 mVppd | 1.45 mVppd | 47.4 mVppd | | ≥ 40 mVppd |
 
 ![Threshold against common mode](threshold_common_mode.png)
 
@@ -183,18 +187,18 @@ StrongARM sits in reset and its own noise during a decision is not included. Tha
 divided by the preamplifier's gain.
 
 Each row below is the worst of ten mismatch samples, which need not all be the same sample: ss_cold and ff_hot
-from the CI run of commit 3b261be, tt from `make low-threshold-tt` on the same circuits (both run the model bench
+from the CI run of commit f6c9fa2, tt from `make low-threshold-tt` on the same circuits (both run the model bench
 with `--samples 10 --at transistors=0`, preamplifier and trim DAC extracted). Without mismatch the margin in σ changes by less than 0.6 % over
 cmsel 0, 0.5 and 1 at each corner (the same command with `--samples 0 --at cmsel=0,0.5,1`).
 
 | Quantity | tt, cmsel 1 | ss_cold, cmsel 0 | ff_hot, cmsel 1 |
 |---|---|---|---|
-| ENV - ENVREF noise, 1 kHz to 10 GHz | 302 µV rms | 275 µV rms | 352 µV rms |
-| Comparator noise referred to ENV - ENVREF | 214 µV rms | 207 µV rms | 239 µV rms |
-| Comparator preamplifier gain, least | 7.13 | 6.30 | 7.95 |
-| Idle margin | 48.8 mV | 59.7 mV | 36.1 mV |
-| Idle margin as a slow square line differential | 38.0 mVppd | 42.4 mVppd | 40.4 mVppd |
-| Idle margin over the decision noise | 135 σ | 178 σ | 86 σ |
+| ENV - ENVREF noise, 1 kHz to 10 GHz | 303 µV rms | 273 µV rms | 352 µV rms |
+| Comparator noise referred to ENV - ENVREF | 211 µV rms | 206 µV rms | 237 µV rms |
+| Comparator preamplifier gain, least | 7.27 | 6.43 | 8.03 |
+| Idle margin | 49.6 mV | 60.3 mV | 36.7 mV |
+| Idle margin as a slow square line differential | 38.8 mVppd | 42.4 mVppd | 41.9 mVppd |
+| Idle margin over the decision noise | 140 σ | 185 σ | 89 σ |
 
 The project row `idle_margin_sigma` requires at least 9 σ on every sample at ff_hot, cmsel 1, where the margin
 is least. The bar is the project's own, not the specification's. At 10^8 decisions a second, with every decision
@@ -220,9 +224,11 @@ also counts as waking; none did.
 | ss_cold | no wake up to 800 mVpp | 37.5 mV | 31.25 mV | 0.60 V (cmsel 0.35) |
 | ff_hot | no wake up to 800 mVpp | 181.25 mV | 175.0 mV | 0.46 V (cmsel 0.2) |
 
-These come from `make aggressors JOBS=8` at commit a794f9c, whose circuits are those of commit 3b261be
-(204 wake runs, 167 core-minutes, 22 minutes on eight cores). On the drawing of commit 1a42ae1, before the
-envelope detector's start-up aid, the same target gave 143.75, 31.25 and 181.25 mV, and before the N tail's
+These come from `python3 -m measure.aggressors -j 4 --out build/aggressors`, the command of `make aggressors`,
+on the circuits of commit f6c9fa2 (144 wake runs, 156 core-minutes, 42 minutes beside other runs on eight cores).
+At commit a794f9c, whose circuits are those of commit 3b261be, before the preamplifier's start-up aid and the
+downward half of the envelope detector's, the target gave the same three steps. On the drawing of commit
+1a42ae1, before the envelope detector's start-up aid, it gave 143.75, 31.25 and 181.25 mV, and before the N tail's
 current limit, at commit ff9d1d6, 31.25, 12.5 and 43.75 mV. An 800 mVpp ripple takes VDD well outside its
 operating range, and it did not wake the part either when it started 2.5, 5 or 7.5 ns after a clock edge
 (`signoff sim signoff/wakerx.toml wake --corner tt,ss_cold,ff_hot --samples 0 --at vppd=0 --at shape=0 --at
@@ -238,17 +244,21 @@ temperature; the PTAT share that keeps gm1 flat is made inside the macro. Only 1
 threshold falls as IBIAS rises, because gm1 and the gain stage's transconductance both grow with it.
 
 ITH sets the threshold through the replica: the threshold grows as ITH to the power 1.15 to 1.18, slightly
-faster than ITH because the squarers leave their square-law range. Feed 6.8 µA, +6 % and -1.8 %, into the pin.
-At 6.8 µA the lowest trapezoid threshold at mean - 3σ (40.9 mVppd, tt, cmsel 1) and the highest sine threshold
-at mean + 3σ (92.5 mVppd, ss_cold, cmsel 0), from `make low-threshold-tt` and the CI run of commit 3b261be, lie
-2.2 % and 7.5 % inside 40 and 100 mVppd. ITH may rise by 6.9 % before that sine threshold reaches 100 mVppd, or
-fall by 1.9 % before that trapezoid threshold reaches 40 mVppd (with the power 1.165). The current that puts both
-equally far inside is 6.97 µA, with ±4.2 % either way; only 6.8 µA is simulated in the sign-off runs.
+faster than ITH because the squarers leave their square-law range. Feed 6.8 µA, +14 % and -7.8 %, into the pin.
+At 6.8 µA the lowest trapezoid threshold at mean - 3σ (44.0 mVppd, tt, cmsel 1) and the highest sine threshold
+at mean + 3σ (85.2 mVppd, ss_cold, cmsel 0), from `make low-threshold-tt` and the CI run of commit f6c9fa2, lie
+10.1 % and 14.8 % inside 40 and 100 mVppd. ITH may rise by 14.7 % before that sine threshold reaches 100 mVppd, or
+fall by 7.9 % before that trapezoid threshold reaches 40 mVppd (with the power 1.165). The current that puts both
+equally far inside is 6.99 µA, with about ±11 % either way; only 6.8 µA is simulated in the sign-off runs. These
+margins rest on ten samples a corner, whose σ is known to about ±25 %: the draws of commit 3b261be, with σ of
+5.6 to 5.8 %, left +6.9 % and -1.9 %, and a design that must hold on every draw should keep to those.
 
 ## Reset and calibration
 
 Hold RSTN low for at least 2 µs after VDD reaches 1.62 V, so that the bias has settled before the calibration
-starts (the start-up bench measures 0.91 µs at ss_cold in the CI run of commit 3b261be). RSTN passes a two-flop synchronizer. At its release the
+starts (the start-up bench measures at most 0.86 µs with the idle line at mid-rail and 1.68 µs with it at cmsel 0.25,
+inside the hand-over band, in the CI run of commit f6c9fa2, and 1.87 µs at tt, cmsel 0.3, without mismatch in
+`make startup-cm`). RSTN passes a two-flop synchronizer. At its release the
 controller shorts the preamplifier's inputs to the line's own common mode through a resistive divider, moves the
 comparator onto the calibration followers and searches the 5-bit trim code, most significant bit first. Each
 bit is decided by the majority of three comparator decisions, the first taken 60 ns after the trial code is
@@ -261,18 +271,29 @@ the range, CAL_FAIL rises with CAL_DONE and WAKE is held low. A part whose best 
 residual points back into the range calibrates normally. Pulse RSTN low to calibrate again. RSTN may be pulsed at any time, and the outputs
 return to their reset values at once (the reset test applies pulses as short as 2 ns).
 
-After a power-up the threshold reference's replica starts near ground. A start-up aid in the envelope detector
-raises it at about 2 V/µs while its midpoint lies more than about 14 mV under the sensed common mode, and the
-reference's balance loop settles the rest, so the reference has reached its balance when the power-up
-calibration ends and WAKE stays low on an idle line. The start-up bench ramps VDD from 0 V in 1 µs through 1 Ω,
-with the line's common mode, IBIAS and ITH rising with it, and releases RSTN 2 µs after the ramp. At CAL_DONE the
-reference's balance error (rmid - cmid) lies within 0.6 mV of its settled value at tt and ff_hot and within
-4.5 mV at ss_cold, where the bias comes up last, and WAKE is not asserted from the reset release to the end of
-the run (three mismatch samples at each corner, CI run of commit 3b261be). An error of 4.4 mV lowers the trapezoid
-threshold at ss_cold by about 3 mVppd, at the model's 0.73 mVppd a millivolt there, and settles within about a
-microsecond; ss_cold has the highest threshold of the three corners.
-Slower ramps and longer resets have not been simulated, and neither has a reset released sooner than the rule
-above.
+After a power-up the preamplifier's P tail gate starts at VDD and the threshold reference's replica near
+ground. Two start-up aids bring them to their points. At a line common mode inside the preamplifier's hand-over
+band, one in the preamplifier pulls the P tail gate down at about 4 V/µs while the P tail carries under half of
+the share handed over to it, so the preamplifier has settled before the reset release and the power-up
+calibration decides on a working path. One in the envelope detector moves the reference up or down while its
+midpoint lies more than about 14 mV from the sensed common mode, and the reference's balance loop settles the
+rest, so the reference has reached its balance when the power-up calibration ends. Neither aid carries current
+at balance.
+
+The start-up bench ramps VDD from 0 V in 1 µs through 1 Ω, with the line's common mode, IBIAS and ITH rising with
+it, releases RSTN 2 µs after the ramp, and sends a 100 mVppd 25 MHz sine burst 0.7 µs after the release, about
+0.2 µs after CAL_DONE. With the idle line at cmsel 0.25, inside the hand-over band at every corner, and at
+cmsel 0.5, on three mismatch samples at each corner, the power-up code equals the code of a settled calibration
+of the same sample on all 18 runs, WAKE rises 100.4 to 150.4 ns after the burst starts, no WAKE is asserted on
+the idle line, and the reference's balance error (rmid - cmid) at CAL_DONE lies within 4.0 mV of its settled
+value at tt, 1.5 mV at ff_hot and 12.5 mV at ss_cold (CI run of commit f6c9fa2). Without mismatch the same holds at cmsel 0, 0.1, 0.2, 0.3, 0.4, 0.65 and 1 at every corner: WAKE in 100.4 to
+150.4 ns, the power-up code equal to the settled one and a balance error of -8.2 to -0.4 mV at CAL_DONE
+(`make startup-cm` on the circuits of commit f6c9fa2). A balance error of -12.5 mV lowers the trapezoid threshold at ss_cold by
+about 9 mVppd, at the model's 0.73 mVppd a millivolt there, until the balance loop removes it, within the
+1.7 µs to the end of the run; ss_cold has the highest threshold of the three corners. At cmsel 0.25 the bias lines settle 1.4 to 1.7 µs after the ramp,
+later than at mid-rail, because the start-up of the signal path couples into them; the release 2 µs after the
+ramp still follows it. Slower ramps and longer resets have not been simulated, and neither has a reset released
+sooner than the rule above.
 
 | Output | During reset | After CAL_DONE |
 |---|---|---|
@@ -284,7 +305,7 @@ above.
 
 The controller `wake_ctrl` (SystemVerilog, `rtl/wake_ctrl.sv`) was taken through the kit's stock OpenROAD flow on
 the sky130_fd_sc_hd library, routed, and timed at the slow and fast library corners with a 5 % derate
-(the flow bench in the CI run of commit 3b261be). Its search registers are clock-gated while the receiver
+(the flow bench in the CI run of commit f6c9fa2). Its search registers are clock-gated while the receiver
 listens, so only the wake filter and the synchronizer run then.
 
 | Quantity | Figure | Limit |
@@ -303,7 +324,7 @@ extracted):
 ![gm against common mode](gm_common_mode.png)
 
 Input offset before and after the receiver's own calibration, ten mismatch samples at each corner and calibration
-common mode (the CI run of commit 3b261be). The untrimmed figure is taken at the calibration's common mode, the
+common mode (the CI run of commit f6c9fa2). The untrimmed figure is taken at the calibration's common mode, the
 trimmed one is the largest of the three common modes 0.1 V, mid-rail and VDD - 0.1 V, so it includes the offset of
 the half that the calibration did not see and up to one trim step from the search:
 
@@ -314,12 +335,13 @@ Differential PSRR of the preamplifier at its trimmed code against frequency, mis
 
 ![PSRR against frequency](psrr_frequency.png)
 
-Layout of the preamplifier and its trim DAC, drawn from commit 1a42ae1 (`make layout`, then
+Layout of the preamplifier and its trim DAC, drawn from commit f6c9fa2 (`make layout`, then
 `python3 layout/plot.py build/layout/preamp.gds doc/preamp_layout.png`):
 
 ![Preamplifier layout](preamp_layout.png)
 
 Every plot but the layout is made by `doc/plots.py` (`make plots`), which runs the benches through `signoff sim`
 into `build/plots` and writes the PNGs here. The offset plot reads the `values.csv` of a `signoff run`. The other plots were made on a clean clone of commit b54e8ad, whose circuits
-differ from those described here only by the envelope detector's start-up aid, which carries no current into
-the loop at balance; the offset plot comes from the CI run of commit 3b261be.
+differ from those described here only by the start-up aids of the envelope detector and the preamplifier, which
+carry no current at balance, and by the drawing of the second; the offset plot comes from the CI run of commit
+f6c9fa2.
