@@ -106,7 +106,9 @@ start-up bench at other common modes, two at a time), so the decks' times here, 
 the benches sum to 257.4 core-minutes, more than the run's own CPU time. The start-up bench runs 21 times since
 its rows run at cmsel 0.25 as well as 0.5, against twelve in the CI run of commit 3b261be, which printed 243.6
 core-minutes, and 181.1 core-seconds a run against 178.5. The CI runs of commits bb340cf and d29224d, with the
-twelve start-up runs, printed 273.9 and 205.3 core-minutes on a machine whose speed varied from run to run.
+twelve start-up runs, printed 273.9 and 205.3 core-minutes on a machine whose speed varied from run to run, and
+a later CI run of commit 6cf3688, with the circuits and benches of commit f6c9fa2 and nothing else on the machine,
+gave the same figures and printed 276.5 core-minutes.
 A command bench's CPU
 time is the sum of the ngspice times that it prints; a deck's is the time from the writing of its deck to the
 last line of its log, which on a machine with a core for every run is the CPU time of its one thread. Simulated

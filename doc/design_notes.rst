@@ -1165,8 +1165,9 @@ tt,ss_cold,ff_hot -j 8`` at commit 3fc8e27, preamplifier and trim DAC extracted)
 and 24 at tt, 1, 30 and 31 at ss_cold and 17, 31 and 31 at ff_hot against a settled code of 16, rmid - cmid at
 CAL_DONE was +20 to +224 mV at tt and ss_cold and -62 to -83 mV at ff_hot, one ff_hot sample asserted WAKE on
 the idle line, and two ended the power-up calibration with CAL_FAIL. At cmsel 0.5 every run woke in 120.4 to
-160.4 ns. Without mismatch the bench failed the same way at cmsel 0 at tt, and at cmsel 0.2 at ff_hot its bias
-lines were still moving at the release.
+160.4 ns. Without mismatch the burst did not wake the part at cmsel 0 at tt either (rmid - cmid +202 mV at
+CAL_DONE), and at cmsel 0.2 at ff_hot the bias lines were still moving at the release, so the measure gave no
+figure.
 
 *Cause.* At a common mode inside the band, kk rises with the bias, from about 0.4 µs after the end of the ramp
 at tt, while XCtp still holds the P tail gate tp at VDD. XMk3's current alone slewed tp at about 1 V/µs through the 0.8 V
@@ -1176,8 +1177,9 @@ VDD, and the envelope detector's start-up aid, which acts only upwards, carried 
 returned, cmid fell by about 300 mV, and the balance loop alone brought rmid down by 27 mV in the 1.7 µs from
 CAL_DONE to the end of the run (tt, no mismatch, +225 mV at CAL_DONE).
 
-*Attempts.* The first three ran the start-up bench without mismatch at cmsel 0, 0.2, 0.25 and 0.5 at each
-corner, on the schematic unless stated.
+*Attempts.* Attempts 1 and 2 first ran the start-up bench without mismatch, on the schematic, at cmsel 0 and 0.25
+at tt and ss_cold and at cmsel 0.2 and 0.25 at ff_hot (attempt 2 also at tt, cmsel 0.5 and at ff_hot, cmsel 0);
+attempts 2 and 3 then ran its 21 runs with the preamplifier extracted.
 
 1. A start-up aid on tp alone, switched on while half of XMk3's current exceeds a copy of the replica tail's
    current, sinking four XMk2 currents through a kk mirror. The codes came out within 1 of the settled code and
@@ -1185,7 +1187,7 @@ corner, on the schematic unless stated.
    about 1.8 to 2.4 µs at tt, because the aid's current grew only with kk's, and the reference followed cmid up.
 2. Sixteen XMk2 currents, one NBC unit as the inverter's pull-down, and a downward half of the envelope
    detector's aid. All start-up rows were met with the preamplifier extracted, but the 1 µA pull-down took about
-   27 ns to stop the aid, tp overshot to 0.37 V against 0.52 V, O1 swung up to 1.68 V before settling, and the
+   27 ns to stop the aid, tp overshot to 0.37 V against 0.52 V (tt, cmsel 0.25, sample 1), O1 swung up to 1.68 V before settling, and the
    bias lines settled only 1.58 to 1.79 µs after the ramp at cmsel 0.25, close to the release.
    ``cmstep_settle`` rose from 417.9 to 423.3 ns at tt, and gave the same with the CMOS inverter of attempt 3
    at these sizes, whose switch gate stayed under 1 mV during that bench's step.

@@ -125,7 +125,10 @@ bench now runs 21 times instead of twelve, because its rows run with the idle li
 well as at mid-rail, which adds about 27 core-minutes. The CI runs of commits 3b261be, bb340cf and d29224d, with
 twelve start-up runs, printed 243.6, 273.9 and 205.3 core-minutes on one machine whose speed varied from run to
 run, and that of commit b54e8ad, with six, printed 145.1 on a faster one. Other simulations ran beside this CI
-run on the same machine, which lengthened its wall time. The receiver's rows are run in the order in which they
+run on the same machine, which lengthened its wall time. A later clean-clone CI run of commit 6cf3688, which
+changes only documents and the text of a make target outside CI, ran alone on the same machine, gave every figure
+the same to the printed digits, and printed 276.5 core-minutes in 38 min 4 s: on two cores of that speed CI
+would take about 138 minutes, over its 120. The receiver's rows are run in the order in which they
 are written, so its configuration lists the longest project rows first. `doc/benches.rst` gives each bench's
 runs, simulated time and CPU time in that run; of the 257.4 core-minutes that the receiver's benches took there
 (wall times of decks, inflated by the load beside the run), the wake bench took 33 %, the start-up bench 25 %,
