@@ -84,7 +84,7 @@ XMfnt C2N NBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=10 m=10 ad=0.58 as=0.
 * Its mirror image brings the replica down: while rmid sits more than about 14 mV over cmid, the excess of
 * the sr side over 1.5 times the sc side pushes pg and cmid up and pulls refp down. A collapse of O1 during
 * power-up lifts cmid to VDD and the aid above takes rmid with it; without this half, the loop alone then
-* returned rmid at about 0.06 V/us.
+* brought rmid down by only about 30 mV in 1.7 us.
 XMza re sr rx rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sense pair, sr side, as XMab
 XMzb rb sc rx rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMza
 XMzt rx qg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 uA, as XMat
