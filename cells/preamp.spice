@@ -113,7 +113,7 @@ XMtd td tp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20
 XMtf td PBC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=2.08 ps=2.08 $ about 60 nA floor, holds td high while kk is off
 XMte td kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 ad=0.748 as=0.748 pd=5.74 ps=5.74 $ one XMk3 unit, half XMk3's current, sets the trip at half the P tail current
 XMta tx td VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, lifts tx while td is low
-XMtb tx td VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, drops tx within a few ns once the copy lifts td, so the aid stops near its trip
+XMtb tx td VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter pull-down, a device of the same size as XMta, so the switch opens once the copy lifts td
 XMtc tp tx tz VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 XMtl tz NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 NBC units, a fixed current, so the aid crosses the P tail's dead band before kk's share has grown
 .ends
