@@ -75,6 +75,14 @@ Vpr_nbp VDD prb_nbp 0
 Vpr_pbc prb_pbc 0 0
 Vpr_pbp prb_pbp 0 0
 
+* Preamplifier hand-over probes
+* One XMk2 unit on kk carries half the share handed over to the P half, and a copy of the P replica tail on tp
+* carries what XMk3 sinks in balance, 1.29 times that share.
+XPkk prb_kk xdut.xpreamp.kk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one XMk2 unit
+XPtp prb_tp xdut.xpreamp.tp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XMrtp
+Vpr_kk VDD prb_kk 0
+Vpr_tp prb_tp 0 0
+
 * Controller in Icarus
 .model wake_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_ctrl.vvp"] delay=200p
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
@@ -114,6 +122,7 @@ set numdgt=16
 set xtrtol=$&truncation_value
 save v(vsup) v(rstn) v(cal_done) v(cal_fail) v(wake) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xdut.env) v(xdut.envref) v(xdut.xenv.rmid) v(xdut.xenv.cmid) i(vpr_nbc) i(vpr_nbp) i(vpr_pbc) i(vpr_pbp)
++ i(vpr_kk) i(vpr_tp)
 tran $&max_step $&run_end 0 $&max_step
 
 * Find both reset releases and the ends of both calibrations
@@ -152,7 +161,14 @@ if cal_done_rose and settled_done_rose
   print code_change cal_fail
 end
 
-* Write the probe currents, WAKE, the detector's difference and the reference's balance error, then the events
+* Write the shared tail current (XMs1, four PBC units, and XMs2, one PBP unit) and both hand-over probes in its
+* units
+let shared = 4*i(vpr_pbc) + i(vpr_pbp)
+let share_kk = 2*i(vpr_kk)
+let share_tail = i(vpr_tp)/1.29
+wrdata startup_handover.txt shared share_kk share_tail
+
+* Write the bias probe currents, WAKE, the detector's difference and the reference's balance error, then the events
 * in a plot of their own
 wrdata startup_bias.txt i(vpr_nbc) i(vpr_nbp) i(vpr_pbc) i(vpr_pbp)
 let env_diff = v(xdut.env) - v(xdut.envref)

@@ -1,4 +1,5 @@
-"""Bias settling after the supply ramp, calibration after reset release, and WAKE on the first burst."""
+"""Bias settling and the preamplifier's hand-over after the supply ramp, calibration after reset release, and
+WAKE on the first burst."""
 
 import os
 import sys
@@ -46,6 +47,10 @@ def clock_average(time, current, period=CLOCK_PERIOD):
     return averaged_time, averaged
 
 
+class NotSettled(MeasureError):
+    """A record that is whole and readable, but still moving at its reference time."""
+
+
 def settle_time(time, current, start, reference_time):
     """Time after `start` when `current` last leaves 5% of its mean over the window before `reference_time`."""
     window = [value for moment, value in zip(time, current)
@@ -60,8 +65,53 @@ def settle_time(time, current, start, reference_time):
         if start <= moment <= reference_time and abs(value / final - 1) > BAND:
             last_outside = moment
     if last_outside >= reference_time - WINDOW:
-        raise MeasureError("current still outside its band before the reference time")
+        raise NotSettled("current still outside its band before the reference time")
     return last_outside - start
+
+
+def handover_time(time, shared, shares, start, reference_time):
+    """Time after `start` when the last of `shares` leaves a band of BAND times the shared current about its mean
+    over the window before `reference_time`.
+
+    Each share is a current in units of the preamplifier's shared tail current, which the N half carries above
+    the hand-over band and the P half below it; the band is absolute because inside the band a share can be
+    far under the shared current, and above it zero.
+    """
+    window = [index for index, moment in enumerate(time) if reference_time - WINDOW <= moment <= reference_time]
+    if not window:
+        raise MeasureError("no samples in the window before the reference time")
+    scale = sum(shared[index] for index in window) / len(window)
+    if scale <= 0:
+        raise MeasureError("no shared current before the reference time")
+    last_outside = start
+    for share in shares:
+        final = sum(share[index] for index in window) / len(window)
+        for moment, value in zip(time, share):
+            if start <= moment <= reference_time and abs(value - final) > BAND * scale:
+                last_outside = max(last_outside, moment)
+    if last_outside >= reference_time - WINDOW:
+        raise NotSettled("hand-over still moving before the reference time")
+    return last_outside - start
+
+
+# The datasheet's reset rule: RSTN low for at least this long after VDD reaches the lowest supply. A supply
+# that settles at that level counts as reaching it within SUPPLY_TOLERANCE.
+RESET_HOLD = 2e-6
+LOWEST_SUPPLY = 1.62
+SUPPLY_TOLERANCE = 1e-3
+
+
+def datasheet_release(time, supply):
+    """Earliest reset release that the datasheet allows: RESET_HOLD after the supply first reaches
+    LOWEST_SUPPLY."""
+    level = LOWEST_SUPPLY - SUPPLY_TOLERANCE
+    for index in range(1, len(time)):
+        if supply[index] >= level:
+            if supply[index - 1] >= level:
+                raise MeasureError("the supply record starts above the lowest supply")
+            fraction = (level - supply[index - 1]) / (supply[index] - supply[index - 1])
+            return time[index - 1] + fraction * (time[index] - time[index - 1]) + RESET_HOLD
+    raise MeasureError(f"the supply never reaches {LOWEST_SUPPLY} V")
 
 
 # A WAKE that rises up to this long after the burst ends still answers the burst
@@ -139,19 +189,48 @@ def main():
         return 1
     time = columns[0]
     names = ["nbc", "nbp", "pbc", "pbp"]
-    worst = 0.0
+    # A bias line or a share still moving at its reference time has no figure, and the other figures are still
+    # given, so that the row of the missing figure reads as not measured and the rest are judged
+    figures = {}
     try:
+        worst = 0.0
         for index, name in enumerate(names):
             averaged_time, averaged = clock_average(time, columns[2 * index + 1])
-            settle = settle_time(averaged_time, averaged, ramp_end, release)
+            try:
+                settle = settle_time(averaged_time, averaged, ramp_end, release)
+            except NotSettled as error:
+                print(f"startup: bias line {name}: {error}", file=sys.stderr)
+                worst = None
+                continue
             print(f"bias line {name} settles {settle*1e9:.1f} ns after the ramp")
-            worst = max(worst, settle)
+            if worst is not None:
+                worst = max(worst, settle)
+        if worst is not None:
+            figures["settle_ns"] = f"{worst*1e9:.2f}"
+        # wrdata pairs: time and value of the shared current, the share on kk and the P tail's share
+        handover_columns = read_columns(folder / "startup_handover.txt", 6)
+        averaged = [clock_average(handover_columns[0], handover_columns[2 * index + 1]) for index in range(3)]
+        # The shares at the burst start are those the power-up calibration decided on, so a hand-over that ends
+        # after the release reads as late rather than as unmeasured
+        try:
+            handover = handover_time(averaged[0][0], averaged[0][1], [averaged[1][1], averaged[2][1]], ramp_end,
+                                     events[2])
+            # wrdata pairs: time and value of the supply source, first of the WAKE record
+            supply_time, supply = read_columns(folder / "startup_wake.txt", 2)
+            margin = datasheet_release(supply_time, supply) - (ramp_end + handover)
+            print(f"hand-over of the preamplifier ends {handover*1e9:.1f} ns after the ramp, "
+                  f"{margin*1e9:.1f} ns before the datasheet's earliest reset release")
+            figures["handover_ns"] = f"{handover*1e9:.2f}"
+            figures["handover_margin_ns"] = f"{margin*1e9:.2f}"
+        except NotSettled as error:
+            print(f"startup: {error}", file=sys.stderr)
         delay, count, at_done, before, at_end = idle_wake(folder, events[1:])
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
     print(f"WAKE asserted {count} times on the idle line from the reset release to the end, outside the burst")
-    print(f"settle_ns = {worst*1e9:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     print(f"env_diff_done_mv = {at_done[0]*1e3:.2f}")
     print(f"env_diff_burst_mv = {before[0]*1e3:.2f}")
     print(f"env_diff_end_mv = {at_end[0]*1e3:.2f}")

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from measure.startup import burst_wake, clock_average, settle_time, wake_assertions
+from measure.startup import burst_wake, clock_average, datasheet_release, handover_time, settle_time, wake_assertions
 from measure.tables import MeasureError
 
 
@@ -39,15 +39,23 @@ def test_never_settles_fails():
         settle_time(time, current, 1e-6, 2.9e-6)
 
 
+def write_table(path, time, columns):
+    rows = [" ".join(f"{moment:.6e} {column[index]:.6e}" for column in columns) for index, moment in enumerate(time)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_handover(folder, taus=(100e-9, 100e-9), shared=5e-6, final=2e-6, stop=4e-6):
+    time = grid(stop)
+    write_table(folder / "startup_handover.txt", time,
+                [[shared] * len(time)] + [exponential(time, 1e-6, tau, final) for tau in taus])
+
+
 def write_case(folder, taus):
     time = grid()
     # ramp end, reset release, burst start and burst end
     (folder / "startup_events.txt").write_text("0 1e-6\n1 3e-6\n2 3.7e-6\n3 4.18e-6\n")
-    rows = []
-    currents = [exponential(time, 1e-6, tau) for tau in taus]
-    for index, moment in enumerate(time):
-        rows.append(" ".join(f"{moment:.6e} {current[index]:.6e}" for current in currents))
-    (folder / "startup_bias.txt").write_text("\n".join(rows) + "\n")
+    write_table(folder / "startup_bias.txt", time, [exponential(time, 1e-6, tau) for tau in taus])
+    write_handover(folder)
     write_wake_record(folder)
 
 
@@ -117,8 +125,110 @@ def test_average_rejects_short_or_backward_records():
         clock_average([0.0, 20e-9, 10e-9, 30e-9], [1.0, 1.0, 1.0, 1.0])
 
 
+def test_known_handover():
+    print("startup: share rising to 2 uA with tau 100 ns leaves the 0.25 uA band after tau ln 8")
+    time = grid()
+    share = exponential(time, 1e-6, 100e-9, 2e-6)
+    settle = handover_time(time, [5e-6] * len(time), [share], 1e-6, 2.9e-6)
+    assert settle == pytest.approx(100e-9 * math.log(8), abs=2e-9)
+
+
+def test_handover_band_follows_the_shared_current():
+    print("startup: half the shared current halves the band, tau ln 16")
+    time = grid()
+    share = exponential(time, 1e-6, 100e-9, 2e-6)
+    settle = handover_time(time, [2.5e-6] * len(time), [share], 1e-6, 2.9e-6)
+    assert settle == pytest.approx(100e-9 * math.log(16), abs=2e-9)
+
+
+@pytest.mark.parametrize("taus", [(50e-9, 200e-9), (200e-9, 50e-9)])
+def test_handover_takes_the_slower_share(taus):
+    time = grid()
+    shares = [exponential(time, 1e-6, tau, 2e-6) for tau in taus]
+    settle = handover_time(time, [5e-6] * len(time), shares, 1e-6, 2.9e-6)
+    assert settle == pytest.approx(200e-9 * math.log(8), abs=2e-9)
+
+
+def test_falling_share_counts():
+    time = grid()
+    share = [2e-6 - value for value in exponential(time, 1e-6, 100e-9, 2e-6)]
+    settle = handover_time(time, [5e-6] * len(time), [share], 1e-6, 2.9e-6)
+    assert settle == pytest.approx(100e-9 * math.log(8), abs=2e-9)
+
+
+def test_handover_still_moving_or_without_shared_current_fails():
+    time = grid()
+    late = [2e-6 if moment > 2.85e-6 else 1e-6 for moment in time]
+    with pytest.raises(MeasureError):
+        handover_time(time, [5e-6] * len(time), [late], 1e-6, 2.9e-6)
+    with pytest.raises(MeasureError):
+        handover_time(time, [0.0] * len(time), [exponential(time, 1e-6, 100e-9)], 1e-6, 2.9e-6)
+
+
+def test_post_prints_the_handover(tmp_path):
+    write_case(tmp_path, (50e-9,) * 4)
+    write_handover(tmp_path, (100e-9, 300e-9))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    # the clock-period average lags the record by about half a period
+    handover = 300 * math.log(8) + 5
+    assert printed(result.stdout, "handover_ns") == pytest.approx(handover, abs=2)
+    # the supply reaches 1.619 V at 899.4 ns, and the ramp ends at 1 us
+    assert printed(result.stdout, "handover_margin_ns") == pytest.approx(2899.4 - 1000 - handover, abs=2)
+
+
+@pytest.mark.parametrize("supply, reached", [(1.98, 10e-9 + 1e-6 * 1.619 / 1.98), (1.62, 10e-9 + 1e-6 * 1.619 / 1.62)])
+def test_datasheet_release_two_microseconds_after_the_lowest_supply(supply, reached):
+    print(f"startup: a 1 us ramp to {supply} V reaches 1.62 V at {reached*1e9:.1f} ns")
+    time = grid(3e-6)
+    ramp = [0.0 if moment < 10e-9 else supply * min((moment - 10e-9) / 1e-6, 1.0) for moment in time]
+    assert datasheet_release(time, ramp) == pytest.approx(reached + 2e-6, abs=1e-9)
+
+
+def test_datasheet_release_needs_a_ramp_through_the_lowest_supply():
+    time = grid(3e-6)
+    with pytest.raises(MeasureError):
+        datasheet_release(time, [1.5 * min(moment / 1e-6, 1.0) for moment in time])
+    with pytest.raises(MeasureError):
+        datasheet_release(time, [1.8] * len(time))
+
+
+def test_unsettled_bias_line_leaves_only_its_figure_out(tmp_path):
+    print("startup: a bias line still ringing at the release gives no settle_ns, and the other figures")
+    write_case(tmp_path, (50e-9,) * 4)
+    time = grid()
+    ringing = [1e-6 * (1 + 0.5 * math.sin(moment * 2e7)) for moment in time]
+    write_table(tmp_path / "startup_bias.txt", time, [exponential(time, 1e-6, 50e-9)] * 3 + [ringing])
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "settle_ns" not in result.stdout and "bias line pbp" in result.stderr
+    assert printed(result.stdout, "handover_ns") > 0 and "burst_wake_ns" in result.stdout
+
+
+def test_unsettled_handover_leaves_only_its_figure_out(tmp_path):
+    write_case(tmp_path, (50e-9,) * 4)
+    time = grid(4e-6)
+    late = [2e-6 if moment > 3.65e-6 else 1e-6 for moment in time]
+    write_table(tmp_path / "startup_handover.txt", time, [[5e-6] * len(time), late, late])
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "handover_ns" not in result.stdout and "hand-over still moving" in result.stderr
+    assert printed(result.stdout, "settle_ns") > 0 and "burst_wake_ns" in result.stdout
+
+
+def test_handover_record_missing_or_garbled_fails(tmp_path):
+    write_case(tmp_path, (50e-9,) * 4)
+    (tmp_path / "startup_handover.txt").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "handover_ns" not in result.stdout
+    (tmp_path / "startup_handover.txt").write_text("0 1 2 3 4 5\nx y z u v w\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "handover_ns" not in result.stdout
+
+
 def write_wake_record(folder, wake_edges=(), done_at=3.5e-6, supply=1.8, stop=6e-6, step=1e-9):
-    # WAKE toggles at each given time, starting low; CAL_DONE rises at done_at; ENV - ENVREF ramps 1 mV per
+    # The supply ramps from 0 V over the first microsecond; WAKE toggles at each given time, starting low; CAL_DONE
+    # rises at done_at; ENV - ENVREF ramps 1 mV per
     # 10 ns; rmid - cmid falls 2 mV per 100 ns until 4 us and then holds
     rows = []
     for moment in grid(stop, step):
@@ -126,7 +236,7 @@ def write_wake_record(folder, wake_edges=(), done_at=3.5e-6, supply=1.8, stop=6e
         done = supply if moment >= done_at else 0.0
         difference = moment * 1e5
         balance = -2e4 * min(moment, 4e-6)
-        rows.append(f"{moment:.6e} {supply} {moment:.6e} {done} {moment:.6e} {wake} {moment:.6e} {difference:.6e}"
+        rows.append(f"{moment:.6e} {supply * min(moment / 1e-6, 1.0):.6e} {moment:.6e} {done} {moment:.6e} {wake} {moment:.6e} {difference:.6e}"
                     f" {moment:.6e} {balance:.6e}")
     (folder / "startup_wake.txt").write_text("\n".join(rows) + "\n")
 
@@ -243,6 +353,7 @@ def test_burst_events_missing_or_out_of_order_fail(tmp_path):
     (tmp_path / "startup_events.txt").write_text("0 1e-6\n1 3e-6\n2 2.5e-6\n3 2.98e-6\n")
     result = run_post(tmp_path)
     assert result.returncode != 0 and "burst_wake_ns" not in result.stdout
+    write_handover(tmp_path, stop=6e-6)
     (tmp_path / "startup_events.txt").write_text("0 1e-6\n1 3e-6\n2 5.7e-6\n3 6.18e-6\n")
     result = run_post(tmp_path)
     assert result.returncode != 0 and "record ends" in result.stderr
