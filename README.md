@@ -78,7 +78,14 @@ the code of a settled calibration, a 100 mVppd burst 0.7 µs after the release w
 100.4 to 150.4 ns, and WAKE stays low on the idle line; without mismatch the same holds at seven more common modes
 from cmsel 0 to 1 (`make startup-cm`). Start-up aids in the preamplifier and the envelope detector bring the P
 tail gate and the threshold reference to their points before the reset release and before CAL_DONE; the
-datasheet's "Reset and calibration" section gives the details.
+datasheet's "Reset and calibration" section gives the details. The preamplifier has not settled before the
+datasheet's earliest reset release at every supply and temperature, though: after a 1 µs power-up at slow
+transistors, 1.98 V and 0 C, with the line idle at about 0.63 V (cmsel 0.3), its hand-over ends 2.34 µs after
+the ramp, 0.53 µs after that release, the bias line NBP is still moving at the release, the power-up code is one
+below the settled code and the threshold reference is 21 mV from its balance when the burst arrives. At the
+crossings of 1.62 and 1.98 V with 0 and 100 C at tt, ss and ff, with the line idle at cmsel 0.2 to 0.4, the
+hand-over ends after that release in 6 of 60 runs, less than 500 ns before it in 14 more, and is still moving
+when the burst comes in one (`make startup-crossings`, `doc/crossings.rst`).
 
 The model rows compare the model with the transistors at cmsel 0, where the bench runs when a row gives no
 common mode; `doc/datasheet.md` gives both at cmsel 0, 0.5 and 1. The three planted faults of this

@@ -274,8 +274,15 @@ return to their reset values at once (the reset test applies pulses as short as 
 After a power-up the preamplifier's P tail gate starts at VDD and the threshold reference's replica near
 ground. Two start-up aids bring them to their points. At a line common mode inside the preamplifier's hand-over
 band, one in the preamplifier pulls the P tail gate down at about 4 V/µs while the P tail carries under half of
-the share handed over to it, so the preamplifier has settled before the reset release and the power-up
-calibration decides on a working path. One in the envelope detector moves the reference up or down while its
+the share handed over to it, so that at tt, ss_cold and ff_hot the preamplifier has settled before the reset
+release and the power-up calibration decides on a working path. At other supplies and temperatures it has not:
+after a 1 µs power-up at slow transistors, 1.98 V and 0 C, with the line idle at about 0.63 V (cmsel 0.3), the
+hand-over between the N and P halves ends 2.34 µs after the ramp, 0.53 µs after the earliest release the rule
+above allows, the bias line NBP is still moving at the release, the power-up code is one below the settled code
+and the threshold reference is 21 mV from its balance when the burst arrives, which lowers the threshold until
+the balance loop removes it. Over the crossings of 1.62 and 1.98 V with 0 and 100 C at tt, ss and ff, with the
+line idle at cmsel 0.2 to 0.4, the hand-over ends after that release in 6 of 60 runs, less than 500 ns before it in 14 more, and is still
+moving when the burst comes in one (`doc/crossings.rst`). One in the envelope detector moves the reference up or down while its
 midpoint lies more than about 14 mV from the sensed common mode, and the reference's balance loop settles the
 rest, so the reference has reached its balance when the power-up calibration ends. Neither aid carries current
 at balance.
