@@ -105,10 +105,14 @@ let dev = abs(vod - vod_final)
 meas tran cmstep_peak_mv max dev from=100n to=600n
 * O1 is settled once its differential output is within 2 mV and its common mode within 50 mV of their final
 * values. The last time outside either band is the settling time, zero where O1 never leaves them, so a
-* common-mode collapse counts however small the differential error.
+* common-mode collapse counts however small the differential error. The CMFB holds O1's common mode at its
+* point at any line common mode, so it must also lie within 150 mV of its value before the step; an O1 still
+* collapsed when the step ends reads as 500 ns, not as settled at its collapsed level.
 meas tran ocm_final avg ocm from=580n to=600n
+meas tran ocm_base avg ocm from=80n to=100n
 let cmdev = abs(ocm - ocm_final)
-let outside = (time - 100n)*((dev gt 2) + (cmdev gt 50) gt 0)
+let cmoff = abs(ocm - ocm_base)
+let outside = (time - 100n)*((dev gt 2) + (cmdev gt 50) + (cmoff gt 150) gt 0)
 meas tran t_last max outside from=100n to=600n
 let cmstep_settle_ns = t_last*1e9
 print cmstep_settle_ns

@@ -76,3 +76,23 @@ def test_later_exit_wins_in_both_orders(tmp_path):
 def test_never_outside_is_zero(tmp_path):
     small = [(0, 0.0), (100, 0.0), (100.2, 0.001), (200, 0.0), (800, 0.0)]
     assert settle_ns([(0, 0.9), (100, 0.9), (110, 0.87), (200, 0.9), (800, 0.9)], small, tmp_path) == 0
+
+
+def test_common_mode_still_collapsed_at_the_end_is_unsettled(tmp_path):
+    print("step settle: O1 common mode 700 mV low from the step to the end reads as the whole 500 ns")
+    collapsed = [(0, 0.8), (100, 0.8), (110, 0.1), (800, 0.1)]
+    assert settle_ns(collapsed, STILL, tmp_path) == pytest.approx(500, abs=1)
+
+
+def test_common_mode_shift_inside_the_cmfb_band_settles(tmp_path):
+    print("step settle: a 100 mV common-mode shift that holds reads from its 50 mV band, not as unsettled")
+    shifted = [(0, 0.9), (100, 0.9), (105, 0.6), (200, 0.6), (300, 0.8), (800, 0.8)]
+    # within 50 mV of 0.8 V from 275 ns
+    assert settle_ns(shifted, STILL, tmp_path) == pytest.approx(175, abs=1)
+
+
+def test_common_mode_far_from_its_point_counts_in_both_orders(tmp_path):
+    # back within 50 mV of its final 0.6 V at 205 ns, but 150 mV from its 0.9 V point until the end
+    low = [(0, 0.9), (100, 0.9), (105, 0.7), (200, 0.6), (800, 0.6)]
+    assert settle_ns(low, DM_PULSE, tmp_path) == pytest.approx(500, abs=1)
+    assert settle_ns(low, DM_LATE, tmp_path) == pytest.approx(500, abs=1)

@@ -90,8 +90,9 @@ Two rows are not met, and they are listed in `signoff/pending`:
   wake the part"). Keep the line's common mode still while the receiver listens, or leave the hand-over band
   (about 0.35 to 0.75 V) out of the line's idle levels.
 - After a 0.6 V step of the line's common mode with 5 ns edges through the hand-over band, O1's common mode takes
-  421.9 ns at tt to return within 50 mV of its final value, against the project's 200 ns (25.7 ns at ss_cold,
-  196.9 ns at ff_hot).
+  421.9 ns at tt to return within 50 mV of its final value, against the project's 200 ns (196.9 ns at ff_hot). At
+  ss_cold it has not returned when the step ends 500 ns later: it still lies at 84 mV, against 808 mV before the
+  step.
 
 ## Wake threshold
 
