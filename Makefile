@@ -117,18 +117,18 @@ startup-cm: all
 	test $$(grep -cE '^startup (tt|ss_cold|ff_hot) cmsel=.*burst_wake_ns=' $(STARTUP_RUN).log) -eq 21
 
 # The start-up bench without mismatch at the twelve crossings of 1.62 and 1.98 V with 0 and 100 C at tt, ss and
-# ff, with the idle line from below the preamplifier's hand-over band through it. benches/crossings.toml holds the
-# rows it judges; the target prints each run's figures and every row's verdict, and fails where a row missed or
-# a run printed no figures. 60 runs, about 130 core-minutes.
+# ff, with the idle line at the lowest and highest common modes and at five points through the preamplifier's
+# hand-over band. benches/crossings.toml holds the rows it judges; the target prints each run's figures and every
+# row's verdict, and fails where a row missed or a run printed no figures. 108 runs, about 250 core-minutes.
 CROSSING_STARTUP_RUN = build/startup-crossings
 CROSSINGS = tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_cold_low,ss_cold_high,ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high,ff_hot_low,ff_hot_high
 startup-crossings: all
 	mkdir -p $(CROSSING_STARTUP_RUN)
-	-signoff sim benches/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at cmsel=0.2,0.25,0.3,0.35,0.4 \
+	-signoff sim benches/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at cmsel=0,0.1,0.2,0.25,0.3,0.35,0.4,0.65,1 \
 		-j $(JOBS) --out $(CROSSING_STARTUP_RUN) > $(CROSSING_STARTUP_RUN).log 2>&1
 	grep -E '^startup [a-z_]+ cmsel=' $(CROSSING_STARTUP_RUN).log
 	grep -E '^row (startup|crossing_startup_[a-z]+), ' $(CROSSING_STARTUP_RUN).log
-	test $$(grep -cE '^startup [a-z_]+ cmsel=.*handover_ns=.*burst_wake_ns=' $(CROSSING_STARTUP_RUN).log) -eq 60
+	test $$(grep -cE '^startup [a-z_]+ cmsel=.*handover_ns=.*burst_wake_ns=' $(CROSSING_STARTUP_RUN).log) -eq 108
 	! grep -E '^row (startup|crossing_startup_[a-z]+), (missed|not measured)' $(CROSSING_STARTUP_RUN).log
 
 # Smallest 10 MHz supply ripple and idle common-mode step that wake the part, at every corner of the limits

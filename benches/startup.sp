@@ -78,7 +78,7 @@ Vpr_pbp prb_pbp 0 0
 * Preamplifier hand-over probes
 * One XMk2 unit on kk carries half the share handed over to the P half, and a copy of the P replica tail on tp
 * carries what XMk3 sinks in balance, 1.29 times that share.
-XPkk prb_kk xdut.xpreamp.kk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one XMk2 unit
+XPkk prb_kk xdut.xpreamp.kk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one XMk2 unit
 XPtp prb_tp xdut.xpreamp.tp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XMrtp
 Vpr_kk VDD prb_kk 0
 Vpr_tp prb_tp 0 0

@@ -4,8 +4,8 @@
 * IBIAS input mirror
 XM1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten units take the 10 uA, so NBC is the unit gate
 XR1 IBIAS NBC VSS sky130_fd_pr__res_high_po w=1 l=10 $ carries no DC, filters the pin into the NBC line
-XM2 PBC NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA into the PMOS unit diode
-XM3 PBC PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four PMOS units carry 4 uA, so PBC is the unit gate
+XM2 PBC NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=12 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 uA into the PMOS diode, which pulls the PBC line, lifted by the supply ramp, to its point about 0.1 us after the ramp
+XM3 PBC PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=12 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twelve PMOS units carry 12 uA, so PBC is the unit gate
 
 * PTAT core
 XM4 ncore ncore VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, so the core runs in weak inversion

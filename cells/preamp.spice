@@ -26,10 +26,10 @@ XMtcgnp gn shb mid VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.5
 * NMOS input pair and its FDP
 XMn1 un gp sn VSS sky130_fd_pr__nfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.6 ps=300.6 $ 150 um2 for offset, weak inversion at 25 uA
 XMn2 up gn sn VSS sky130_fd_pr__nfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.6 ps=300.6 $ matches Mn1
-XMtn sn tn ln VSS sky130_fd_pr__nfet_01v8 w=10 l=1 mult=10 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ main tail, 10 times the replica tail
+XMtn sn tn ln VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=10 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ main tail, 10 times the replica tail, short so tn carries little gate area
 XMrn1 tnd gp srn VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica half at the main pair's density
 XMrn2 tnd gn srn VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica half at the main pair's density
-XMrtn srn tn lr VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica tail, same Vds as the main tail
+XMrtn srn tn lr VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica tail, same Vds as the main tail
 * The gate line resistors carry no DC; they are the break points of the stability testbench.
 XRbn tnd tn VSS sky130_fd_pr__res_high_po w=2 l=1 $ gate line resistor
 XMs1 tnd PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ flat share, four fifths, so gm1 stays near constant while R1 follows the resistor corner
@@ -43,13 +43,15 @@ XMlr lr vl VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=
 XMld vl vl VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ limit diode
 XMlc vl PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ flat part of the limit, one unit more than XMs1
 XMlp vl PBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PTAT part of the limit, as XMs2
-XMkc vl kk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the handed-over share off the limit, matches XMk2
+XMkc vl kk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the handed-over share off the limit, matches XMk2
 
 * hand-over stack
 * It conducts only once tnd rises two VGS, when the NMOS replica can no longer sink the shared current.
+* After a power-up near the band's edge only the small share that the replica leaves charges tn and kk, so
+* the gates on them are kept short: the kk mirror devices are 2 um long and the N tails 0.5 um.
 XMk1 tnd tnd kk VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ upper diode, wide to hold the stack height at ss_cold
-XMk2 kk kk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower diode, two sink units at 2.5 uA each
-XMk3 tpd kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=2 m=2 ad=0.748 as=0.748 pd=5.74 ps=5.74 $ copies the diverted current to the PMOS FDP, P-ratio units
+XMk2 kk kk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lower diode, two sink units at 2.5 uA each
+XMk3 tpd kk VSS VSS sky130_fd_pr__nfet_01v8 w=1.29 l=2 mult=2 m=2 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 $ copies the diverted current to the PMOS FDP, P-ratio units
 
 * PMOS input pair and its FDP
 XMp1 fn gp sp sp sky130_fd_pr__pfet_01v8 w=800 l=0.5 ad=232 as=232 pd=1601 ps=1601 $ 400 um2 for offset, short for headroom at ss_cold
@@ -63,10 +65,10 @@ XCtp tp VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2 $ 3.6 pF in two unit
 
 * hand-over balance sinks
 * They copy the PMOS share into the folding nodes, so the folding currents stay the same in both halves.
-XMbt1 up kk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the NMOS tail ratio, long units for low gm/I
-XMbt2 un kk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMbt1
-XMbb1 fp kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=10 m=10 ad=0.748 as=0.748 pd=5.74 ps=5.74 $ half the PMOS tail ratio, 1.29 times the NMOS unit width
-XMbb2 fn kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 mult=10 m=10 ad=0.748 as=0.748 pd=5.74 ps=5.74 $ matches XMbb1
+XMbt1 up kk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 mult=10 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the NMOS tail ratio, units of XMk2's size
+XMbt2 un kk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 mult=10 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMbt1
+XMbb1 fp kk VSS VSS sky130_fd_pr__nfet_01v8 w=1.29 l=2 mult=10 m=10 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 $ half the PMOS tail ratio, 1.29 times the NMOS unit width
+XMbb2 fn kk VSS VSS sky130_fd_pr__nfet_01v8 w=1.29 l=2 mult=10 m=10 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 $ matches XMbb1
 
 * folded summing stage
 XMf1 up PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=12 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed top current, PBC units, centres the CMFB share between ss_cold and ff_hot
@@ -106,14 +108,27 @@ Xdac VDD VSS fp fn TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF NBC NBP PBC PBP trimdac
 * P tail start-up aid
 * After a power-up inside the hand-over band, kk comes up with the bias while XCtp still holds tp at VDD, and
 * XMk3 alone slews tp at about 1 V/us through the 0.8 V before the P tail conducts, so the kk sinks pull fp
-* and fn down with no P current into them. While half of XMk3's current exceeds a copy of the replica tail's
-* current and a 60 nA floor, the aid sinks 16 uA from tp, about 4 V/us on XCtp. In balance the copy carries
-* twice that half; above the band kk carries nothing and the floor holds td at VDD, so the aid is off.
-XMtd td tp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XMrtp at its VSG, 1.29 XMk2 currents in balance
-XMtf td PBC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=2.08 ps=2.08 $ about 60 nA floor, holds td high while kk is off
-XMte td kk VSS VSS sky130_fd_pr__nfet_01v8 w=2.58 l=4 ad=0.748 as=0.748 pd=5.74 ps=5.74 $ one XMk3 unit, half XMk3's current, sets the trip at half the P tail current
+* and fn down with no P current into them. While XMk3's current exceeds two copies of the replica tail's
+* current and a floor of 62 to 98 nA, the aid sinks 32 uA from tp, about 9 V/us on XCtp. In balance the copies carry
+* twice XMk3's current; above the band kk carries nothing and the floor holds td at VDD, so the aid is off.
+XMtd td tp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two copies of XMrtp at its VSG, twice XMk3's current in balance
+XMtf td PBC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 62 to 98 nA floor over the corners, holds td high while kk is off
+XMte td kk VSS VSS sky130_fd_pr__nfet_01v8 w=1.29 l=2 mult=2 m=2 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 $ matches XMk3, sets the trip at half the P tail current
 XMta tx td VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, lifts tx while td is low
 XMtb tx td VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter pull-down, a device of the same size as XMta, so the switch opens once the copy lifts td
 XMtc tp tx tz VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-XMtl tz NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 NBC units, a fixed current, so the aid crosses the P tail's dead band before kk's share has grown
+XMtl tz NBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=32 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 NBC units, a fixed current, so the aid crosses the P tail's dead band while kk's share grows
+
+* P tail release aid
+* After a line common-mode step up into or through the band, kk falls with the N half's rise while the P
+* replica can lift tp only with its own excess over XMk3, and the P tail's surplus lifts O1's common mode.
+* While the replica tail carries more than 1.25 times XMk3's current, a 0.8 copy of it exceeds XMk3's current
+* and eight times the excess is fed into tp. In balance the copy carries 0.8 times XMk3's current, so the aid
+* carries nothing.
+XMud tu tp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMrtp at 0.8 of its width
+XMue tu kk VSS VSS sky130_fd_pr__nfet_01v8 w=1.29 l=2 mult=2 m=2 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 $ matches XMk3
+XMuf tu tu VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the copy's excess
+XMug uh tu VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the excess
+XMuh uh uh VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS diode
+XMui tp uh VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times that into tp
 .ends

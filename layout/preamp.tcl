@@ -16,16 +16,18 @@ array set size {
     Mtsgn    {10 0.15 20}    Mtsgp    {10 0.15 40}
     Mtcgn    {10 0.15 1}     Mtcgp    {10 0.15 2}
     Mn       {9.375 1 4}     Mp       {10 0.5 10}
-    Mtn      {10 1 10}       Mrn      {7.5 1 2}     Mrtn     {10 1 1}
+    Mtn      {5 0.5 10}      Mrn      {7.5 1 2}     Mrtn     {5 0.5 1}
     Mln      {10 0.5 10}     Mlr      {10 0.5 1}    Mld      {10 0.5 1}
-    Mlc      {4 2 5}         Mlp      {4 2 1}       Mkc      {2 4 2}
+    Mlc      {4 2 5}         Mlp      {4 2 1}       Mkc      {1 2 2}
     Mrp      {10 0.25 2}     Mtp      {10 4 10}     Mrtp     {10 4 1}
     Ms1      {4 2 4}         Ms2      {4 2 1}
-    Mk1      {10 1 4}        Mk2      {2 4 2}       Mk3      {2.58 4 2}
-    Mtd      {10 4 1}        Mte      {2.58 4 1}    Mta      {1 0.5 1}
-    Mtb      {1 0.5 1}       Mtc      {2 0.5 1}     Mtl      {2 2 16}
-    Mtf      {0.5 4 1}
-    Mbt      {2 4 10}        Mbb      {2.58 4 10}
+    Mk1      {10 1 4}        Mk2      {1 2 2}       Mk3      {1.29 2 2}
+    Mtd      {10 4 2}        Mte      {1.29 2 2}    Mta      {1 0.5 1}
+    Mtb      {1 0.5 1}       Mtc      {2 0.5 1}     Mtl      {2 2 32}
+    Mtf      {0.42 8 1}
+    Mud      {8 4 1}         Mue      {1.29 2 2}    Muf      {1 1 1}
+    Mug      {1 1 2}         Muh      {2 1 1}       Mui      {2 1 4}
+    Mbt      {1 2 10}        Mbb      {1.29 2 10}
     Mf       {4 2 12}        Mg       {4 2 20}      Mh       {4 2 5}
     Mcf      {2 0.5 1}       Mcp      {10 0.5 6}    Mcn      {10 0.5 1}
     Mb       {2 2 28}
@@ -686,6 +688,8 @@ proc preamprows {ytop} {
     set e [list [list Mbb kk $s [expr {2 * $n}]] [list Mbb kk [lreverse $s] [expr {2 * $n}]] {Mk3 kk {VSS tpd}}]
     # P tail start-up aid: its demand copy on kk, its current source, inverter sink and switch
     lappend e {Mte kk {VSS td}} {Mtl NBC {VSS tz}} {Mtb td {VSS tx}} {Mtc tx {tz tp}}
+    # P tail release aid: its demand copy on kk, excess diode and mirror
+    lappend e {Mue kk {VSS tu}} {Muf tu {VSS tu}} {Mug tu {VSS uh}}
     lassign [row n VSS $e $ytop] ytop x; set xr [expr {max($xr, $x)}]
 
     # bottom folding sources, interdigitated over two rows
@@ -711,6 +715,7 @@ proc preamprows {ytop} {
     lappend e {*}{
         {Ms1 PBC {tnd VDD}} {Ms2 PBP {tnd VDD}}
         {Mtd tp {VDD td}} {Mtf PBC {VDD td}} {Mta td {VDD tx}}
+        {Mud tp {VDD tu}} {Muh uh {VDD uh}} {Mui uh {VDD tp}}
         {Mvp vcp {vcp VDD}} {Mvnb PBC {vcn VDD}} {Mc3 cmg {cmg VDD}}
         {Mcf cmg {up VDD}} {Mcf cmg {un VDD}} {Mcp vcp {O1P up}} {Mcp vcp {O1N un}}
     }
