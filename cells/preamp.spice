@@ -49,7 +49,7 @@ XMkc vl kk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 ad=0.29 as=0.29 pd
 * It conducts only once tnd rises two VGS, when the NMOS replica can no longer sink the shared current.
 * After a power-up near the band's edge only the small share that the replica leaves charges tn and kk, so
 * the gates on them are kept short: the kk mirror devices are 2 um long and the N tails 0.5 um.
-XMk1 tnd tnd kk VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ upper diode, wide to hold the stack height at ss_cold
+XMk1 tnd tnd kk VSS sky130_fd_pr__nfet_01v8 w=20 l=1 mult=4 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ upper diode, wide to hold the stack height at ss_cold, where XMs1 nears triode, against the higher threshold of the 2 um kk devices
 XMk2 kk kk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lower diode, two sink units at 2.5 uA each
 XMk3 tpd kk VSS VSS sky130_fd_pr__nfet_01v8 w=1.29 l=2 mult=2 m=2 ad=0.3741 as=0.3741 pd=3.16 ps=3.16 $ copies the diverted current to the PMOS FDP, P-ratio units
 
