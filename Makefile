@@ -119,7 +119,7 @@ startup-cm: all
 # The start-up bench without mismatch at the twelve crossings of 1.62 and 1.98 V with 0 and 100 C at tt, ss and
 # ff, with the idle line at the lowest and highest common modes and at five points through the preamplifier's
 # hand-over band. benches/crossings.toml holds the rows it judges; the target prints each run's figures and every
-# row's verdict, and fails where a row missed or a run printed no figures. 108 runs, about 250 core-minutes.
+# row's verdict, and fails where a row missed or a run printed no figures. 108 runs, about 230 core-minutes.
 CROSSING_STARTUP_RUN = build/startup-crossings
 CROSSINGS = tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_cold_low,ss_cold_high,ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high,ff_hot_low,ff_hot_high
 startup-crossings: all

@@ -35,80 +35,77 @@ CPU time
    * - balance
      - 9
      - 
-     - 5.9
+     - 17.7
      - operating points and AC
-     - 0.9
+     - 2.7
    * - flow
      - 1
      - 
-     - 354.9
+     - 591.8
      - OpenROAD flow
-     - 5.9
+     - 9.9
    * - gm
      - 3
      - 
-     - 26.2
+     - 51.4
      - operating points and AC
-     - 1.3
+     - 2.6
    * - logic
      - 1
      - 
-     - 0.5
+     - 1.1
      - Icarus testbenches
      - 0.0
    * - model
      - 32
      - 2.51
-     - 74.7
-     - 29.8
-     - 39.8
+     - 97.6
+     - 38.9
+     - 52.1
    * - offset
      - 90
      - 0.56
-     - 25.7
-     - 45.9
-     - 38.5
+     - 37.6
+     - 67.1
+     - 56.4
    * - psrr
      - 90
      - 0.56
-     - 13.0
-     - 23.3
-     - 19.5
+     - 21.8
+     - 38.9
+     - 32.7
    * - stability
      - 9
      - 
-     - 20.1
+     - 52.1
      - operating points and AC
-     - 3.0
+     - 7.8
    * - startup
      - 21
      - 5.21
-     - 181.1
-     - 34.8
-     - 63.4
+     - 413.8
+     - 79.4
+     - 144.8
    * - wake
      - 115
      - 1.94
-     - 44.3
-     - 22.9
-     - 85.0
+     - 78.6
+     - 40.6
+     - 150.6
    * - Total
      - 371
      - 
      - 
      - 
-     - 257.4
+     - 459.5
 
-The table is written by ``python3 doc/bench_times.py build/signoff/wakerx`` from the CI run of commit f6c9fa2
-(``bash .ci/run`` on a clean clone with an empty HOME, 8 cores), which printed 239.0 core-minutes for the whole of
-``.ci/run``, over the 180 allowed, in 38 min 43 s. Other simulations ran on the same machine during that run (the
-start-up bench at other common modes, two at a time), so the decks' times here, which are wall times, read high:
-the benches sum to 257.4 core-minutes, more than the run's own CPU time. The start-up bench runs 21 times since
-its rows run at cmsel 0.25 as well as 0.5, against twelve in the CI run of commit 3b261be, which printed 243.6
-core-minutes, and 181.1 core-seconds a run against 178.5. The CI runs of commits bb340cf and d29224d, with the
-twelve start-up runs, printed 273.9 and 205.3 core-minutes on a machine whose speed varied from run to run, and
-a later CI run of commit 6cf3688, with the circuits and benches of commit f6c9fa2 and nothing else on the machine,
-gave the same figures and printed 276.5 core-minutes.
+The table is written by ``python3 doc/bench_times.py build/signoff/wakerx`` from the CI run of commit 9fae87f
+(``bash .ci/run`` on a clean clone with an empty HOME, 8 cores), which printed 334.2 core-minutes for the whole of
+``.ci/run``, over the 180 allowed, in 75 min 26 s. The start-up bench at the supply and temperature crossings ran
+beside it on the same machine, about six runs at a time, so the decks' times here, which are wall times, read
+about twice their CPU time. The CI run of commit f6c9fa2, with other runs beside it, printed 239.0 core-minutes,
+and a clean-clone CI run of commit 6cf3688, with the circuits and benches of commit f6c9fa2 and nothing else on
+the machine, printed 276.5 core-minutes.
 A command bench's CPU
 time is the sum of the ngspice times that it prints; a deck's is the time from the writing of its deck to the
 last line of its log, which on a machine with a core for every run is the CPU time of its one thread. Simulated

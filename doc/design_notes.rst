@@ -1230,6 +1230,74 @@ devices reordered its extraction, so every block's mismatch samples are new draw
 samples is now 2.8 to 3.6 % against 5.6 to 5.8 %, and the PSRR stretch goal is missed by 5 of 90 samples
 (``signoff/pending``).
 
+Power-up at the supply and temperature crossings
+------------------------------------------------
+
+*Failure.* ``make startup-crossings`` (the start-up bench of commit 1fc625a on the circuits of commit af60218,
+preamplifier and trim DAC extracted, no mismatch) ran the power-up at the twelve crossings of 1.62 and 1.98 V with
+0 and 100 C at tt, ss and ff, with the line idle at cmsel 0.2 to 0.4. The preamplifier's hand-over ended after
+the datasheet's earliest reset release, 2 µs after VDD reaches 1.62 V, in 6 of the 60 runs and less than 500 ns
+before it in 14 more, and at tt, 1.62 V, 100 C, cmsel 0.35 its shares were still moving when the burst came. At
+ss, 1.98 V, 0 C, cmsel 0.3 it ended 2342.9 ns after the ramp, the bias line NBP was still moving at the release,
+the power-up code was 15 against a settled 16 and rmid - cmid was -21.2 mV when the burst came. No run ended with
+a code more than one from the settled one or raised WAKE on the idle line.
+
+*Cause.* Saved nodes at ss, 1.98 V, 0 C, cmsel 0.3 on the schematic, with RSTN held low, showed three delays in a
+row.
+
+1. The supply ramp lifts the PBC line through about 10 pF of PMOS gate, and XM2's 4 µA brought it down to its
+   point 0.5 µs after the ramp. The PTAT core's start-up (XM10) waits for PBC, so every bias line came up late.
+2. Inside the band only the part of the shared current that the N replica cannot sink charges tn and kk, about
+   1.3 µA of 4.9 µA there and 0.3 to 0.7 µA near the band's edge. kk carried about 2 pF of gate from its 4 µm
+   mirror devices and tn the main N tail's 100 µm², and near balance the loop restores kk with about 14 µS (a
+   DC sweep of the net current into kk), so the shares came within 5 % only about 1.3 µs after the bias.
+3. The P tail aid's floor device (w=0.5 l=4), meant for 60 nA, carries 150 to 220 nA (operating points against
+   a 1 µA PBC unit at five corners), so the aid tripped only once kk's share had grown, and tp followed kk 0.3
+   to 1 µs late.
+
+*Attempts.* Attempts 1 to 3 ran on the schematic at ss, 1.98 V, 0 C, cmsel 0.3 and at the worst crossings of the
+sweep; attempts 2 and 4 also ran ``make startup-crossings``.
+
+1. XM2 and XM3 at three times their units: the bias came up 0.45 µs earlier, but the P tail came within 5 % only
+   1.5 µs after the ramp. Doubling or quadrupling the aid's detector copies moved its trip by 0.1 µs.
+2. The kk mirror devices 2 µm long at their widths and the aid at 32 µA: kk settled within 0.8 µs, but W/L
+   doubled and moved the band, and with the release aid of the fix at ss, 1.62 V, 0 C, cmsel 0.4 the hand-over
+   ended 393 ns after the release (the sweep, stopped after 28 runs). After the stability bench's 0.6 V step up kk now fell faster than the P
+   replica could lift tp, and ``cmstep_settle`` at ff_hot rose from 196.9 to 422.3 ns (extracted). A switched
+   release aid on tp acted too late at a trip of twice XMk3's current and in bursts at 1.25 times (404 to 469 ns
+   at ff_hot).
+3. The kk devices 2 µm long at half their widths, which keeps W/L and the band, with a proportional release aid:
+   at tt, 1.62 V, 0 C, cmsel 0.4 the hand-over still ended 221 ns after the release, held by the 100 µm² on tn.
+   The N tails at 0.5 µm with the kk devices left at 4 µm ended 559 ns after it there.
+4. The fix below with the floor device at w=1 l=16 (55 to 58 nA at every corner) or at w=0.5 l=4: the aid then
+   fired late at a share just over its trip, or fired at a share under the 5 % band and overshot later. The sweep
+   gave two runs under 500 ns (218.9 and 491.4 ns), and the original floor gave 507.7 ns after the release at ff,
+   1.62 V, 0 C, cmsel 0.4 (four runs at the worst points).
+
+*Fix.* XM2 and XM3 in the bias cell carry 12 µA. Every device on kk is 2 µm long at half its former width, and the
+N tails XMtn and XMrtn are 0.5 µm long at half width, which keeps every W/L, the band and the 10:1 tail ratio and
+leaves about a quarter of the gate area on kk and tn. The P tail aid sinks 32 µA, trips once XMk3's current
+exceeds two copies of the replica tail's current and a 62 to 98 nA floor (w=0.42 l=8), and its detector pulls
+with twice the current. A P tail release aid feeds eight times the excess of a 0.8 copy of the replica tail's
+current over XMk3's current into tp, so it acts only while the P tail carries more than 1.25 times its share; it
+carries nothing in balance. The 2 µm kk devices sit about 23 mV higher on kk than the 4 µm ones, which lifted tnd
+and left XMs1 deeper in triode at ss_cold, so the shared current fell by 6 % below the band and the gm deviation
+rose to 12.15 % (commit 9074e12); XMk1 is now twice as wide (commit 9fae87f), which restores tnd and brings the
+deviation to 8.74 %. The layout's DRC and LVS are clean, and the block grows from 163,571 to 170,284 µm².
+
+The CI run of commit 9fae87f (clean clone, empty HOME) ended with both configurations ``SIGNOFF OPEN``. On three
+mismatch samples at each corner the hand-over ends 1385 to 1559 ns before the earliest release at cmsel 0.25
+(its shares never leave their band at cmsel 0.5), the power-up code equals the settled one, WAKE rises 100.4 to
+170.4 ns after the burst and never on the idle line, and rmid - cmid at CAL_DONE lies within 2.1 mV of its
+settled value. ``cmstep_settle`` is 193.1 ns at tt, 221.5 ns at ff_hot and 500 ns at ss_cold, where O1's common
+mode is back at 359 mV when the step ends against 84 mV before, ``cmstep_nowake`` wakes in 2 of 15 runs against
+3, the CMFB margin is 48.6° at ff_hot against 49.7°, and the PSRR stretch goal is missed by 3 of 90 samples,
+46.0 dB at worst, on new mismatch draws. At the twelve crossings with the line at cmsel 0.2 to 0.4 the hand-over
+ends 144 to 1999 ns before the earliest release, under 500 ns only at ff and ss, 1.62 V, 0 C, cmsel 0.4, where
+the share handed over is about 0.3 µA and the P tail aid trips late (``doc/crossings.rst``); that row stays in
+``signoff/pending``. ``make aggressors`` and the crossings at the other four common modes were not run on these
+circuits.
+
 Benches
 =======
 

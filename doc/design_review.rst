@@ -349,3 +349,8 @@ fixed yet; its line names the run that will cover it, and ``signoff/pending`` li
      - Serious
      - A start-up aid pulls the P tail gate down; the reference's aid also acts downwards.
      - ``startup_wake``, ``startup_code`` at cmsel 0.25.
+   * - R51
+     - After a 1 µs power-up at ss, 1.98 V, 0 C and other crossings the hand-over ended after the reset release.
+     - Serious
+     - Faster PBC line, short gates on kk and tn, earlier P tail aid, P tail release aid.
+     - ``startup_handover``, ``make startup-crossings``.

@@ -22,7 +22,7 @@ over temperature. The detect threshold follows 1/gm, so this is what holds the t
 ## Results
 
 The figures below come from the CI run (`bash .ci/run` on a clean clone with `../shared` beside it and an empty
-HOME, 2026-12-27) of commit f6c9fa2, whose circuits and benches are the ones described here. The preamplifier and its trim DAC are
+HOME, 2026-12-27) of commit 9fae87f, whose circuits and benches are the ones described here. The preamplifier and its trim DAC are
 simulated from their extracted layout, and the bias cell, gain stage, envelope detector and comparator from their
 schematics with estimated wire loads. Rows with samples run ten mismatch samples (three for the start-up rows) at
 each corner and common mode. Both sign-off runs ended with `SIGNOFF OPEN`: every row that failed is listed in
@@ -31,61 +31,60 @@ each corner and common mode. Both sign-off runs ended with `SIGNOFF OPEN`: every
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | WAKE delay, 100 mVppd, mid-rail, tt | ≤ 400 ns | 90.4 ns | tt | met |
-| WAKE delay, 100 mVppd trapezoid, 0.1 V to VDD - 0.1 V | ≤ 400 ns | 110.4 ns | ss_cold, cmsel 0 to 0.5 | met |
+| WAKE delay, 100 mVppd trapezoid, 0.1 V to VDD - 0.1 V | ≤ 400 ns | 110.4 ns | ss_cold, cmsel 0.25 | met |
 | WAKE delay, trapezoid, ten mismatch samples | ≤ 400 ns | 110.4 ns | ss_cold, cmsel 0, sample 1 | met |
 | WAKE delay, 100 mVppd sine (project row) | ≤ 400 ns | 150.4 ns | ss_cold, cmsel 0 and 0.25 | met |
-| WAKE delay, sine, start shifted 2.5 to 7.5 ns (project row) | ≤ 400 ns | 162.9 ns | ss_cold, cmsel 0, 7.5 ns | met |
-| WAKE delay, sine, ten mismatch samples (project row) | ≤ 400 ns | 160.4 ns | ss_cold, cmsel 0, sample 6 | met |
+| WAKE delay, sine, start shifted 2.5 to 7.5 ns (project row) | ≤ 400 ns | 147.9 ns | ss_cold, cmsel 0, 2.5 ns | met |
+| WAKE delay, sine, ten mismatch samples (project row) | ≤ 400 ns | 160.4 ns | ss_cold, cmsel 0, sample 1 | met |
 | WAKE assertions, 40 mVppd | 0 | 0 | every corner and common mode | met |
 | WAKE assertions, 40 mVppd, ten mismatch samples | 0 | 0 | ff_hot, cmsel 0.5 | met |
 | WAKE assertions, 40 mVppd, ten mismatch samples, highest common mode (project row) | 0 | 0 | ff_hot, cmsel 1 | met |
 | WAKE assertions, 50 mVpp 10 MHz supply ripple | 0 | 0 | every corner and common mode | met |
 | WAKE assertions, ripple shifted 2.5 to 7.5 ns (project row) | 0 | 0 | every corner, cmsel 0 | met |
-| WAKE assertions, 200 mV idle common-mode step (project row) | 0 | 1 or 2 in 3 of 15 runs | every corner, cmsel 0.25 | **unmet**, listed in `signoff/pending` |
-| gm deviation from A1 at VDD/2, 0.15 V to VDD - 0.15 V | ≤ 20% (10% stretch) | 9.40% | ss_cold, 0.55 V | met |
-| Trimmed offset, calibrated by the receiver | ≤ 4 mV | 1.47 mV | ff_hot, cmsel 0, sample 4 | met |
-| Trimmed offset, mean + 3σ of ten samples (project row) | ≤ 4 mV | 2.11 mV | ff_hot, cmsel 0 | met |
-| Untrimmed offset (reported, largest) | | 3.79 mV | ss_cold, cmsel 0.5, sample 1 | |
-| Calibration code against an ideal search (project row) | ±1 code | 0 to 1 | every corner | met |
+| WAKE assertions, 200 mV idle common-mode step (project row) | 0 | 1 or 2 in 2 of 15 runs | tt and ss_cold, cmsel 0.25 | **unmet**, listed in `signoff/pending` |
+| gm deviation from A1 at VDD/2, 0.15 V to VDD - 0.15 V | ≤ 20% (10% stretch) | 8.74% | ss_cold | met |
+| Trimmed offset, calibrated by the receiver | ≤ 4 mV | 2.85 mV | ff_hot, cmsel 0, sample 9 | met |
+| Trimmed offset, mean + 3σ of ten samples (project row) | ≤ 4 mV | 3.54 mV | ff_hot, cmsel 0 | met |
+| Untrimmed offset (reported, largest) | | 3.20 mV | | |
+| Calibration code against an ideal search (project row) | ±1 code | -1 to 0 | every corner | met |
 | Calibration cycles | ≤ 64 | 50.0 | every corner | met |
-| Path gain under mismatch against the corner without it (project row) | ≥ 0.8 | 0.934 | ss_cold, cmsel 0, sample 6 | met |
-| PSRR at 10 MHz | ≥ 40 dB (50 dB stretch) | 48.13 dB | ss_cold, cmsel 0, sample 9 | met (stretch missed by 5 of 90 samples) |
-| Listening current of the transistors, tt | ≤ 900 µA | 411 µA | tt | met |
-| CMFB phase margin | ≥ 45° | 49.7° | ff_hot, cmsel 0 | met |
-| FDP phase margin | ≥ 45° | 88.6° | ff_hot, cmsel 0 | met |
-| Preamplifier common-mode step, settling of O1 to 2 mV differential and 50 mV common mode (project row) | ≤ 200 ns | 421.9 ns | tt | **unmet**, listed in `signoff/pending` |
-| Preamplifier common-mode step, peak differential excursion (project row) | ≤ 25 mV | 7.5 mV | tt | met |
+| Path gain under mismatch against the corner without it (project row) | ≥ 0.8 | 0.935 | ss_cold, cmsel 0, sample 6 | met |
+| PSRR at 10 MHz | ≥ 40 dB (50 dB stretch) | 46.01 dB | ss_cold, cmsel 0, sample 6 | met (stretch missed by 3 of 90 samples) |
+| Listening current of the transistors, tt | ≤ 900 µA | 419 µA | tt | met |
+| CMFB phase margin | ≥ 45° | 48.6° | ff_hot, cmsel 0 | met |
+| FDP phase margin | ≥ 45° | 87.3° | ff_hot, cmsel 0.5 | met |
+| Preamplifier common-mode step, settling of O1 to 2 mV differential and 50 mV common mode (project row) | ≤ 200 ns | 500 ns (not returned) | ss_cold | **unmet**, listed in `signoff/pending` |
+| Preamplifier common-mode step, peak differential excursion (project row) | ≤ 25 mV | 8.7 mV | ss_cold | met |
 | Threshold reference balance loop margin (project row) | ≥ 45° | 53.2° | ff_hot, cmsel 0 | met |
-| Start-up, bias within 5% after the ramp, cmsel 0.5 | ≤ 2000 ns | 859 ns | tt | met |
-| WAKE delay, 100 mVppd sine 0.7 µs after the power-up reset release (project row) | ≤ 400 ns | 150.4 ns | ss_cold, cmsel 0.25, sample 3 | met |
+| Start-up, bias within 5% after the ramp, cmsel 0.5 | ≤ 2000 ns | 454 ns | tt | met |
+| WAKE delay, 100 mVppd sine 0.7 µs after the power-up reset release (project row) | ≤ 400 ns | 170.4 ns | ss_cold, cmsel 0.25, sample 3 | met |
+| Hand-over end before the earliest reset release after power-up (project row) | ≥ 500 ns | 1385 ns | tt, cmsel 0.25, sample 3 | met |
 | WAKE assertions on the idle line after power-up and calibration (project row) | 0 | 0 | every corner, cmsel 0.25 and 0.5, three samples | met |
 | Start-up code against a settled calibration (project row) | ≤ 1 code | 0 | tt, cmsel 0.25 and 0.5, three samples | met |
 | CAL_FAIL after start-up (project row) | 0 | 0 | tt, cmsel 0.25 and 0.5, three samples | met |
-| Model threshold against the transistors, trapezoid and sine | ≤ 10 % | 1.96 % | ss_cold, cmsel 0 | met |
+| Model threshold against the transistors, trapezoid and sine | ≤ 10 % | 2.02 % | ss_cold, cmsel 0 | met |
 | The same on two mismatch samples a corner, comparator included (project row) | ≤ 10 % | 2.23 % | ss_cold, sample 1 | met |
-| Model threshold alone, trapezoid at cmsel 1 and sine at cmsel 0 (project rows) | ≥ 40, ≤ 100 mVppd | 50.1, 79.1 mVppd | tt, ss_cold | met |
-| Model sine threshold, ten mismatch samples, and mean + 3σ (project rows) | ≤ 100 mVppd | 81.3, 85.2 mVppd | ss_cold, cmsel 0 | met |
-| Model trapezoid threshold, ten mismatch samples, and mean - 3σ (project rows) | ≥ 40 mVppd | 49.9, 47.4 mVppd | ff_hot, cmsel 1 | met |
-| Idle margin over the decision noise, worst of ten mismatch samples (project row) | ≥ 9σ | 89.0σ | ff_hot, cmsel 1, sample 10 | met |
+| Model threshold alone, trapezoid at cmsel 1 and sine at cmsel 0 (project rows) | ≥ 40, ≤ 100 mVppd | 50.1, 78.8 mVppd | tt, ss_cold | met |
+| Model sine threshold, ten mismatch samples, and mean + 3σ (project rows) | ≤ 100 mVppd | 81.7, 87.1 mVppd | ss_cold, cmsel 0 | met |
+| Model trapezoid threshold, ten mismatch samples, and mean - 3σ (project rows) | ≥ 40 mVppd | 49.5, 47.7 mVppd | ff_hot, cmsel 1 | met |
+| Idle margin over the decision noise, worst of ten mismatch samples (project row) | ≥ 9σ | 87.6σ | ff_hot, cmsel 1, sample 3 | met |
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | met |
 | Controller setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 4.20 ns, 0.095 ns | routed | met |
 | Controller routing and antenna violations | 0 | 0 | routed | met |
 | Controller listening current, 100 MHz | ≤ 100 µA | 60.3 µA | routed | met |
 
 After a 1 µs supply ramp with RSTN released 2 µs later, with the idle line inside the preamplifier's hand-over
-band (cmsel 0.25) and at mid-rail (cmsel 0.5), on three samples at each corner, the power-up calibration finds
-the code of a settled calibration, a 100 mVppd burst 0.7 µs after the release wakes the receiver in
-100.4 to 150.4 ns, and WAKE stays low on the idle line; without mismatch the same holds at seven more common modes
-from cmsel 0 to 1 (`make startup-cm`). Start-up aids in the preamplifier and the envelope detector bring the P
-tail gate and the threshold reference to their points before the reset release and before CAL_DONE; the
-datasheet's "Reset and calibration" section gives the details. The preamplifier has not settled before the
-datasheet's earliest reset release at every supply and temperature, though: after a 1 µs power-up at slow
-transistors, 1.98 V and 0 C, with the line idle at about 0.63 V (cmsel 0.3), its hand-over ends 2.34 µs after
-the ramp, 0.53 µs after that release, the bias line NBP is still moving at the release, the power-up code is one
-below the settled code and the threshold reference is 21 mV from its balance when the burst arrives. At the
-crossings of 1.62 and 1.98 V with 0 and 100 C at tt, ss and ff, with the line idle at cmsel 0.2 to 0.4, the
-hand-over ends after that release in 6 of 60 runs, less than 500 ns before it in 14 more, and is still moving
-when the burst comes in one (`make startup-crossings`, `doc/crossings.rst`).
+band (cmsel 0.25) and at mid-rail (cmsel 0.5), on three samples at each corner, the preamplifier's hand-over
+between its N and P halves ends at least 1385 ns before the datasheet's earliest reset release, the power-up
+calibration finds the code of a settled calibration, a 100 mVppd burst 0.7 µs after the release wakes the
+receiver in 100.4 to 170.4 ns, and WAKE stays low on the idle line. Without mismatch, at the twelve crossings of 1.62
+and 1.98 V with 0 and 100 C at tt, ss and ff with the line idle at cmsel 0.2 to 0.4, every power-up finds the
+settled code, wakes for the burst and keeps WAKE low on the idle line, and the hand-over ends 144 to 1999
+ns before that release, but under the project's 500 ns at ff and at ss, 1.62 V, 0 C, cmsel 0.4, where the share
+handed over is about 0.3 µA (`make startup-crossings`, `doc/crossings.rst`; the other common modes of that target
+have not been run on these circuits). Start-up aids in the
+preamplifier and the envelope detector bring the P tail gate and the threshold reference to their points before
+the reset release and before CAL_DONE; the datasheet's "Reset and calibration" section gives the details.
 
 The model rows compare the model with the transistors at cmsel 0, where the bench runs when a row gives no
 common mode; `doc/datasheet.md` gives both at cmsel 0, 0.5 and 1. The three planted faults of this
@@ -98,7 +97,7 @@ macro is `doc/datasheet.md`.
 
 The preamplifier with its trim DAC is drawn by `layout/preamp.tcl` (`make layout`) from the kit's Magic device
 generators. The input pairs are common centroid with dummies, the folding sources, hand-over sinks and DAC units
-are interdigitated, and every row has its own guard ring. The block takes 163,571 µm² and carries 6.92 pF of
+are interdigitated, and every row has its own guard ring. The block takes 170,284 µm² and carries 7.07 pF of
 wiring (`signoff run signoff/preamp.toml` in the same CI run). `signoff run signoff/preamp.toml` checks its DRC, LVS and extraction, and a planted layout fault. Its
 gm row stays open there because the bench also uses the bias cell and the gain stage, which are not drawn. The
 receiver's benches simulate the netlist that `layout/extract.tcl` extracts with Magic and `layout/merge.py`
@@ -117,29 +116,24 @@ for the trapezoid and 69.0 to 77.5 mVppd for the sine over the three corners and
 and 1.12:1, and the model is within 2.0 % of them (`signoff sim signoff/wakerx.toml model --corner
 tt,ss_cold,ff_hot --samples 0 --at cmsel=0,0.5,1`, run by `make plots` on a clean clone of commit b54e8ad,
 before the start-up aids of the envelope detector and the preamplifier, which carry no current at balance, extracted
-preamplifier). In the CI run above, at cmsel 0, the model is within 1.96 % of the transistors. Over ten mismatch
-samples the model's highest sine threshold at mean + 3σ is 85.2 mVppd (ss_cold, cmsel 0) and its trapezoid
-threshold at mean - 3σ is 47.4 mVppd at ff_hot, cmsel 1, in the CI run above. At tt, cmsel 1, outside CI, the
+preamplifier). In the CI run above, at cmsel 0, the model is within 2.02 % of the transistors. Over ten mismatch
+samples the model's highest sine threshold at mean + 3σ is 87.1 mVppd (ss_cold, cmsel 0) and its trapezoid
+threshold at mean - 3σ is 47.7 mVppd at ff_hot, cmsel 1, in the CI run above. At tt, cmsel 1, outside CI, the
 trapezoid threshold's mean - 3σ is 44.0 mVppd and 40 mVppd wakes none of ten samples (`make low-threshold-tt`
 on the circuits of commit f6c9fa2). The full table and plot are in `doc/datasheet.md`.
 
 ## Run times
 
-The whole of `bash .ci/run` took 38 min 43 s of wall time on 8 cores in the same CI run, which runs both
-configurations at once, and printed a CPU time of 239.0 core-minutes. That is over the 180 core-minutes that
-CI allows: on a machine of this speed with two cores it would take about 120 minutes, CI's limit. The start-up
-bench now runs 21 times instead of twelve, because its rows run with the idle line inside the hand-over band as
-well as at mid-rail, which adds about 27 core-minutes. The CI runs of commits 3b261be, bb340cf and d29224d, with
-twelve start-up runs, printed 243.6, 273.9 and 205.3 core-minutes on one machine whose speed varied from run to
-run, and that of commit b54e8ad, with six, printed 145.1 on a faster one. Other simulations ran beside this CI
-run on the same machine, which lengthened its wall time. A later clean-clone CI run of commit 6cf3688, which
-changes only documents and the text of a make target outside CI, ran alone on the same machine, gave every figure
-the same to the printed digits, and printed 276.5 core-minutes in 38 min 4 s: on two cores of that speed CI
-would take about 138 minutes, over its 120. The receiver's rows are run in the order in which they
+The whole of `bash .ci/run` took 75 min 26 s of wall time on 8 cores in the same CI run, which runs both
+configurations at once, and printed a CPU time of 334.2 core-minutes, with the start-up bench at the supply and
+temperature crossings running beside it on the same machine. That is over the 180 core-minutes that CI allows.
+The CI run of commit f6c9fa2 printed 239.0 core-minutes with other runs beside it, and a later clean-clone CI run
+of commit 6cf3688, with the same circuits and benches and nothing else on the machine, printed 276.5 core-minutes
+in 38 min 4 s: on two cores of that speed CI would take about 138 minutes, over its 120. The receiver's rows are run in the order in which they
 are written, so its configuration lists the longest project rows first. `doc/benches.rst` gives each bench's
-runs, simulated time and CPU time in that run; of the 257.4 core-minutes that the receiver's benches took there
-(wall times of decks, inflated by the load beside the run), the wake bench took 33 %, the start-up bench 25 %,
-the model 16 %, the offset bench 15 % and the PSRR bench 8 %.
+runs, simulated time and CPU time in that run; of the 459.5 core-minutes that the receiver's benches took there
+(wall times of decks, about twice their CPU time with the load beside the run), the wake bench took 33 %, the
+start-up bench 32 %, the offset bench 12 %, the model 11 % and the PSRR bench 7 %.
 
 ## Using it
 
@@ -166,6 +160,12 @@ Run the start-up bench without mismatch at seven line common modes that CI does 
 60 core-minutes, each run's figures printed from `build/startup-cm.log`):
 
     make startup-cm
+
+Run the start-up bench without mismatch at the twelve crossings of 1.62 and 1.98 V with 0 and 100 C at tt, ss and
+ff, at nine line common modes (about 230 core-minutes, each run's figures and the rows' verdicts printed from
+`build/startup-crossings.log`):
+
+    make startup-crossings
 
 Run thirty calibration samples at ss_cold and mid-rail, and the trapezoid threshold's mismatch rows at tt, both
 outside CI (about ten core-minutes each):

@@ -49,7 +49,7 @@ leave out are listed in `doc/crossings.rst`.
 ## Electrical characteristics
 
 The figures below are the worst over the common modes and mismatch samples that each row runs, from the CI run
-of commit f6c9fa2 (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
+of commit 9fae87f (`signoff run signoff/wakerx.toml` in `bash .ci/run` on a clean clone), unless the row names
 another run. In the source column, *extracted* means that the preamplifier and its trim DAC were simulated from
 their extracted layout while the bias cell, gain stage, envelope detector and comparator were simulated from
 their schematics with estimated wire loads. *Model* figures come from the Python model in `model/`, whose
@@ -64,35 +64,35 @@ parameters come from block simulations at the same corner.
 | WAKE assertions | 40 mVppd, 2 µs, cmsel 0 to 1 | 0 | 0 | 0 | 0 | extracted |
 | WAKE assertions, ten mismatch samples | 40 mVppd, 2 µs, cmsel 1 (ff_hot also cmsel 0.5) | 0 (`make low-threshold-tt`) | | 0 | 0 | extracted |
 | WAKE assertions | 50 mVpp 10 MHz ripple on VDD, idle line | 0 | 0 | 0 | 0 | extracted |
-| gm1 deviation from its value at VDD/2 | 0.15 V to VDD - 0.15 V, 25 MHz | 4.28 % | 9.40 % | 5.80 % | ≤ 20 % | extracted |
-| Untrimmed input offset | ten samples, cmsel 0, 0.5, 1 | 3.68 mV | 3.79 mV | 3.55 mV | | extracted |
-| Trimmed input offset | ten samples, worst of three common modes | 1.42 mV | 1.45 mV | 1.47 mV | ≤ 4 mV | extracted |
+| gm1 deviation from its value at VDD/2 | 0.15 V to VDD - 0.15 V, 25 MHz | 3.69 % | 8.74 % | 4.79 % | ≤ 20 % | extracted |
+| Untrimmed input offset | ten samples, cmsel 0, 0.5, 1 | 3.02 mV | 3.20 mV | 2.99 mV | | extracted |
+| Trimmed input offset | ten samples, worst of three common modes | 2.81 mV | 2.37 mV | 2.85 mV | ≤ 4 mV | extracted |
 | Calibration length | from RSTN release to CAL_DONE | 50 cycles | 50 cycles | 50 cycles | ≤ 64 | extracted |
-| Path gain against the corner without mismatch | ten samples, calibrated at cmsel 0, 0.5, 1 | | 0.934 | 0.952 | ≥ 0.8 | extracted |
-| Differential PSRR at 10 MHz | ten samples, trimmed code | 50.0 dB | 48.1 dB | 48.8 dB | ≥ 40 dB | extracted |
-| Listening current, transistors | 1.8 V, 27 C | 411 µA | | | ≤ 900 µA | extracted |
+| Path gain against the corner without mismatch | ten samples, calibrated at cmsel 0, 0.5, 1 | 0.942 | 0.934 | 0.952 | ≥ 0.8 | extracted |
+| Differential PSRR at 10 MHz | ten samples, trimmed code | 49.8 dB | 46.0 dB | 50.5 dB | ≥ 40 dB | extracted |
+| Listening current, transistors | 1.8 V, 27 C | 419 µA | | | ≤ 900 µA | extracted |
 | Listening current, controller | 100 MHz, typical library corner | 60 µA | | | ≤ 100 µA | routed netlist |
-| Start-up, bias within 5 % | after the supply ramp, cmsel 0.5 | 859 ns | 837 ns | 669 ns | ≤ 2000 ns | extracted |
-| Start-up, bias within 5 % | after the supply ramp, cmsel 0.25, three samples | 1551 ns | 1675 ns | 1619 ns | | extracted |
-| WAKE delay after power-up | 100 mVppd sine 0.7 µs after the reset release, cmsel 0.25 and 0.5, three samples | 120.4 ns | 150.4 ns | 120.4 ns | ≤ 400 ns | extracted |
+| Start-up, bias within 5 % | after the supply ramp, cmsel 0.5 | 454 ns | 368 ns | 340 ns | ≤ 2000 ns | extracted |
+| Start-up, bias within 5 % | after the supply ramp, cmsel 0.25, three samples | 585 ns | 682 ns | 420 ns | | extracted |
+| Start-up, hand-over end before the earliest reset release | cmsel 0.25 and 0.5, three samples | 1385 ns | 1408 ns | 1515 ns | ≥ 500 ns | extracted |
+| WAKE delay after power-up | 100 mVppd sine 0.7 µs after the reset release, cmsel 0.25 and 0.5, three samples | 140.4 ns | 170.4 ns | 120.4 ns | ≤ 400 ns | extracted |
 | Power-up code against a settled calibration | cmsel 0.25 and 0.5, three samples | 0 | 0 | 0 | ≤ 1 code | extracted |
 | WAKE assertions after power-up | idle line at cmsel 0.25 and 0.5, 1 µs ramp, RSTN released 2 µs later, three samples | 0 | 0 | 0 | 0 | extracted |
-| CMFB phase margin | cmsel 0, 0.5, 1 | 50.7° | 60.0° | 49.7° | ≥ 45° | extracted |
-| FDP phase margin | loops above 0 dB | 88.6° | 89.0° | 88.6° | ≥ 45° | extracted |
+| CMFB phase margin | cmsel 0, 0.5, 1 | 49.7° | 58.9° | 48.6° | ≥ 45° | extracted |
+| FDP phase margin | loops above 0 dB | 88.4° | 88.4° | 87.3° | ≥ 45° | extracted |
 
 The calibration, offset and PSRR figures come from the receiver's own calibration: the controller runs in Icarus
 beside the transistor comparator during a transient, and the offset or PSRR is then measured at the code it chose.
 Two rows are not met, and they are listed in `signoff/pending`:
 
 - A 200 mV step of the idle line's common mode with 20 ns edges, starting at cmsel 0.25 (inside the band where
-  the input stage hands over between its N and P halves), wakes the receiver at every corner, 80 to 90 ns after
-  the step, and at ss_cold again 330 ns after the step back. Inside that band far smaller steps wake it too, down to 37.5 mV at ss_cold (see "Aggressors that
-  wake the part"). Keep the line's common mode still while the receiver listens, or leave the hand-over band
+  the input stage hands over between its N and P halves), wakes the receiver at tt and at ss_cold, where WAKE
+  rises twice, and not at ff_hot. Inside that band far smaller steps woke it too on earlier circuits, down to
+  37.5 mV at ss_cold (see "Aggressors that wake the part"). Keep the line's common mode still while the receiver listens, or leave the hand-over band
   (about 0.35 to 0.75 V) out of the line's idle levels.
 - After a 0.6 V step of the line's common mode with 5 ns edges through the hand-over band, O1's common mode takes
-  421.9 ns at tt to return within 50 mV of its final value, against the project's 200 ns (196.9 ns at ff_hot). At
-  ss_cold it has not returned when the step ends 500 ns later: it still lies at 84 mV, against 808 mV before the
-  step.
+  221.5 ns at ff_hot to return within 50 mV of its final value, against the project's 200 ns (193.1 ns at tt). At
+  ss_cold it has not returned when the step ends 500 ns later: it lies at 359 mV, against 807 mV before the step.
 
 ## Wake threshold
 
@@ -227,6 +227,8 @@ also counts as waking; none did.
 
 These come from `python3 -m measure.aggressors -j 4 --out build/aggressors`, the command of `make aggressors`,
 on the circuits of commit f6c9fa2 (144 wake runs, 156 core-minutes, 42 minutes beside other runs on eight cores).
+The target has not been run on the circuits of commit 9fae87f, whose shorter gates on the hand-over nodes and P
+tail aids change the hand-over, so these figures are those of the earlier circuits.
 At commit a794f9c, whose circuits are those of commit 3b261be, before the preamplifier's start-up aid and the
 downward half of the envelope detector's, the target gave the same three steps. On the drawing of commit
 1a42ae1, before the envelope detector's start-up aid, it gave 143.75, 31.25 and 181.25 mV, and before the N tail's
@@ -256,10 +258,11 @@ margins rest on ten samples a corner, whose σ is known to about ±25 %: the dra
 
 ## Reset and calibration
 
-Hold RSTN low for at least 2 µs after VDD reaches 1.62 V, so that the bias has settled before the calibration
-starts (the start-up bench measures at most 0.86 µs with the idle line at mid-rail and 1.68 µs with it at cmsel 0.25,
-inside the hand-over band, in the CI run of commit f6c9fa2, and 1.87 µs at tt, cmsel 0.3, without mismatch in
-`make startup-cm`). RSTN passes a two-flop synchronizer. At its release the
+Hold RSTN low for at least 2 µs after VDD reaches 1.62 V, so that the bias and the preamplifier's hand-over
+between its N and P halves have settled before the calibration starts. On three mismatch samples at each corner,
+with the idle line at cmsel 0.25 and 0.5, the start-up bench measures the bias within 5 % at most 0.68 µs
+after the ramp and the hand-over ending at least 1385 ns before the earliest release this rule allows (CI run
+of commit 9fae87f). RSTN passes a two-flop synchronizer. At its release the
 controller shorts the preamplifier's inputs to the line's own common mode through a resistive divider, moves the
 comparator onto the calibration followers and searches the 5-bit trim code, most significant bit first. Each
 bit is decided by the majority of three comparator decisions, the first taken 60 ns after the trial code is
@@ -272,36 +275,29 @@ the range, CAL_FAIL rises with CAL_DONE and WAKE is held low. A part whose best 
 residual points back into the range calibrates normally. Pulse RSTN low to calibrate again. RSTN may be pulsed at any time, and the outputs
 return to their reset values at once (the reset test applies pulses as short as 2 ns).
 
-After a power-up the preamplifier's P tail gate starts at VDD and the threshold reference's replica near
-ground. Two start-up aids bring them to their points. At a line common mode inside the preamplifier's hand-over
-band, one in the preamplifier pulls the P tail gate down at about 4 V/µs while the P tail carries under half of
-the share handed over to it, so that at tt, ss_cold and ff_hot the preamplifier has settled before the reset
-release and the power-up calibration decides on a working path. At other supplies and temperatures it has not:
-after a 1 µs power-up at slow transistors, 1.98 V and 0 C, with the line idle at about 0.63 V (cmsel 0.3), the
-hand-over between the N and P halves ends 2.34 µs after the ramp, 0.53 µs after the earliest release the rule
-above allows, the bias line NBP is still moving at the release, the power-up code is one below the settled code
-and the threshold reference is 21 mV from its balance when the burst arrives, which lowers the threshold until
-the balance loop removes it. Over the crossings of 1.62 and 1.98 V with 0 and 100 C at tt, ss and ff, with the
-line idle at cmsel 0.2 to 0.4, the hand-over ends after that release in 6 of 60 runs, less than 500 ns before it in 14 more, and is still
-moving when the burst comes in one (`doc/crossings.rst`). One in the envelope detector moves the reference up or down while its
+After a power-up the preamplifier's P tail gate starts at VDD, its hand-over nodes at ground and the threshold
+reference's replica near ground. At a line common mode inside the hand-over band only the part of the shared
+tail current that the N replica cannot sink charges the hand-over nodes, so their gates are kept small. A start-up
+aid in the preamplifier pulls the P tail gate down at about 9 V/µs while the P tail carries under half of the
+share handed over to it, and a release aid lifts it while the P tail carries more than 1.25 times that share, as
+after a line common-mode step up. An aid in the envelope detector moves the reference up or down while its
 midpoint lies more than about 14 mV from the sensed common mode, and the reference's balance loop settles the
-rest, so the reference has reached its balance when the power-up calibration ends. Neither aid carries current
-at balance.
+rest, so the reference has reached its balance when the power-up calibration ends. No aid carries current at
+balance.
 
 The start-up bench ramps VDD from 0 V in 1 µs through 1 Ω, with the line's common mode, IBIAS and ITH rising with
 it, releases RSTN 2 µs after the ramp, and sends a 100 mVppd 25 MHz sine burst 0.7 µs after the release, about
 0.2 µs after CAL_DONE. With the idle line at cmsel 0.25, inside the hand-over band at every corner, and at
 cmsel 0.5, on three mismatch samples at each corner, the power-up code equals the code of a settled calibration
-of the same sample on all 18 runs, WAKE rises 100.4 to 150.4 ns after the burst starts, no WAKE is asserted on
-the idle line, and the reference's balance error (rmid - cmid) at CAL_DONE lies within 4.0 mV of its settled
-value at tt, 1.5 mV at ff_hot and 12.5 mV at ss_cold (CI run of commit f6c9fa2). Without mismatch the same holds at cmsel 0, 0.1, 0.2, 0.3, 0.4, 0.65 and 1 at every corner: WAKE in 100.4 to
-150.4 ns, the power-up code equal to the settled one and a balance error of -8.2 to -0.4 mV at CAL_DONE
-(`make startup-cm` on the circuits of commit f6c9fa2). A balance error of -12.5 mV lowers the trapezoid threshold at ss_cold by
-about 9 mVppd, at the model's 0.73 mVppd a millivolt there, until the balance loop removes it, within the
-1.7 µs to the end of the run; ss_cold has the highest threshold of the three corners. At cmsel 0.25 the bias lines settle 1.4 to 1.7 µs after the ramp,
-later than at mid-rail, because the start-up of the signal path couples into them; the release 2 µs after the
-ramp still follows it. Slower ramps and longer resets have not been simulated, and neither has a reset released
-sooner than the rule above.
+of the same sample on all 18 runs, WAKE rises 100.4 to 170.4 ns after the burst starts, no WAKE is asserted on the
+idle line, and the reference's balance error (rmid - cmid) at CAL_DONE lies within 2.1 mV of its settled value
+(CI run of commit 9fae87f). Without mismatch, at the twelve crossings of 1.62 and 1.98 V with 0 and 100 C at tt,
+ss and ff with the line idle at cmsel 0.2 to 0.4, every power-up finds the settled code, wakes for the burst in
+100.4 to 160.4 ns and keeps WAKE low on the idle line, and the hand-over ends 144 to 1999 ns before the earliest
+release, under the project's 500 ns only at ff and ss, 1.62 V, 0 C, cmsel 0.4, where the share handed over is
+about 0.3 µA (`doc/crossings.rst`). The other line common modes have not been run at the crossings on these
+circuits, and slower ramps, longer resets and a reset released sooner than the rule above have not been
+simulated.
 
 | Output | During reset | After CAL_DONE |
 |---|---|---|
@@ -343,7 +339,7 @@ Differential PSRR of the preamplifier at its trimmed code against frequency, mis
 
 ![PSRR against frequency](psrr_frequency.png)
 
-Layout of the preamplifier and its trim DAC, drawn from commit f6c9fa2 (`make layout`, then
+Layout of the preamplifier and its trim DAC, drawn from commit 9074e12 (`make layout`, then
 `python3 layout/plot.py build/layout/preamp.gds doc/preamp_layout.png`):
 
 ![Preamplifier layout](preamp_layout.png)
