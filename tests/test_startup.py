@@ -125,20 +125,14 @@ def test_average_rejects_short_or_backward_records():
         clock_average([0.0, 20e-9, 10e-9, 30e-9], [1.0, 1.0, 1.0, 1.0])
 
 
-def test_known_handover():
-    print("startup: share rising to 2 uA with tau 100 ns leaves the 0.25 uA band after tau ln 8")
+@pytest.mark.parametrize("shared, band_factor", [(5e-6, 8), (2.5e-6, 16)])
+def test_known_handover(shared, band_factor):
+    print(f"startup: share rising to 2 uA with tau 100 ns, {shared*1e6:.1f} uA shared, leaves its band after "
+          f"tau ln {band_factor}")
     time = grid()
     share = exponential(time, 1e-6, 100e-9, 2e-6)
-    settle = handover_time(time, [5e-6] * len(time), [share], 1e-6, 2.9e-6)
-    assert settle == pytest.approx(100e-9 * math.log(8), abs=2e-9)
-
-
-def test_handover_band_follows_the_shared_current():
-    print("startup: half the shared current halves the band, tau ln 16")
-    time = grid()
-    share = exponential(time, 1e-6, 100e-9, 2e-6)
-    settle = handover_time(time, [2.5e-6] * len(time), [share], 1e-6, 2.9e-6)
-    assert settle == pytest.approx(100e-9 * math.log(16), abs=2e-9)
+    settle = handover_time(time, [shared] * len(time), [share], 1e-6, 2.9e-6)
+    assert settle == pytest.approx(100e-9 * math.log(band_factor), abs=2e-9)
 
 
 @pytest.mark.parametrize("taus", [(50e-9, 200e-9), (200e-9, 50e-9)])
@@ -193,27 +187,30 @@ def test_datasheet_release_needs_a_ramp_through_the_lowest_supply():
         datasheet_release(time, [1.8] * len(time))
 
 
-def test_unsettled_bias_line_leaves_only_its_figure_out(tmp_path):
-    print("startup: a bias line still ringing at the release gives no settle_ns, and the other figures")
-    write_case(tmp_path, (50e-9,) * 4)
+def ringing_bias_line(folder):
     time = grid()
     ringing = [1e-6 * (1 + 0.5 * math.sin(moment * 2e7)) for moment in time]
-    write_table(tmp_path / "startup_bias.txt", time, [exponential(time, 1e-6, 50e-9)] * 3 + [ringing])
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert "settle_ns" not in result.stdout and "bias line pbp" in result.stderr
-    assert printed(result.stdout, "handover_ns") > 0 and "burst_wake_ns" in result.stdout
+    write_table(folder / "startup_bias.txt", time, [exponential(time, 1e-6, 50e-9)] * 3 + [ringing])
 
 
-def test_unsettled_handover_leaves_only_its_figure_out(tmp_path):
-    write_case(tmp_path, (50e-9,) * 4)
+def late_handover(folder):
     time = grid(4e-6)
     late = [2e-6 if moment > 3.65e-6 else 1e-6 for moment in time]
-    write_table(tmp_path / "startup_handover.txt", time, [[5e-6] * len(time), late, late])
+    write_table(folder / "startup_handover.txt", time, [[5e-6] * len(time), late, late])
+
+
+@pytest.mark.parametrize("unsettle, missing, reason, kept", [
+    (ringing_bias_line, "settle_ns", "bias line pbp", "handover_ns"),
+    (late_handover, "handover_ns", "hand-over still moving", "settle_ns"),
+])
+def test_unsettled_record_leaves_only_its_figure_out(tmp_path, unsettle, missing, reason, kept):
+    print(f"startup: a record still moving at its reference gives no {missing}, and the other figures")
+    write_case(tmp_path, (50e-9,) * 4)
+    unsettle(tmp_path)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "handover_ns" not in result.stdout and "hand-over still moving" in result.stderr
-    assert printed(result.stdout, "settle_ns") > 0 and "burst_wake_ns" in result.stdout
+    assert missing not in result.stdout and reason in result.stderr
+    assert printed(result.stdout, kept) > 0 and "burst_wake_ns" in result.stdout
 
 
 def test_handover_record_missing_or_garbled_fails(tmp_path):
