@@ -166,8 +166,8 @@ Power-up at the supply and temperature crossings
 ``make startup-crossings`` runs the start-up bench without mismatch at the twelve crossings of 1.62 and 1.98 V
 with 0 and 100 C at tt, ss and ff (resistors and capacitors typical, corners ``tt_cold_low`` to ``ff_hot_high`` in
 ``benches/crossings.toml``), with the line idle at cmsel 0, 0.1, 0.2, 0.25, 0.3, 0.35, 0.4, 0.65 and 1; the
-figures below come from its 60 runs at cmsel 0.2 to 0.4 (its ``signoff sim`` command with ``--at
-cmsel=0.2,0.25,0.3,0.35,0.4``), and the other four common modes have not been run on these circuits. Each run
+table comes from its 60 runs at cmsel 0.2 to 0.4 and the paragraph after it also from its 48 runs at cmsel 0,
+0.1, 0.65 and 1, made as two runs of its ``signoff sim`` command with those ``--at cmsel`` lists. Each run
 ramps VDD in 1 µs, releases RSTN 2 µs after the ramp and sends a 100 mVppd burst 0.7 µs after the release. The
 table gives the time from the end of the preamplifier's hand-over (both shares within 5 % of the shared tail
 current of their values at the burst start) to the datasheet's earliest reset release, 2 µs after VDD reaches
@@ -258,9 +258,9 @@ burst start.
      - 1818, 1818
      - 1818, 1818
 
-On the circuits of commit 9fae87f every run of the 60 kept the power-up code equal to the settled one, woke for
-the burst in 100.4 to 160.4 ns and kept WAKE low on the idle line, and the bias lines settled 331 to 1821 ns
-after the ramp. The hand-over ended before the earliest release in every run, but less than 500 ns before it at
+On the circuits of commit 9fae87f every run of the 108 kept the power-up code equal to the settled one, woke for
+the burst in 100.4 to 160.4 ns and kept WAKE low on the idle line, and the bias lines settled 257 to 1821 ns
+after the ramp. At cmsel 0, 0.1, 0.65 and 1 the hand-over ended at least 1363 ns before the earliest release. The hand-over ended before the earliest release in every run, but less than 500 ns before it at
 ff, 1.62 V, 0 C (144 ns) and ss, 1.62 V, 0 C (450 ns), both at cmsel 0.4. There the share handed over is about
 0.3 µA, just over the 5 % band: kk creeps up through the whole reset, the P tail aid trips only about 1.8 µs
 after the ramp at ff, when XMk3's current passes its floor, and its overshoot is the last time a share leaves the

@@ -1295,8 +1295,8 @@ mode is back at 359 mV when the step ends against 84 mV before, ``cmstep_nowake`
 46.0 dB at worst, on new mismatch draws. At the twelve crossings with the line at cmsel 0.2 to 0.4 the hand-over
 ends 144 to 1999 ns before the earliest release, under 500 ns only at ff and ss, 1.62 V, 0 C, cmsel 0.4, where
 the share handed over is about 0.3 µA and the P tail aid trips late (``doc/crossings.rst``); that row stays in
-``signoff/pending``. ``make aggressors`` and the crossings at the other four common modes were not run on these
-circuits.
+``signoff/pending``. At cmsel 0, 0.1, 0.65 and 1 at the same crossings it ends at least 1363 ns before it.
+``make aggressors`` was not run on these circuits.
 
 Benches
 =======

@@ -81,8 +81,8 @@ receiver in 100.4 to 170.4 ns, and WAKE stays low on the idle line. Without mism
 and 1.98 V with 0 and 100 C at tt, ss and ff with the line idle at cmsel 0.2 to 0.4, every power-up finds the
 settled code, wakes for the burst and keeps WAKE low on the idle line, and the hand-over ends 144 to 1999
 ns before that release, but under the project's 500 ns at ff and at ss, 1.62 V, 0 C, cmsel 0.4, where the share
-handed over is about 0.3 µA (`make startup-crossings`, `doc/crossings.rst`; the other common modes of that target
-have not been run on these circuits). Start-up aids in the
+handed over is about 0.3 µA; at cmsel 0, 0.1, 0.65 and 1 it ends at least 1363 ns before it (`make
+startup-crossings`, `doc/crossings.rst`). Start-up aids in the
 preamplifier and the envelope detector bring the P tail gate and the threshold reference to their points before
 the reset release and before CAL_DONE; the datasheet's "Reset and calibration" section gives the details.
 

@@ -295,8 +295,8 @@ idle line, and the reference's balance error (rmid - cmid) at CAL_DONE lies with
 ss and ff with the line idle at cmsel 0.2 to 0.4, every power-up finds the settled code, wakes for the burst in
 100.4 to 160.4 ns and keeps WAKE low on the idle line, and the hand-over ends 144 to 1999 ns before the earliest
 release, under the project's 500 ns only at ff and ss, 1.62 V, 0 C, cmsel 0.4, where the share handed over is
-about 0.3 µA (`doc/crossings.rst`). The other line common modes have not been run at the crossings on these
-circuits, and slower ramps, longer resets and a reset released sooner than the rule above have not been
+about 0.3 µA; at cmsel 0, 0.1, 0.65 and 1 the same holds with the hand-over ending at least 1363 ns before it
+(`doc/crossings.rst`). Slower ramps, longer resets and a reset released sooner than the rule above have not been
 simulated.
 
 | Output | During reset | After CAL_DONE |
