@@ -47,17 +47,21 @@ def clock_average(time, current, period=CLOCK_PERIOD):
     return averaged_time, averaged
 
 
+def window_mean(time, values, reference_time):
+    """Mean of `values` over the WINDOW before `reference_time`."""
+    window = [value for moment, value in zip(time, values) if reference_time - WINDOW <= moment <= reference_time]
+    if not window:
+        raise MeasureError("no samples in the window before the reference time")
+    return sum(window) / len(window)
+
+
 class NotSettled(MeasureError):
     """A record that is whole and readable, but still moving at its reference time."""
 
 
 def settle_time(time, current, start, reference_time):
     """Time after `start` when `current` last leaves 5% of its mean over the window before `reference_time`."""
-    window = [value for moment, value in zip(time, current)
-              if reference_time - WINDOW <= moment <= reference_time]
-    if not window:
-        raise MeasureError("no samples in the window before the reference time")
-    final = sum(window) / len(window)
+    final = window_mean(time, current, reference_time)
     if final == 0:
         raise MeasureError("zero current before the reference time")
     last_outside = start
@@ -77,15 +81,12 @@ def handover_time(time, shared, shares, start, reference_time):
     the hand-over band and the P half below it; the band is absolute because inside the band a share can be
     far under the shared current, and above it zero.
     """
-    window = [index for index, moment in enumerate(time) if reference_time - WINDOW <= moment <= reference_time]
-    if not window:
-        raise MeasureError("no samples in the window before the reference time")
-    scale = sum(shared[index] for index in window) / len(window)
+    scale = window_mean(time, shared, reference_time)
     if scale <= 0:
         raise MeasureError("no shared current before the reference time")
     last_outside = start
     for share in shares:
-        final = sum(share[index] for index in window) / len(window)
+        final = window_mean(time, share, reference_time)
         for moment, value in zip(time, share):
             if start <= moment <= reference_time and abs(value - final) > BAND * scale:
                 last_outside = max(last_outside, moment)
